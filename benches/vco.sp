@@ -1,0 +1,242 @@
+vco: tuning curves of the ring's eight bands
+* The ring alone, fed from {vdd}, ib from a 10 uA source (the bias block's pfet mirror
+* output in the loop), vctrl through 5 kOhm (the loop filter's impedance order), band bits
+* through 2 kOhm (logic outputs). ck carries the mmd's first TSPC cell and div2 (about 15 fF)
+* and a minimum inverter pair.
+* Each of the 8 bands runs at vctrl = 0.45, 0.625, 0.80, 0.975, 1.15 V: a transient from the
+* operating point (the ring's stage-1 outputs started apart so it does not sit at its
+* metastable point), 4 ck periods let go, then 8 periods measured at vdd/2 crossings.
+* Prints, as name = number:
+*   f_bK_lo_mhz / f_bK_mid_mhz / f_bK_hi_mhz   band K at 0.45 / 0.80 / 1.15 V
+*   fmin_mhz, fmax_mhz                         band 0 at 0.45 V, band 7 at 1.15 V
+*   overlap_min_pct   least (f_k(1.15) - f_k+1(0.45)) / f_k+1(0.45) * 100 over the 7 pairs
+*   kvco_bK_mhz_v     band K gain at 0.80 V (mean of the two slopes around it)
+*   gain_ratio_max    largest Kvco max/min within a band, over the 4 slopes of 0.175 V
+*   duty_err_pct      worst |duty - 50| of ck, every point
+*   p_700_mw, f_700_mhz   supply power of the point nearest 700 MHz, and its frequency
+*   dfdib_pct_per_pct relative f change per relative ib change, band 4 at 0.80 V, ib +10 %
+
+.option method=trap
+Vdd vdd 0 {vdd}
+Vctl vcs 0 0.8
+Rctl vcs vctrl 5k
+Vb0 b0s 0 0
+Vb1 b1s 0 0
+Vb2 b2s 0 0
+Rb0 b0s b0 2k
+Rb1 b1s b1 2k
+Rb2 b2s b2 2k
+Iib vdd ib 10u
+.ic v(xdut.ra1)=0 v(xdut.rb1)={vdd}
+XDUT vdd 0 vctrl b0 b1 b2 ib ck ring
+* ck load: mmd first TSPC cell + div2 input + wire, then a minimum inverter pair
+Cck ck 0 15f
+XL1P l1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL1N l1 ck 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2P l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2N l2 l1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.control
+set num_threads=1
+option method=trap
+* every vector lives in the const plot, so it survives the transients' own plots
+op
+set vddv = "$&v(vdd)"
+setplot const
+destroy all
+let vddv = $vddv
+let vc = vector(5)
+let vc[0] = 0.45
+let vc[1] = 0.625
+let vc[2] = 0.80
+let vc[3] = 0.975
+let vc[4] = 1.15
+let fr = vector(40)*0
+let pw = vector(40)*0
+let dm = vector(2)*0
+let fg = vector(2)*0
+let fg[0] = 150
+let k = 0
+while k < 8
+  let bit0 = k - 2*floor(k/2)
+  let bit1 = floor(k/2) - 2*floor(k/4)
+  let bit2 = floor(k/4)
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  if bit0 > 0.5
+    alter vb0 dc = $vddv
+  end
+  if bit1 > 0.5
+    alter vb1 dc = $vddv
+  end
+  if bit2 > 0.5
+    alter vb2 dc = $vddv
+  end
+  let j = 0
+  while j < 5
+    let vcv = vc[j]
+    alter vctl dc = $&vcv
+    * 14 periods at 0.7x the expected frequency plus 3 ns; step 1/60 of the shortest period
+    let tst = 14/(fg[0]*0.7e6) + 3e-9
+    let tstep = 1/(fg[0]*1.6e6*60)
+    let vh = vddv/2
+    tran $&tstep $&tst
+    meas tran t1 when v(ck)=$&vh rise=4
+    meas tran t2 when v(ck)=$&vh rise=12
+    meas tran th1 when v(ck)=$&vh fall=1 td=$&t1
+    meas tran th2 when v(ck)=$&vh fall=1 td=$&t2
+    meas tran t3 when v(ck)=$&vh rise=13
+    meas tran iav avg i(vdd) from=$&t1 to=$&t2
+    let per = (t2 - t1)/8
+    let d1 = (th1 - t1)/per*100
+    let d2 = (th2 - t2)/(t3 - t2)*100
+    let de = abs((d1 + d2)/2 - 50)
+    let const.fr[const.k*5+const.j] = 1/per/1e6
+    let const.pw[const.k*5+const.j] = -iav*const.vddv*1000
+    let const.dm[0] = max(const.dm[0], de)
+    let const.fg[0] = 1/per/1e6
+    setplot const
+    destroy all
+    let j = j + 1
+  end
+  let fg[0] = fr[k*5]
+  let k = k + 1
+end
+
+* per band figures
+let k = 0
+let ovmin = 1000
+let grmax = 0
+let kvb = vector(8)*0
+while k < 8
+  let flo = fr[k*5]
+  let fmid = fr[k*5+2]
+  let fhi = fr[k*5+4]
+  let s0 = (fr[k*5+1] - fr[k*5])/0.175
+  let s1 = (fr[k*5+2] - fr[k*5+1])/0.175
+  let s2 = (fr[k*5+3] - fr[k*5+2])/0.175
+  let s3 = (fr[k*5+4] - fr[k*5+3])/0.175
+  let smax = max(max(s0, s1), max(s2, s3))
+  let smin = min(min(s0, s1), min(s2, s3))
+  let gr = smax/smin
+  if gr > grmax
+    let grmax = gr
+  end
+  let kv = (s1 + s2)/2
+  let kvb[k] = kv
+  if k < 7
+    let ov = (fhi - fr[k*5+5])/fr[k*5+5]*100
+    if ov < ovmin
+      let ovmin = ov
+    end
+  end
+  let k = k + 1
+end
+let x = fr[0]
+echo "f_b0_lo_mhz = $&x"
+let x = fr[2]
+echo "f_b0_mid_mhz = $&x"
+let x = fr[4]
+echo "f_b0_hi_mhz = $&x"
+let x = kvb[0]
+echo "kvco_b0_mhz_v = $&x"
+let x = fr[5]
+echo "f_b1_lo_mhz = $&x"
+let x = fr[7]
+echo "f_b1_mid_mhz = $&x"
+let x = fr[9]
+echo "f_b1_hi_mhz = $&x"
+let x = kvb[1]
+echo "kvco_b1_mhz_v = $&x"
+let x = fr[10]
+echo "f_b2_lo_mhz = $&x"
+let x = fr[12]
+echo "f_b2_mid_mhz = $&x"
+let x = fr[14]
+echo "f_b2_hi_mhz = $&x"
+let x = kvb[2]
+echo "kvco_b2_mhz_v = $&x"
+let x = fr[15]
+echo "f_b3_lo_mhz = $&x"
+let x = fr[17]
+echo "f_b3_mid_mhz = $&x"
+let x = fr[19]
+echo "f_b3_hi_mhz = $&x"
+let x = kvb[3]
+echo "kvco_b3_mhz_v = $&x"
+let x = fr[20]
+echo "f_b4_lo_mhz = $&x"
+let x = fr[22]
+echo "f_b4_mid_mhz = $&x"
+let x = fr[24]
+echo "f_b4_hi_mhz = $&x"
+let x = kvb[4]
+echo "kvco_b4_mhz_v = $&x"
+let x = fr[25]
+echo "f_b5_lo_mhz = $&x"
+let x = fr[27]
+echo "f_b5_mid_mhz = $&x"
+let x = fr[29]
+echo "f_b5_hi_mhz = $&x"
+let x = kvb[5]
+echo "kvco_b5_mhz_v = $&x"
+let x = fr[30]
+echo "f_b6_lo_mhz = $&x"
+let x = fr[32]
+echo "f_b6_mid_mhz = $&x"
+let x = fr[34]
+echo "f_b6_hi_mhz = $&x"
+let x = kvb[6]
+echo "kvco_b6_mhz_v = $&x"
+let x = fr[35]
+echo "f_b7_lo_mhz = $&x"
+let x = fr[37]
+echo "f_b7_mid_mhz = $&x"
+let x = fr[39]
+echo "f_b7_hi_mhz = $&x"
+let x = kvb[7]
+echo "kvco_b7_mhz_v = $&x"
+let fmin = fr[0]
+let fmax = fr[39]
+let dmax = dm[0]
+echo "fmin_mhz = $&fmin"
+echo "fmax_mhz = $&fmax"
+echo "overlap_min_pct = $&ovmin"
+echo "gain_ratio_max = $&grmax"
+echo "duty_err_pct = $&dmax"
+
+* power of the point nearest 700 MHz
+let best = 1e9
+let ibest = 0
+let i = 0
+while i < 40
+  if abs(fr[i] - 700) < best
+    let best = abs(fr[i] - 700)
+    let ibest = i
+  end
+  let i = i + 1
+end
+let p700 = pw[ibest]
+let f700 = fr[ibest]
+echo "p_700_mw = $&p700"
+echo "f_700_mhz = $&f700"
+
+* df/dib: band 4 at 0.80 V, ib 10 -> 11 uA
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = $vddv
+alter vctl dc = 0.8
+alter iib dc = 11u
+let f0 = fr[22]
+let tst = 14/(f0*0.7e6) + 3e-9
+let tstep = 1/(f0*1.6e6*60)
+let vh = vddv/2
+tran $&tstep $&tst
+meas tran t1 when v(ck)=$&vh rise=4
+meas tran t2 when v(ck)=$&vh rise=12
+let fib = 8/(t2 - t1)/1e6
+let dfdib = (fib - const.f0)/const.f0*100/10
+echo "dfdib_pct_per_pct = $&dfdib"
+.endc
+.end

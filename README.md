@@ -1,0 +1,58 @@
+# urbel
+
+urbel is a 380 to 700 MHz spread-spectrum clock generator IP for an automotive system-on-chip
+clock spine, on SKY130 at 1.8 V ± 5 %, −40 to 125 °C. A fractional-N charge-pump PLL from a
+50 MHz reference spreads its ring upward by a 50 kHz triangle of up to 7 %. The output stage
+swallows one edge whenever the accumulated time interval error (TIE) against the unmodulated
+carrier reaches one carrier period, so the spectrum is spread while TIE stays bounded
+(discontinuous spread-spectrum modulation, after "A Spread Spectrum Clock Generator Using
+Discontinuous Modulation Technique for Reduction of Time Interval Errors", Piao, Wee, Song and
+Kim, sections 2.1 to 2.3).
+
+```
+REF 50M -> pfd -> cp -> lf -> vctrl -> ring + band bank --ck 380-749M--+--> div2 --ck2--> sel --> spine --> OUT (1 pF)
+            ^                                                          |           ck ---> ^  ^
+            |                                                          v                   |  req (toggle), oen
+            +------------------ fb <----------------- mmd (4..31) <----+                   |
+                                                        ^ ndiv[4:0]                        |
+             bias -> ib_cp, ib_ring       logic (SystemVerilog), fb domain: MASH 1-1-1, TIE accumulator
+```
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, one a file in
+`spice/` (`bias`, `pfd`, `cp`, `lf`, `ring`, `mmd`, `div2`, `sel`, `spine`), wired by
+`spice/urbel_core.sp`. The fb-domain logic is synthesisable SystemVerilog in `rtl/`
+(`urbel_mash`, `urbel_tie`, `urbel_fbdom`); in the transistor decks it runs in Icarus through
+ngspice's d_cosim and drives the blocks through kit standard-cell buffers.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Main job, the whole transistor loop at one corner, with its lock transient in
+`docs/plots/lock_transient_tt.png`:
+
+    make loop CORNER=tt
+
+Tests, as CI runs them (build from source, the project's own tests, `signoff run` on each
+configuration in `signoff/`, and the list of what is not met or not built yet):
+
+    make test
+
+The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice,
+Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest. Only the last line of
+`signoff run`, `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means that all that failed is on
+the pending list `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `spice/` | the nine leaf blocks and `urbel_core.sp` |
+| `rtl/` | the fb-domain logic |
+| `benches/` | ngspice decks: `loop.sp` (whole transistor loop), `vco.sp` (tuning curves), `loop_behav.sp` (bring-up loop on behavioural blocks), block decks; `loop_post.py` (the loop bench's figures) |
+| `meas/` | measurement code (edges, frequency error, phase window, TIE, swallows) |
+| `tests/` | tests of the measurement code (pytest) and of the logic (Icarus) |
+| `signoff/` | `urbel.toml` (the configuration), `urbel.limits.toml` (the specification's locked limits), `pending` |
+| `docs/` | review table, design failures, plots |
