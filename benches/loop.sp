@@ -10,8 +10,9 @@ urbel whole transistor loop: 600 MHz carrier at +3.5 %, discontinuous modulation
 .include spice/urbel_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* preset: band code, pump trim, filter voltage (from the ring's tt tuning curve at 621 MHz)
-.param band=3 trim=5 vpre=0.91
+* preset: band code, pump trim, filter voltage: the vco bench at tt gives band 4 at 624 MHz at
+* vctrl = 0.80 V with 399 MHz/V, so 621 MHz sits at 0.79 V
+.param band=4 trim=5 vpre=0.79
 * The logic's reset is released at 5 ns, so the MASH acts from the start. The first fb edge
 * comes at 4.94 ns (measured on this deck at tt: the divider's first cycle from its power-up
 * state is partial), and the first REF edge 1 ns after it starts the loop with a 1 ns phase
