@@ -2,7 +2,7 @@
 """Post script of the loop bench: the lock figures from the run's waveform.
 
 Reads loop_wave.txt, written by the deck with `set wr_singlescale`, `set wr_vecnames`
-and `wrdata loop_wave.txt v(ref) v(fb) v(ck) v(out) v(req) [v(vctrl)]`. The file is
+and `wrdata loop_wave.txt v(ref) v(fb) v(ck) v(out) v(req) [v(vctrl) or vctrl]`. The file is
 taken from $SIGNOFF_DIR when that is set (signoff starts post scripts in the project's
 root), else from the current folder (the run folder), unless --wave names it.
 Edges are crossings of vdd/2, vdd from $SIGNOFF_VDD (required).
@@ -25,7 +25,7 @@ informational:
   requests                request toggles counted by swallow_miscount
   initial_phase_error_ns  t_fb - t_ref at the first reference rising edge (positive: fb lags)
 
---plot FILE writes a PNG of the lock transient: v(vctrl) when the file has it, the
+--plot FILE writes a PNG of the lock transient: v(vctrl) (or vctrl) when the file has it, the
 per-cycle phase error t_fb - t_ref, and the TIE at OUT (from the first OUT edge),
 against time, with the figures' windows shaded.
 Exits non-zero with a message on any error.
@@ -91,13 +91,15 @@ def plot(path, wave, edges, fref, carrier, tstop):
     import matplotlib.pyplot as plt
 
     ref, fb, out = edges
-    has_vctrl = "v(vctrl)" in wave
+    # the filter voltage, as v(vctrl) or as a vector named vctrl (the loop deck's `let`)
+    vname = next((c for c in ("v(vctrl)", "vctrl") if c in wave), None)
+    has_vctrl = vname is not None
     n = 3 if has_vctrl else 2
     fig, axes = plt.subplots(n, 1, sharex=True, figsize=(8, 5), dpi=100)
     ax = list(axes)
     if has_vctrl:
         a = ax.pop(0)
-        a.plot(wave.time * 1e6, wave["v(vctrl)"], lw=0.8)
+        a.plot(wave.time * 1e6, wave[vname], lw=0.8)
         a.set_ylabel("vctrl (V)")
         a.set_title("lock transient")
     else:

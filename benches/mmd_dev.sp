@@ -5,15 +5,17 @@ mmd bench: ratio counts, power, ck input capacitance, ratio change swept across 
 * p0..p4: sources with 100 ps edges through 1 kOhm; fb loaded with 30 fF (logic + pfd).
 * part = 0 runs all; 1 counts every code at fck; 2 power at 700 MHz, N = 12, and the
 * ck input capacitance; 3 the change of the word from ca to cb swept across one fb
-* cycle in steps of tstep, at fck.
+* cycle (and tend past its end) in steps of tstep, at fck.
 * Latency p: the word the logic presents after fb rising edge k sets the fb cycle from
 * rising edge k+p to rising edge k+p+1. The sweep prints, for each change time (offset
 * from the last fb rising edge before it, at half supply on the pin), the lengths of the
 * five cycles from that edge and the p it shows, and counts cycles that are neither the
 * old nor the new ratio (mixed_cycles).
-.param fck=749e6 code=12 ca=11 cb=12 tcw=1u part=0 tstep=0.3n
-Vdd vdd 0 {vdd}
-Vdr vdr 0 {vdd}
+.param fck=749e6 code=12 ca=11 cb=12 tcw=1u part=0 tstep=0.3n tend=0.2n
+* supplies ramp up in 2 ns and the transient starts from zero (uic): the divider's
+* dynamic nodes give the operating-point search no unique answer
+Vdd vdd 0 pwl(0 0 2n {vdd})
+Vdr vdr 0 pwl(0 0 2n {vdd})
 Vck cks 0 pulse(0 {vdd} 0.2n 50p 50p {0.5/fck-50p} {1/fck})
 XPa ckb cks vdr vdr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNa ckb cks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,8 +41,9 @@ Cfb fb 0 30f
 .csparam vddc={vdd}
 .csparam partc={part}
 .csparam tstepc={tstep}
+.csparam tendc={tend}
 .option method=trap
-.tran 20p 100n
+.tran 20p 100n 0 20p uic
 .control
 set num_threads=1
 setplot const
@@ -73,7 +76,7 @@ if do1 gt 0
     alterparam code=$c
     alterparam cb=$c
     reset
-    tran 20p $&const.tstop
+    tran 20p $&const.tstop 0 20p uic
     meas tran e2 when v(fb)=$&const.vh rise=4
     meas tran e3 when v(fb)=$&const.vh rise=5
     meas tran e4 when v(fb)=$&const.vh rise=6
@@ -110,7 +113,7 @@ if do2 gt 0
   alterparam code=12
   alterparam cb=12
   reset
-  tran 20p 110n
+  tran 20p 110n 0 20p uic
   meas tran g2 when v(fb)=$&const.vh rise=2
   meas tran g4 when v(fb)=$&const.vh rise=4
   meas tran iav avg i(Vdd) from=$&g2 to=$&g4
@@ -147,18 +150,18 @@ if do3 gt 0
   alterparam tcw=1u
   reset
   let tstop0 = 4*cac*tck + 20n
-  tran 20p $&tstop0
+  tran 20p $&tstop0 0 20p uic
   meas tran tk3 when v(fb)=$&vh rise=3
   let const.tk = tk3
   destroy
   setplot const
   let cyc = cac*tck
-  let tstop = tk + 6*cmax*tck + 2n
-  while off lt cyc
+  let tstop = tk + 6*cmax*tck + 2n + tendc
+  while off lt cyc + tendc
     let tval = tk + off - 50p
     alterparam tcw = $&tval
     reset
-    tran 20p $&const.tstop
+    tran 20p $&const.tstop 0 20p uic
     meas tran e3 when v(fb)=$&const.vh rise=3
     meas tran e4 when v(fb)=$&const.vh rise=4
     meas tran e5 when v(fb)=$&const.vh rise=5

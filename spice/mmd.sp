@@ -12,7 +12,7 @@
 * fb is M1: it rises once per division cycle, on the ck edge that makes cell 1's
 * decision, and stays high for one period of fo0 (2 or 3 ck periods).
 *
-* Ratio word, two banks (no mixed word can reach the cells):
+* Ratio word, two banks (the cells never see the word change inside their decisions):
 *   bank A (5 flip-flops) takes p0..p4 on the rising edge of M1 (fb); the logic
 *   changes p0..p4 1-3 ns after fb rises, well clear of that edge;
 *   the decode (codes below 4 read as 4; chain length) sits between the banks;
@@ -24,6 +24,15 @@
 * the released cell waits in its high state, so its first clock edge is its decision.
 * Latency: the word the logic presents after fb rising edge k sets the fb cycle from
 * rising edge k+2 to rising edge k+3 (p = 2); bank A closes at the fb edge.
+* Setup window (mmd bench, schematic, 749 MHz, tt/slow/fast): a word that changes from
+* 0.05 ns after an fb rising edge (pin, half supply) to 0.35 ns before the next one is
+* counted whole with p = 2. A change in the last 0.35 ns before an fb edge is taken by
+* that edge or the next; inside a band about 0.12 ns wide (0.33 to 0.13 ns before the
+* edge over the corners) a change of several bits can mix old and new bits, since a
+* bank-A flip-flop sets up faster for rising than for falling data. The logic changes
+* the word 1-3 ns after fb, inside the window even for the 5.3 ns cycle (N = 4).
+* A step from 4..7 straight to 16..31 (9 or more, beyond what the modulator makes) gives
+* one cycle of an intermediate length (cycle model of this logic; not run on transistors).
 
 * ---------------------------------------------------------------- static gates
 .subckt mmd_inv vdd vss a y

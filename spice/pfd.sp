@@ -1,7 +1,8 @@
 * pfd: tri-state phase-frequency detector
 * Two dynamic resettable rising-edge flip-flops (the precharge form of the TSPC
-* flip-flop with D tied high) and an AND reset through a delay of loaded inverters,
-* so both outputs pulse for about 250 ps at zero phase error and there is no dead zone.
+* flip-flop with D tied high) and an AND reset through a NAND and three inverters,
+* so both outputs pulse at zero phase error and there is no dead zone: 282 ps at tt,
+* 400 ps slow, 214 ps fast (width at half supply; phase-detector bench, 50 MHz).
 *   up  = 1 while ref leads fb (asks for a higher frequency), upb its complement
 *   dn  = 1 while fb leads ref, dnb its complement
 * Outputs: up/upb and dn/dnb leave through paths of equal depth (three inverters
@@ -40,9 +41,9 @@ XN8 qb c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 .subckt pfd vdd vss ref fb up upb dn dnb
 Xu vdd vss ref rst au up upb pfd_half
 Xd vdd vss fb  rst ad dn dnb pfd_half
-* reset = AND(au, ad) through a NAND and three inverters: the chain sets the reset delay
-* (about 200 ps from both outputs high to the reset edge at tt), so each output pulses
-* long enough to turn the pump's switches fully on: no dead zone.
+* reset = AND(au, ad) through a NAND and three inverters: with the flip-flops' own
+* reset path it sets the least output pulse (282 ps at tt), long enough to turn the
+* pump's switches fully on: no dead zone.
 XPA r0 au vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ NAND of the two flip-flop outputs: light load, 1.2x minimum
 XPB r0 ad vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ as XPA
 XNA r0 au xa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ series pair, 1.2x minimum

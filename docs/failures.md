@@ -49,3 +49,64 @@ held dn high until a REF edge came and vctrl fell from 0.91 to 0.52 V in 20 ns. 
 held in reset until 100 ns the loop would also lock first at N = 12 and then step by 3.5 %.
 Fix: the logic's reset is released at 5 ns, so the MASH acts from the start, and the first REF
 edge comes 1 ns after the first fb edge (measured on the deck).
+
+## Ring: internal nodes named like the band ports
+The ring's internal nodes were first named b1 and b2, the names of two band-bit ports, which
+shorted the band bits onto the ring. Fix: the ring nodes are named ra*/rb*; the decoder's inputs
+were checked at the operating point after the rename.
+
+## Ring: level shifter lost to body effect
+The level-shifter pfet had its body at vdd; body effect raised its Vsg to 0.63 V and squeezed
+the V-to-I's headroom. Fix: body tied to source.
+
+## Ring: follower out of saturation at the top of the window
+An lvt nfet follower into an lvt pfet diode left the follower's source above its drain near
+vctrl = 1.15 V. Fix: a regular-Vt follower and a wide diode.
+
+## Ring: too slow at twice minimum length
+Regular pfets (|Vt| near 1 V) at twice the minimum length gave about 200 MHz with slow edge
+tails. Fix: minimum-length main devices and lvt cross-coupled pfets; the plan's 2x L does not
+reach the range here.
+
+## Ring: oversized starvers did not starve
+With large starvers the tail nodes sat near the rails, stored charge fed each edge unstarved, and
+f moved only 1.04 to 1.2 times over the window. Fix: a short-L nfet starver sets the current and
+the pfet starver only bounds it.
+
+## Ring: wire loads cut the top frequency
+Adding the estimated wire loads cut the top frequency by 23 % (slow fmax 747 MHz, under 749).
+Fix: 2.75 times the starving current and a larger bank, so the top band reaches 965 MHz at slow.
+
+## Ring: equal-ratio bank units left too little overlap at the top
+Equal-ratio units gave only 14.3 % overlap in the top pair at slow and cold, because the period
+has a fixed part T0 (1/f = a/I + T0, T0 about 0.4 ns). Fix: units growing 1.25 times a step.
+
+## Ring bench: a transient too short for the slowest band
+The vco bench's transient was sized for 300 MHz; at slow the lowest band runs at 187 MHz, the
+measure failed and the run was voided. Fix: a 150 MHz starting guess and a 0.7 margin on the
+transient length.
+
+## pfd: reset delay too long
+Five long-channel inverters in the reset path gave a 730 ps least pulse. Fix: a NAND and three
+minimum-length inverters, 282 ps at tt (400 ps slow, 214 ps fast).
+
+## mmd: chain length switched by plain OR gates
+In a cycle model, switching the chain length with OR gates on mod-in went wrong at any load point
+(36 bad ratio pairs within 4..18): the cycle in flight ends by the next mod propagation, which
+already uses the new length, and unused cells run at an arbitrary phase. Fix: unused cells held
+with their output high, the cut-off delayed until the cut cell's mod-out rises, and two ratio
+banks. Cost: latency p = 2 instead of 1 (the logic's P follows).
+
+## mmd: one bank loaded one ck period after fb
+At 749 MHz that load came about 1.3 ns after fb, inside the logic's 1-3 ns change time. Fix:
+bank A takes the word on fb's own rising edge, bank B the decoded word one ck period later.
+
+## mmd: multi-bit word mixed at the edge of the setup window
+A word change landing 0.32 to 0.14 ns before an fb edge can be read mixed (11 to 12 reads as 15,
+15 to 16 as 31): bank A's flip-flops set up faster for rising data. Not fixed: the stated window
+is from 0.05 ns after fb to 0.35 ns before the next fb edge, and the logic changes the word 1 to
+3 ns after fb, at least 0.95 ns inside it.
+
+## mmd bench: operating point at the fast corner
+The operating point failed at the fast corner (gmin and source stepping). Fix: the bench ramps
+its supplies from zero over 2 ns and starts the transient from zero.

@@ -8,7 +8,7 @@ missing.
 | id | finding (short) | covered by | state |
 |---|---|---|---|
 | R1 | fb domain is not a 20 ns clock | fb-domain logic: ndiv straight from flops (`rtl/urbel_mash.sv`), ndiv within 4..18 checked by the Icarus bench (`tests/rtl/tb_fbdom.sv`); the 9.5 ns constraint and the OpenROAD run, and the logic bench with fb at 2x, are not built yet (pnr flow script, logic bench) | partly covered |
-| R2 | ndiv changes inside the divider's sampling window | `spice/mmd.sp` latches the word in two banks on its own load pulses (bank A on fb's rising edge, bank B one ck later), latency p = 2; the sweep of the ndiv change time across the cycle at slow and fast is a block deck of the mmd (`benches/mmd_dev.sp` where committed), not a sign-off row yet | partly covered |
+| R2 | ndiv changes inside the divider's sampling window | `spice/mmd.sp` latches the word in two banks (bank A on fb's rising edge, bank B one ck later), latency p = 2; the block deck `benches/mmd_dev.sp` swept the change time of 11 to 12, 12 to 13 and 15 to 16 across the cycle at tt (0.3 ns steps) and 11 to 12 at slow and fast (0.6 ns): every cycle old or new ratio from 0.05 ns after fb to 0.35 ns before the next fb edge; inside the last 0.32 to 0.14 ns a multi-bit change can read mixed (listed in docs/failures.md). Not a sign-off row yet | partly covered |
 | R3 | fb counted in the REF domain | not built yet: the band-search and lock counters come with the reference-domain logic | not built yet |
 | R4 | TIE accumulator runs ahead of the divider | `rtl/urbel_tie.sv` delays the word by the MASH pipeline plus p (parameter P = 2, the mmd's measured latency); the Icarus bench checks the first request's cycle for P = 1 and P = 2; the whole transistor loop (`benches/loop.sp`) runs with the same P. The model run with p-1, p, p+1 is not built yet (model) | partly covered |
 | R5 | MTIE budget missed three terms | the loop bench prints TIE p-p at OUT on transistors at tt (`loop.tie_pp_ns`); MTIE by parts (dither, lag term, corners) needs the model and the triangle, not built yet; requests are not yet retimed onto REF (reference-domain logic not built) | not built yet |
