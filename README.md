@@ -32,17 +32,24 @@ model, which is not built yet. Random jitter and phase noise are not estimated y
 
 | figure | value | limit | source and run |
 |---|---|---|---|
-| loop: frequency error, least squares over the last 2 us | LOOP_FREQ ppm | 100 ppm | schematic, `signoff run` loop bench at tt (4 us, 600 MHz carrier at +3.5 %, swallows on) |
-| loop: largest REF-to-fb edge error over the last 1 us | LOOP_PHASE ns | 5 ns | same run |
-| loop: TIE peak-to-peak at OUT against an ideal 600 MHz carrier, last 2 us | LOOP_TIE ns | 4.2 ns | same run |
-| loop: edges swallowed at OUT, last 2 us | LOOP_SW | at least 10 | same run |
-| loop: swallows less requests | LOOP_MISS | 0 | same run |
+| loop: frequency error, least squares over the last 2 us | 3.57 ppm | 100 ppm | schematic, loop bench at tt (`signoff sim ... loop --corner tt`, 4 us, 600 MHz carrier at +3.5 %, swallows on) with the previous cut of the ring (band 3, filter preset 0.91 V); see below |
+| loop: largest REF-to-fb edge error over the last 1 us | 2.93 ns | 5 ns | same run |
+| loop: TIE peak-to-peak at OUT against an ideal 600 MHz carrier, last 2 us | 2.28 ns | 4.2 ns | same run |
+| loop: edges swallowed at OUT, last 2 us | 42 | at least 10 | same run |
+| loop: swallows less requests | 0 | 0 | same run |
 | ring: lowest band at 0.45 V / highest band at 1.15 V | 257.8 / 1165.0 MHz (tt), 185.6 / 964.8 (slow), 355.5 / 1389.9 (fast) | at most 380 / at least 749 | schematic, `signoff run` vco bench |
 | ring: least overlap of adjacent bands | 30.3 % (tt), 25.4 % (slow), 35.6 % (fast) | at least 8 % | same |
 | ring: gain max/min within a band | 1.36 (tt), 1.47 (slow), 1.30 (fast) | plan: 1.5 | same |
 | ring: duty error of ck | 2.4 % (tt), 1.9 % (slow), 2.7 % (fast) | plan: 4 % | same |
 | ring: power near 700 MHz | 0.78 mW (tt, 691 MHz) | budget 3 mW | same |
 | whole loop simulation cost | 43 ms a time step, about 1.4 s a simulated ns | (R14) | 20 ns whole-loop run at tt, machine loaded, KLU |
+
+The loop figures above come from a run of the loop bench on the previous cut of the ring,
+whose V-to-I resistors and shifter differ from the committed one (the committed ring puts
+621 MHz in band 4 at 0.79 V); that run started 1.03 ns from lock (`initial_phase_error_ns`),
+requested 41 swallows and took 101 minutes on a loaded machine. The same bench on the committed
+ring runs in CI (`signoff run`); its figures are in CI's log, not yet copied here. The lock
+transient of that earlier run: `docs/plots/lock_transient_tt.png`.
 
 Everything else in the specification (hop, MTIE and spectrum, jitter, reference spur, swallow
 pulse with mismatch, power, corners of the loop, model agreement, logic bench and flow) is not
