@@ -32,8 +32,8 @@ model, which is not built yet. Random jitter and phase noise are not estimated y
 
 | figure | value | limit | source and run |
 |---|---|---|---|
-| loop: frequency error, least squares over the last 2 us | 3.57 ppm | 100 ppm | schematic, loop bench at tt (`signoff sim ... loop --corner tt`, 4 us, 600 MHz carrier at +3.5 %, swallows on) with the previous cut of the ring (band 3, filter preset 0.91 V); see below |
-| loop: largest REF-to-fb edge error over the last 1 us | 2.93 ns | 5 ns | same run |
+| loop: frequency error, least squares over the last 2 us | 1.09 ppm | 100 ppm | schematic, loop bench at tt in `signoff run` (a fresh-clone run of `.ci/run`; 4 us, 600 MHz carrier at +3.5 %, swallows on, band 4, filter preset 0.79 V) |
+| loop: largest REF-to-fb edge error over the last 1 us | 2.92 ns | 5 ns | same run |
 | loop: TIE peak-to-peak at OUT against an ideal 600 MHz carrier, last 2 us | 2.28 ns | 4.2 ns | same run |
 | loop: edges swallowed at OUT, last 2 us | 42 | at least 10 | same run |
 | loop: swallows less requests | 0 | 0 | same run |
@@ -44,12 +44,11 @@ model, which is not built yet. Random jitter and phase noise are not estimated y
 | ring: power near 700 MHz | 0.78 mW (tt, 691 MHz) | budget 3 mW | same |
 | whole loop simulation cost | 43 ms a time step, about 1.4 s a simulated ns | (R14) | 20 ns whole-loop run at tt, machine loaded, KLU |
 
-The loop figures above come from a run of the loop bench on the previous cut of the ring,
-whose V-to-I resistors and shifter differ from the committed one (the committed ring puts
-621 MHz in band 4 at 0.79 V); that run started 1.03 ns from lock (`initial_phase_error_ns`),
-requested 41 swallows and took 101 minutes on a loaded machine. The same bench on the committed
-ring runs in CI (`signoff run`); its figures are in CI's log, not yet copied here. The lock
-transient of that earlier run: `docs/plots/lock_transient_tt.png`.
+That loop run started 0.91 ns from lock (`initial_phase_error_ns`), issued 41 requests and took
+97 minutes on a machine loaded with other simulations; its lock transient is
+`docs/plots/lock_transient_tt.png` (written by `benches/loop_post.py --plot`, as `make loop`
+does). An earlier cut of the ring (band 3, preset 0.91 V) gave 3.57 ppm, 2.93 ns, 2.28 ns, 42
+swallows and no miscount on the same bench. Bring-up steps: `docs/bringup.md`.
 
 Everything else in the specification (hop, MTIE and spectrum, jitter, reference spur, swallow
 pulse with mismatch, power, corners of the loop, model agreement, logic bench and flow) is not
