@@ -110,3 +110,11 @@ is from 0.05 ns after fb to 0.35 ns before the next fb edge, and the logic chang
 ## mmd bench: operating point at the fast corner
 The operating point failed at the fast corner (gmin and source stepping). Fix: the bench ramps
 its supplies from zero over 2 ns and starts the transient from zero.
+
+## sel: request path missed setup at slow (open in the committed cut)
+On its block bench at slow, 749 MHz, ck high 46 %, the committed selector's path from ck2 into
+the request/acknowledge logic missed setup: the acknowledge count stopped and out gave 64
+swallows for 15 toggles; its selects also settled late after the wire loads were added. A later
+cut (a flop samples not-ck2 a cycle ahead; registered selects with stronger clock drivers) met
+every block run, but it came after the whole-loop run and has not been run in the loop, so it
+is not committed yet.
