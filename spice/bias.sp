@@ -1,23 +1,3 @@
-* bias: urbel bias generator
-*
-* Sources about 10 uA (typical) into each of ib_cp and ib_ring; each receiving block sinks it
-* through a diode-connected nfet to vss (pin near one nfet Vgs, 0.5-0.9 V).
-*
-* Two parts:
-* 1. A beta multiplier (nfet 1:4 with a res_high_po source resistor, pfet 1:1 mirror) and its
-*    start-up. It only biases the error amplifier of part 2, so its 1/(mu*R^2) drift over
-*    temperature does not reach the outputs.
-* 2. A V/R current: the amplifier holds the top of rset at vref = 0.51*vdd (a res_high_po divider)
-*    through the master pfet mpm; the outputs mirror mpm 1:1. So ib = 0.51*vdd/rset: the same
-*    resistor type as the loop filter's R1, built from the same unit (res_high_po w=1 l=34.6,
-*    about 11.6 kOhm at typical), so Icp*R1 is a resistor ratio times vdd and holds over process and
-*    temperature; only the +-5 % supply reaches it.
-* en = 1 enables; en = 0 pulls every pfet gate to vdd and every nfet bias gate to vss, opens the
-* divider and disables the start-up: both outputs carry no current.
-* Schematic runs (pump_dev_bias, each output into a 10-unit nfet diode): 9.95 uA at tt (10.23 at
-* -40 C, 9.40 at 125 C), 7.93 uA slow, 12.47 uA fast; 3 pA (tt) and 0.15 nA (slow, 125 C) with
-* en = 0; 0.7 us from en to 90 %; 0.076 mW (tt), 0.061 (slow), 0.097 (fast).
-*
 .subckt bias vdd vss en ib_cp ib_ring
 
 * ---- enable inverter

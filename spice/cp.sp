@@ -1,54 +1,3 @@
-* cp: urbel charge pump
-*
-* Current steering. Up: pfet source mp steered by transmission gates to vctrl (up) or to vbuf
-* (up low, the dummy branch); down: nfet sink mn likewise. The unity-gain buffer a1 holds vbuf at
-* vctrl, so both sources see the same drain voltage whether steered in or out: no charge sharing
-* at the switching instant. Transmission gates (nfet plus pfet_lvt) because a lone pfet does not
-* turn on at vctrl = 0.4 V nor a lone nfet at 1.2 V.
-*
-* Matching: a half-size replica (mpr over mnr, through always-on gates) meets at node rep; the
-* amplifier a2 sets the pfet gate vgp so that rep sits at vbuf, that is at vctrl. Both halves
-* then carry the same current at the same drain voltage as the main sources at every vctrl in
-* the compliance range, so up equals down there. rrep (to vbuf) sets rep's impedance, which moves
-* the loop's second pole far above its unity gain; at balance it carries only a2's offset
-* over 100 kOhm.
-*
-* Current: ib (10 uA from bias) sinks into a 10-unit nfet diode (1 uA a unit, w=1 l=2). The sink
-* mn is 10 units plus 2/4/8/16 units switched by trim0..trim3 through source switches:
-* Icp = 10 uA * (1 + trim/5). Every unit group, the diode's included, has the same kind of
-* source switch, so the groups match. Replica: half the units.
-*
-* Hold: hold = 1 steers both sources to vbuf (the gates see up and dn through NOR/NAND with
-* hold, equal delay for the two polarities), moves a1's input from vctrl to the ladder tap chosen
-* by hsel (hsel1 hsel0: 00 VLO 0.45 V, 01 VMID 0.80 V, 1x VHI 1.15 V at vdd = 1.8 V) and joins vbuf
-* to vctrl through a wide transmission gate: a1 (class A, about 40 uA of pull-up) drives the
-* loop filter.
-*
-* Clamp: a pfet_lvt shunt from vctrl to vss whose gate is driven by an nfet-pair amplifier
-* comparing vctrl with the ladder tap vcl. Below vcl the gate sits at vdd and the shunt is off
-* (no leakage into the filter); above it the shunt sinks the pump current. A 0.5 pF capacitor
-* holds the shunt gate still through each up pulse: the shunt then answers a pulse's R1 drop at
-* once, like a fixed-bias device, while the amplifier sets its bias from the average. (Without
-* it the amplifier chased each pulse and vctrl rang 1.20-1.37 V at typical.)
-*
-* The ladder (72 equal res_high_po units, about 430 kOhm, 4.2 uA) makes every level a fixed
-* fraction of vdd, as the ring's own ladder is: at 1.71 V and 1.89 V the taps and the clamp move
-* by -5 % and +5 % with the supply (VHI 1.09 V and 1.21 V, clamp about 1.21 V and 1.33 V).
-*
-* Schematic runs (pump_dev_dc, pump_dev_pulse, pump_dev_hold; tt/slow/fast, with bias and lf):
-* trim 5 at 0.8 V: 20.06/20.03 uA up/down at typical, 16.06/15.99 slow, 25.01/25.05 fast; up/down
-* mismatch over 0.4-1.2 V at most 0.23 % (tt), 1.05 % (slow), 0.16 % (fast) at trim 5; with
-* pump_dev_dc's sweep run once at trim 15: 3.0 % (slow) and 5.3 % (fast, at 1.2 V, where up falls
-* off: not met there). Charge per cycle about 0.9*Icp*dt
-* for 0.2-1 ns: the steering node's capacitance rides vctrl's ramp and goes back to vbuf.
-* Supply power at trim 5, 0.16 mW (tt), 0.12 (slow), 0.21 (fast); trim 15 fast 0.28 mW.
-* Hold: vctrl within 5 mV of the tap in 30-52 ns; C1 follows through R1 (0.37-0.5 us).
-* Clamp (pump_dev_clamp, up 18 ns of 20 at trim 15 from 1.2 V): vctrl settles at 1.27 V (tt),
-* 1.21 V (slow), 1.33 V (fast) with peaks 1.28 / 1.22 / 1.35 V once the shunt gate has settled
-* (within 100 ns); in those first 100 ns single pulses still reach 1.69 / 1.57 / 1.77 V.
-*
-* Private sub-cells: cp_tg, cp_inv, cp_nand2, cp_nor2, cp_ota1 (a2), cp_buf (a1).
-
 .subckt cp_tg a b c cb vdd vss
 * transmission gate, on when c = 1
 XMN a c b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ conducts at low vctrl; about 1 kOhm

@@ -1,13 +1,3 @@
-* div2: TSPC toggle divider, ck2 = ck/2, toggling on the rising edge of ck.
-* True single-phase clocked flop (three stages) with its inverting stage-3 output fed back
-* to its data input, followed by one inverter. The rising edge of ck2 is the fast path of the
-* flop (stage 3 pulls qb low through its clocked nfet stack, then the inverter): this is the
-* edge that sel switches onto, and sel's ck retiming stage (sel_rep) copies exactly this path.
-* The falling edge of ck2 goes through stages 2 and 3 and comes about one stage later; it only
-* ends a full-period pulse at the selector.
-* No reset is needed: the toggle runs from any starting state.
-* Nodes: x stage-1 output (= not d while ck is low), y stage-2 output (precharged high while ck
-* is low), qb stage-3 output (fed back as d), ck2 buffered output.
 .subckt div2 vdd vss ck ck2
 * stage 1: x = not qb while ck is low; only discharges while ck is high
 XM1 n1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x min: series pair charges x well inside half a 749 MHz period at ss

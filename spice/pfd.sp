@@ -1,14 +1,3 @@
-* pfd: tri-state phase-frequency detector
-* Two dynamic resettable rising-edge flip-flops (the precharge form of the TSPC
-* flip-flop with D tied high) and an AND reset through a NAND and three inverters,
-* so both outputs pulse at zero phase error and there is no dead zone: 282 ps at tt,
-* 400 ps slow, 214 ps fast (width at half supply; phase-detector bench, 50 MHz).
-*   up  = 1 while ref leads fb (asks for a higher frequency), upb its complement
-*   dn  = 1 while fb leads ref, dnb its complement
-* Outputs: up/upb and dn/dnb leave through paths of equal depth (three inverters
-* against two inverters and an always-on transmission gate), so true and complement
-* cross together.
-
 * ---------------------------------------------------------------- one half
 * in: ref (or fb); rst: reset; a: internal output (1 after a rising edge of in)
 * q, qb: buffered outputs

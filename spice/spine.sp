@@ -1,10 +1,3 @@
-* spine: clock spine driver of the urbel output stage, into 1 pF.
-* Four tapered inverters (even count: out in phase with in). Input about 3 fF, 1 pF load: total
-* fan-out about 330, four stages at about 3.6, 3.6, 4.5 and 5.7 (the last stage a little lighter
-* than fan-out 4 because 1 pF alone costs C*V^2*f = 2.27 mW at 700 MHz and 1.8 V, and the budget
-* is 3.3 mW; a first cut at fan-out 3.7 throughout took 3.16 mW). pfet/nfet width about 2.2 so
-* rise and fall delays match and the duty cycle passes through: every high and low time at out
-* counts. Widths are totals over nf fingers; junction areas are totals over the fingers.
 .subckt spine vdd vss in out
 XM1P a in vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38            $ input stage: about 3 fF on sel's output
 XM1N a in vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86           $ input stage

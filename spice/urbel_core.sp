@@ -1,8 +1,3 @@
-* urbel_core: the whole analog loop and output stage of urbel, wiring the nine leaf blocks.
-* Ports as in the architecture: vdd vss en ref band0..2 trim0..3 hold hsel0 hsel1 ndiv0..4 req oen
-* fb ck out. The leaves are supplied by the deck's cell list (one subcircuit a file in spice/).
-* Wire loads are estimates for the schematic (about 2 fF per 10 um of wire, the receiving gates
-* are in the blocks themselves); they go block by block once a block is drawn and extracted.
 .subckt urbel_core vdd vss en ref band0 band1 band2 trim0 trim1 trim2 trim3 hold hsel0 hsel1
 + ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 req oen fb ck out
 

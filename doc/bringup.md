@@ -16,4 +16,4 @@ ring, band 3 at 0.91 V) the loop started from a 1 ns phase error, the divider's 
 cycle pulled vctrl down to 0.68 V, and the loop was back within a few ns of phase by 0.25 us;
 the ring ran at 622.0 MHz and OUT at 599.5 MHz over 0.6 to 1.0 us (first-to-last edge, a short
 window). Steps 2 and 3 were scratch decks and are not kept; their failures and fixes are in
-`docs/failures.md`.
+`doc/failures.md`.
