@@ -1,0 +1,148 @@
+# Block notes
+
+These notes hold the design reasoning and the block-level figures of the leaf circuits in
+`spice/`. Every figure below is from a schematic run (junction areas and estimated wire loads, no
+layout) and names the deck that made it. The decks named `pump_dev_*` and `pfd_dev` were design
+decks of the first loop; they were retired once their figures were recorded here, and their
+content will return as the pump bench.
+
+## Bias
+The bias block sources about 10 uA into each of `ib_cp` and `ib_ring`. Each receiving block sinks
+it through a diode-connected nfet, so the pin sits near one nfet Vgs (0.5 to 0.9 V).
+
+It has two parts:
+- A beta multiplier (nfet 1:4 with a res_high_po source resistor, pfet 1:1 mirror) with its
+  start-up. It only biases the error amplifier of the second part, so its 1/(mu R^2) drift over
+  temperature does not reach the outputs.
+- A V/R current. The amplifier holds the top of `rset` at 0.51 vdd (a res_high_po divider)
+  through the master pfet, and the outputs mirror it 1:1. So ib = 0.51 vdd / rset, built from
+  the same unit as the loop filter's R1 (res_high_po w = 1, l = 34.6, about 11.6 kOhm at
+  typical). Icp R1 is then a resistor ratio times vdd and holds over process and temperature;
+  only the supply tolerance reaches it.
+
+With `en` = 0 every pfet gate goes to vdd, every nfet bias gate to vss, the divider opens and the
+start-up is disabled, so both outputs carry no current.
+
+| figure (pump_dev_bias, each output into a 10-unit nfet diode) | tt | slow | fast |
+|---|---|---|---|
+| output current | 9.95 uA (10.23 at -40 C, 9.40 at 125 C) | 7.93 uA | 12.47 uA |
+| output with en = 0 | 3 pA | 0.15 nA | |
+| en to 90 % | 0.7 us | | |
+| supply power | 0.076 mW | 0.061 mW | 0.097 mW |
+
+## Phase-frequency detector
+Two dynamic resettable rising-edge flip-flops (the precharge form of the TSPC flip-flop with D
+tied high) and an AND reset through a NAND and three inverters. Both outputs pulse at zero phase
+error, so there is no dead zone. The pulse is 282 ps at tt, 400 ps at slow and 214 ps at fast
+(width at half supply, pfd_dev, 50 MHz). `up` is high while ref leads fb and `dn` while fb leads
+ref. True and complement outputs leave through paths of equal depth (three inverters against two
+inverters and an always-on transmission gate), so they cross together.
+
+## Charge pump
+The pump is current steering. The up source is a pfet steered by transmission gates to `vctrl`
+(up) or to `vbuf` (the dummy branch); the down sink is an nfet steered the same way. A
+unity-gain buffer holds `vbuf` at `vctrl`, so both sources see the same drain voltage whether
+steered in or out, and no charge is shared at the switching instant. Transmission gates (nfet
+plus pfet_lvt) are used because a lone pfet does not turn on at 0.4 V nor a lone nfet at 1.2 V.
+
+Matching comes from a half-size replica that meets at node `rep`. A second amplifier sets the
+pfet gate so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the same current
+at the same drain voltage over the compliance range. `rrep` sets the replica node's impedance,
+which moves the replica loop's second pole far above its unity gain.
+
+The current is set by ib sinking into a 10-unit nfet diode (1 uA a unit, w = 1, l = 2). The sink
+is 10 units plus 2, 4, 8 and 16 units switched by trim0 to trim3 through source switches, so
+Icp = 10 uA (1 + trim/5). Every unit group has the same kind of source switch, so the groups
+match.
+
+With `hold` = 1 both sources are steered to `vbuf`, the buffer's input moves from `vctrl` to the
+ladder tap chosen by hsel (00 VLO 0.45 V, 01 VMID 0.80 V, 1x VHI 1.15 V at 1.8 V), and a wide
+transmission gate joins `vbuf` to `vctrl`, so the buffer (class A, about 40 uA of pull-up) drives
+the loop filter. The ladder (72 equal res_high_po units, about 430 kOhm, 4.2 uA) makes every level
+a fixed fraction of vdd, as the ring's own ladder is.
+
+The clamp is a pfet_lvt shunt from `vctrl` to vss whose gate is driven by an nfet-pair amplifier
+comparing `vctrl` with the ladder tap `vcl`. Below `vcl` the shunt is off. A 0.5 pF capacitor holds
+the shunt gate still through each up pulse, so the shunt answers a pulse's R1 drop at once while
+the amplifier sets its bias from the average.
+
+| figure (pump_dev_dc, pump_dev_pulse, pump_dev_hold, pump_dev_clamp, with bias and lf) | tt | slow | fast |
+|---|---|---|---|
+| up / down at trim 5, 0.8 V | 20.06 / 20.03 uA | 16.06 / 15.99 uA | 25.01 / 25.05 uA |
+| up/down mismatch over 0.4 to 1.2 V, trim 5 | 0.23 % | 1.05 % | 0.16 % |
+| up/down mismatch, trim 15 (one sweep) | | 3.0 % | 5.3 % (at 1.2 V, not met there) |
+| supply power, trim 5 | 0.16 mW | 0.12 mW | 0.21 mW |
+| clamp level, settled / peak | 1.27 / 1.28 V | 1.21 / 1.22 V | 1.33 / 1.35 V |
+
+The charge per cycle is about 0.9 Icp dt for pulses of 0.2 to 1 ns. Hold brings `vctrl` within
+5 mV of the tap in 30 to 52 ns, and C1 follows through R1 in 0.37 to 0.5 us. In the first 100 ns
+of a clamp, before the shunt gate has settled, single pulses still reach 1.69, 1.57 and 1.77 V.
+
+## Loop filter
+R1 in series with C1 from `vctrl` to vss, and C2 across. R1 is two units of res_high_po w = 1,
+l = 34.6 (23.2 kOhm at typical), the unit that sets the pump current in the bias block. C1 is
+eight cap_mim_m3_1 units of 31.5 x 31.5 um (16.0 pF) and C2 one unit of 18.6 x 18.6 um (0.70 pF).
+The pump adds 60 fF at `vctrl` and the ring's input and the wiring about 40 fF more, for about
+0.8 pF in all. The MIM area is about 8,280 um^2, and the bottom plates go to vss.
+
+A linear calculation over the kit's R and C (pump_dev_lf, Icp R1 = 0.257 vdd, Kvco/N 28.5 MHz/V,
+0.1 pF of pump and ring load) gives:
+
+| corner | crossover | phase margin, no delay | with the 10 ns sampling delay |
+|---|---|---|---|
+| tt | 1.99 MHz | 65.3 deg | 58.1 deg |
+| slow | 1.86 MHz | 64.8 deg | 58.1 deg |
+| fast | 2.14 MHz | 64.7 deg | 57.0 deg |
+
+The zero is at 0.43 MHz and the pole at 9 MHz. For C1/C2 = 20 this zero placement is the best
+within 0.1 degree; more margin needs a larger ratio (25 gives 60.6 deg and 30 gives 62.4 deg with
+the delay, at 10 to 20 % more C1).
+
+## Ring oscillator
+Four pseudo-differential current-starved stages with a 3-bit band bank. Every stage has a pfet
+and an nfet starving device, mirrored from one current Itot = Iv + Ifix. The nfet ones (2 Itot)
+set the current and the pfet ones (3 Itot) only bound it. The schematic follows
+1/f = a/Itot + T0 closely (T0 about 0.4 ns in the top band, a about Csum vdd), so the tuning gain
+falls by about 1.5 times from 0.45 to 1.15 V in the top band and less in the lower ones.
+
+- Iv: `vctrl` is shifted up by one lvt-pfet Vsg (a source follower biased from ib) and drives a
+  follower degenerated by Rv (res_high_po), so Iv = (vctrl + Vsgp - Vgsn) / Rv. The two Vgs
+  terms nearly cancel, so Iv is linear over 0.45 to 1.15 V.
+- Ifix: the same shifter and follower driven from a res_high_po ladder tap (about 0.80 V),
+  degenerated by Rf of the same resistor type. Its follower gate is filtered (250 kOhm, 10 pF,
+  about 64 kHz) to keep the ladder, shifter and ib noise out of the ring.
+
+The tuning ratio f(1.15)/f(0.45), about 1.6, is set by Rv/Rf and the ladder ratio rather than by
+mobility or sheet resistance, and f at fixed `vctrl` moves little with temperature. ib only biases
+the two level shifters, so f depends on it through their Vsg alone: df/f is about 0.07 to 0.09
+times dib/ib (vco bench, `dfdib_pct_per_pct`).
+
+The band code b2 b1 b0 is decoded by static gates to seven thermometer switches. Unit k is on
+while the code is at most 7 - k, so code 0 has all seven on (lowest band) and code 7 none. The
+unit areas grow 1.16 times a step so that each band step is about the same ratio (about 1.15).
+Stage 4 drives two inverters with a weak cross-coupled pair (differential to CMOS), then a
+buffer into `ck`.
+
+The operating point is the ring's symmetric, metastable point, so a simulation must start stage 1
+apart, for example `.ic v(x.ra1)=0 v(x.rb1)={vdd}` for an instance x.
+
+## Divide-by-2
+A TSPC toggle: a three-stage true single-phase flop whose inverting stage-3 output is fed back to
+its data input, followed by one inverter. The rising edge of `ck2` is the flop's fast path (stage
+3 pulls low through its clocked nfet stack, then the inverter). This is the edge that the
+selector switches onto, and the selector's ck retiming stage copies exactly this path. The
+falling edge comes about one stage later and only ends a full-period pulse at the selector. No
+reset is needed, because the toggle runs from any state.
+
+## Spine driver
+Four tapered inverters (an even count, so `out` is in phase with `in`). With about 3 fF at the
+input and 1 pF at the output the fan-out is about 330, taken in stages of about 3.6, 3.6, 4.5
+and 5.7. The last stage is lighter than fan-out 4 because 1 pF alone costs C V^2 f = 2.27 mW at
+700 MHz and 1.8 V against a 3.3 mW budget (a first cut at 3.7 throughout took 3.16 mW). The
+pfet/nfet width ratio is about 2.2, so rise and fall delays match and the duty cycle passes
+through. Widths are totals over the fingers, as are the junction areas.
+
+## Core wiring
+`spice/urbel_core.sp` wires the nine leaves. Its wire loads are estimates for the schematic
+(about 2 fF per 10 um of wire; the receiving gates are in the blocks), and they go block by block
+as each block is drawn and extracted.
