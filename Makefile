@@ -8,9 +8,11 @@ BUILD   := build
 LOGIC   := $(BUILD)/logic
 export TMPDIR := /tmp
 
-RTL_FB  := rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.sv
+RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.sv
+RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
+CTRL_TB  := tb_ctrl_regs tb_ctrl_seq tb_reset
 
-.PHONY: all rtl loop loop-behav unit rtl-test signoff pending test clean
+.PHONY: all rtl loop loop-behav unit rtl-test logic signoff pending test clean
 
 all: rtl
 
@@ -21,9 +23,9 @@ $(LOGIC)/loop_logic.vvp: $(RTL_FB) benches/loop_logic.sv
 	@mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ -s loop_logic $(RTL_FB) benches/loop_logic.sv
 
-$(LOGIC)/loop_behav.vvp: $(RTL_FB) benches/loop_behav.sv
+$(LOGIC)/loop_behav.vvp: $(RTL_FB) benches/loop_logic.sv benches/loop_behav.sv
 	@mkdir -p $(LOGIC)
-	iverilog -g2012 -o $@ -s loop_behav $(RTL_FB) benches/loop_behav.sv
+	iverilog -g2012 -o $@ -s loop_behav $(RTL_FB) benches/loop_logic.sv benches/loop_behav.sv
 
 # whole transistor loop at one corner; the plot is made from that run's waveform
 loop: rtl
@@ -49,8 +51,27 @@ unit:
 rtl-test:
 	@mkdir -p $(LOGIC)
 	iverilog -g2012 -o $(LOGIC)/tb_fbdom.vvp -s tb_fbdom $(RTL_FB) tests/rtl/tb_fbdom.sv
-	vvp -n $(LOGIC)/tb_fbdom.vvp | tee $(LOGIC)/tb_fbdom.log
+	vvp -n $(LOGIC)/tb_fbdom.vvp +dump_dir=$(LOGIC) | tee $(LOGIC)/tb_fbdom.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(LOGIC)/tb_fbdom.log
+	$(PYTHON) tests/rtl/mash_psd.py $(LOGIC)/mash_v8.txt --ratio24 206666945 --octave-db 3 --bin-db 8
+	$(PYTHON) tests/rtl/mash_psd.py $(LOGIC)/mash_v9_4.txt --ratio24 205520896 --bin-db 12
+	$(PYTHON) tests/rtl/mash_psd.py $(LOGIC)/mash_v9_8.txt --ratio24 203423744 --bin-db 12
+	iverilog -g2012 -o $(LOGIC)/tb_ctrl_count.vvp -s tb_ctrl_count rtl/urbel_fbcount.sv tests/rtl/tb_ctrl_count.sv
+	vvp -n $(LOGIC)/tb_ctrl_count.vvp | tee $(LOGIC)/tb_ctrl_count.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(LOGIC)/tb_ctrl_count.log
+	@for t in $(CTRL_TB); do \
+	  iverilog -g2012 -o $(LOGIC)/$$t.vvp -s $$t $(RTL_FB) $(RTL_CTRL) tests/rtl/$$t.sv || exit 1; \
+	  vvp -n $(LOGIC)/$$t.vvp | tee $(LOGIC)/$$t.log; \
+	  grep -Eq '^[0-9]+ passed, 0 failed$$' $(LOGIC)/$$t.log || exit 1; done
+	@grep -q '^reset_unknown_outputs = 0$$' $(LOGIC)/tb_reset.log
+
+# the logic as the flow maps it, timed by OpenSTA at ss_100C_1v60 with a 5 % derate, before layout
+logic:
+	@mkdir -p $(LOGIC)
+	yosys -q -p 'read_verilog -sv $(RTL_FB) $(RTL_CTRL); synth -top urbel_ctrl -flatten; check -assert; select -assert-none t:$$_DLATCH*; tee -q -o $(LOGIC)/urbel_ctrl_stat.txt stat'
+	verilator --lint-only -Wall $(RTL_FB) $(RTL_CTRL) --top-module urbel_ctrl
+	logic/timing.sh $(LOGIC)/timing_fb urbel_fbdom "fb=9.5" $(RTL_FB)
+	logic/timing.sh $(LOGIC)/timing_ctrl urbel_ctrl "clk_ref=20 fb=9.5" $(RTL_FB) $(RTL_CTRL)
 
 signoff: rtl
 	@start=$$(date +%s); \

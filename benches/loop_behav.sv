@@ -17,11 +17,9 @@ module loop_behav #(
 );
     // ---- fb-domain logic, the product RTL
     logic [4:0] ndiv;
-    urbel_fbdom #(.P(P)) u_fb (
-        .fb(fb), .rst_n(rst_n),
-        .fcw_int(5'(FCW_INT)), .fcw_frac(24'(FCW_FRAC)),
-        .nc_int(5'(NC_INT)), .nc_frac(24'(NC_FRAC)),
-        .dssc(1'b1), .ndiv(ndiv), .req(req));
+    loop_logic #(.P(P), .NC_INT(NC_INT), .NC_FRAC(NC_FRAC), .FCW_INT(FCW_INT),
+                 .FCW_FRAC(FCW_FRAC), .MODE(2), .DSSC(1)) u_fb (
+        .fb(fb), .rst_n(rst_n), .ndiv(ndiv), .req(req));
 
     // ---- divider: new length loaded at the edge that starts a cycle, P words deep
     logic [4:0] pipe [0:7];

@@ -1,103 +1,124 @@
-// urbel_tie: time interval error (TIE) accumulator of the discontinuous spread
-// spectrum, fb domain.
-//
-// In lock each fb cycle lasts one reference period, in which the ring gives
-// FCW cycles and the unmodulated carrier N_c cycles; the TIE against the carrier
-// grows by FCW - N_c carrier periods a cycle. The accumulator adds FCW - N_c once
-// an fb cycle (24 fraction bits); when it reaches 1 (one carrier period) it
-// toggles req (a level toggle from a flop: each change asks the output stage for
-// one swallow) and subtracts 1.
-//
-// Alignment with the divider (design review R4): the ratio word sampled on fb
-// edge k reaches ndiv after edge k + NDIV_LAT (urbel_mash's pipeline) and the
-// divider counts it in the fb cycle from edge k + NDIV_LAT + P to the next edge
-// (P: the divider's word-to-count latency). The same word therefore runs through
-// NDIV_LAT + P + 1 flops here, so that the last flop holds it during exactly the
-// cycle the divider counts it, and the accumulator adds it on the edge that ends
-// that cycle: the accumulator after edge j is the TIE at edge j.
-//
-// N_int is clamped to 7..14 as in urbel_mash, so the word counted here is the
-// word the divider counts on average.
-//
-// dssc = 0: no requests; the accumulator is held at 0 and req keeps its level,
-// so enabling dssc starts the TIE count from zero.
-// The accumulator saturates at 0 (FCW < N_c: a swallow can only remove cycles)
-// and just below 2 (FCW - N_c >= 1: at most one request a cycle); the
-// configuration keeps 0 <= FCW - N_c < 1, where neither bound acts.
-//
-// Reset: the delay line holds NDIV_RST.0 (what the divider counts in reset),
-// the accumulator 0, req 0.
-
+// Time interval error accumulator of the swallow requests, aligned with the divider's count.
 `timescale 1ns / 1ps
 
 module urbel_tie #(
-  parameter int          FRAC_W   = 24,
-  parameter int          NDIV_LAT = 3,      // urbel_mash: word to ndiv, fb edges
-  parameter int          P        = 1,      // divider: ndiv to counted cycle, fb edges
-  parameter logic [4:0]  NDIV_RST = 5'd12,
-  parameter logic [4:0]  NINT_MIN = 5'd7,
-  parameter logic [4:0]  NINT_MAX = 5'd14
+  parameter int P = 2                   // the mmd's word-to-count latency, fb edges
 ) (
-  input  logic              fb,
-  input  logic              rst_n,
-  input  logic [4:0]        fcw_int,
-  input  logic [FRAC_W-1:0] fcw_frac,
-  input  logic [4:0]        nc_int,
-  input  logic [FRAC_W-1:0] nc_frac,
-  input  logic              dssc,
-  output logic              req
+  input  logic               fb,
+  input  logic               rst_n,
+  input  logic [28:0]        word,      // what the MASH is given this cycle, 5.24
+  input  logic [28:0]        carrier,   // N_c, 5.24
+  input  logic [1:0]         dir,       // triangle direction of the word: 01 up, 11 down, 00 flat
+  input  logic signed [24:0] lag,
+  input  logic               dssc,
+  output logic               req
 );
 
-  localparam int DEPTH = NDIV_LAT + P + 1;
-  localparam int W     = 5 + FRAC_W;        // unsigned ratio word 5.FRAC_W
-  localparam int SW    = W + 2;             // signed working width
-  localparam int AW    = 1 + FRAC_W;        // accumulator 1.FRAC_W, in [0, 2)
+  localparam int W = 32;                // signed, 24 fraction bits: +-128 carrier periods
+  localparam logic signed [W-1:0] ONE = W'(1) <<< 24;
 
-  logic [4:0] nint_c;
-  always_comb begin
-    if (fcw_int < NINT_MIN)      nint_c = NINT_MIN;
-    else if (fcw_int > NINT_MAX) nint_c = NINT_MAX;
-    else                         nint_c = fcw_int;
-  end
+  // A word given to the MASH after edge k reaches ndiv after edge k + 4 and is counted from edge
+  // k + 4 + P to k + 5 + P. Its difference from the carrier enters v at edge k + 4 + P and a
+  // request it completes toggles req at edge k + 5 + P, the end of the counted cycle.
+  // v holds TIE - dir*lag - 1, so a request is due exactly when v >= 0.
 
-  // ratio word delay line: dl[DEPTH-1] is the word the divider counts now
-  logic [W-1:0] dl [DEPTH];
+  // LAG TERMS
+  logic signed [W-1:0] lag_w, lag_p, lag_n, lag_p2, lag_n2, clear_up, clear_down;
+  assign lag_w = {{(W-25){lag[24]}}, lag};
 
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < DEPTH; i++) dl[i] <= {NDIV_RST, {FRAC_W{1'b0}}};
+      {lag_p, lag_n, lag_p2, lag_n2} <= '0;
+      clear_up   <= -ONE;
+      clear_down <= -ONE;
     end else begin
-      dl[0] <= {nint_c, fcw_frac};
-      for (int i = 1; i < DEPTH; i++) dl[i] <= dl[i-1];
+      lag_p      <= lag_w;
+      lag_n      <= -lag_w;
+      lag_p2     <= lag_w <<< 1;
+      lag_n2     <= -(lag_w <<< 1);
+      clear_up   <= -ONE - lag_w;
+      clear_down <= -ONE + lag_w;
     end
   end
 
-  // FCW - N_c of the counted word, and the accumulator's next value
-  localparam logic signed [SW-1:0] ONE  = SW'(1) <<< FRAC_W;
-  localparam logic signed [SW-1:0] AMAX = (SW'(1) <<< AW) - SW'(1);
+  // DIFFERENCE AND DIRECTION CHANGE
+  logic signed [W-1:0] diff_a, lag_change_a, step_b;
+  logic [1:0]          dir_a, dir_b;
+  logic signed [W-1:0] lag_change;
 
-  logic [AW-1:0]          acc;
-  logic signed [SW-1:0]   diff, sum, nxt;
-  logic                   hit;
+  // dir*lag of the previous word minus that of this word
+  always_comb begin
+    case ({dir_a, dir})
+      4'b0001: lag_change = lag_n;
+      4'b0011: lag_change = lag_p;
+      4'b0100: lag_change = lag_p;
+      4'b0111: lag_change = lag_p2;
+      4'b1100: lag_change = lag_n;
+      4'b1101: lag_change = lag_n2;
+      default: lag_change = '0;
+    endcase
+  end
+
+  // DIVIDER LATENCY
+  // Stage 0 also forms step - 1, so the accumulator picks one of two addends by its sign alone.
+  logic signed [W-1:0] step_line [P+1];
+  logic signed [W-1:0] step_minus_line [P+1];
+  logic [1:0]          dir_line [P+1];
+
+  always_ff @(posedge fb or negedge rst_n) begin
+    if (!rst_n) begin
+      {diff_a, lag_change_a, step_b} <= '0;
+      {dir_a, dir_b} <= '0;
+      for (int i = 0; i <= P; i++) begin
+        step_line[i]       <= '0;
+        step_minus_line[i] <= -ONE;
+        dir_line[i]        <= '0;
+      end
+    end else begin
+      diff_a             <= $signed(W'(word)) - $signed(W'(carrier));
+      lag_change_a       <= lag_change;
+      dir_a              <= dir;
+      step_b             <= diff_a + lag_change_a;
+      dir_b              <= dir_a;
+      step_line[0]       <= step_b;
+      step_minus_line[0] <= step_b - ONE;
+      dir_line[0]        <= dir_b;
+      for (int i = 1; i <= P; i++) begin
+        step_line[i]       <= step_line[i-1];
+        step_minus_line[i] <= step_minus_line[i-1];
+        dir_line[i]        <= dir_line[i-1];
+      end
+    end
+  end
+
+  // ACCUMULATOR
+  logic signed [W-1:0] v, addend, v_clear;
+  logic                hit, hold;
+
+  assign hit    = ~v[W-1];
+  assign addend = hit ? step_minus_line[P] : step_line[P];
+
+  // Beyond +-64 periods the accumulator holds rather than wraps (dssc left on in integer mode
+  // with a fractional carrier drifts there).
+  assign hold = (v[W-1] & ~v[W-2] & addend[W-1]) | (~v[W-1] & v[W-2] & ~addend[W-1]);
 
   always_comb begin
-    diff = $signed({2'b00, dl[DEPTH-1]}) - $signed({2'b00, nc_int, nc_frac});
-    sum  = $signed({{(SW-AW){1'b0}}, acc}) + diff;
-    hit  = (sum >= ONE);
-    nxt  = hit ? sum - ONE : sum;
-    if (nxt < 0)         nxt = '0;
-    else if (nxt > AMAX) nxt = AMAX;
+    case (dir_line[P])
+      2'b01:   v_clear = clear_up;
+      2'b11:   v_clear = clear_down;
+      default: v_clear = -ONE;
+    endcase
   end
 
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
-      acc <= '0;
+      v   <= -ONE;
       req <= 1'b0;
     end else if (!dssc) begin
-      acc <= '0;
+      v   <= v_clear;
     end else begin
-      acc <= nxt[AW-1:0];
-      if (hit) req <= ~req;
+      if (!hold) v <= v + addend;
+      req <= req ^ hit;
     end
   end
 
