@@ -8,9 +8,9 @@ crossings finds the times at which a signal crosses a threshold, by linear
 interpolation between the two samples either side.
 
 Every failure raises MeasError with a message that names the file, column or line:
-a missing file, a missing column, a line that is not numbers, time that steps
-backwards, or a signal that never crosses. Nothing returns zero or an empty result
-in place of a measurement.
+a missing file, a missing column, a line that is not numbers, a NaN or infinite value,
+time that steps backwards, or a signal that never crosses. Nothing returns zero or an
+empty result in place of a measurement.
 """
 
 import math
@@ -21,6 +21,32 @@ import numpy as np
 
 class MeasError(ValueError):
     """A measurement that cannot be made from its input."""
+
+
+def finite_array(values, what):
+    """values as a 1-D float array, or MeasError if any is not a finite number."""
+    try:
+        a = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasError(f"{what}: not numbers") from None
+    if a.ndim != 1:
+        raise MeasError(f"{what}: a list of numbers is needed, not shape {a.shape}")
+    bad = ~np.isfinite(a)
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise MeasError(f"{what}: value {k} is {a[k]!r}, not finite")
+    return a
+
+
+def finite_value(value, what):
+    """value as a float, or MeasError if it is not a finite number."""
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise MeasError(f"{what}: {value!r} is not a number") from None
+    if not math.isfinite(x):
+        raise MeasError(f"{what}: {x!r} is not finite")
+    return x
 
 
 class Wave:
@@ -97,13 +123,14 @@ def crossings(t, v, threshold, edge="rise", name="signal"):
     followed by a high one, a falling crossing the reverse; the crossing time is
     where the straight line between the two samples meets the threshold. edge is
     "rise", "fall" or "both". Returns a sorted numpy array. Raises MeasError when the
-    signal has no crossing of the kind asked for.
+    signal has no crossing of the kind asked for, or holds a value that is not finite.
     """
     if edge not in ("rise", "fall", "both"):
         raise MeasError(f"edge must be 'rise', 'fall' or 'both', not {edge!r}")
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+    t = finite_array(t, f"{name}: time")
+    v = finite_array(v, f"{name}: value")
+    threshold = finite_value(threshold, f"{name}: threshold")
+    if t.shape != v.shape or t.size < 2:
         raise MeasError(f"{name}: time and value must be equal 1-D arrays of 2 or more points")
     if np.any(np.diff(t) < 0):
         raise MeasError(f"{name}: time steps backwards")

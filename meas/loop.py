@@ -2,21 +2,24 @@
 
 Each function states its definition. Windows are in seconds; an edge belongs to
 [t0, t1] when t0 <= t <= t1. Every function raises MeasError when its window holds
-too few edges to measure, rather than returning zero.
+too few edges to measure, rather than returning zero, and when any input, inside the
+window or not, is NaN or infinite (design review, finding V11).
 """
 
 from collections import namedtuple
 
 import numpy as np
 
-from .edges import MeasError
+from .edges import MeasError, finite_array, finite_value
 
 
 def _window(edges, t0, t1, what, least=1):
     """Sorted edges with t0 <= t <= t1; at least `least` of them, or MeasError."""
+    t0 = finite_value(t0, f"{what}: window start")
+    t1 = finite_value(t1, f"{what}: window end")
     if not t1 > t0:
         raise MeasError(f"{what}: empty window [{t0:.6e}, {t1:.6e}]")
-    e = np.sort(np.asarray(edges, dtype=float))
+    e = np.sort(finite_array(edges, what))
     w = e[(e >= t0) & (e <= t1)]
     if w.size < least:
         raise MeasError(
@@ -46,6 +49,7 @@ def freq_error_ppm(ring_edges, t0, t1, f_target):
     through the loop) averages out, where the first-to-last estimate takes the full
     noise of two edges (design review, finding R11).
     """
+    f_target = finite_value(f_target, "target frequency")
     if not f_target > 0:
         raise MeasError(f"target frequency must be positive, not {f_target!r}")
     return (1.0 / (ls_period(ring_edges, t0, t1) * f_target) - 1.0) * 1e6
@@ -58,6 +62,7 @@ def first_last_freq_error_ppm(ring_edges, t0, t1, f_target):
     comparison only: with MASH noise on the edges it reads tens of ppm on a perfect
     lock (design review, finding R11).
     """
+    f_target = finite_value(f_target, "target frequency")
     if not f_target > 0:
         raise MeasError(f"target frequency must be positive, not {f_target!r}")
     t = _window(ring_edges, t0, t1, "first-to-last period", least=2)
@@ -73,7 +78,7 @@ def phase_errors(ref_edges, fb_edges, t0, t1):
     (t_ref, t_fb - t_ref) as two arrays.
     """
     r = _window(ref_edges, t0, t1, "phase error, reference edges")
-    fb = np.sort(np.asarray(fb_edges, dtype=float))
+    fb = np.sort(finite_array(fb_edges, "phase error, fb edges"))
     if fb.size == 0:
         raise MeasError("phase error: no fb edges")
     j = np.clip(np.searchsorted(fb, r), 1, max(fb.size - 1, 1))
@@ -100,6 +105,7 @@ def tie(out_edges, t0, t1, f_carrier):
     k counts from the first edge in the window (k = 0 there); the constant offset
     t_0 is removed, so the first value is 0. Returns (t_k, tie_k).
     """
+    f_carrier = finite_value(f_carrier, "carrier frequency")
     if not f_carrier > 0:
         raise MeasError(f"carrier frequency must be positive, not {f_carrier!r}")
     t = _window(out_edges, t0, t1, "TIE", least=2)
@@ -125,9 +131,10 @@ def swallow_events(out_edges, ring_period):
     and is placed at its ending edge t_end, which lies after the swallowed edge and so
     after the request that asked for it.
     """
+    ring_period = finite_value(ring_period, "ring period")
     if not ring_period > 0:
         raise MeasError(f"ring period must be positive, not {ring_period!r}")
-    e = np.sort(np.asarray(out_edges, dtype=float))
+    e = np.sort(finite_array(out_edges, "swallows, OUT edges"))
     if e.size < 2:
         raise MeasError(f"swallows: {e.size} OUT edges, need at least 2")
     p = np.diff(e)
@@ -169,7 +176,7 @@ def swallow_count(out_edges, req_toggles, t0, t1, ring_period):
     Returns SwallowCount(t0', t1', R, S, miscount).
     """
     _window(out_edges, t0, t1, "swallow count, OUT edges", least=2)
-    req = np.sort(np.asarray(req_toggles, dtype=float))
+    req = np.sort(finite_array(req_toggles, "swallow count, request toggles"))
     inside = req[(req >= t0) & (req <= t1)]
     if inside.size == 0:
         a, b, r = t0, t1, 0

@@ -20,9 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import (  # noqa: E402
-    MeasError, crossings, first_last_freq_error_ppm, freq_error_ppm, phase_errors,
-    phase_window_ns, read_wrdata, swallow_count, swallow_miscount, swallows, tie_pp_ns,
-    wave_edges,
+    MeasError, crossings, first_last_freq_error_ppm, freq_error_ppm, ls_period, phase_errors,
+    phase_window_ns, read_wrdata, swallow_count, swallow_events, swallow_miscount, swallows,
+    tie, tie_pp_ns, wave_edges,
 )
 
 CASES = ROOT / "tests" / "cases"
@@ -541,3 +541,95 @@ def test_post_fails_on_short_run(run_folder, tmp_path):
     (tmp_path / "loop_wave.txt").write_text("".join(lines[: len(lines) * 3 // 4]))
     p = run_post(tmp_path)
     assert p.returncode != 0 and "before tstop" in p.stderr
+
+
+# ---------------------------------------------------------------- non-finite input (V11)
+
+def v11_inputs():
+    """Clean inputs on which every measurement below succeeds: ring, fb, ref, OUT, req."""
+    ring, out, toggles, _ = dssc_train(4e-6)
+    ref = train(50e6, 4e-6)
+    fb = ref + 0.2 * NS
+    return {"ring": ring, "ref": ref, "fb": fb, "out": out, "req": toggles}
+
+
+V11_CALLS = {
+    "freq_error_ppm": lambda d: freq_error_ppm(d["ring"], 1e-6, 3e-6, F_RING),
+    "first_last_freq_error_ppm": lambda d: first_last_freq_error_ppm(d["ring"], 1e-6, 3e-6, F_RING),
+    "ls_period": lambda d: ls_period(d["ring"], 1e-6, 3e-6),
+    "phase_errors": lambda d: phase_errors(d["ref"], d["fb"], 1e-6, 3e-6),
+    "phase_window_ns": lambda d: phase_window_ns(d["ref"], d["fb"], 1e-6, 3e-6),
+    "tie": lambda d: tie(d["out"], 1e-6, 3e-6, F_C),
+    "tie_pp_ns": lambda d: tie_pp_ns(d["out"], 1e-6, 3e-6, F_C),
+    "swallow_events": lambda d: swallow_events(d["out"], T_RING),
+    "swallows": lambda d: swallows(d["out"], 1e-6, 3e-6, T_RING),
+    "swallow_count": lambda d: swallow_count(d["out"], d["req"], 1e-6, 3e-6, T_RING),
+    "swallow_miscount": lambda d: swallow_miscount(d["out"], d["req"], 1e-6, 3e-6, T_RING),
+}
+
+V11_ARRAYS = {
+    "freq_error_ppm": ["ring"], "first_last_freq_error_ppm": ["ring"], "ls_period": ["ring"],
+    "phase_errors": ["ref", "fb"], "phase_window_ns": ["ref", "fb"],
+    "tie": ["out"], "tie_pp_ns": ["out"], "swallow_events": ["out"], "swallows": ["out"],
+    "swallow_count": ["out", "req"], "swallow_miscount": ["out", "req"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(V11_CALLS))
+def test_v11_clean_input_measures(name):
+    V11_CALLS[name](v11_inputs())
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+@pytest.mark.parametrize("where", ["inside", "outside"])
+@pytest.mark.parametrize("name", sorted(V11_CALLS))
+def test_v11_non_finite_edge_fails(name, where, bad):
+    # one edge replaced, inside the [1, 3] us window or before it; the review's case read
+    # -1202.84 ppm, 19.8 ns and 1 swallow from a NaN edge
+    for key in V11_ARRAYS[name]:
+        d = v11_inputs()
+        a = d[key].copy()
+        a[int(np.searchsorted(a, 2e-6 if where == "inside" else 0.5e-6))] = bad
+        d[key] = a
+        with pytest.raises(MeasError, match="not finite"):
+            V11_CALLS[name](d)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_v11_non_finite_window_or_frequency_fails(bad):
+    d = v11_inputs()
+    with pytest.raises(MeasError, match="not finite"):
+        freq_error_ppm(d["ring"], bad, 3e-6, F_RING)
+    with pytest.raises(MeasError, match="not finite"):
+        freq_error_ppm(d["ring"], 1e-6, bad, F_RING)
+    with pytest.raises(MeasError, match="not finite"):
+        freq_error_ppm(d["ring"], 1e-6, 3e-6, bad)
+    with pytest.raises(MeasError, match="not finite"):
+        first_last_freq_error_ppm(d["ring"], 1e-6, 3e-6, bad)
+    with pytest.raises(MeasError, match="not finite"):
+        phase_window_ns(d["ref"], d["fb"], 1e-6, bad)
+    with pytest.raises(MeasError, match="not finite"):
+        tie_pp_ns(d["out"], 1e-6, 3e-6, bad)
+    with pytest.raises(MeasError, match="not finite"):
+        swallows(d["out"], 1e-6, 3e-6, bad)
+    with pytest.raises(MeasError, match="not finite"):
+        swallow_miscount(d["out"], d["req"], 1e-6, 3e-6, bad)
+
+
+def test_v11_garbled_edges_fail():
+    with pytest.raises(MeasError, match="not numbers"):
+        freq_error_ppm(["1e-9", "two", "3e-9"], 0, 1, F_RING)
+    with pytest.raises(MeasError, match="list of numbers"):
+        phase_window_ns(REF, np.zeros((3, 3)), 0, 1)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_v11_crossings_non_finite_fail(bad):
+    t = np.linspace(0, 1, 11)
+    v = t * 1.8
+    with pytest.raises(MeasError, match="not finite"):
+        crossings(t, np.where(t == 0.5, bad, v), 0.9, "rise")
+    with pytest.raises(MeasError, match="not finite"):
+        crossings(np.where(t == 0.2, bad, t), v, 0.9, "rise")
+    with pytest.raises(MeasError, match="not finite"):
+        crossings(t, v, bad, "rise")
