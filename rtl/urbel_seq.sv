@@ -238,7 +238,7 @@ module urbel_seq (
         dssc_allow   <= 1'b0;
         hold         <= 1'b1;
         mode         <= 2'd0;
-        int_cfg      <= integer_mode || nc_frac == 24'd0;
+        int_cfg      <= integer_mode;
         nint_cfg     <= nc_int;
         nfrac_cfg    <= nc_frac;
         ns           <= nc_int + 5'd1;

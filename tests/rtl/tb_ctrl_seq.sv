@@ -361,7 +361,7 @@ module tb_ctrl_seq;
     wait_for("lock", 5000, cycles);
     $display("hop to 400 MHz: lock after %.2f us, band %0d", cycles * TREF / 1000.0, band);
     check(lock && cycles * TREF <= 60000.0, $sformatf("hop to 400 MHz: lock after %0d cycles", cycles));
-    check(mode_moves == 0, "zero fraction ran the modulator");
+    check(mode_moves == 2, $sformatf("zero fraction without integer mode: %0d mode changes, expected 2", mode_moves));
     check_band(8.0, 1'b0);
     write(A_CARRIER, carrier_word(14.0));
     wait_for("lock", 5000, cycles);
@@ -394,7 +394,7 @@ module tb_ctrl_seq;
       real n_c;
       n_c = 7.6 + k * 0.8 + 0.013;
       if (n_c > 14.0) n_c = 14.0;
-      start_case(n_c, 700, 4'b0011, $sformatf("%.1f MHz", n_c * 50.0), n_c != $floor(n_c));
+      start_case(n_c, 700, 4'b0011, $sformatf("%.1f MHz", n_c * 50.0), 1'b1);
     end
 
     // INTEGER MODE: the fraction ignored, ndiv steady

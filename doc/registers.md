@@ -101,7 +101,8 @@ A hop goes straight to SCAN. Every band or tap change is followed by a hold sett
 cycles (1 us), then a count window of 128 REF cycles. The fb domain runs in mode 0 with
 ndiv = N_s = N_int + 1 throughout the search. At N_s the carrier counts under 128, so fb stays
 under 1.5 f_ref at VHI, also on the band above the candidate, for bands up to 1.5 wide. Integer
-mode is taken at the start of each search, from CTRL[3] or a zero fraction.
+mode is taken at the start of each search from CTRL[3] alone. A carrier with a zero fraction
+runs the modulator like any other, because the triangle must be able to spread it.
 
 From release until lock the fb domain runs the first-order accumulator on N_c (mode 1), so fb is
 never far from REF. Only then does the MASH run (mode 2), and lock, oen, spread and dssc rise
