@@ -85,7 +85,12 @@ module urbel_ctrl #(
 
   logic req_fb;
 
-  urbel_fbdom #(.P(P)) u_fbdom (
+  // The retimed request reaches the selector a REF cycle and a few ck cycles after its toggle,
+  // so the accumulator is aligned two cycles ahead of the word the divider counts. In the loop
+  // model (tt fits, 600 MHz, 7 %) MTIE is 4.85, 3.58 and 3.42 ns for a lead of 0, 1 and 2.
+  localparam int REQ_LEAD = 2;
+
+  urbel_fbdom #(.P(P - REQ_LEAD)) u_fbdom (
     .fb, .rst_n,
     .nc_int(nc_int_fb), .nc_frac(nc_frac_fb), .mode,
     .spread(spread_fb), .tri_step(tri_step_fb), .tri_half(tri_half_fb),
