@@ -1,32 +1,220 @@
-Design review: cases that held for the plan
-============================================
+Design review
+=============
 
-Cases found in a second reading of the plan and the specification (no simulation was made for
-them then). Each entry says what fails, where the project carries the rule, and what shows it.
+This is the project's one review table. It holds the findings of the plan's review (R1 to R14),
+the two cases of the second reading of the plan (S1, S2), the review of the first transistor
+loop (V1 to V13) and the review of the plan's changes after it (P1 to P5). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+A row whose test or run is not built says so, and the item stands on the pending list.
 
-1. A fractional carrier acquired and flagged at the integer ratio
-------------------------------------------------------------------
+Severity: *high* breaks a binding row or the loop itself, *medium* costs margin or a figure's
+meaning, *low* is a matter of record or style.
 
-If the modulator is held until lock with ndiv fixed at N_int, the loop settles at
-N_int x 50 MHz, not at the carrier: at 475 MHz (N = 9.5) it locks at 450 MHz, fb equals REF,
-lock is flagged and oen rises with OUT 5 % low; only then does the MASH move the ring. Hop
-settling and the lock flag are timed apart, so both rows could pass while lock was flagged
-5 % away. At 399 MHz (N = 7.98) the loop is sent to 350 MHz, below a band that stops at
-380 MHz, and lock never comes.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
 
-Rule for the sequencer (not built yet; listed in the pending list as ``lock-before-fraction``):
-from release until lock, ndiv comes from a first-order accumulator on N_int / N_int + 1 (so fb is
-never far from REF), then the MASH runs, and lock and oen rise only after the loop has settled
-with the MASH acting. The fb-domain logic as built already runs the MASH from reset release,
-with no hold, so the transistor loop bench acquires the fractional ratio itself.
-
-2. The swallow-pulse bench must include the ring's duty error
--------------------------------------------------------------
-
-The swallow-pulse budget takes 53 ps from the half period for the ring's duty error of up to
-+-4 %. An output-stage bench driven by a 50 % clock would not see it: with 120 ps of skew and
-mismatch in div2 and sel, a 50 % ck gives 547 ps (41 %, a pass) where a 46 % ring gives 494 ps
-(37 %, a miss). Rule: the oscillator bench reports ck's duty at every corner (it prints
-``duty_err_pct``), and the output-stage bench drives ck at both duty extremes (46 % and 54 % until
-the measured figure with mismatch replaces them) and keeps the worst pulse. The output-stage
-sign-off bench is not built yet; the rule stands on the pending list as ``out-bench-duty``.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - fb's shortest cycle is 10.5 ns at 380 MHz, so a 20 ns constraint lets failing fb paths pass
+     - high
+     - fb domain constrained at 9.5 ns; search counts at N_int + 1 so fb stays under 1.5 f_ref;
+       ndiv straight from flops
+     - ``make logic``: OpenSTA at ss_100C_1v60 with 5 % derate, fb at 9.5 ns (before layout);
+       the routed ``pnr_setup`` row is not built yet (pending)
+   * - R2
+     - ndiv changes inside the divider's sampling window and a half-changed word miscounts
+     - high
+     - mmd latches the word in two banks on its own edges; the logic changes the word 1 to 3 ns
+       after fb, inside the stated setup window
+     - ``benches/mmd.sp`` sweeps the change time; ``fit_blocks.py`` measures p on transistors at
+       every corner in the model bench
+   * - R3
+     - fb counted in the REF domain counts the beat of fb against REF
+     - high
+     - fb-clocked counter with a REF window through two fb flops, read back with an
+       acknowledge; the lock detector reuses it
+     - ``tests/rtl/tb_ctrl_count.sv``: fb 0.5 to 2 times REF at swept phase with jitter, every
+       count within 1 (logic bench)
+   * - R4
+     - the TIE accumulator runs ahead of the divider by the divider's latency
+     - high
+     - the accumulator takes the word through the same pipeline as ndiv, plus two cycles of
+       lead for the request's REF retiming
+     - model bench prints ``mtie_p_minus_ns`` and ``mtie_p_plus_ns`` beside ``mtie_ns``;
+       ``tb_fbdom`` checks req against an exact TIE model every cycle for P = 1 and 2
+   * - R5
+     - MASH noise, requests launched from fb and loop lag add about 1.5 ns of MTIE
+     - high
+     - requests retimed onto REF; lag term from the triangle's direction and the loop gain
+     - model bench prints MTIE with the lag term off and the dither off
+       (``mtie_nolag_ns``, ``mtie_nodither_ns``); ``tb_ctrl_seq`` counts requests one for one
+       across the crossing
+   * - R6
+     - gate-driven starving moves the tuning law with corner; hold taps span less than a band
+       step
+     - high
+     - V-to-I with res_high_po degeneration, ladder taps 0.45/0.80/1.15 V, band chosen for
+       [f_c, 1.07 f_c] with margin
+     - vco bench at three corners (``band_overlap``, ``vco.gain_ratio_max``); the model's hop
+       set crosses band edges; ``tb_ctrl_seq`` sweeps carriers 380 to 700 MHz
+   * - R7
+     - with no fb the fb-domain flops stay unknown and a count waits forever
+     - high
+     - asynchronous reset to a legal ratio, release through two fb flops; codes below 4 read
+       as 4; watchdog sets cal_fail
+     - ``tests/rtl/tb_reset.sv`` (row ``logic_reset``); ``tb_ctrl_seq`` cases with fb absent
+       and a dead pump; model logic cases
+   * - R8
+     - locked cold then heated, the beta-multiplier currents move f by 35 %
+     - medium
+     - V/R biasing of ring and pump
+     - stretch row ``drift_hold`` in the model bench, from the fits' ring temperature
+       coefficient
+   * - R9
+     - spread stopped at its peak or changed mid-triangle steps FCW by 7 %
+     - high
+     - start, stop and depth changes act only at a triangle minimum; band always chosen for 7 %
+     - ``tb_fbdom`` (stop mid-rise, words written mid-triangle); ``tb_ctrl_seq`` (depth change
+       in lock); model logic cases (spread on, off and depth change)
+   * - R10
+     - the ring's fixed share carries bias noise; the sampling delay costs 7 degrees
+     - medium
+     - bias gate filter, V/R pump current, filter sized with the delay
+     - model bench: bandwidth and phase margin with the delay, jitter by source including the
+       bias block
+   * - R11
+     - first-to-last frequency error over 1 us reads about 96 ppm rms on a perfect lock
+     - high
+     - least-squares slope of edge time against index; integer mode for the corner runs
+     - ``tests/test_meas.py``; its 1 us case is a listed miss (``r11-case-1us``)
+   * - R12
+     - oen gates OUT directly (runts); two toggles 5 ck cycles apart lose one
+     - high
+     - oen through two ck flops acting while ck and ck2 are low; requests retimed onto REF come
+       at least one REF period apart, so a one-deep pending flag serves
+     - the loop bench's ``swallow_miscount``; the output-stage bench is not built yet (pending)
+   * - R13
+     - vctrl at the rail drives the mmd past its top frequency and the loop latches
+     - high
+     - pump clamp; mmd counts to the ring's top frequency at the fast corner; on loss of lock
+       spread stops, oen falls, hold at VMID, search again
+     - ``benches/mmd.sp`` top-frequency case; ``tb_ctrl_seq`` loss of lock at the rail and
+       relock; model logic case with vctrl kicked to the rail
+   * - R14
+     - transistor runs do not fit CI
+     - medium
+     - ms per step measured first; corners in parallel; each run's wall time printed
+     - ``tools/bench_times.py`` prints every bench's wall time in CI
+   * - S1
+     - a fractional carrier acquired at the integer ratio locks 5 % off, or below the band
+     - high
+     - from release the first-order accumulator runs, then the MASH, and lock and oen rise only
+       after the counts agree with the MASH acting
+     - ``tb_ctrl_seq`` checks the state order and the fb-domain modes 1 then 2
+   * - S2
+     - a swallow-pulse bench driven at 50 % duty misses the ring's duty error
+     - medium
+     - the output-stage bench drives ck at both duty extremes and keeps the worst pulse
+     - not built yet: the output-stage bench (pending ``out-bench-duty``)
+   * - V1
+     - the starving reference's flicker puts about 47 ps rms on the loop against 12
+     - high
+     - rework of the ring's bias chain at L of 1 um or more (the ring's next revision)
+     - model bench ``jitter_int_ps`` by source at every corner; not met (pending
+       ``jitter_int``)
+   * - V2
+     - no band margin for extraction; the vco bench used an ideal ib and a light ck load
+     - high
+     - vco bench takes ib from the bias block and loads ck with the mmd, div2 and sel inputs;
+       the drawn ring comes with its extraction factor
+     - vco bench at three corners; the extracted ring is not drawn yet (pending ``layout``)
+   * - V3
+     - 997 MOSFETs make the whole loop too slow for CI
+     - high
+     - lean mmd and sel
+     - MOSFET counts and ms per step of a 20 ns whole-loop run in the README
+   * - V4
+     - the mmd's word banks are dynamic and hold a whole fb cycle
+     - medium
+     - static flops for the word banks and extension flops
+     - ``benches/mmd.sp`` case at ff, 125 C, 1.71 V, 380 MHz, N = 11, with mismatch
+   * - V5
+     - the selector's record disagrees with the committed circuit at slow
+     - medium
+     - rerun the selector's block deck at slow, 749 MHz, 46 % and 54 % duty
+     - ``benches/out_dev.sp`` at slow; result in the failures note
+   * - V6
+     - the MASH stays fractional after the fraction goes to zero, a 25 MHz limit cycle
+     - high
+     - clear the MASH only on entry into integer mode and reload its odd seed
+     - ``tb_fbdom``: ndiv = N_int from the third edge after entry, also near a triangle peak
+   * - V7
+     - the TIE path misses 9.5 ns by 17 ns at ss_100C_1v60
+     - high
+     - the register holds TIE less the lag less one period, so the decision is a sign bit and
+       both addends are registered; mapped with Yosys's own adders
+     - ``make logic``: fb setup slack at ss_100C_1v60 with 5 % derate, before layout
+   * - V8
+     - the fb-domain bench cannot see the noise shaping
+     - high
+     - PSD of ndiv - N against \|1 - z^-1\|^6/(12 f_ref), every octave within 3 dB from
+       10 kHz to 10 MHz
+     - logic bench (``mash_psd.py`` on ``tb_fbdom``'s record); the logic fault drops the third
+       stage and must fail it
+   * - V9
+     - idle tones at fractions 0.25 and 0.125
+     - medium
+     - odd seed in the first accumulator, reloaded at every clear
+     - logic bench: highest bin within 12 dB of the shape at 0.25 and 0.125
+   * - V10
+     - the TIE accumulator counts reset words and loses negative TIE
+     - medium
+     - signed accumulator, cleared when dssc rises; dssc only in lock
+     - ``tb_fbdom`` V10 case; ``tb_ctrl_seq`` spread and dssc monitor
+   * - V11
+     - measurements accept NaN and return a figure
+     - medium
+     - every measurement rejects non-finite input with ``MeasError``
+     - ``tests/test_meas.py``, ``tests/test_step.py``, ``model/tests/test_measure.cpp``
+   * - V12
+     - headers, two documentation folders, a split review table, scratch decks beside benches
+     - low
+     - no headers on netlists (notes in ``doc/notes.md``), one ``doc/`` folder, this table,
+       scratch decks removed
+     - reading
+   * - V13
+     - the loop bench's arguments are written twice
+     - low
+     - one place for each bench's arguments
+     - reading
+   * - P1
+     - a MASH clear on a zero fraction fires at every triangle minimum and walks TIE
+     - high
+     - no clear on a zero fraction; the accumulator sums exactly the word the MASH sees
+     - ``tb_fbdom``: 600 MHz, 7 %, 20 triangle periods, \|sum(ndiv - FCW)\| within 2
+   * - P2
+     - registering FCW - N_c does not shorten the carry chain
+     - high
+     - Yosys's own adders (``-noabc``) and registered addends; no segment split was needed
+     - ``make logic`` slack; ``pnr_setup`` not built yet (pending)
+   * - P3
+     - the V-to-I's input cannot keep 0.3 V of overdrive at 1.71 V
+     - medium
+     - the Vov rule on the mirrors only; the V-to-I at L of 1 um with area (the ring's next
+       revision)
+     - vco bench ``gain_ratio_max`` at the corners
+   * - P4
+     - the MOSFET caps do not add up
+     - medium
+     - mmd at most 200, sel at most 150, whole loop at most 650
+     - MOSFET counts and ms per step in the README
+   * - P5
+     - the extraction factor compresses the bank, not only the top band
+     - high
+     - bank units sized with the extracted load (the ring's next revision)
+     - vco rows on the extracted ring (not drawn yet, pending ``layout``)
