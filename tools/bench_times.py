@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Print the wall time of each bench run under a sign-off output folder.
 
-A run's wall time is read from its folder: from the deck that signoff wrote (run.sp) to the
-last write of the run's log (run.log). It reports times only; it judges nothing.
+A run's wall time is read from its folder: from the deck that signoff wrote (run.sp, or
+command.log.cmd for a command bench) to the last write of the run's log (run.log or
+command.log). It reports times only; it judges nothing.
 """
 import os
 import sys
@@ -21,9 +22,11 @@ def main(argv):
             continue
         for run in sorted(os.listdir(bdir)):
             rdir = os.path.join(bdir, run)
-            deck, log = os.path.join(rdir, "run.sp"), os.path.join(rdir, "run.log")
-            if os.path.isfile(deck) and os.path.isfile(log):
-                rows.append((bench, run, os.path.getmtime(log) - os.path.getmtime(deck)))
+            for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+                deck, log = os.path.join(rdir, start), os.path.join(rdir, end)
+                if os.path.isfile(deck) and os.path.isfile(log):
+                    rows.append((bench, run, os.path.getmtime(log) - os.path.getmtime(deck)))
+                    break
     if not rows:
         sys.exit(f"bench_times: no bench runs under {spec}")
     for bench, run, secs in rows:

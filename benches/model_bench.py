@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Model and agree benches: fit the blocks at the corner, run the loop model, and for agree the
+corner's whole transistor loop on the same stimulus.
+
+In signoff it runs as a command bench with every block in its cell list, so $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST hold the corner's models and the cells; outside signoff, --corner builds both.
+Figures go to stdout as name = number; everything else goes to stderr.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.edges import MeasError, crossings, read_wrdata  # noqa: E402
+from meas.step import agree_figures  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "urbel_model"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+SPREAD_ARGS = ["--carrier", "600e6", "--spread", "7", "--fmod", "50e3", "--dssc", "on"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def run(cmd, log, cwd=ROOT):
+    start = time.time()
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT).returncode
+    say(f"model bench: {Path(cmd[1] if cmd[0] == 'python3' else cmd[0]).name} "
+        f"took {time.time() - start:.0f} s (exit {rc})")
+    return rc
+
+
+def figures_of(text):
+    values = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            values[m.group(1)] = m.group(2)
+    return values
+
+
+def fit(out, corner_args):
+    for script in ("fit_blocks.py", "fit_noise.py"):
+        log = out / f"{Path(script).stem}.log"
+        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args, log):
+            say(log.read_text()[-3000:])
+            raise BenchError(f"{script} failed, see {log}")
+    params = []
+    for name in ("params_blocks.txt", "params_noise.txt"):
+        path = out / name
+        if not path.is_file():
+            raise BenchError(f"the fits wrote no {path}")
+        params += ["--params", str(path)]
+    return params
+
+
+def model(params, args, log):
+    rc = run([str(MODEL)] + params + args, log)
+    text = log.read_text()
+    return rc, text
+
+
+def model_figures(out, params):
+    rc, text = model(params, SPREAD_ARGS, out / "model.log")
+    sys.stdout.write("".join(line + "\n" for line in text.splitlines() if FIGURE.match(line.strip())))
+    if rc:
+        say(text[-3000:])
+        raise BenchError(f"the model's figures run failed (exit {rc}), see {out / 'model.log'}")
+
+    # R4: the divider's latency one cycle off either way
+    for offset, name in ((-1, "p_minus"), (1, "p_plus")):
+        rc, text = model(params, SPREAD_ARGS + ["--scenario", "mtie", "--p-offset", str(offset)],
+                         out / f"model_{name}.log")
+        mtie = figures_of(text).get("mtie_ns")
+        if rc or mtie is None:
+            raise BenchError(f"the model's MTIE run at p{offset:+d} failed, see model_{name}.log")
+        print(f"mtie_{name}_ns = {mtie}")
+
+
+def read_preset(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        key, _, value = line.partition("=")
+        values[key.strip()] = float(value)
+    for key in ("band", "trim", "vpre", "vc1"):
+        if key not in values:
+            raise BenchError(f"{path}: no {key}")
+    return values
+
+
+def edges_file(wave, column, threshold, path):
+    edges = crossings(wave.time, wave[column], threshold, "rise", column)
+    path.write_text("".join(f"{t:.15e}\n" for t in edges))
+
+
+def agree(out, params, header, netlist, vdd):
+    model_dir = out / "model_agree"
+    rc, text = model(params, ["--scenario", "agree", "--out", str(model_dir)], out / "model_agree.log")
+    if rc:
+        say(text[-3000:])
+        raise BenchError(f"the model's agree run failed (exit {rc})")
+    preset = read_preset(model_dir / "preset.txt")
+
+    spice_dir = out / "spice_agree"
+    spice_dir.mkdir(exist_ok=True)
+    deck = (ROOT / "benches" / "agree.sp").read_text()
+    lines = [f".include {header}", f".include {netlist}"]
+    deck = deck.replace("* CORNER MODELS AND CELLS", "\n".join(lines), 1)
+    deck = re.sub(r"^\.param band=.*$",
+                  f".param band={int(preset['band'])} trim={int(preset['trim'])} "
+                  f"vpre={preset['vpre']:.5f} vc1={preset['vc1']:.5f}", deck, count=1, flags=re.M)
+    deck = deck.replace("$ROOT", str(ROOT))
+    (spice_dir / "agree.sp").write_text(deck)
+    log = spice_dir / "agree.log"
+    if run(["ngspice", "-b", "agree.sp"], log, cwd=spice_dir):
+        say(log.read_text()[-3000:])
+        raise BenchError(f"the transistor agree run failed, see {log}")
+    wave = read_wrdata(spice_dir / "agree_wave.txt")
+    edges_file(wave, "v(ref)", vdd / 2, spice_dir / "ref_edges.txt")
+    edges_file(wave, "v(fb)", vdd / 2, spice_dir / "fb_edges.txt")
+    figures, metrics = agree_figures(spice_dir, model_dir)
+    for side, steps in metrics.items():
+        for step, m in zip(("phase", "freq"), steps):
+            say(f"agree {side} {step} step: peak {m.peak * 1e12:.2f} ps, time to peak "
+                f"{m.time_to_peak * 1e9:.2f} ns, settling {m.settling * 1e9:.2f} ns")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--agree", action="store_true", help="also the transistor loop and the comparison")
+    parser.add_argument("--corner", help="outside signoff: build header and netlist for this corner")
+    parser.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR") or args.out
+    if not folder:
+        say("model bench: give --out outside signoff")
+        return 2
+    out = Path(folder).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        corner_args = ["--header", header, "--netlist", netlist]
+    elif args.corner:
+        sys.path.insert(0, str(ROOT / "benches"))
+        from fit_blocks import write_header_netlist
+        header, netlist, _ = write_header_netlist(args.corner, out)
+        corner_args = ["--header", str(header), "--netlist", str(netlist), "--corner", args.corner]
+    else:
+        say("model bench: no $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and no --corner")
+        return 2
+    if not MODEL.is_file():
+        say(f"model bench: {MODEL} is not built (make -C model)")
+        return 1
+
+    start = time.time()
+    try:
+        params = fit(out, corner_args)
+        if args.agree:
+            vdd = float(os.environ.get("SIGNOFF_VDD") or
+                        re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M).group(1))
+            agree(out, params, header, netlist, vdd)
+        else:
+            model_figures(out, params)
+    except (BenchError, MeasError, OSError) as error:
+        say(f"model bench: {error}")
+        return 1
+    say(f"model bench: wall time {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
