@@ -118,3 +118,74 @@ swallows for 15 toggles; its selects also settled late after the wire loads were
 cut (a flop samples not-ck2 a cycle ahead; registered selects with stronger clock drivers) met
 every block run, but it came after the whole-loop run and has not been run in the loop, so it
 is not committed yet.
+
+## Logic: first-cut TIE path missed 9.5 ns by 3.56 ns
+The compare, the saturation and a 26-bit add sat in one fb cycle (OpenSTA at ss_100C_1v60 with
+5 % derate, before layout). Fix: the register holds TIE less the lag less one period, so the
+decision is its sign bit, and both addends are registered ahead. A second pass moved the lag's
+direction choice one stage earlier. fb setup slack is now +3.0 ns.
+
+## Logic: integer ndiv late and wrong near a triangle peak
+Integer ndiv first came on the fourth fb edge after entry, because the two-sample agreement on
+the control bits adds a cycle; and entered near a 7 % peak on 12.75 it read 13 for one cycle,
+because it was taken from the word. Fix: the MASH takes its mode from the filter's next state,
+and integer ndiv comes from the carrier's integer part.
+
+## Logic: a signed port in the mapped netlist
+OpenSTA and OpenROAD refuse a `signed` port (STA-0171 on `lag`). Fix: the synthesis script
+strips `signed` after writing the netlist of `urbel_fbdom`; in `urbel_ctrl` the port is internal.
+
+## Logic: the seeded MASH is not white at 0.25 and 0.125
+Octave averages lie 8 dB above and 9 dB below the shape at these fractions, so an octave limit
+would fail a correct modulator. The idle-tone check therefore limits the highest single bin.
+
+## Logic: a restarted count window kept counting
+A start while the window was open left it high, so the fb side never saw a new opening and read
+96 counts for 41.6. Fix: every window is preceded by 8 REF cycles with the window low.
+
+## Logic: lock detector too coarse
+With 32 +- 1 per window, lock was flagged with the ring 2.8 % off (a dead pump at VMID). Fix:
+four windows must also sum to 128 +- 1, and the window moves on REF's falling edge so a locked
+count is exact.
+
+## Logic: band-search comparisons too slow
+The multiply and compare chain left +1.7 ns at 20 ns at ss_100C_1v60. Fix: the comparisons are
+registered, since the count is steady three cycles before the window ends. Slack is now +8 ns.
+
+## Logic: a 600 MHz carrier never spread
+The sequencer took a zero fraction as integer mode, so the spread never started at exactly
+600 MHz, the carrier of the MTIE and peak-drop rows. Found by the loop model. Fix: integer mode
+comes from CTRL[3] alone.
+
+## Logic: requests one cycle late after the REF retiming
+With the accumulator aligned to the divider's latency alone, the model's MTIE at 600 MHz, 7 % was
+4.85 ns and fell as the divider's latency was raised, the sign of a late request. Cause: the
+retiming onto REF and the selector add about a REF cycle. Fix: the accumulator runs two cycles
+ahead (model: 4.85, 3.58 and 3.42 ns for a lead of 0, 1 and 2).
+
+## Model: register writes lost after reset
+Writes right after reset release were lost, because the REF domain leaves reset through two
+flops, so the first hop locked at the default 600 MHz instead of 380 MHz. Fix: the model waits
+four REF cycles before writing and checks cfg_err after configuring.
+
+## Model: divider word one cycle off, ring edges skipped
+p = 1 and p = 2 behaved the same, and the edge recorder dropped the ring edge that ends each
+divider cycle (a relock read -83,000 ppm). Both fixed, each with a test that fails on the old code.
+
+## Model: Kvco taken at the wrong voltage
+The gain was read at the instantaneous vctrl, which carries up to 125 mV of pump ripple on C2
+with the MASH, and the bandwidth read 3.0 MHz. Fix: the C1 voltage is the operating point.
+
+## Measures: the 29.2 dB peak drop is the mean line, not the highest
+For an ideal triangle 10 log(delta f / F) is the mean line level; the highest line is 3.1 dB
+above it, because the rising and falling ramps interfere line by line. The test now holds the
+mean line to 29.2 dB and the highest line to the exact Fourier series (26.10 dB). At the row's
+100 kHz RBW an ideal 7 % up-spread falls by 22.9 dB, not the 26.2 dB of the first budget, so
+2.9 dB are left for swallow and turn-round losses.
+
+## Measures: averaging windows and edge pairing
+Windows that included both ends of the record counted one phase of the modulation twice
+(22.51 dB for 22.91 dB); each window now sits in the middle of its share. The highest grid
+point could belong to a line 0.13 dB below the highest; every local maximum is now refined. A
+REF edge whose fb edge falls after the end of a run paired with an fb edge 20 ns off; the reading
+now stops half a REF period early.
