@@ -16,7 +16,7 @@ XMOFP vx en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMOFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ en = 0 pulls vbn to vss
 * start-up: su is pulled high by a weak long pfet while the core carries no current; msu3 then
 * pulls vx down. Once running, MS2 (a copy of MN1, about 2 uA) holds su low against the much weaker MS1.
-XMS1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42         $ weak pull-up (long, narrow), off when disabled
+XMS1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68         $ weak pull-up, off when disabled; w 0.55 because the ss model of w 0.42 at l 20 has a negative Pclm
 XMS2 su vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ copy of MN1, wins over MS1 once running
 XMS3 vx su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ kick: pulls vx down at start
 XMS4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ en = 0 holds su low

@@ -189,3 +189,17 @@ Windows that included both ends of the record counted one phase of the modulatio
 point could belong to a line 0.13 dB below the highest; every local maximum is now refined. A
 REF edge whose fb edge falls after the end of a run paired with an fb edge 20 ns off; the reading
 now stops half a REF period early.
+
+## Bias: start-up pfet fatal at the slow corner
+The start-up pull-up XMS1 (pfet w 0.42, l 20) stopped every slow-corner run that included the
+bias block: the combined kit's ss model gives it a negative Pclm. The first loop's slow runs had
+fed ib from an ideal source, so it was not seen until the vco bench and the fits took ib from the
+bias block. Fix: w 0.55 at the same length; the block starts at tt, slow and fast.
+
+## Noise estimate: starving gates read too early, tail kicks too large
+Read four cycles after a kick, the pfet starving gate's sensitivity came out 25 % low, because
+that gate settles in about three cycles; it is now read 16 cycles on and agrees with a DC check
+within 0.2 %. A 1 fC kick into the 10 fF nfet tail is a 100 mV step, and kicks of both signs
+disagreed by up to 56 %; 0.2 fC brings them within 10 %. A zero kick read 1.4e-3 rad because the
+next kick came before the read edges; one more cycle between kicks and a check that refuses an
+overlapping read fixed it.
