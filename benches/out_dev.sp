@@ -1,17 +1,8 @@
 urbel output stage bench: div2, sel and spine into 1 pF
-* ck from a pulse source through a kit inverter (real edges), ck duty set by the source;
-* ck drives div2 and sel, sel drives the spine, the spine drives 1 pF.
-* Window A (cycles 20-100): six pairs of req toggles, pairs 12.171 cycles apart so the phase of
-*   the toggle against ck steps by 0.171 cycle; the two toggles of a pair come 5.07 cycles apart
-*   (faster than one swallow completes). Swallows at out are counted against toggles at sel's pin.
-* Window B (cycles 100-172): oen falls and rises six times at phases stepping by 0.29 cycle,
-*   with a req toggle near each fall; out must show no pulse shorter than the limit.
-* Figures: min_pulse_pct (least high or low time at out over both windows, as a share of the
-*   749 MHz period), min_high_ps, min_low_ps, swallows, toggles, swallow_miscount (window A),
-*   p_div2sel_mw and p_spine_mw (cycles 14-24, no swallow), cin_ck_ff (charge that div2 and
-*   sel draw from ck on its rising edge, over vdd).
-* Parameters: fck (ck frequency), duty (ck high share at the kit inverter's output, source side
-*   corrected to first order).
+
+* PARAMETERS
+* duty is ck's high share at the kit inverter's output (the source side is corrected to first
+* order)
 .param fck=749e6 duty=0.5
 .param tck={1/fck}
 .param tedge=60p
@@ -20,16 +11,23 @@ urbel output stage bench: div2, sel and spine into 1 pF
 .csparam vh={vdd/2}
 .csparam tstop={172*tck}
 .option method=trap
+
+* SUPPLIES
+* div2 with sel, and the spine, on their own supplies for their power
 Vb vdd 0 {vdd}
 Vds vds 0 {vdd}
 Vsp vsp 0 {vdd}
-* clock source and a kit inverter (the ring's output stage stands here); it inverts, so the
-* source's high time is the low time asked of ck
+
+* CK
+* a kit inverter stands for the ring's output stage; it inverts, so the source's high time is
+* the low time asked of ck
 Vck cks 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {thi} {tck})
 XIP ck cks vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIN ck cks 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwck ck 0 4f
-* 0 V probe of the current that div2 and sel draw from ck
+
+* OUTPUT STAGE
+* a 0 V probe senses the current that div2 and sel draw from ck
 Vcm ck ckp 0
 Xd vds 0 ckp ck2 div2
 Cwck2 ck2 0 4f
@@ -37,7 +35,12 @@ Xs vds 0 ckp ck2 req oen o sel
 Cwo o 0 4f
 Xsp vsp 0 o out spine
 Cl out 0 1p
-* req (toggles) and oen through 500 ohm: real edges, asynchronous to ck
+
+* REQUESTS AND ENABLE
+* Window A (cycles 20-100): six pairs of req toggles 12.171 cycles apart, so each pair's phase
+* against ck steps by 0.171 cycle, the two toggles of a pair 5.07 cycles apart. Window B
+* (cycles 100-172): oen falls and rises six times at phases stepping by 0.29 cycle, with a
+* toggle near each fall. Both through 500 Ohm, asynchronous to ck.
 Vreq reqs 0 pwl(
 + 0 0 {24.000*tck} 0 {24.060*tck} {vdd} {29.070*tck} {vdd} {29.130*tck} 0 {36.171*tck} 0 
 + {36.231*tck} {vdd} {41.241*tck} {vdd} {41.301*tck} 0 {48.342*tck} 0 {48.402*tck} {vdd} 
@@ -63,20 +66,23 @@ Coen oen 0 5f
 .control
 set num_threads=1
 run
-* power with no swallow, cycles 14-24
+* POWER
+* cycles 14-24, no swallow
 let t1 = 14*tck
 let t2 = 24*tck
 meas tran ids avg i(Vds) from=$&t1 to=$&t2
 meas tran isp avg i(Vsp) from=$&t1 to=$&t2
 let p_div2sel_mw = -ids*2*vh*1e3
 let p_spine_mw = -isp*2*vh*1e3
-* ck input capacitance: charge into div2 and sel across the 20th rising edge of ck
+* CK INPUT CAPACITANCE
+* charge into div2 and sel across the 20th rising edge of ck
 meas tran tr20 when v(ck)=$&vh rise=20
 let ta = tr20 - tck/4
 let tb = tr20 + tck/4
 meas tran qck integ i(Vcm) from=$&ta to=$&tb
 let cin_ck_ff = qck/(2*vh)*1e15
-* every out pulse from the first rising edge after cycle 12 (out is held low until oen acts)
+* PULSES AT OUT
+* every pulse from the first rising edge after cycle 12 (out is held low until oen acts)
 let tw = 12*tck
 let tA1 = 100*tck
 let tend = tstop - 3*tck

@@ -1,23 +1,27 @@
 vco: tuning curves of the ring's eight bands
-* The ring alone, fed from {vdd}, ib from a 10 uA source (the bias block's pfet mirror
-* output in the loop), vctrl through 5 kOhm (the loop filter's impedance order), band bits
-* through 2 kOhm (logic outputs). ck carries the mmd's first TSPC cell and div2 (about 15 fF)
-* and a minimum inverter pair.
-* Each of the 8 bands runs at vctrl = 0.45, 0.625, 0.80, 0.975, 1.15 V: a transient from the
-* operating point (the ring's stage-1 outputs started apart so it does not sit at its
-* metastable point), 4 ck periods let go, then 8 periods measured at vdd/2 crossings.
-* Prints, as name = number:
-*   f_bK_lo_mhz / f_bK_mid_mhz / f_bK_hi_mhz   band K at 0.45 / 0.80 / 1.15 V
-*   fmin_mhz, fmax_mhz                         band 0 at 0.45 V, band 7 at 1.15 V
-*   overlap_min_pct   least (f_k(1.15) - f_k+1(0.45)) / f_k+1(0.45) * 100 over the 7 pairs
-*   kvco_bK_mhz_v     band K gain at 0.80 V (mean of the two slopes around it)
-*   gain_ratio_max    largest Kvco max/min within a band, over the 4 slopes of 0.175 V
-*   duty_err_pct      worst |duty - 50| of ck, every point
-*   p_700_mw, f_700_mhz   supply power of the point nearest 700 MHz, and its frequency
-*   dfdib_pct_per_pct relative f change per relative ib change, band 4 at 0.80 V, ib +10 %
-
 .option method=trap
+
+* SUPPLIES
+* The ring alone on vdd, so p_700_mw is the ring's power. The dividers' supply rises in 0.5 ns
+* at the start of each transient: off at the operating point, their dynamic nodes do not
+* stall it.
 Vdd vdd 0 {vdd}
+Vdb vdb 0 {vdd}
+Vdl vdl 0 pwl(0 0 0.5n {vdd})
+
+* BIAS
+* ib_cp into a copy of the pump's 10-unit input diode; a 0 V source senses ib_ring, and Iib
+* adds 10 % of it for the df/dib point
+Ven ens 0 {vdd}
+Ren ens en 1k
+Xbias vdb 0 en ib_cp ibb bias
+XMIB ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Vib ibb ib 0
+Iib vdb ib 0
+Cwib ib 0 20f                                  $ bias to ring, about 100 um
+
+* CONTROLS
+* vctrl through 5 kOhm (the loop filter's impedance order), band bits through 2 kOhm
 Vctl vcs 0 0.8
 Rctl vcs vctrl 5k
 Vb0 b0s 0 0
@@ -26,15 +30,28 @@ Vb2 b2s 0 0
 Rb0 b0s b0 2k
 Rb1 b1s b1 2k
 Rb2 b2s b2 2k
-Iib vdd ib 10u
+
+* RING
 .ic v(xdut.ra1)=0 v(xdut.rb1)={vdd}
 XDUT vdd 0 vctrl b0 b1 b2 ib ck ring
-* ck load: mmd first TSPC cell + div2 input + wire, then a minimum inverter pair
-Cck ck 0 15f
-XL1P l1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL1N l1 ck 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2P l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL2N l2 l1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CK LOADS
+* the mmd at N = 12, div2 and the selector running with oen high and no request; the
+* word, req and oen from the logic through 1 kOhm
+Cwck ck 0 20f                                  $ ring to mmd, div2 and sel, about 100 um
+Rp0 p0 0 1k
+Rp1 p1 0 1k
+Rp2 vdl p2 1k
+Rp3 vdl p3 1k
+Rp4 p4 0 1k
+Xmmd vdl 0 ck p0 p1 p2 p3 p4 fb mmd
+Cfb fb 0 30f                                   $ pfd, logic and wire
+Xdiv2 vdl 0 ck ck2 div2
+Cwck2 ck2 0 4f
+Rreq req 0 1k
+Roen vdl oen 1k
+Xsel vdl 0 ck ck2 req oen out sel
+Cout out 0 5f                                  $ spine input and wire
 
 .control
 set num_threads=1
@@ -42,9 +59,13 @@ option method=trap
 * every vector lives in the const plot, so it survives the transients' own plots
 op
 set vddv = "$&v(vdd)"
+let ibn = i(vib)
+set ibv = "$&ibn"
 setplot const
 destroy all
 let vddv = $vddv
+let ibnom = $ibv
+let ibx = 0.1*ibnom
 let vc = vector(5)
 let vc[0] = 0.45
 let vc[1] = 0.625
@@ -104,7 +125,7 @@ while k < 8
   let k = k + 1
 end
 
-* per band figures
+* BAND FIGURES
 let k = 0
 let ovmin = 1000
 let grmax = 0
@@ -205,8 +226,10 @@ echo "fmax_mhz = $&fmax"
 echo "overlap_min_pct = $&ovmin"
 echo "gain_ratio_max = $&grmax"
 echo "duty_err_pct = $&dmax"
+let ib_ring_ua = ibnom*1e6
+echo "ib_ring_ua = $&ib_ring_ua"
 
-* power of the point nearest 700 MHz
+* POWER NEAR 700 MHZ
 let best = 1e9
 let ibest = 0
 let i = 0
@@ -222,12 +245,13 @@ let f700 = fr[ibest]
 echo "p_700_mw = $&p700"
 echo "f_700_mhz = $&f700"
 
-* df/dib: band 4 at 0.80 V, ib 10 -> 11 uA
+* DF/DIB
+* band 4 at 0.80 V, ib_ring +10 %
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = $vddv
 alter vctl dc = 0.8
-alter iib dc = 11u
+alter iib dc = $&ibx
 let f0 = fr[22]
 let tst = 14/(f0*0.7e6) + 3e-9
 let tstep = 1/(f0*1.6e6*60)
