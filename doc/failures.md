@@ -203,3 +203,62 @@ within 0.2 %. A 1 fC kick into the 10 fF nfet tail is a 100 mV step, and kicks o
 disagreed by up to 56 %; 0.2 fC brings them within 10 %. A zero kick read 1.4e-3 rad because the
 next kick came before the read edges; one more cycle between kicks and a check that refuses an
 overlapping read fixed it.
+
+## Divider banks: dynamic storage for a whole fb cycle
+
+The first mmd kept the ratio word in two banks of TSPC flip-flops clocked at the fb rate. Their
+stored lows rose to 0.5 V within a 29 ns cycle at ff, 125 C, 1.71 V (design review V4). The banks
+are now static flip-flops whose slaves have keepers; only the masters hold dynamically, for the
+2-3 ck periods that fb is high.
+
+## Divider: back-to-back changes of chain length
+
+A cycle-level model, run outside the project, of the first mmd's logic (Q, S and M flip-flops in each cell, hold with Q set,
+extension flip-flops C1 and C2 on M2 and M3) counted constant words and single steps right, but
+got 1471 of 20808 cycles wrong on modulator-like words (N_int + y, y from -3 to 4, random). It
+fails where the chain length changes in two consecutive cycles, which the modulator does all the
+time near N = 8 and N = 16. The transistor bench had only swept one step (11 to 12), so it did not
+show. The new divider takes each cell's bit where M falls, holds a cut-off cell with Q = 0 and
+M = 1, and reads the chain length from the same bank as the bits. The same model counts every
+cycle of that test and of fully random words right, and the transistor bench now runs a 63-word
+LFSR sequence with every kind of step.
+
+## Divider and selector too large for the loop's simulation time
+
+The first mmd (331 MOSFETs) and sel (369) made the whole loop 997 MOSFETs and a 4 us loop run
+58 minutes (design review V3). The selector now clocks five TSPC flip-flops at every second ck
+period (a slot, when ck and ck2 are both low) and needs no request count, since requests come at
+least a REF period apart (100 MOSFETs). The divider drops the swallow flip-flop of each cell and
+the extension flip-flops. The divider stays above its 200 budget (268), since two static
+banks of five bits for p = 2 take 120 MOSFETs alone.
+
+## vco bench: operating point with the dividers as load
+
+With the mmd, div2 and sel on ck, the operating point at fast (-40 C) needed source stepping and
+then a transient operating point, and each band point took minutes. The dividers' TSPC nodes have
+no unique DC state. Their supply now rises in 0.5 ns at the start of each transient, so at the
+operating point they are off.
+
+## Divider banks: weak keeper and the loop's operating point
+
+The first cut of the new banks held each slave with an always-on keeper of long channel (l = 1 um)
+that the slave's transmission gate overdrove. The divider alone solved, with its slaves resting at
+their trip point (0.69 V), but the whole loop's operating point failed gmin and source stepping and
+was still in ngspice's transient operating point after 10 minutes. With the old mmd and the new
+sel it solved at once, and a keeper of l = 0.5 um failed too. The keeper is now a minimum inverter
+switched in by a transmission gate only while fb is low (two more MOSFETs a flip-flop), and the
+loop's operating point solves by source stepping (about 6,500 iterations, as before).
+
+## Fits: ring readings high, pump compliance, filter fit, mmd word change
+The first tuning staircase opened each window 3 ns after a step, but the starving mirror's gate
+settles with a 2.7 ns time constant, so band 7 at 0.80 V read 1001.5 against 990.6 MHz; the
+settle is now 8 ns (14 ns below 0.5 V). Above 1.3 V the first compliance curve counted the clamp
+shunt's current as the up source's; an idle sweep is now subtracted. A linearised least-squares
+fit of the filter gave C1 = 14.8 pF with 7 % error; an iterative fit on relative admittance gives
+16.03 pF with 0.8 %. The lean mmd's first cycle from power-up is 31 periods long, so the latency
+run's word change moved from 65 to 120 ns.
+
+## Fits: ngspice's notes split the echoed values
+Under signoff at tt the pump deck's operating point took dynamic gmin stepping, and ngspice's
+notes (on stderr) landed inside an echoed value line of the merged log, which the parser refused.
+Fix: each run's stderr goes to its own file, and both are searched for errors.

@@ -146,3 +146,145 @@ through. Widths are totals over the fingers, as are the junction areas.
 `spice/urbel_core.sp` wires the nine leaves. Its wire loads are estimates for the schematic
 (about 2 fF per 10 um of wire; the receiving gates are in the blocks), and they go block by block
 as each block is drawn and extracted.
+
+## Multi-modulus divider (mmd)
+
+The divider is a chain of four TSPC 2/3 cells in Vaucher's arrangement. Cell 0 is clocked by ck
+and each further cell by the output of the cell below it. A cell holds two states, Q (its output)
+and M (its mod-out), and its next state is
+
+- Q+ = not Q and not (M and p)
+- M+ = Q and mi
+
+so a cell divides by 2, and by 3 once in a division cycle when its mod-in and its bit are set. The
+cell takes its bit at the edge where M falls, which spares the usual cell's swallow flip-flop.
+mi3 is tied high, mi2 = M3 or ext2, mi1 = M2 or ext1 and mi0 = M1. fb is M1 through three
+inverters.
+
+The chain length sets the range. Words 16..31 use all four cells, 8..15 three and 4..7 two. A
+cut-off cell is held with Q = 0 and M = 1, so that when it is released it joins the cycle where
+the chain expects it. Cell 3's clock stops while cell 2 is held, so its held state is also forced
+statically on both of its outputs. Codes 0..3 clear p0 and p1 and read as 4.
+
+The word passes two banks of five static flip-flops. Bank A takes p0..p4 on the rising edge of fb
+(its clock runs two inverters behind fb), and bank B takes bank A on the same edge, so B's masters
+close before A's outputs move. The cells and the chain length read bank B. The word the logic
+presents after fb rising edge k therefore sets the cycle from edge k+2 to edge k+3 (p = 2, the
+logic's P). A bank's master holds only while fb is high (2-3 ck periods). Its slave holds for the
+rest of the fb cycle (up to 81 ns at N = 31 and 380 MHz) with a keeper that is switched in only
+while fb is low. A weak keeper that was always on left the whole loop's operating point unsolved.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V |
+| ck | in | ring output |
+| p0..p4 | in | ratio word N (codes 0..3 read as 4), from the logic's fb-domain flops |
+| fb | out | one rising edge every N ck periods, high for 2-3 ck periods; drives the pfd, the logic and bank B |
+
+### Word timing
+
+Bank A samples the word just after the fb edge at the pin. In the sweep (749 MHz, word 11 to 12,
+the change timed at the pins) a change is counted whole with p = 2 from 0.08 ns after an fb rising
+edge to 0.02 ns before the next at tt, from 0.11 ns after to 0.09 ns before at slow, and from
+0.19 ns after (the earliest point taken) to 0.01 ns before at fast. A change
+closer to the edge than that was taken by the edge itself (p = 1), whole; the sweep found no cycle
+of mixed length. In the loop the logic changes the word about 0.5 ns after fb.
+
+### Results
+
+Schematic with estimated wire loads. The word comes from a 6-bit LFSR of kit flip-flops clocked by
+fb (every code 0..31 once in 63 cycles, with every kind of step), through kit buffers and 20 fF.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| wrong counts in 68 cycles at 749 MHz | 0 | 0 | 0 (1) |
+| latency p | 2 | 2 | 2 (1) |
+| codes seen | 32 | 32 | 32 (1) |
+| top frequency run (MHz) | 1300 | 1040 | 1600 |
+| wrong counts in 68 cycles there | 0 | 0 | 0 |
+| power, sequence mean at 749 MHz (mW) | 0.12 | 0.12 | 0.14 (1) |
+
+(1) run with the always-on keeper in the banks, before the clocked keeper; the cells are the same.
+
+The top frequency is the ring's top band with vctrl at the pump's clamp threshold (0.708 vdd) plus
+7 %: the bias block and ring give 970, 1211 and 1492 MHz there at slow, tt and fast.
+
+Held N = 11 at 380 MHz (29 ns cycles) at ff, 125 C, 1.71 V with the kit's mismatch (plain deck,
+MC_MM_SWITCH = 1, seeds 1, 2 and 3): eight of eight cycles are 11 in each sample.
+
+A cycle-level model of this logic, run outside the project (every code, any sequence), counts
+every cycle right but one: a word
+of 4..7 held for two cycles or more, followed directly by 24..31, gives one cycle 8 short. The
+modulator never steps by more than 7.
+
+## Swallow selector (sel)
+
+The selector passes ck to the spine and, for each toggle of req, passes ck2 = ck/2 for one ck2
+period instead, so one rising edge of ck is swallowed. Its state changes only in a slot, the second
+half of a ck period in which ck2 is low. Both clocks then stay low until the next ck edge, so the
+source of out is switched only while both are low.
+
+- ckd is ck retimed through a copy of div2's output path, so it rises together with ck2.
+- The slot clock g rises when ckd falls while ck2 is low. ck2 reaches its gate three inverters
+  late, so g stays low at the edge where ckd rises and ck2 falls (ck2's falling edge is also one
+  div2 stage later than its rising edge).
+- req passes two flip-flops on g (r1, r2). A third flip-flop x takes "r2 is about to change", so x
+  is 1 for the one slot after each toggle and is ready right after g rises.
+- oen passes two flip-flops on g (o1, o2).
+- out = o2 and (ckd while x = 0, ck2 while x = 1), from two three-input NANDs with the clock on the
+  input next to the output, a NAND and two inverters.
+
+Requests now arrive retimed onto REF, at least one REF period (7.6 ck periods or more) apart, and a
+slot comes every second ck period, so the synchroniser itself is the one-deep pending flag. A toggle
+that arrives while oen is low is dropped, since out stays low whatever x does. The five TSPC
+flip-flops are clocked every second ck period, so no node holds for longer than 1.5 ck periods.
+While ck is stopped (en = 0) their nodes are not held, and out may then rest at either level.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V |
+| ck | in | ring output |
+| ck2 | in | div2 output |
+| req | in | swallow request, one toggle a swallow, from the REF-domain retiming |
+| oen | in | output enable; acts at a slot after two flip-flops |
+| out | out | to the spine |
+
+### Results
+
+The output-stage deck (div2, sel and spine into 1 pF, ck through a kit inverter) sends six pairs of
+toggles 5.07 ck periods apart and six oen falls and rises at stepped phases.
+
+| run | swallows / toggles | least pulse (% of the 749 MHz period) |
+|---|---|---|
+| tt, ck high 50 %, 10 mismatch samples | 12 / 12 | 48.2 |
+| slow (ss, 125 C, 1.71 V), ck high 46 % | 12 / 12 | 47.0 |
+| slow, ck high 54 % | 12 / 12 | 44.7 |
+| ss, -40 C, 1.71 V, res and cap high, 46 % / 54 % | 12 / 12 | 46.4 / 45.2 |
+| ff, 125 C, 1.71 V, res and cap low, 46 % / 54 % | 12 / 12 | 46.4 / 45.0 |
+
+All runs are of the schematic with estimated wire loads, at 749 MHz. The 405 MHz case and mismatch
+away from tt were not run. The selector draws 0.17 mW with div2 (slow, no swallow) and loads ck
+with 5.8 fF.
+
+## vco bench
+
+The ring now takes ib_ring from the bias block (ib_cp goes into a copy of the pump's 10-unit input
+diode), and ck carries the real mmd (N = 12), div2 and the selector (oen high, no request) with the
+core's 20 fF of ck wire. The dividers run on their own supply, which rises at the start of each
+transient, and the bias on its own, so p_700_mw is the ring's power alone. df/dib adds 10 % of the
+bias block's own ib_ring through a current source.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fmin_mhz (band 0, 0.45 V) | 257.7 | 180.5 | 362.2 |
+| fmax_mhz (band 7, 1.15 V) | 1164.7 | 956.4 | 1400.4 |
+| overlap_min_pct | 30.3 | 27.2 | 34.2 |
+| gain_ratio_max | 1.36 | 1.47 | 1.30 |
+| duty_err_pct | 2.70 | 1.91 | 3.01 |
+| ib_ring_ua (bias block) | 9.94 | 7.92 | 12.45 |
+| p_700_mw (f_700_mhz) | 0.81 (691) | 0.68 (687) | 0.96 (709) |
+| dfdib_pct_per_pct | 0.062 | 0.072 | 0.056 |
+
+Schematic with estimated wire loads, `signoff sim signoff/urbel.toml vco --corner C`. The rows
+band_low, band_high and band_overlap are met at all three corners. At fast, band 0 at 0.45 V sits
+5 % below the 380 MHz limit.
