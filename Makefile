@@ -52,9 +52,8 @@ loop: rtl
 	echo "wall time loop $(CORNER): $$(( $$(date +%s) - start )) s"; \
 	[ $$rc -eq 0 ] || exit $$rc; \
 	cd $(BUILD)/signoff/urbel.sim.loop/spec/loop/$(CORNER) && \
-	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' run.sp | head -1) \
-	$(PYTHON) $(CURDIR)/benches/loop_post.py --fref 50e6 --ratio 12.42 --carrier 600e6 \
-	  --tstop 4e-6 --plot $(CURDIR)/doc/plots/lock_transient_$(CORNER).png
+	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' run.sp | tail -1) \
+	$(PYTHON) $(CURDIR)/benches/loop_post.py --plot $(CURDIR)/doc/plots/lock_transient_$(CORNER).png
 
 # bring-up loop on behavioural ring, dividers and output stage (not a sign-off bench)
 loop-behav: rtl

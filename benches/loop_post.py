@@ -7,6 +7,12 @@ taken from $SIGNOFF_DIR when that is set (signoff starts post scripts in the pro
 root), else from the current folder (the run folder), unless --wave names it.
 Edges are crossings of vdd/2, vdd from $SIGNOFF_VDD (required).
 
+The run's own deck states the bench's arguments: tstop is the second field of its `tran`
+line, and fref, ratio and carrier come from its `.param` lines. The deck is run.sp beside the
+waveform (signoff's copy of the deck in the run folder), or the file --deck names. The
+options of the same names serve decks that do not state a value; one given for a value the
+deck states must equal it. A value found nowhere is an error.
+
 Nets: ring v(ck), reference v(ref), feedback v(fb), output v(out), swallow request
 v(req) (a toggle: both of its edges are requests). Definitions in meas/loop.py.
 
@@ -32,7 +38,9 @@ Exits non-zero with a message on any error.
 """
 
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -44,6 +52,7 @@ from meas import (  # noqa: E402
 )
 
 WAVE = "loop_wave.txt"
+DECK = "run.sp"
 WIN_LONG = 2e-6    # frequency error, TIE, swallows
 WIN_PHASE = 1e-6   # phase window
 
@@ -53,6 +62,75 @@ def positive(text):
     if not x > 0:
         raise argparse.ArgumentTypeError(f"must be positive: {text}")
     return x
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$")
+
+
+def spice_number(text, where):
+    """A SPICE number with an optional scale suffix (2.6u, 50e6, 600meg)."""
+    m = NUMBER.match(text.strip().lower())
+    if not m:
+        raise MeasError(f"{where}: not a number: {text!r}")
+    value = float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+    if not math.isfinite(value):
+        raise MeasError(f"{where}: not finite: {text!r}")
+    return value
+
+
+def deck_arguments(path, names=("fref", "ratio", "carrier")):
+    """tstop from the deck's one `tran` line and the named values from its `.param` lines."""
+    with open(path, "r", encoding="ascii", errors="replace") as f:
+        lines = f.read().splitlines()
+    # continuation lines joined to the card they continue
+    cards = []
+    for line in lines:
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    found = {}
+    trans = [c for c in cards if re.match(r"^\s*\.?tran\s", c, re.IGNORECASE)]
+    if len(trans) > 1:
+        raise MeasError(f"{path}: {len(trans)} tran lines, expected one")
+    if trans:
+        fields = trans[0].split()
+        if len(fields) < 3:
+            raise MeasError(f"{path}: tran line without tstop: {trans[0].strip()!r}")
+        found["tstop"] = spice_number(fields[2], f"{path}: tran tstop")
+    for card in cards:
+        if not re.match(r"^\s*\.param\s", card, re.IGNORECASE):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", card):
+            name = name.lower()
+            if name not in names:
+                continue
+            x = spice_number(value, f"{path}: .param {name}")
+            if name in found and found[name] != x:
+                raise MeasError(f"{path}: .param {name} set twice ({found[name]:g}, {x:g})")
+            found[name] = x
+    return found
+
+
+def bench_arguments(deck_path, given):
+    """The deck's values where it states them, checked against the options; else the options."""
+    found = deck_arguments(deck_path) if deck_path and os.path.isfile(deck_path) else {}
+    out = {}
+    for name in ("fref", "ratio", "carrier", "tstop"):
+        deck_value, option = found.get(name), given.get(name)
+        if deck_value is not None and option is not None and \
+                abs(deck_value - option) > 1e-9 * abs(deck_value):
+            raise MeasError(f"--{name} {option:g} differs from the deck's {deck_value:g} "
+                            f"({deck_path})")
+        value = deck_value if deck_value is not None else option
+        if value is None:
+            raise MeasError(f"no {name}: neither the deck ({deck_path}) nor --{name} gives it")
+        if not value > 0:
+            raise MeasError(f"{name} must be positive: {value:g}")
+        out[name] = value
+    return out
 
 
 def measure(wave, fref, ratio, carrier, tstop, vth):
@@ -125,11 +203,12 @@ def plot(path, wave, edges, fref, carrier, tstop):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--fref", type=positive, required=True, help="reference frequency, Hz")
-    ap.add_argument("--ratio", type=positive, required=True, help="ring frequency / fref")
-    ap.add_argument("--carrier", type=positive, required=True, help="carrier frequency, Hz")
-    ap.add_argument("--tstop", type=positive, required=True, help="end of the transient, s")
+    ap.add_argument("--fref", type=positive, help="reference frequency, Hz")
+    ap.add_argument("--ratio", type=positive, help="ring frequency / fref")
+    ap.add_argument("--carrier", type=positive, help="carrier frequency, Hz")
+    ap.add_argument("--tstop", type=positive, help="end of the transient, s")
     ap.add_argument("--wave", help="waveform file (default: loop_wave.txt, see above)")
+    ap.add_argument("--deck", help="the run's deck (default: run.sp beside the waveform)")
     ap.add_argument("--plot", metavar="FILE", help="write a PNG of the lock transient")
     args = ap.parse_args(argv)
     try:
@@ -142,19 +221,25 @@ def main(argv=None):
             raise MeasError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
         if not vdd > 0:
             raise MeasError(f"SIGNOFF_VDD must be positive: {vdd_text!r}")
-        if args.tstop <= WIN_LONG:
-            raise MeasError(f"tstop {args.tstop:g} s leaves no 2 us window")
         if args.wave:
             wave_path = args.wave
         elif os.environ.get("SIGNOFF_DIR"):
             wave_path = os.path.join(os.environ["SIGNOFF_DIR"], WAVE)
         else:
             wave_path = WAVE
+        deck_path = args.deck or os.path.join(os.path.dirname(wave_path), DECK)
+        if args.deck and not os.path.isfile(args.deck):
+            raise MeasError(f"{args.deck}: no such file")
+        given = {"fref": args.fref, "ratio": args.ratio, "carrier": args.carrier,
+                 "tstop": args.tstop}
+        bench = bench_arguments(deck_path, given)
+        if bench["tstop"] <= WIN_LONG:
+            raise MeasError(f"tstop {bench['tstop']:g} s leaves no 2 us window")
         wave = read_wrdata(wave_path)
-        figures, edges = measure(wave, args.fref, args.ratio, args.carrier, args.tstop,
-                                 vdd / 2)
+        figures, edges = measure(wave, bench["fref"], bench["ratio"], bench["carrier"],
+                                 bench["tstop"], vdd / 2)
         if args.plot:
-            plot(args.plot, wave, edges, args.fref, args.carrier, args.tstop)
+            plot(args.plot, wave, edges, bench["fref"], bench["carrier"], bench["tstop"])
     except (MeasError, OSError) as exc:
         print(f"loop_post: error: {exc}", file=sys.stderr)
         return 1

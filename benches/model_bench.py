@@ -51,14 +51,15 @@ def figures_of(text):
     return values
 
 
-def fit(out, corner_args):
-    for script in ("fit_blocks.py", "fit_noise.py"):
+def fit(out, corner_args, noise=True):
+    scripts = ("fit_blocks.py", "fit_noise.py") if noise else ("fit_blocks.py",)
+    for script in scripts:
         log = out / f"{Path(script).stem}.log"
         if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args, log):
             say(log.read_text()[-3000:])
             raise BenchError(f"{script} failed, see {log}")
     params = []
-    for name in ("params_blocks.txt", "params_noise.txt"):
+    for name in ("params_blocks.txt", "params_noise.txt")[:len(scripts)]:
         path = out / name
         if not path.is_file():
             raise BenchError(f"the fits wrote no {path}")
@@ -107,6 +108,22 @@ def edges_file(wave, column, threshold, path):
     path.write_text("".join(f"{t:.15e}\n" for t in edges))
 
 
+def set_param(deck, name, value):
+    deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
+    if count != 1:
+        raise BenchError(f"benches/agree.sp: no single .param {name} line")
+    return deck
+
+
+def spice_run(folder, deck, name):
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    if run(["ngspice", "-b", f"{name}.sp"], log, cwd=folder):
+        say(log.read_text()[-3000:])
+        raise BenchError(f"the transistor run {name} failed, see {log}")
+    return read_wrdata(folder / "agree_wave.txt")
+
+
 def agree(out, params, header, netlist, vdd):
     model_dir = out / "model_agree"
     rc, text = model(params, ["--scenario", "agree", "--out", str(model_dir)], out / "model_agree.log")
@@ -115,21 +132,34 @@ def agree(out, params, header, netlist, vdd):
         raise BenchError(f"the model's agree run failed (exit {rc})")
     preset = read_preset(model_dir / "preset.txt")
 
+    # the corner's models and cells, and the model's settled codes and filter voltages
     spice_dir = out / "spice_agree"
     spice_dir.mkdir(exist_ok=True)
     deck = (ROOT / "benches" / "agree.sp").read_text()
-    lines = [f".include {header}", f".include {netlist}"]
-    deck = deck.replace("* CORNER MODELS AND CELLS", "\n".join(lines), 1)
-    deck = re.sub(r"^\.param band=.*$",
-                  f".param band={int(preset['band'])} trim={int(preset['trim'])} "
-                  f"vpre={preset['vpre']:.5f} vc1={preset['vc1']:.5f}", deck, count=1, flags=re.M)
+    cells = re.search(r"^\* MODELS AND CELLS\n(.*?)\n\n", deck, flags=re.M | re.S)
+    if not cells:
+        raise BenchError("benches/agree.sp: no MODELS AND CELLS block")
+    deck = deck.replace(cells.group(1), f".include {header}\n.include {netlist}", 1)
     deck = deck.replace("$ROOT", str(ROOT))
-    (spice_dir / "agree.sp").write_text(deck)
-    log = spice_dir / "agree.log"
-    if run(["ngspice", "-b", "agree.sp"], log, cwd=spice_dir):
-        say(log.read_text()[-3000:])
-        raise BenchError(f"the transistor agree run failed, see {log}")
-    wave = read_wrdata(spice_dir / "agree_wave.txt")
+    deck = set_param(deck, "band", int(preset["band"]))
+    deck = set_param(deck, "trim", int(preset["trim"]))
+    deck = set_param(deck, "vpre", f"{preset['vpre']:.5f}")
+    deck = set_param(deck, "vc1", f"{preset['vc1']:.5f}")
+
+    # The divider's first cycle from power-up is partial and its length moves with the corner:
+    # a 60 ns run finds the first two fb edges, and each REF edge starts 0.95 ns after one of
+    # them, so that it crosses half supply 1 ns after it.
+    stop = re.search(r"^tran 20p (\S+) 0 30p$", deck, flags=re.M)
+    if not stop:
+        raise BenchError("benches/agree.sp: no 'tran 20p T 0 30p' line")
+    wave = spice_run(spice_dir, deck.replace(stop.group(0), "tran 20p 60n 0 30p"), "first_edges")
+    fb = crossings(wave.time, wave["v(fb)"], vdd / 2, "rise", "fb")
+    if len(fb) < 2:
+        raise BenchError(f"the first 60 ns gave {len(fb)} fb edges, 2 needed")
+    deck = set_param(deck, "tfirst", f"{(fb[0] + 0.95e-9) * 1e9:.3f}n")
+    deck = set_param(deck, "tref0", f"{(fb[1] + 0.95e-9) * 1e9:.3f}n")
+
+    wave = spice_run(spice_dir, deck, "agree")
     edges_file(wave, "v(ref)", vdd / 2, spice_dir / "ref_edges.txt")
     edges_file(wave, "v(fb)", vdd / 2, spice_dir / "fb_edges.txt")
     figures, metrics = agree_figures(spice_dir, model_dir)
@@ -172,7 +202,7 @@ def main(argv=None):
 
     start = time.time()
     try:
-        params = fit(out, corner_args)
+        params = fit(out, corner_args, noise=not args.agree)
         if args.agree:
             vdd = float(os.environ.get("SIGNOFF_VDD") or
                         re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M).group(1))
