@@ -116,9 +116,23 @@ def set_param(deck, name, value):
 
 
 def spice_run(folder, deck, name):
+    # An operating point that needs ngspice's transient fallback is taken as a failure: that
+    # fallback integrates the running ring for most of an hour before the run starts.
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    if run(["ngspice", "-b", f"{name}.sp"], log, cwd=folder):
+    start = time.time()
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=f,
+                                stderr=subprocess.STDOUT)
+        while proc.poll() is None:
+            time.sleep(2)
+            if "Transient op started" in log.read_text(errors="replace"):
+                proc.kill()
+                proc.wait()
+                raise BenchError(f"{name}: the operating point failed gmin and source stepping "
+                                 f"at this corner, see {log}")
+    say(f"model bench: ngspice {name} took {time.time() - start:.0f} s (exit {proc.returncode})")
+    if proc.returncode:
         say(log.read_text()[-3000:])
         raise BenchError(f"the transistor run {name} failed, see {log}")
     return read_wrdata(folder / "agree_wave.txt")

@@ -31,8 +31,9 @@ meaning, *low* is a matter of record or style.
      - high
      - mmd latches the word in two banks on its own edges; the logic changes the word 1 to 3 ns
        after fb, inside the stated setup window
-     - ``benches/mmd.sp`` sweeps the change time; ``fit_blocks.py`` measures p on transistors at
-       every corner in the model bench
+     - ``benches/mmd.sp`` (a word change is counted whole from 0.08 to 0.19 ns after fb to
+       0.01 to 0.09 ns before the next edge over tt, slow and fast); ``fit_blocks.py`` measures
+       p = 2 on transistors at every corner in the model bench
    * - R3
      - fb counted in the REF domain counts the beat of fb against REF
      - high
@@ -103,8 +104,9 @@ meaning, *low* is a matter of record or style.
      - high
      - pump clamp; mmd counts to the ring's top frequency at the fast corner; on loss of lock
        spread stops, oen falls, hold at VMID, search again
-     - ``benches/mmd.sp`` top-frequency case; ``tb_ctrl_seq`` loss of lock at the rail and
-       relock; model logic case with vctrl kicked to the rail
+     - ``benches/mmd.sp`` top-frequency case (1300, 1040 and 1600 MHz at tt, slow and fast, no
+       miscount); ``tb_ctrl_seq`` loss of lock at the rail and relock; model logic case with
+       vctrl kicked to the rail
    * - R14
      - transistor runs do not fit CI
      - medium
@@ -132,22 +134,27 @@ meaning, *low* is a matter of record or style.
      - high
      - vco bench takes ib from the bias block and loads ck with the mmd, div2 and sel inputs;
        the drawn ring comes with its extraction factor
-     - vco bench at three corners; the extracted ring is not drawn yet (pending ``layout``)
+     - vco bench with the bias block and the real loads at three corners (rows met); the
+       extracted ring is not drawn yet (pending ``layout``)
    * - V3
      - 997 MOSFETs make the whole loop too slow for CI
      - high
      - lean mmd and sel
-     - MOSFET counts and ms per step of a 20 ns whole-loop run in the README
+     - mmd 331 to 268 MOSFETs, sel 369 to 100, core 997 to 665; a 20 ns whole-loop run at tt
+       took 15.0 ms a step before and 9.2 after (side by side, same load); the mmd stays over
+       its 200 (pending ``mmd-budget``)
    * - V4
      - the mmd's word banks are dynamic and hold a whole fb cycle
      - medium
      - static flops for the word banks and extension flops
-     - ``benches/mmd.sp`` case at ff, 125 C, 1.71 V, 380 MHz, N = 11, with mismatch
+     - ``benches/mmd.sp`` case at ff, 125 C, 1.71 V, 380 MHz, N = 11, run as a plain deck with
+       the kit's mismatch (seeds 1 to 3): every cycle 11
    * - V5
      - the selector's record disagrees with the committed circuit at slow
      - medium
      - rerun the selector's block deck at slow, 749 MHz, 46 % and 54 % duty
-     - ``benches/out_dev.sp`` at slow; result in the failures note
+     - ``benches/out_dev.sp`` with the new selector at slow, 749 MHz: 12 swallows for 12
+       toggles at 46 % and 54 % duty, least pulse 47.0 and 44.7 %; the open row was dropped
    * - V6
      - the MASH stays fractional after the fraction goes to zero, a 25 MHz limit cycle
      - high
@@ -190,8 +197,9 @@ meaning, *low* is a matter of record or style.
    * - V13
      - the loop bench's arguments are written twice
      - low
-     - one place for each bench's arguments
-     - reading
+     - the loop bench's reference, ratio, carrier and stop time stand in its deck, and the post
+       step reads them from the run's deck (an option that disagrees is an error)
+     - ``tests/test_loop_post_deck.py``; reading
    * - P1
      - a MASH clear on a zero fraction fires at every triangle minimum and walks TIE
      - high
@@ -212,7 +220,7 @@ meaning, *low* is a matter of record or style.
      - the MOSFET caps do not add up
      - medium
      - mmd at most 200, sel at most 150, whole loop at most 650
-     - MOSFET counts and ms per step in the README
+     - the counts and ms per step under V3
    * - P5
      - the extraction factor compresses the bank, not only the top band
      - high
