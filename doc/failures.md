@@ -262,3 +262,25 @@ run's word change moved from 65 to 120 ns.
 Under signoff at tt the pump deck's operating point took dynamic gmin stepping, and ngspice's
 notes (on stderr) landed inside an echoed value line of the merged log, which the parser refused.
 Fix: each run's stderr goes to its own file, and both are searched for errors.
+
+## Agree: start-up pump pulse and the partial first divider cycle
+The divider's first cycle from power-up is partial (fb at 5.04 ns, then 16.66 ns at tt), so REF
+edges spaced 20 ns from 6 ns gave a 9 ns pump pulse and left 100 ps of error at the 0.8 us phase
+step. Fix: a lone first REF edge 1 ns after the first fb edge and the regular train 1 ns after the
+second; the agree bench finds both edges in a 60 ns run of the same deck at each corner (25 ns
+held only one at slow).
+
+## Loop bench: 2.6 us was not settled
+The fb-domain logic takes up FCW 12.42 about 0.27 us after its reset, and the loop settles from
+that step by about 1.2 us at tt, so a 2.6 us run read 353 and then 179 ppm over its last 2 us.
+Fix: the run ends at 3.2 us.
+
+## Whole loop: no operating point at the fast corner (open)
+At ff, -40 C, 1.89 V the whole loop's operating point fails gmin and source stepping, with the
+band and filter preset or not, with or without the ring's stage 1 started apart, with more
+stepping, and with the logic replaced by fixed sources. ngspice then falls back to its transient
+operating point, which integrates the running ring for most of an hour. The pump side with the
+ring and the dividers with the output stage each converge alone; the fits and the vco bench
+converge at fast because their dividers' supply rises at the start of the transient, which the
+whole loop's shared supply does not allow. The agree bench now stops at that fallback and fails
+the fast corner.
