@@ -173,6 +173,13 @@ def agree(out, params, header, netlist, vdd):
     deck = set_param(deck, "tfirst", f"{(fb[0] + 0.95e-9) * 1e9:.3f}n")
     deck = set_param(deck, "tref0", f"{(fb[1] + 0.95e-9) * 1e9:.3f}n")
 
+    # the model again, on the transistor run's REF grid
+    rc, text = model(params, ["--scenario", "agree", "--out", str(model_dir),
+                              "--ref-start", f"{fb[1] + 1e-9:.6e}"], out / "model_agree.log")
+    if rc:
+        say(text[-3000:])
+        raise BenchError(f"the model's agree run on the REF grid failed (exit {rc})")
+
     wave = spice_run(spice_dir, deck, "agree")
     edges_file(wave, "v(ref)", vdd / 2, spice_dir / "ref_edges.txt")
     edges_file(wave, "v(fb)", vdd / 2, spice_dir / "fb_edges.txt")

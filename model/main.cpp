@@ -42,12 +42,14 @@ struct Options {
     std::string scenario = "figures";
     std::string out_dir = ".";
     int p_offset = 0;
+    double ref_start = 11e-9;  // agree: the first regular REF edge, 1 ns after an fb edge
 };
 
 [[noreturn]] void usage(const std::string& why) {
     std::cerr << "urbel_model: " << why << "\n"
               << "usage: urbel_model --params FILE [--params FILE] --carrier HZ --spread PCT --fmod HZ"
-                 " --dssc on|off [--scenario figures|mtie|agree|logic] [--out DIR] [--p-offset K]\n";
+                 " --dssc on|off [--scenario figures|mtie|agree|logic] [--out DIR] [--p-offset K]"
+                 " [--ref-start S]\n";
     std::exit(2);
 }
 
@@ -78,6 +80,10 @@ Options parse_args(int argc, char** argv) {
             double k = number_arg(a, v);
             if (k != std::floor(k) || std::fabs(k) > 4) usage("--p-offset takes an integer from -4 to 4");
             o.p_offset = static_cast<int>(k);
+        }
+        else if (a == "--ref-start") {
+            o.ref_start = number_arg(a, v);
+            if (o.ref_start < 2e-9 || o.ref_start > 100e-9) usage("--ref-start outside 2-100 ns");
         }
         else usage("unknown option " + a);
     }
@@ -645,8 +651,9 @@ void agree(const Params& p, const Options& o, const LoopOptions& lo) {
     codes.ndiv = static_cast<int>(n);
     codes.oen = false;
     FixedLogic fixed(codes);
-    const double first_fb = 10e-9;
-    Reference stepped(p.fref, first_fb + 1.0e-9);
+    // the transistor run's REF grid, so that both sample the phase steps at the same edges
+    const double first_fb = o.ref_start - 1.0e-9;
+    Reference stepped(p.fref, o.ref_start);
     stepped.phase_step(0.8e-6, 1.0e-9);
     stepped.frequency_step(1.6e-6, 1e-3);
     Loop loop(p, fixed, stepped, lo);
