@@ -20,65 +20,99 @@ REF 50M -> pfd -> cp -> lf -> vctrl -> ring + band bank --ck 380-749M--+--> div2
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, one a file in
 `spice/` (`bias`, `pfd`, `cp`, `lf`, `ring`, `mmd`, `div2`, `sel`, `spine`), wired by
-`spice/urbel_core.sp`. The fb-domain logic is synthesisable SystemVerilog in `rtl/`
-(`urbel_mash`, `urbel_tie`, `urbel_fbdom`); in the transistor decks it runs in Icarus through
-ngspice's d_cosim and drives the blocks through kit standard-cell buffers.
+`spice/urbel_core.sp`. The logic is synthesisable SystemVerilog in `rtl/`. `urbel_ctrl` holds the
+register block, the start-up sequencer with band search, pump trim, lock and loss-of-lock
+detection and the watchdog (REF domain), and the fb-domain modulator `urbel_fbdom` (triangle,
+MASH 1-1-1, TIE accumulator). In the transistor decks the fb-domain logic runs in Icarus through
+ngspice's d_cosim and drives the blocks through kit standard-cell buffers. The loop model in
+`model/` is an event-driven C++ simulator around the Verilated `urbel_ctrl`, whose ring, pump,
+filter, pfd, divider and output-stage parameters are fitted to transistor runs at each corner.
+Its equations are in `doc/model.md`, the registers in `doc/registers.md`.
 
 ## Results
 
 Figures from the project's own runs. "schematic" means the transistor schematics with estimated
-wire loads (nothing is drawn yet); no figure here comes from an extracted layout or from the loop
-model, which is not built yet. Random jitter and phase noise are not estimated yet.
+wire loads (nothing is drawn yet), "model" the loop model with its parameters fitted to those
+schematics at the same corner. No figure comes from an extracted layout. Jitter is an estimate
+from the ring's impulse sensitivity (charge kicks in one transient) and `.noise` at the cycle's
+bias points, passed through the model's closed loop; ngspice's devices are silent in transient.
 
-| figure | value | limit | source and run |
-|---|---|---|---|
-| loop: frequency error, least squares over the last 2 us | 1.09 ppm | 100 ppm | schematic, loop bench at tt in `signoff run` (a fresh-clone run of `.ci/run`; 4 us, 600 MHz carrier at +3.5 %, swallows on, band 4, filter preset 0.79 V) |
-| loop: largest REF-to-fb edge error over the last 1 us | 2.92 ns | 5 ns | same run |
-| loop: TIE peak-to-peak at OUT against an ideal 600 MHz carrier, last 2 us | 2.28 ns | 4.2 ns | same run |
-| loop: edges swallowed at OUT, last 2 us | 42 | at least 10 | same run |
-| loop: swallows less requests | 0 | 0 | same run |
-| ring: lowest band at 0.45 V / highest band at 1.15 V | 257.8 / 1165.0 MHz (tt), 185.6 / 964.8 (slow), 355.5 / 1389.9 (fast) | at most 380 / at least 749 | schematic, `signoff run` vco bench |
-| ring: least overlap of adjacent bands | 30.3 % (tt), 25.4 % (slow), 35.6 % (fast) | at least 8 % | same |
-| ring: gain max/min within a band | 1.36 (tt), 1.47 (slow), 1.30 (fast) | plan: 1.5 | same |
-| ring: duty error of ck | 2.4 % (tt), 1.9 % (slow), 2.7 % (fast) | plan: 4 % | same |
-| ring: power near 700 MHz | 0.78 mW (tt, 691 MHz) | budget 3 mW | same |
-| whole loop simulation cost | 43 ms a time step, about 1.4 s a simulated ns | (R14) | 20 ns whole-loop run at tt, machine loaded, KLU |
+| figure | tt | slow | fast | limit | view and run |
+|---|---|---|---|---|---|
+| worst hop, to 10 ppm | 41.3 us | 45.2 us | 33.5 us | 60 us | model, `signoff sim ... model` at each corner |
+| worst hop, to the lock flag | 40.5 us | 44.6 us | 32.8 us | 60 us | same |
+| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.42 ns | 3.52 ns | 3.37 ns | 4.2 ns | same |
+| MTIE with the divider's latency p - 1 / p + 1 | 3.59 / 4.67 ns | 3.50 / 4.77 ns | 3.68 / 4.60 ns | (R4) | same |
+| MTIE without the lag term / without dither | 3.50 / 3.20 ns | 3.51 / 3.36 ns | 3.42 / 3.19 ns | (R5) | same |
+| peak drop at 100 kHz RBW | 23.6 dB | 23.5 dB | 23.6 dB | 20 dB | same |
+| integrated jitter, integer mode, 10 kHz to 25 MHz | 40.9 ps | 33.1 ps | 42.4 ps | 12 ps (not met) | model, estimate |
+| of which the ring's starving reference | 35.8 ps | 26.5 ps | 39.1 ps | | same |
+| integrated jitter, fractional mode | 91.3 ps | 79.9 ps | 108.6 ps | 40 ps (stretch) | same |
+| loop bandwidth (worst band after trim) | 1.85 MHz | 1.70 MHz | 2.20 MHz | 1.5 to 2.5 MHz (stretch) | same |
+| phase margin (worst band after trim) | 57.9 deg | 55.5 deg | 57.4 deg | 55 deg (stretch) | same |
+| losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
+| lowest band at 0.45 V / highest band at 1.15 V | 257.7 / 1164.7 MHz | 180.5 / 956.4 MHz | 362.2 / 1400.4 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads) |
+| least overlap of adjacent bands | 30.3 % | 27.2 % | 34.2 % | 8 % | same |
+| loop: frequency error, least squares over the last 2 us | 39.8 ppm | | | 100 ppm | schematic, loop bench at tt (`signoff sim ... loop`; 3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
+| loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.65 / 2.35 ns | | | 5 / 4.2 ns | same |
+| loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
+| integer-mode lock: frequency error / phase window, last 1 us | 54.8 ppm / 0.061 ns | 61.7 ppm / 0.047 ns | no run | 100 ppm / 1 ns | schematic, agree bench (`signoff sim ... agree`; 2.8 us, N = 12, phase step at 0.8 us, +0.1 % reference step at 1.6 us) |
+| model against transistors: phase step / frequency step | 1.0 / 8.6 % | 11.7 / 12.6 % | no run | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
+| logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | Icarus benches, noise-shaping checks and the model's closed-loop cases, `benches/logic_bench.sh` |
+| fb / REF setup slack at ss_100C_1v60, 5 % derate | +2.35 / +8.08 ns | | | 0 | `make logic`: the logic mapped with Yosys's own adders, OpenSTA, no wires |
 
-That loop run started 0.91 ns from lock (`initial_phase_error_ns`), issued 41 requests and took
-97 minutes on a machine loaded with other simulations; its lock transient is
-`docs/plots/lock_transient_tt.png` (written by `benches/loop_post.py --plot`, as `make loop`
-does). An earlier cut of the ring (band 3, preset 0.91 V) gave 3.57 ppm, 2.93 ns, 2.28 ns, 42
-swallows and no miscount on the same bench. Bring-up steps: `docs/bringup.md`.
+The jitter misses its limit by more than three times, as the review of the first loop predicted:
+the ring's starving reference (w 8, l 0.25) carries most of it, and its rework comes with the
+ring's layout. The phase-noise plot by source is `doc/plots/phase_noise_tt.png` (estimate, tt).
 
-Everything else in the specification (hop, MTIE and spectrum, jitter, reference spur, swallow
-pulse with mismatch, power, corners of the loop, model agreement, logic bench and flow) is not
-built yet and stands in `signoff/pending` with its reason.
+The whole loop's operating point does not converge at the fast corner (gmin and source stepping
+fail), so the agree bench has no transistor run there and its four rows stay pending for that
+corner. The step comparisons at tt and slow were computed by `meas/step_cli.py` from those
+transistor runs and a model run on their REF grid, which the bench now makes itself; the bench's
+own first figures, with the model on its own REF grid, were 14.8 / 8.4 % (tt) and 30.5 / 11.3 %
+(slow).
+
+Simulation cost: the lean mmd (268 MOSFETs, from 331) and sel (100, from 369) take the core from
+997 to 665 MOSFETs (701 with the logic's six output buffers). A 20 ns whole-loop run at tt took
+15.0 ms a step before and 9.2 after, side by side on a loaded machine. The 3.2 us loop bench took
+125,013 steps and 20 min, and the 2.8 us agree runs 21 min (tt) and 17 min (slow), with other
+simulations running. The model bench takes 6 to 7 min a corner, most of it in the block fits.
+
+Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
+logic's routed rows, the drawn ring, the datasheet and two faults) is not built yet and stands in
+`signoff/pending` with its reason.
 
 ## Set-up
 
-Main job, the whole transistor loop at one corner, with its lock transient in
-`docs/plots/lock_transient_tt.png`:
-
-    make loop CORNER=tt
-
-Tests, as CI runs them (build from source, the project's own tests, `signoff run` on each
-configuration in `signoff/`, and the list of what is not met or not built yet):
+Tests, as CI runs them (build from source, the project's own tests, `make logic`, `signoff run`
+on each configuration in `signoff/`, and the list of what is not met or not built yet):
 
     make test
 
+Other targets:
+
+    make loop CORNER=tt      whole transistor loop at one corner, lock transient in doc/plots/
+    make model ARGS='--carrier 600e6 --spread 7 --fmod 50e3 --dssc on'
+                             block fits at tt, then the loop model
+    make model-params        the fits at tt written to model/params_tt.txt (the logic bench's)
+    make logic               the logic mapped as the flow maps it, OpenSTA at ss_100C_1v60
+    make logic-bench         the logic bench as signoff runs it
+
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice,
-Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest. Only the last line of
-`signoff run`, `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means that all that failed is on
-the pending list `signoff/pending`, which CI prints.
+Icarus Verilog, Verilator, Yosys, OpenSTA, g++ (C++17), and Python 3 with numpy, matplotlib and
+pytest. Only the last line of `signoff run`, `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means
+that all that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `spice/` | the nine leaf blocks and `urbel_core.sp` |
-| `rtl/` | the fb-domain logic |
-| `benches/` | ngspice decks: `loop.sp` (whole transistor loop), `vco.sp` (tuning curves), `loop_behav.sp` (bring-up loop on behavioural blocks), block decks; `loop_post.py` (the loop bench's figures) |
-| `meas/` | measurement code (edges, frequency error, phase window, TIE, swallows) |
-| `tests/` | tests of the measurement code (pytest) and of the logic (Icarus) |
-| `signoff/` | `urbel.toml` (the configuration), `urbel.limits.toml` (the specification's locked limits), `pending` |
-| `docs/` | review table, design failures, plots |
+| `rtl/` | the logic: `urbel_ctrl` and its REF-domain blocks, `urbel_fbdom` and its fb-domain blocks |
+| `model/` | the loop model (C++17 around the Verilated `urbel_ctrl`), its measures and tests, `params_tt.txt` (generated) |
+| `logic/` | the mapping and timing scripts of `make logic` |
+| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `mmd`, `fit/`, `noise/`), the model, agree and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
+| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response) |
+| `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
+| `signoff/` | `urbel.toml` (the configuration), the locked limits, `pending` |
+| `doc/` | review table, block notes, registers, model, design failures, bring-up, plots |

@@ -284,3 +284,10 @@ ring and the dividers with the output stage each converge alone; the fits and th
 converge at fast because their dividers' supply rises at the start of the transient, which the
 whole loop's shared supply does not allow. The agree bench now stops at that fallback and fails
 the fast corner.
+
+## Agree: time to peak set by where the REF grid falls
+The first agree runs read 14.8 % (tt) and 30.5 % (slow) on the phase step, almost all of it in
+the time to peak: the phase error is sampled once a REF cycle, and the model's REF grid started
+at 11 ns while the transistor run's follows its own first fb edges (17.6 ns at tt). Fix: the
+bench reruns the model with the transistor run's REF grid (`--ref-start`), after which the same
+runs give 1.0 % and 11.7 % on the phase step and 8.6 % and 12.6 % on the frequency step.
