@@ -39,7 +39,7 @@ bias points, passed through the model's closed loop; ngspice's devices are silen
 
 | figure | tt | slow | fast | limit | view and run |
 |---|---|---|---|---|---|
-| worst hop, to 10 ppm | 41.3 us | 45.2 us | 33.5 us | 60 us | model, `signoff sim ... model` at each corner |
+| worst hop, to 10 ppm | 41.3 us | 45.2 us | 33.5 us | 60 us | model, model bench in a fresh-clone run of `.ci/run` (`signoff run`) |
 | worst hop, to the lock flag | 40.5 us | 44.6 us | 32.8 us | 60 us | same |
 | MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.42 ns | 3.52 ns | 3.37 ns | 4.2 ns | same |
 | MTIE with the divider's latency p - 1 / p + 1 | 3.59 / 4.67 ns | 3.50 / 4.77 ns | 3.68 / 4.60 ns | (R4) | same |
@@ -51,14 +51,14 @@ bias points, passed through the model's closed loop; ngspice's devices are silen
 | loop bandwidth (worst band after trim) | 1.85 MHz | 1.70 MHz | 2.20 MHz | 1.5 to 2.5 MHz (stretch) | same |
 | phase margin (worst band after trim) | 57.9 deg | 55.5 deg | 57.4 deg | 55 deg (stretch) | same |
 | losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
-| lowest band at 0.45 V / highest band at 1.15 V | 257.7 / 1164.7 MHz | 180.5 / 956.4 MHz | 362.2 / 1400.4 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads) |
+| lowest band at 0.45 V / highest band at 1.15 V | 257.7 / 1164.7 MHz | 180.5 / 956.4 MHz | 362.3 / 1400.4 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
 | least overlap of adjacent bands | 30.3 % | 27.2 % | 34.2 % | 8 % | same |
-| loop: frequency error, least squares over the last 2 us | 39.8 ppm | | | 100 ppm | schematic, loop bench at tt (`signoff sim ... loop`; 3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
+| loop: frequency error, least squares over the last 2 us | 39.8 ppm | | | 100 ppm | schematic, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
 | loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.65 / 2.35 ns | | | 5 / 4.2 ns | same |
 | loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
-| integer-mode lock: frequency error / phase window, last 1 us | 54.8 ppm / 0.061 ns | 61.7 ppm / 0.047 ns | no run | 100 ppm / 1 ns | schematic, agree bench (`signoff sim ... agree`; 2.8 us, N = 12, phase step at 0.8 us, +0.1 % reference step at 1.6 us) |
+| integer-mode lock: frequency error / phase window, last 1 us | 54.8 ppm / 0.061 ns | 61.7 ppm / 0.047 ns | no run | 100 ppm / 1 ns | schematic, agree bench, same run (2.8 us, N = 12, phase step at 0.8 us, +0.1 % reference step at 1.6 us) |
 | model against transistors: phase step / frequency step | 1.0 / 8.6 % | 11.7 / 12.6 % | no run | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
-| logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | Icarus benches, noise-shaping checks and the model's closed-loop cases, `benches/logic_bench.sh` |
+| logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | Icarus benches, noise-shaping checks and the model's closed-loop cases (`benches/logic_bench.sh`), same run |
 | fb / REF setup slack at ss_100C_1v60, 5 % derate | +2.35 / +8.08 ns | | | 0 | `make logic`: the logic mapped with Yosys's own adders, OpenSTA, no wires |
 
 The jitter misses its limit by more than three times, as the review of the first loop predicted:
@@ -67,16 +67,16 @@ ring's layout. The phase-noise plot by source is `doc/plots/phase_noise_tt.png` 
 
 The whole loop's operating point does not converge at the fast corner (gmin and source stepping
 fail), so the agree bench has no transistor run there and its four rows stay pending for that
-corner. The step comparisons at tt and slow were computed by `meas/step_cli.py` from those
-transistor runs and a model run on their REF grid, which the bench now makes itself; the bench's
-own first figures, with the model on its own REF grid, were 14.8 / 8.4 % (tt) and 30.5 / 11.3 %
-(slow).
+corner. The step comparisons run the model on the transistor run's REF grid. Before that rerun was
+added, `signoff sim` runs of the same bench gave 14.8 / 8.4 % (tt) and 30.5 / 11.3 % (slow),
+almost all of it in the time to peak.
 
 Simulation cost: the lean mmd (268 MOSFETs, from 331) and sel (100, from 369) take the core from
 997 to 665 MOSFETs (701 with the logic's six output buffers). A 20 ns whole-loop run at tt took
-15.0 ms a step before and 9.2 after, side by side on a loaded machine. The 3.2 us loop bench took
-125,013 steps and 20 min, and the 2.8 us agree runs 21 min (tt) and 17 min (slow), with other
-simulations running. The model bench takes 6 to 7 min a corner, most of it in the block fits.
+15.0 ms a step before and 9.2 after, side by side on a loaded machine. In the fresh-clone CI run
+(41 min in all, 8 cores) the benches took: loop 34 min (125,013 steps), agree 35 min (tt),
+22 min (slow) and 8 min (fast, stopped at the operating point), model 16 to 18 min a corner,
+vco 22 to 25 min a corner, logic 2 min, the logic fault 1.4 min.
 
 Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
 logic's routed rows, the drawn ring, the datasheet and two faults) is not built yet and stands in
