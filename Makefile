@@ -14,7 +14,7 @@ RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
 
-.PHONY: all rtl model-build model model-params loop loop-behav unit logic-bench logic signoff pending test clean
+.PHONY: all rtl model-build model model-params loop loop-behav unit logic-bench logic crossings signoff pending test clean
 
 all: rtl model-build
 
@@ -79,6 +79,10 @@ logic:
 	verilator --lint-only -Wall $(RTL_FB) $(RTL_CTRL) --top-module urbel_ctrl
 	logic/timing.sh $(LOGIC)/timing_fb urbel_fbdom "fb=9.5" $(RTL_FB)
 	logic/timing.sh $(LOGIC)/timing_ctrl urbel_ctrl "clk_ref=20 fb=9.5" $(RTL_FB) $(RTL_CTRL)
+
+# each block's shortest bench once at four corners beyond sign-off (doc/crossings.md); exit 1 on a miss
+crossings:
+	$(PYTHON) benches/crossings.py
 
 signoff: rtl
 	@start=$$(date +%s); \

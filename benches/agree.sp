@@ -1,7 +1,7 @@
 urbel agree: whole transistor loop in integer mode, N = 12, reference phase and frequency steps
 * A plain run replaces $ROOT with the project's root and runs in its own folder. A command
-* bench also replaces the MODELS AND CELLS lines with its corner's header and netlist, and
-* fills the PRESET lines from the model's prediction.
+* bench also replaces the MODELS AND CELLS lines with its corner's header and netlist, fills
+* the PRESET lines from the model's prediction, and writes start.ic (see START).
 
 * MODELS AND CELLS
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -25,14 +25,14 @@ urbel agree: whole transistor loop in integer mode, N = 12, reference phase and 
 .param trim=5
 .param vpre=0.75
 .param vc1=0.75
-.param tfirst=5.99n
-.param tref0=17.61n
+.param tref0=17.56n
 
 * STIMULUS
-* The divider's first cycle from its power-up state is partial (fb edges at 5.04 and 16.66 ns,
-* then every 20 ns, at tt on this deck). A lone REF edge at tfirst and the regular train from
-* tref0 put a REF crossing 1 ns after each of them, so the loop starts with 1 ns of phase error
-* and no extra pump pulse. A run of the first 25 ns at the corner gives the two fb edges.
+* The dividers start from zero, so fb's first cycles are partial (edges at 0.12, 9.83 and
+* 16.61 ns, then every 20 ns, at tt on this deck). A lone REF edge after each partial cycle
+* (Vref0) and the regular train from tref0 put a REF crossing 1 ns after each fb edge, so the
+* loop starts with 1 ns of phase error and no extra pump pulse. The bench finds the edges at
+* the corner in a run of the first 80 ns and rewrites Vref0 and tref0.
 .param trst=5n
 .param tref=20n tphase=0.8u tfreq=1.6u dphase=1n fstep=1.001
 .param nref1={floor((tphase - tref0)/tref) + 1}
@@ -43,10 +43,10 @@ urbel agree: whole transistor loop in integer mode, N = 12, reference phase and 
 Vdd vdd 0 {vdd}
 
 * REFERENCE
-* Four pulse sources in series, one active at a time: the lone first edge, 50 MHz until the
+* Four sources in series, one active at a time: the lone early edges, 50 MHz until the
 * phase step, the same 1 ns late until the frequency step, then 50.05 MHz from the phase the
 * reference had reached at 1.6 us.
-Vref0 refz 0    pulse(0 {vdd} {tfirst} 100p 100p {min(4n, (tref0 - tfirst)/2)} {tref} 1)
+Vref0 refz 0    pwl(0 0 1.07n 0 1.17n {vdd} 4.97n {vdd} 5.07n 0 10.78n 0 10.88n {vdd} 14.1n {vdd} 14.2n 0)
 Vref1 refa refz pulse(0 {vdd} {tref0} 100p 100p {tref/2 - 100p} {tref} {nref1})
 Vref2 refb refa pulse(0 {vdd} {tref1} 100p 100p {tref/2 - 100p} {tref} {nref2})
 Vref3 refs refb pulse(0 {vdd} {tref2} 100p 100p {tref/2/fstep - 100p} {tref/fstep})
@@ -109,7 +109,13 @@ cw1 ndiv1 0 20f
 cw0 ndiv0 0 20f
 cwr req   0 20f
 
-.ic v(xcore.vctrl)={vpre} v(xcore.xlf.n1)={vc1}
+* START
+* The whole loop has no operating point at the fast corner (gmin and source stepping fail), so
+* the run starts from initial conditions: the analog blocks' operating point with the filter
+* held at its preset and the ring's first stage apart, from a run of this deck without the
+* dividers, output stage and spine (start.ic). Their nodes start from zero at full supply.
+.ic v(xcore.vctrl)={vpre} v(xcore.xlf.n1)={vc1} v(xcore.xring.ra1)=0 v(xcore.xring.rb1)={vdd}
+.include start.ic
 .save v(ref) v(fb) v(xcore.vctrl)
 * ngspice drops trtol to 1 when XSPICE devices are present, and xtrtol restores the analog
 * blocks' own timestep control.
@@ -117,7 +123,7 @@ cwr req   0 20f
 
 .control
 set num_threads=1
-tran 20p 2.8u 0 30p
+tran 20p 2.8u 0 30p uic
 rusage tranpoints traniter trantime
 set wr_singlescale
 set wr_vecnames

@@ -21,12 +21,12 @@ DECKS = ROOT / "benches" / "fit"
 CONFIG = ROOT / "signoff" / "urbel.toml"
 LIMITS = ROOT / "signoff" / "urbel.limits.toml"
 STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-JOBS = 3
+JOBS = 1                    # signoff runs the benches side by side, so one ngspice at a time
 
 # vctrl grid of the tuning curves (V), closed by the corner's vdd
 RING_GRID = [0.0, 0.3, 0.45, 0.625, 0.8, 0.975, 1.15, 1.4]
 RING_BANDS = 8
-RING_EDGES = 5              # rising ck edges a window holds at its lowest expected frequency
+RING_EDGES = 4              # rising ck edges a window holds at its lowest expected frequency
 RING_LEAST = 3              # fewer edges than this in a swinging window is an error
 RING_SETTLE = 8e-9          # from each step (and from the start) to its window
 RING_SETTLE_LOW = 14e-9     # the same below RING_LOW_V, where a step moves f the most
@@ -61,7 +61,7 @@ MMD_FCK = 600e6
 MMD_OLD = 12
 MMD_NEW = 11                # 01100 -> 01011: three bits change, both directions
 MMD_TRIG = 120e-9           # the word changes after the first fb edge past this
-MMD_TSTOP = 230e-9
+MMD_TSTOP = 205e-9          # one cycle of the new length after p = 2 old ones, at every corner
 
 OUT_FCK = 600e6
 OUT_TSTOP = 40e-9
@@ -155,8 +155,8 @@ def read_header(path):
 
 # DECKS AND RUNS
 
-def fill(template, values):
-    text = (DECKS / template).read_text()
+def fill(template, values, folder=DECKS):
+    text = (folder / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z0-9_]+@", text)

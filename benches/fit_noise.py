@@ -3,10 +3,8 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +27,7 @@ BIAS_PHASES = 16                         # bias points over the cycle for .noise
 STEPS_PER_PERIOD = 400                   # fixed step of the kick transients
 SETTLE_CYCLES = 25
 CLEAN_CYCLES = 10
-CHECK_CYCLES = (60, 100)                 # window of the DC checks of the sensitivity
+CHECK_CYCLES = (20, 40)                  # window of the DC checks of the sensitivity
 CHECK_CURRENT = {"tn": 0.5e-6, "gn": 0.2e-6}
 CHECK_LIMIT = 0.25                       # largest relative miss of a DC check
 KICK_AFTER = 4                           # cycles from a kick to the edge read after it
@@ -38,7 +36,6 @@ KICK_STEPS = 5                           # width of a kick's triangle, in time s
 TUNE_BANDS = range(1, 8)
 TUNE_VCTRL = (0.45, 0.625, 0.8, 0.975, 1.15)
 TUNE_STEP_NS = 15.0
-WORKERS = 2
 
 
 class FitError(RuntimeError):
@@ -56,36 +53,10 @@ def corner_conditions(header):
 
 # RUNS
 
-def fill(template, out, values):
-    text = (DECKS / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise FitError(f"{template}: unfilled {' '.join(sorted(set(left)))}")
-    Path(out).write_text(text)
-    return out
-
-
-def ngspice(deck):
-    deck = Path(deck)
-    log = deck.with_suffix(".log")
-    start = time.time()
-    err = deck.with_suffix(".err")
-    with open(log, "w") as f, open(err, "w") as e:
-        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            stdout=f, stderr=e).returncode
-    text = log.read_text(errors="replace")
-    bad = [line for line in (text + err.read_text(errors="replace")).splitlines()
-           if re.match(r"\s*error", line, re.I) or "failed" in line.lower()]
-    if rc != 0 or bad:
-        raise FitError(f"{deck}: ngspice exit {rc}; {'; '.join(bad[:3])} (see {log})")
-    return text, time.time() - start
-
-
-def run_all(decks):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(ngspice, decks))
+def spice(run, name, template, values):
+    """Fill a noise deck into the run folder and run it: the log's text and the seconds."""
+    seconds = fit_blocks.run_deck(run, fit_blocks.fill(template, values, DECKS), name)
+    return (run / f"{name}.log").read_text(errors="replace"), seconds
 
 
 def fit_values(log, names):
@@ -215,15 +186,16 @@ def choose_band(vgrid, tables, carrier):
 
 
 def tune(run, header, netlist, vdd):
+    """Tuning of TUNE_BANDS at TUNE_VCTRL, for a run without block fits."""
     steps = []
     for k, v in enumerate(TUNE_VCTRL):
         steps += [f"{k * TUNE_STEP_NS + 0.1:g}n {v}", f"{(k + 1) * TUNE_STEP_NS:g}n {v}"]
     steps[0] = f"0 {TUNE_VCTRL[0]}"
     stop = len(TUNE_VCTRL) * TUNE_STEP_NS
-    deck = fill("ring_tune.sp", run / "tune.sp", dict(
+    spice(run, "tune", "ring_tune.sp", dict(
         HEADER=header, NETLIST=netlist, VDD=vdd, BANDS=" ".join(str(b) for b in TUNE_BANDS),
         VSTAIRS=" ".join(steps), TSTEP="10p", TSTOP=f"{stop:g}n"))
-    return deck
+    return read_tune(run)
 
 
 def read_tune(run):
@@ -390,7 +362,7 @@ def main(argv=None):
     blocks_path = Path(args.blocks) if args.blocks else out / "params_blocks.txt"
     blocks = read_params(blocks_path) if blocks_path.is_file() else {}
 
-    # operating point: band and vctrl of the carrier, and the pump in parallel
+    # operating point: band and vctrl of the carrier, and the pump there
     pump_values = dict(HEADER=header, NETLIST=netlist, TRIM=args.trim,
                        RAW_ON="pump_on.raw", RAW_OFF="pump_off.raw",
                        **{f"VT{k}": vdd * ((args.trim >> k) & 1) for k in range(4)})
@@ -399,16 +371,13 @@ def main(argv=None):
         vgrid = blocks["ring.vctrl"]
         op_source = f"tuning tables of {blocks_path.name}"
         band, vctrl = choose_band(vgrid, tables, args.carrier)
-        fill("pump_noise.sp", run / "pump.sp", dict(pump_values, VCTRL=f"{vctrl:.5f}"))
-        pump_log, _ = ngspice(run / "pump.sp")
+        pump_log, _ = spice(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL=f"{vctrl:.5f}"))
     else:
         op_source = "own tuning transient"
-        tune(run, header, netlist, vdd)
-        fill("pump_noise.sp", run / "pump.sp", dict(pump_values, VCTRL="0.8"))
-        _, (pump_log, _) = run_all([run / "tune.sp", run / "pump.sp"])
-        tables = read_tune(run)
+        tables = tune(run, header, netlist, vdd)
         vgrid = np.array(TUNE_VCTRL)
         band, vctrl = choose_band(vgrid, tables, args.carrier)
+        pump_log, _ = spice(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL="0.8"))
 
     # ring without kicks: period, bias points over a clean cycle, mean starving gates
     stage_ports, stage_elements = subcircuit(netlist_text, "ring_stage")
@@ -435,16 +404,12 @@ def main(argv=None):
     ref_node = ring_node("oa")
     step = 1 / args.carrier / STEPS_PER_PERIOD
     pre_stop = CHECK_CYCLES[1] / args.carrier
-    fill("ring_tran.sp", run / "pre.sp",
-         ring_values(header, netlist, vdd, (band, vctrl), {}, "pre.txt", save, step, pre_stop))
-    checks = []
+    spice(run, "pre", "ring_tran.sp",
+          ring_values(header, netlist, vdd, (band, vctrl), {}, "pre.txt", save, step, pre_stop))
     for port, current in CHECK_CURRENT.items():
-        deck = run / f"check_{port}.sp"
-        fill("ring_tran.sp", deck, ring_values(
+        spice(run, f"check_{port}", "ring_tran.sp", ring_values(
             header, netlist, vdd, (band, vctrl), {}, f"check_{port}.txt", ["ck"], step, pre_stop,
             [f"idc_{port} 0 {ring_node(port)} dc {current:.4e}"]))
-        checks.append(deck)
-    run_all([run / "pre.sp"] + checks)
     wave = read_wrdata(run / "pre.txt")
     half = vdd / 2
     free_ck = crossings(wave.time, wave["v(ck)"], half, "rise", "ck")
@@ -479,7 +444,7 @@ def main(argv=None):
              + [("oa", 0.3, 0), ("oa", 0.8, 0)] + sweep("gp", 4) + repeat("gp", 0.5)[2:],
              sweep("tn", 20) + sweep("tp", 12) + repeat("tn", 0.5) + [("tn", 0.25, 0)]
              + sweep("gn", 4) + repeat("gn", 0.5)[2:] + [("gn", 0.05, 0)]]
-    kick_decks, schedules = [], []
+    kick_time, schedules = 0.0, []
     for index, plan in enumerate(plans):
         kicks, schedule, cycles = {}, [], 3
         for name, phase, size in plan:
@@ -490,10 +455,10 @@ def main(argv=None):
             schedule.append((name, phase, t, q, after))
             cycles += after + 3
         stop = t0 + (cycles + 3) * period
-        deck = run / f"kick{index + 1}.sp"
-        fill("ring_tran.sp", deck, ring_values(header, netlist, vdd, (band, vctrl), kicks,
-                                               f"kick{index + 1}.txt", ["ck", ref_node], step, stop))
-        kick_decks.append(deck)
+        _, seconds = spice(run, f"kick{index + 1}", "ring_tran.sp", ring_values(
+            header, netlist, vdd, (band, vctrl), kicks, f"kick{index + 1}.txt", ["ck", ref_node],
+            step, stop))
+        kick_time += seconds
         schedules.append(schedule)
 
     # device copies at the bias points, and the bias chain with the gates held
@@ -512,17 +477,14 @@ def main(argv=None):
             meters.append(f"Vm{name}_{k}")
     for i, meter in enumerate(meters):
         device_lines.append(f"H{i} o{i + 1} {f'o{i}' if i else '0'} {meter} 1")
-    fill("stage_noise.sp", run / "stage.sp", dict(
+    spice(run, "stage", "stage_noise.sp", dict(
         HEADER=header, NETLIST=netlist, PHASES=BIAS_PHASES, DEVICES="\n".join(device_lines),
         OUT=f"o{len(meters)}", RAW="stage.raw"))
-    fill("bias_noise.sp", run / "bias.sp", dict(
+    bias_log, _ = spice(run, "bias", "bias_noise.sp", dict(
         HEADER=header, NETLIST=netlist, BAND=band, VCTRL=f"{vctrl:.5f}",
         VB0=vdd * (band & 1), VB1=vdd * ((band >> 1) & 1), VB2=vdd * ((band >> 2) & 1),
         VGP=f"{mean_gate['gp']:.6f}", VGN=f"{mean_gate['gn']:.6f}",
         RAW_GP="bias_gp.raw", RAW_GN="bias_gn.raw", RAW_IB="bias_ib.raw"))
-    results = run_all(kick_decks + [run / "stage.sp", run / "bias.sp"])
-    kick_time = max(r[1] for r in results[:2])
-    bias_log = results[3][0]
 
     # impulse sensitivity from the kicks
     responses, floor, linearity, repeats = [], [], {}, {}

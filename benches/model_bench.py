@@ -14,6 +14,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -108,6 +110,41 @@ def edges_file(wave, column, threshold, path):
     path.write_text("".join(f"{t:.15e}\n" for t in edges))
 
 
+def deck_period(deck):
+    m = re.search(r"^\.param tref=(\S+)n ", deck, flags=re.M)
+    if not m:
+        raise BenchError("benches/agree.sp: no '.param tref=Tn' line")
+    return float(m.group(1)) * 1e-9
+
+
+def regular_start(fb, period):
+    """Index of the first fb edge from which every cycle is within 20 % of the REF period.
+
+    At least two full cycles must follow it.
+    """
+    cycles = np.diff(fb)
+    for k in range(len(fb) - 2):
+        if np.all(np.abs(cycles[k:] - period) < 0.2 * period):
+            return k
+    raise BenchError("no two full fb cycles in the first run: fb edges at " +
+                     " ".join(f"{t * 1e9:.3f}" for t in fb) + " ns")
+
+
+def early_edges(deck, fb, vdd):
+    """Vref0 as one lone REF pulse after each of fb's partial cycles (all edges but the last)."""
+    points = ["0 0"]
+    for start, end in zip(fb[:-1], fb[1:]):
+        edge = start + 0.95e-9
+        width = min(4e-9, (end - start) / 2)
+        for t, v in ((edge, 0), (edge + 0.1e-9, vdd), (edge + width, vdd), (edge + width + 0.1e-9, 0)):
+            points.append(f"{t * 1e9:.4f}n {v:g}")
+    deck, count = re.subn(r"^Vref0 refz 0 +pwl\(.*\)$", "Vref0 refz 0    pwl(" + " ".join(points) + ")",
+                          deck, flags=re.M)
+    if count != 1:
+        raise BenchError("benches/agree.sp: no single 'Vref0 refz 0 pwl(...)' line")
+    return deck
+
+
 def set_param(deck, name, value):
     deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
     if count != 1:
@@ -115,7 +152,74 @@ def set_param(deck, name, value):
     return deck
 
 
-def spice_run(folder, deck, name):
+DIVIDERS = re.compile(r"^x(mmd|div2|sel|spn)\s", re.I | re.M)
+
+
+def read_first_point(path):
+    """Node voltages at the first point of an ngspice ASCII raw file."""
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        first = lines.index("Values:") + 1
+        values = [float(lines[first].split()[1])]
+        values += [float(lines[first + k].strip()) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unreadable raw file ({error})")
+    nodes = {}
+    for name, value in zip(names, values):
+        m = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if m:
+            if not np.isfinite(value):
+                raise BenchError(f"{path}: {name} is {value}")
+            nodes[m.group(1)] = value
+    if not nodes:
+        raise BenchError(f"{path}: no node voltages")
+    return nodes
+
+
+def start_state(folder, deck):
+    """start.ic: the analog blocks' operating point under the deck's own .ic lines.
+
+    The deck runs without the dividers, output stage and spine, whose dynamic nodes leave the
+    whole loop with no operating point at the fast corner. Nodes that only voltage sources
+    touch are left out, since KLU cannot set them, as are those of the deck's own .ic lines.
+    """
+    core = (ROOT / "spice" / "urbel_core.sp").read_text()
+    analog, count = DIVIDERS.subn("* ", core)
+    if count != 4:
+        raise BenchError(f"spice/urbel_core.sp: {count} divider, selector and spine lines, 4 expected")
+    (folder / "core_analog.sp").write_text(analog)
+    core_line = f".include {ROOT}/spice/urbel_core.sp"
+    control = re.search(r"^\.control\n.*?^\.endc$", deck, flags=re.M | re.S)
+    option = re.search(r"^\.option .*$", deck, flags=re.M)
+    if core_line not in deck or not control or not option:
+        raise BenchError("benches/agree.sp: no core include, .control block or .option line")
+    op_deck = deck.replace(core_line, ".include core_analog.sp")
+    op_deck = re.sub(r"^\.save .*$", "", op_deck, flags=re.M)
+    op_deck = op_deck.replace(option.group(0), option.group(0) + " rshunt=1e12")
+    op_deck = op_deck.replace(control.group(0), ".control\nset num_threads=1\ntran 1p 1p\n"
+                              "set filetype=ascii\nwrite start_op.raw all\nquit\n.endc")
+    (folder / "start.ic").write_text("")
+    run_ngspice(folder, op_deck, "start_op")
+    nodes = read_first_point(folder / "start_op.raw")
+
+    source_only, others, held = set(), set(), set()
+    for line in deck.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".", "+")):
+            if line.startswith(".ic"):
+                held.update(re.findall(r"v\(([^)]+)\)", line.lower()))
+            continue
+        nets = fields[1:3] if fields[0][0] in "VvRrCc" else fields[1:]
+        (source_only if fields[0][0] in "Vv" else others).update(n.lower() for n in nets)
+    skip = (source_only - others) | held | {"0"}
+    lines = [f".ic v({name})={value:.6g}" for name, value in nodes.items() if name not in skip]
+    (folder / "start.ic").write_text("\n".join(lines) + "\n")
+    say(f"model bench: start.ic holds {len(lines)} nodes")
+
+
+def run_ngspice(folder, deck, name):
     # An operating point that needs ngspice's transient fallback is taken as a failure: that
     # fallback integrates the running ring for most of an hour before the run starts.
     (folder / f"{name}.sp").write_text(deck)
@@ -135,6 +239,10 @@ def spice_run(folder, deck, name):
     if proc.returncode:
         say(log.read_text()[-3000:])
         raise BenchError(f"the transistor run {name} failed, see {log}")
+
+
+def spice_run(folder, deck, name):
+    run_ngspice(folder, deck, name)
     return read_wrdata(folder / "agree_wave.txt")
 
 
@@ -160,22 +268,25 @@ def agree(out, params, header, netlist, vdd):
     deck = set_param(deck, "vpre", f"{preset['vpre']:.5f}")
     deck = set_param(deck, "vc1", f"{preset['vc1']:.5f}")
 
-    # The divider's first cycle from power-up is partial and its length moves with the corner:
-    # a 60 ns run finds the first two fb edges, and each REF edge starts 0.95 ns after one of
-    # them, so that it crosses half supply 1 ns after it.
-    stop = re.search(r"^tran 20p (\S+) 0 30p$", deck, flags=re.M)
+    # The dividers start from zero, and their first cycles are partial, by a number and length
+    # that move with the corner. An 80 ns run finds fb's edges. Each partial cycle's end gets a
+    # lone REF edge and the first full cycle's the regular train, each starting 0.95 ns after
+    # the fb edge so that it crosses half supply 1 ns after it.
+    start_state(spice_dir, deck)
+    stop = re.search(r"^tran 20p (\S+) 0 30p uic$", deck, flags=re.M)
     if not stop:
-        raise BenchError("benches/agree.sp: no 'tran 20p T 0 30p' line")
-    wave = spice_run(spice_dir, deck.replace(stop.group(0), "tran 20p 60n 0 30p"), "first_edges")
+        raise BenchError("benches/agree.sp: no 'tran 20p T 0 30p uic' line")
+    wave = spice_run(spice_dir, deck.replace(stop.group(0), "tran 20p 80n 0 30p uic"), "first_edges")
     fb = crossings(wave.time, wave["v(fb)"], vdd / 2, "rise", "fb")
-    if len(fb) < 2:
-        raise BenchError(f"the first 60 ns gave {len(fb)} fb edges, 2 needed")
-    deck = set_param(deck, "tfirst", f"{(fb[0] + 0.95e-9) * 1e9:.3f}n")
-    deck = set_param(deck, "tref0", f"{(fb[1] + 0.95e-9) * 1e9:.3f}n")
+    first = regular_start(fb, deck_period(deck))
+    deck = early_edges(deck, fb[:first + 1], vdd)
+    deck = set_param(deck, "tref0", f"{(fb[first] + 0.95e-9) * 1e9:.3f}n")
+    say("model bench: fb's first edges " + " ".join(f"{t * 1e9:.3f}" for t in fb) +
+        f" ns; the regular train starts at edge {first + 1}")
 
     # the model again, on the transistor run's REF grid
     rc, text = model(params, ["--scenario", "agree", "--out", str(model_dir),
-                              "--ref-start", f"{fb[1] + 1e-9:.6e}"], out / "model_agree.log")
+                              "--ref-start", f"{fb[first] + 1e-9:.6e}"], out / "model_agree.log")
     if rc:
         say(text[-3000:])
         raise BenchError(f"the model's agree run on the REF grid failed (exit {rc})")

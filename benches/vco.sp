@@ -1,5 +1,5 @@
 vco: tuning curves of the ring's eight bands
-.option method=trap
+.option method=trap klu
 
 * SUPPLIES
 * The ring alone on vdd, so p_700_mw is the ring's power. The dividers' supply rises in 0.5 ns
@@ -53,6 +53,7 @@ Roen vdl oen 1k
 Xsel vdl 0 ck ck2 req oen out sel
 Cout out 0 5f                                  $ spine input and wire
 
+.save v(ck) v(vdd) i(vdd) i(vib)
 .control
 set num_threads=1
 option method=trap
@@ -75,8 +76,11 @@ let vc[4] = 1.15
 let fr = vector(40)*0
 let pw = vector(40)*0
 let dm = vector(2)*0
+* band 0 at 0.45 V runs at 180 MHz (slow) to 362 MHz (fast)
 let fg = vector(2)*0
 let fg[0] = 150
+let fh = vector(2)*0
+let fh[0] = 390
 let k = 0
 while k < 8
   let bit0 = k - 2*floor(k/2)
@@ -98,11 +102,12 @@ while k < 8
   while j < 5
     let vcv = vc[j]
     alter vctl dc = $&vcv
-    * 14 periods at 0.7x the expected frequency plus 3 ns; step 1/60 of the shortest period
-    let tst = 14/(fg[0]*0.7e6) + 3e-9
-    let tstep = 1/(fg[0]*1.6e6*60)
+    * 14 periods at 0.9 of the last point's frequency plus 3 ns, with a ceiling of 1/50 of
+    * a period at 1.3 times it (a point or band runs up to 22 % above the last one)
+    let tst = 14/(fg[0]*0.9e6) + 3e-9
+    let tmax = 1/(fh[0]*1e6*50)
     let vh = vddv/2
-    tran $&tstep $&tst
+    tran 20p $&tst 0 $&tmax
     meas tran t1 when v(ck)=$&vh rise=4
     meas tran t2 when v(ck)=$&vh rise=12
     meas tran th1 when v(ck)=$&vh fall=1 td=$&t1
@@ -117,11 +122,13 @@ while k < 8
     let const.pw[const.k*5+const.j] = -iav*const.vddv*1000
     let const.dm[0] = max(const.dm[0], de)
     let const.fg[0] = 1/per/1e6
+    let const.fh[0] = 1.3/per/1e6
     setplot const
     destroy all
     let j = j + 1
   end
   let fg[0] = fr[k*5]
+  let fh[0] = 1.3*fr[k*5]
   let k = k + 1
 end
 
@@ -246,17 +253,17 @@ echo "p_700_mw = $&p700"
 echo "f_700_mhz = $&f700"
 
 * DF/DIB
-* band 4 at 0.80 V, ib_ring +10 %
+* band 4 at 0.80 V, ib_ring +10 %, with the length and ceiling of its point in the sweep
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = $vddv
 alter vctl dc = 0.8
 alter iib dc = $&ibx
 let f0 = fr[22]
-let tst = 14/(f0*0.7e6) + 3e-9
-let tstep = 1/(f0*1.6e6*60)
+let tst = 14/(fr[21]*0.9e6) + 3e-9
+let tmax = 1/(fr[21]*1.3e6*50)
 let vh = vddv/2
-tran $&tstep $&tst
+tran 20p $&tst 0 $&tmax
 meas tran t1 when v(ck)=$&vh rise=4
 meas tran t2 when v(ck)=$&vh rise=12
 let fib = 8/(t2 - t1)/1e6

@@ -47,7 +47,12 @@ meaning, *low* is a matter of record or style.
      - the accumulator takes the word through the same pipeline as ndiv, plus two cycles of
        lead for the request's REF retiming
      - model bench prints ``mtie_p_minus_ns`` and ``mtie_p_plus_ns`` beside ``mtie_ns``;
-       ``tb_fbdom`` checks req against an exact TIE model every cycle for P = 1 and 2
+       ``tb_fbdom`` checks req against an exact TIE model every cycle for P = 1 and 2. The
+       mmd fit on three slips of the banks' clocks (bank B on fb's falling edge, bank A on fb,
+       bank A on fb's falling edge) gave p = 2, 2 and 1, and p - 1 leaves mtie met, so no
+       single clock slip of the banks serves as the model's circuit fault. That fault
+       (``fault-circuit-model``) reverses the pump's trim pins instead: loop_bandwidth reads
+       4.22, 4.33 and 4.22 MHz at tt, slow and fast against 2.5
    * - R5
      - MASH noise, requests launched from fb and loop lag add about 1.5 ns of MTIE
      - high

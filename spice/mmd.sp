@@ -90,11 +90,11 @@ XP10 qn holdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XN8 mn hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends mmd_c23t
 
-* STATIC FLOP, RISING EDGE OF C (CN = NOT C)
-* The master holds only while c is high (fb high, 2-3 ck periods); the slave holds the rest
-* of the fb cycle (up to 81 ns), so it has a keeper, switched in only while c is low. q = d,
-* s = not d.
-.subckt mmd_ff vdd vss d c cn q s
+* BANK A FLOP, RISING EDGE OF C (CN = NOT C)
+* The master holds only while c is high (2-3 ck periods). The slave holds the rest of the fb
+* cycle through bank B's master, which follows q while fb is low: r is that master's inverted
+* output, equal to s, and is switched onto s while c is low. q = d, s = not d.
+.subckt mmd_fa vdd vss d c cn r q
 XT1N d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XT1P d c m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -103,11 +103,25 @@ XT2N mb c s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 XT2P mb cn s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI2P q s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI2N q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK1P k q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ a weak unclocked keeper left the whole loop's operating point unsolved
-XK1N k q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK2N k cn s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK2P k c s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends mmd_ff
+XK s c r vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ on from c falling, three inverters after bank B's master opens, so r has settled
+.ends mmd_fa
+
+* BANK B FLOP, RISING EDGE OF C
+* The slave's node t holds the rest of the fb cycle with a keeper switched in while c is low.
+* q = d and s = not d are both driven; mb is the master's output for bank A's keeper.
+.subckt mmd_fb vdd vss d c cn q s mb
+XT1N d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT1P d c m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT2N mb c t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT2P mb cn t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI2P q t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI2N q t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK1P s q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ keeper inverter, also drives s to the cells and decode
+XK1N s q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK2N s cn t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one nfet: a high t is kept at vdd less a threshold, above q's trip point; long-channel keepers left the whole loop's operating point unsolved
+.ends mmd_fb
 
 .subckt mmd_inv vdd vss a y
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -151,18 +165,18 @@ XP5 ca can vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.
 XN5 ca can vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 
 * BANK A
-XA0 vdd vss p0 ca can a0 a0s mmd_ff
-XA1 vdd vss p1 ca can a1 a1s mmd_ff
-XA2 vdd vss p2 ca can a2 a2s mmd_ff
-XA3 vdd vss p3 ca can a3 a3s mmd_ff
-XA4 vdd vss p4 ca can a4 a4s mmd_ff
+XA0 vdd vss p0 ca can r0 a0 mmd_fa
+XA1 vdd vss p1 ca can r1 a1 mmd_fa
+XA2 vdd vss p2 ca can r2 a2 mmd_fa
+XA3 vdd vss p3 ca can r3 a3 mmd_fa
+XA4 vdd vss p4 ca can r4 a4 mmd_fa
 
 * BANK B
-XB0 vdd vss a0 fb fbn b0q b0s mmd_ff
-XB1 vdd vss a1 fb fbn b1q b1s mmd_ff
-XB2 vdd vss a2 fb fbn b2q b2s mmd_ff
-XB3 vdd vss a3 fb fbn b3q b3s mmd_ff
-XB4 vdd vss a4 fb fbn b4q b4s mmd_ff
+XB0 vdd vss a0 fb fbn b0q b0s r0 mmd_fb
+XB1 vdd vss a1 fb fbn b1q b1s r1 mmd_fb
+XB2 vdd vss a2 fb fbn b2q b2s r2 mmd_fb
+XB3 vdd vss a3 fb fbn b3q b3s r3 mmd_fb
+XB4 vdd vss a4 fb fbn b4q b4s r4 mmd_fb
 
 * DECODE
 * e1: chain of two cells (codes 0-7); codes below 4 clear p0 and p1 (read as 4)

@@ -193,6 +193,14 @@ def test_choose_band_nearest_mid_window_either_order():
         fn.choose_band(vgrid, tables, 900e6)
 
 
+def test_noise_decks_fail_unfilled_and_end_with_the_marker():
+    for deck in ("ring_tran.sp", "ring_tune.sp", "stage_noise.sp", "bias_noise.sp",
+                 "pump_noise.sp"):
+        with pytest.raises(fn.fit_blocks.FitError):
+            fn.fit_blocks.fill(deck, {"HEADER": "h", "NETLIST": "n"}, fn.DECKS)
+        assert "echo fit_done\n.endc" in (fn.DECKS / deck).read_text()
+
+
 def test_read_params_strict(tmp_path):
     good = tmp_path / "p.txt"
     good.write_text("# c\ncorner = tt\nring.dfdib = 0.08\nnoise.f = 1e3 1e4\n")

@@ -48,10 +48,10 @@ cw_fb fb 0 10f
 Cfbin fb 0 5f
 
 .save v(ck) v(fb) v(p0) v(p1) v(p2) v(p3) v(p4)
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
-tran 5p @TSTOP@ 0 20p uic
+tran 5p @TSTOP@ 0 30p uic
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(ck) v(fb) v(p0) v(p1) v(p2) v(p3) v(p4)

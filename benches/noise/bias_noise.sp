@@ -43,5 +43,6 @@ write @RAW_GN@
 noise v(oib) vin dec 10 1k 1g 1
 setplot noise5
 write @RAW_IB@
+echo fit_done
 .endc
 .end

@@ -67,5 +67,6 @@ echo "NOISEFIT icp_off $&icp_off"
 noise v(octl) vin dec 10 1k 1g
 setplot noise3
 write @RAW_OFF@
+echo fit_done
 .endc
 .end

@@ -1,7 +1,7 @@
 ring at its integer-mode operating point, band @BAND@, vctrl @VCTRL@ V, @KICKCOUNT@ charge kicks
 .include @HEADER@
 .include @NETLIST@
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
@@ -36,5 +36,6 @@ set wr_singlescale
 set wr_vecnames
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 wrdata @WAVE@ @SAVE@
+echo fit_done
 .endc
 .end

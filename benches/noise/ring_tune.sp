@@ -1,7 +1,7 @@
 ring tuning at a few vctrl steps, bands @BANDS@
 .include @HEADER@
 .include @NETLIST@
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
@@ -42,5 +42,6 @@ foreach band @BANDS@
   wrdata tune_b$band v(ck)
   destroy all
 end
+echo fit_done
 .endc
 .end

@@ -17,5 +17,6 @@ op
 noise v(@OUT@) vin dec 10 1k 1g 1
 setplot noise1
 write @RAW@
+echo fit_done
 .endc
 .end

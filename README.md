@@ -65,22 +65,26 @@ The jitter misses its limit by more than three times, as the review of the first
 the ring's starving reference (w 8, l 0.25) carries most of it, and its rework comes with the
 ring's layout. The phase-noise plot by source is `doc/plots/phase_noise_tt.png` (estimate, tt).
 
-The whole loop's operating point does not converge at the fast corner (gmin and source stepping
-fail), so the agree bench has no transistor run there and its four rows stay pending for that
-corner. The step comparisons run the model on the transistor run's REF grid. Before that rerun was
-added, `signoff sim` runs of the same bench gave 14.8 / 8.4 % (tt) and 30.5 / 11.3 % (slow),
-almost all of it in the time to peak.
+The whole loop has no operating point at the fast corner (gmin and source stepping fail), so the
+agree bench starts every corner's transistor run from initial conditions: the analog blocks'
+operating point found without the dividers, with the filter held at the model's preset, and the
+dividers, output stage and spine from zero at full supply. The step comparisons run the model on
+the transistor run's REF grid.
 
-Simulation cost: the lean mmd (268 MOSFETs, from 331) and sel (100, from 369) take the core from
-997 to 665 MOSFETs (701 with the logic's six output buffers). A 20 ns whole-loop run at tt took
-15.0 ms a step before and 9.2 after, side by side on a loaded machine. In the fresh-clone CI run
-(41 min in all, 8 cores) the benches took: loop 34 min (125,013 steps), agree 35 min (tt),
-22 min (slow) and 8 min (fast, stopped at the operating point), model 16 to 18 min a corner,
-vco 22 to 25 min a corner, logic 2 min, the logic fault 1.4 min.
+Simulation cost: the lean mmd (248 MOSFETs, from 331) and sel (100, from 369) take the core from
+997 to 645 MOSFETs (681 with the logic's six output buffers). A 20 ns whole-loop run at tt took
+15.0 ms a step with the first cut's dividers and 9.2 with the 268-MOSFET mmd, side by side on a
+loaded machine. The fits run one ngspice at a time inside a bench, since signoff runs the benches
+side by side.
+
+`make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
+fast-hot, and passives against transistors); its record is `doc/crossings.md`.
 
 Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
-logic's routed rows, the drawn ring, the datasheet and two faults) is not built yet and stands in
-`signoff/pending` with its reason.
+logic's routed rows, the drawn ring, the datasheet, and the output-stage and layout faults) is not
+built yet and stands in `signoff/pending` with its reason. Two faults run in CI: `fault-logic`
+drops the MASH's third stage (the logic bench must fail) and `fault-circuit-model` reverses the
+pump's trim pins (the model bench's loop_bandwidth must fail).
 
 ## Set-up
 
@@ -97,6 +101,7 @@ Other targets:
     make model-params        the fits at tt written to model/params_tt.txt (the logic bench's)
     make logic               the logic mapped as the flow maps it, OpenSTA at ss_100C_1v60
     make logic-bench         the logic bench as signoff runs it
+    make crossings           block benches at four corners beyond sign-off (26 min)
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice,
 Icarus Verilog, Verilator, Yosys, OpenSTA, g++ (C++17), and Python 3 with numpy, matplotlib and

@@ -275,15 +275,22 @@ The fb-domain logic takes up FCW 12.42 about 0.27 us after its reset, and the lo
 that step by about 1.2 us at tt, so a 2.6 us run read 353 and then 179 ppm over its last 2 us.
 Fix: the run ends at 3.2 us.
 
-## Whole loop: no operating point at the fast corner (open)
-At ff, -40 C, 1.89 V the whole loop's operating point fails gmin and source stepping, with the
+## Whole loop: no operating point at the fast corner
+At ff, -40 C, 1.89 V the whole loop's operating point failed gmin and source stepping, with the
 band and filter preset or not, with or without the ring's stage 1 started apart, with more
-stepping, and with the logic replaced by fixed sources. ngspice then falls back to its transient
-operating point, which integrates the running ring for most of an hour. The pump side with the
-ring and the dividers with the output stage each converge alone; the fits and the vco bench
-converge at fast because their dividers' supply rises at the start of the transient, which the
-whole loop's shared supply does not allow. The agree bench now stops at that fallback and fails
-the fast corner.
+stepping, and with the logic replaced by fixed sources, and ngspice fell back to its transient
+operating point, which integrates the running ring for most of an hour. The analog blocks alone
+(bias, pfd, pump, filter and ring) failed as well: more iterations did not help, and a 1 TOhm
+shunt on every node (`rshunt=1e12`) let source stepping finish for them but not for the whole
+loop, whose dividers have dynamic nodes with no unique DC state. A supply ramp from zero (uic),
+as the fits use, left the bias block unstarted at fast for tens of nanoseconds (its start-up
+pull-up charges 35 fF through a 20 um pfet) and the ring stopped. Fix: the agree bench finds the
+analog blocks' operating point alone, with the filter held at its preset and the ring's first
+stage apart, and starts the whole loop from it (uic, full supply); the dividers, output stage
+and spine start from zero. A first cut left the supply node out of the initial conditions, so
+the supply stepped from zero at the first step and lifted the ring's starving gate above the
+rail through its decoupling capacitor; vdd is now in the set. KLU cannot set a node that only
+voltage sources touch, so those nodes are left out.
 
 ## Agree: time to peak set by where the REF grid falls
 The first agree runs read 14.8 % (tt) and 30.5 % (slow) on the phase step, almost all of it in
@@ -291,3 +298,41 @@ the time to peak: the phase error is sampled once a REF cycle, and the model's R
 at 11 ns while the transistor run's follows its own first fb edges (17.6 ns at tt). Fix: the
 bench reruns the model with the transistor run's REF grid (`--ref-start`), after which the same
 runs give 1.0 % and 11.7 % on the phase step and 8.6 % and 12.6 % on the frequency step.
+
+## vco bench: no step ceiling
+The vco bench's transients had no step ceiling, so ngspice capped every step at the print step
+(about 1/96 of a period), kept every node and ran 20 or more periods where 13 are read. Fix: a
+ceiling of 1/50 period at 1.3 times the last point's frequency, 14 periods at 0.9 times it, `.save`
+of what is read, and KLU: 10.7 to 5.3 CPU-min at tt, frequencies within 0.1 %. The +10 % ib run
+and its reference point had run with different steps, which put df/dib 6 % high (0.0622 against
+the fit's 0.0598); with the same length and ceiling it reads 0.0588.
+
+## Fits: parallel runs inside a bench
+fit_blocks ran three ngspice at once and fit_noise two, inside benches that signoff already runs
+side by side, so CI ran about twenty ngspice on eight cores and the loop bench took 46 min instead
+of 20. Both fits now run one deck at a time, through one template filler and one runner. The
+noise fit's DC checks ran 100 cycles where the frequency shift is steady within 5; they run 20
+to 40.
+
+## Crossings script: a half-written header
+Both tasks of a corner wrote its header at once, and the block fits read a half-written
+`header.spice` and failed within a second. Fix: each corner's header and netlist are written
+once, before the tasks start.
+
+## Divider banks: shared keeper rails
+A first cut of the leaner banks let each bank's five keepers share one clocked switch to each
+rail (252 MOSFETs). While the rails were off, a slave being written met the other slaves through
+two keepers and the floating rail, and the mmd bench counted 31 for most of the sequence at tt
+and slow. With keepers of l = 1 um the banks wrote and the bench passed at three corners, but the
+whole loop's operating point failed source stepping at tt again, as with l = 0.5 um. Fix: no
+shared rails; bank A is kept through bank B's master and bank B's keeper switch is one nfet
+(248 MOSFETs).
+
+## Loop bench: the divider's first cycles moved with the 248-MOSFET divider
+With the new divider the loop bench's first fb edges came at 23.3 and 66.6 ns at tt (the second
+cycle 31 periods long), where the deck's fixed REF start expects them near 4.6 and 11.1 ns, so
+the run started with 17.2 ns of phase error. It still settled and met every lock row (11.7 ppm,
+2.65 ns, TIE 2.34 ns, 42 swallows, no miscount). A 30 ns run of the same deck gives edges at 5.07
+and 11.6 ns, so the divider's first cycle from the operating point depends on the run's step
+history. Not fixed: the agree bench finds the first edges at each corner from a start that needs
+no operating point; the loop bench keeps its fixed start.

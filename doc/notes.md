@@ -170,9 +170,13 @@ The word passes two banks of five static flip-flops. Bank A takes p0..p4 on the 
 (its clock runs two inverters behind fb), and bank B takes bank A on the same edge, so B's masters
 close before A's outputs move. The cells and the chain length read bank B. The word the logic
 presents after fb rising edge k therefore sets the cycle from edge k+2 to edge k+3 (p = 2, the
-logic's P). A bank's master holds only while fb is high (2-3 ck periods). Its slave holds for the
-rest of the fb cycle (up to 81 ns at N = 31 and 380 MHz) with a keeper that is switched in only
-while fb is low. A weak keeper that was always on left the whole loop's operating point unsolved.
+logic's P). A bank's master holds only while fb is high (2-3 ck periods). Bank B's slave holds for
+the rest of the fb cycle (up to 81 ns at N = 31 and 380 MHz) with a minimum keeper switched in by
+one nfet while fb is low. Bank A's slave has no keeper of its own: while fb is low bank B's master
+follows it, and that master's inverted output is switched back onto it by a pfet while bank A's
+clock is low. The banks take 100 of the divider's 248 MOSFETs (9 a flip-flop in bank A, 11 in
+bank B), and the chain, its gates, the decode and the clock drivers 148. Always-on keepers and
+long-channel keepers left the whole loop's operating point unsolved.
 
 | port | direction | description |
 |---|---|---|
@@ -185,7 +189,7 @@ while fb is low. A weak keeper that was always on left the whole loop's operatin
 
 Bank A samples the word just after the fb edge at the pin. In the sweep (749 MHz, word 11 to 12,
 the change timed at the pins) a change is counted whole with p = 2 from 0.08 ns after an fb rising
-edge to 0.02 ns before the next at tt, from 0.11 ns after to 0.09 ns before at slow, and from
+edge to 0.015 ns before the next at tt, from 0.11 ns after to 0.09 ns before at slow, and from
 0.19 ns after (the earliest point taken) to 0.01 ns before at fast. A change
 closer to the edge than that was taken by the edge itself (p = 1), whole; the sweep found no cycle
 of mixed length. In the loop the logic changes the word about 0.5 ns after fb.
@@ -197,20 +201,21 @@ fb (every code 0..31 once in 63 cycles, with every kind of step), through kit bu
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| wrong counts in 68 cycles at 749 MHz | 0 | 0 | 0 (1) |
-| latency p | 2 | 2 | 2 (1) |
-| codes seen | 32 | 32 | 32 (1) |
+| wrong counts in 68 cycles at 749 MHz | 0 | 0 | 0 |
+| latency p | 2 | 2 | 2 |
+| codes seen | 32 | 32 | 32 |
 | top frequency run (MHz) | 1300 | 1040 | 1600 |
 | wrong counts in 68 cycles there | 0 | 0 | 0 |
-| power, sequence mean at 749 MHz (mW) | 0.12 | 0.12 | 0.14 (1) |
+| power, sequence mean at 749 MHz (mW) | 0.121 | 0.115 | 0.130 |
 
-(1) run with the always-on keeper in the banks, before the clocked keeper; the cells are the same.
+These are runs of the 248-MOSFET divider (plain `benches/mmd.sp` decks at each corner).
 
 The top frequency is the ring's top band with vctrl at the pump's clamp threshold (0.708 vdd) plus
 7 %: the bias block and ring give 970, 1211 and 1492 MHz there at slow, tt and fast.
 
 Held N = 11 at 380 MHz (29 ns cycles) at ff, 125 C, 1.71 V with the kit's mismatch (plain deck,
-MC_MM_SWITCH = 1, seeds 1, 2 and 3): eight of eight cycles are 11 in each sample.
+MC_MM_SWITCH = 1, seeds 1, 2 and 3): eight of eight cycles are 11 in each sample. With seed 1,
+N = 31 (81.6 ns cycles) and N = 16 held as well.
 
 A cycle-level model of this logic, run outside the project (every code, any sequence), counts
 every cycle right but one: a word
