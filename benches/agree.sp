@@ -114,7 +114,10 @@ cwr req   0 20f
 * the run starts from initial conditions: the analog blocks' operating point with the filter
 * held at its preset and the ring's first stage apart, from a run of this deck without the
 * dividers, output stage and spine (start.ic). Their nodes start from zero at full supply.
+* The pfd's reset loop has a mid-rail operating point, from which the run would leave with
+* either flip-flop set, so both start reset.
 .ic v(xcore.vctrl)={vpre} v(xcore.xlf.n1)={vc1} v(xcore.xring.ra1)=0 v(xcore.xring.rb1)={vdd}
+.ic v(xcore.xpfd.au)=0 v(xcore.xpfd.ad)=0 v(xcore.xpfd.xu.n2)={vdd} v(xcore.xpfd.xd.n2)={vdd}
 .include start.ic
 .save v(ref) v(fb) v(xcore.vctrl)
 * ngspice drops trtol to 1 when XSPICE devices are present, and xtrtol restores the analog

@@ -290,7 +290,11 @@ stage apart, and starts the whole loop from it (uic, full supply); the dividers,
 and spine start from zero. A first cut left the supply node out of the initial conditions, so
 the supply stepped from zero at the first step and lifted the ring's starving gate above the
 rail through its decoupling capacitor; vdd is now in the set. KLU cannot set a node that only
-voltage sources touch, so those nodes are left out.
+voltage sources touch, so those nodes are left out. At fast the first whole runs from that
+start pumped vctrl from 0.745 to 1.07 V in the first 40 ns, and the loop was still 0.36 ns off
+at the phase step (phase step 25 % apart from the model): the pfd's reset loop had solved at
+mid-rail (both flip-flop outputs at 0.95 V) and left with the up flip-flop set. Fix: both
+flip-flops are held reset in the operating point and start reset.
 
 ## Agree: time to peak set by where the REF grid falls
 The first agree runs read 14.8 % (tt) and 30.5 % (slow) on the phase step, almost all of it in
