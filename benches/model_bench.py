@@ -9,6 +9,7 @@ Figures go to stdout as name = number; everything else goes to stderr.
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -262,6 +263,14 @@ def agree(out, params, header, netlist, vdd):
     if not cells:
         raise BenchError("benches/agree.sp: no MODELS AND CELLS block")
     deck = deck.replace(cells.group(1), f".include {header}\n.include {netlist}", 1)
+    # ngspice lowercases the d_cosim path, so the logic is copied into the run folder
+    logic = ROOT / "build" / "logic" / "loop_logic.vvp"
+    if not logic.is_file():
+        raise BenchError(f"{logic} is not built (make rtl)")
+    shutil.copyfile(logic, spice_dir / "loop_logic.vvp")
+    deck, count = re.subn(r'"\$ROOT/build/logic/loop_logic\.vvp"', '"./loop_logic.vvp"', deck)
+    if count != 1:
+        raise BenchError("benches/agree.sp: no single d_cosim path $ROOT/build/logic/loop_logic.vvp")
     deck = deck.replace("$ROOT", str(ROOT))
     deck = set_param(deck, "band", int(preset["band"]))
     deck = set_param(deck, "trim", int(preset["trim"]))

@@ -145,9 +145,10 @@ meaning, *low* is a matter of record or style.
      - 997 MOSFETs make the whole loop too slow for CI
      - high
      - lean mmd and sel
-     - mmd 331 to 268 MOSFETs, sel 369 to 100, core 997 to 665; a 20 ns whole-loop run at tt
-       took 15.0 ms a step before and 9.2 after (side by side, same load); the mmd stays over
-       its 200 (pending ``mmd-budget``)
+     - mmd 331 to 268 and then 248 MOSFETs, sel 369 to 100, core 997 to 645; a 20 ns
+       whole-loop run at tt took 15.0 ms a step before and 9.2 after with the 268-MOSFET mmd
+       (side by side, same load); the 3.2 us loop bench took 9.1 ms a step with the 248-MOSFET
+       mmd; the mmd stays over its 200 (pending ``mmd-budget``)
    * - V4
      - the mmd's word banks are dynamic and hold a whole fb cycle
      - medium
@@ -225,7 +226,8 @@ meaning, *low* is a matter of record or style.
      - the MOSFET caps do not add up
      - medium
      - mmd at most 200, sel at most 150, whole loop at most 650
-     - the counts and ms per step under V3
+     - the counts and ms per step under V3: sel and the whole loop within their caps, the mmd
+       not (pending ``mmd-budget``)
    * - P5
      - the extraction factor compresses the bank, not only the top band
      - high

@@ -340,3 +340,9 @@ the run started with 17.2 ns of phase error. It still settled and met every lock
 and 11.6 ns, so the divider's first cycle from the operating point depends on the run's step
 history. Not fixed: the agree bench finds the first edges at each corner from a start that needs
 no operating point; the loop bench keeps its fixed start.
+
+## Agree: the logic's path lowercased
+In a fresh clone under a folder with capitals, the agree bench's divider counted 4: ngspice
+lowercases the d_cosim path in the deck, so Icarus found no logic and the word stayed at zero.
+The loop bench was not hit, because signoff copies its logic into the run folder. Fix: the agree
+bench copies the logic into its own run folder and names it there.
