@@ -51,8 +51,9 @@ meaning, *low* is a matter of record or style.
        mmd fit on three slips of the banks' clocks (bank B on fb's falling edge, bank A on fb,
        bank A on fb's falling edge) gave p = 2, 2 and 1, and p - 1 leaves mtie met, so no
        single clock slip of the banks serves as the model's circuit fault. That fault
-       (``fault-circuit-model``) reverses the pump's trim pins instead: loop_bandwidth reads
-       4.22, 4.33 and 4.22 MHz at tt, slow and fast against 2.5
+       (``fault-circuit-model``) draws the pump's reference diode with 40 units instead of 10:
+       mtie reads 4.87, 5.46 and 4.30 ns at tt, slow and fast against 4.2. Reversed trim pins
+       moved only stretch rows (loop_bandwidth 4.2 to 4.3 MHz, phase_margin)
    * - R5
      - MASH noise, requests launched from fb and loop lag add about 1.5 ns of MTIE
      - high

@@ -39,25 +39,25 @@ bias points, passed through the model's closed loop; ngspice's devices are silen
 
 | figure | tt | slow | fast | limit | view and run |
 |---|---|---|---|---|---|
-| worst hop, to 10 ppm | 41.3 us | 45.2 us | 33.5 us | 60 us | model, model bench in a fresh-clone run of `.ci/run` (`signoff run`) |
+| worst hop, to 10 ppm | 41.3 us | 45.6 us | 33.5 us | 60 us | model, model bench in a fresh-clone run of `.ci/run` (`signoff run`) |
 | worst hop, to the lock flag | 40.5 us | 44.6 us | 32.8 us | 60 us | same |
-| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.42 ns | 3.52 ns | 3.37 ns | 4.2 ns | same |
-| MTIE with the divider's latency p - 1 / p + 1 | 3.59 / 4.67 ns | 3.50 / 4.77 ns | 3.68 / 4.60 ns | (R4) | same |
-| MTIE without the lag term / without dither | 3.50 / 3.20 ns | 3.51 / 3.36 ns | 3.42 / 3.19 ns | (R5) | same |
+| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.44 ns | 3.53 ns | 3.37 ns | 4.2 ns | same |
+| MTIE with the divider's latency p - 1 / p + 1 | 3.59 / 4.67 ns | 3.50 / 4.77 ns | 3.67 / 4.60 ns | (R4) | same |
+| MTIE without the lag term / without dither | 3.45 / 3.26 ns | 3.51 / 3.38 ns | 3.36 / 3.19 ns | (R5) | same |
 | peak drop at 100 kHz RBW | 23.6 dB | 23.5 dB | 23.6 dB | 20 dB | same |
-| integrated jitter, integer mode, 10 kHz to 25 MHz | 40.9 ps | 33.1 ps | 42.4 ps | 12 ps (not met) | model, estimate |
-| of which the ring's starving reference | 35.8 ps | 26.5 ps | 39.1 ps | | same |
-| integrated jitter, fractional mode | 91.3 ps | 79.9 ps | 108.6 ps | 40 ps (stretch) | same |
-| loop bandwidth (worst band after trim) | 1.85 MHz | 1.70 MHz | 2.20 MHz | 1.5 to 2.5 MHz (stretch) | same |
-| phase margin (worst band after trim) | 57.9 deg | 55.5 deg | 57.4 deg | 55 deg (stretch) | same |
+| integrated jitter, integer mode, 10 kHz to 25 MHz | 40.9 ps | 35.0 ps | 42.4 ps | 12 ps (not met) | model, estimate |
+| of which the ring's starving reference | 35.9 ps | 28.3 ps | 39.2 ps | | same |
+| integrated jitter, fractional mode | 91.4 ps | 79.4 ps | 108.1 ps | 40 ps (stretch) | same |
+| loop bandwidth, least / greatest band after trim | 1.86 / 2.17 MHz | 1.70 / 2.37 MHz | 1.94 / 2.20 MHz | 1.5 to 2.5 MHz (stretch) | same |
+| phase margin (worst band after trim) | 57.9 deg | 54.9 deg (missed) | 57.4 deg | 55 deg (stretch) | same |
 | losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
-| lowest band at 0.45 V / highest band at 1.15 V | 257.7 / 1164.7 MHz | 180.5 / 956.4 MHz | 362.3 / 1400.4 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
-| least overlap of adjacent bands | 30.3 % | 27.2 % | 34.2 % | 8 % | same |
-| loop: frequency error, least squares over the last 2 us | 39.8 ppm | | | 100 ppm | schematic, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
-| loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.65 / 2.35 ns | | | 5 / 4.2 ns | same |
+| lowest band at 0.45 V / highest band at 1.15 V | 257.8 / 1163.5 MHz | 180.6 / 955.5 MHz | 362.9 / 1399.0 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
+| least overlap of adjacent bands | 30.3 % | 27.3 % | 34.2 % | 8 % | same |
+| loop: frequency error, least squares over the last 2 us | 11.7 ppm | | | 100 ppm | schematic, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
+| loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.65 / 2.34 ns | | | 5 / 4.2 ns | same |
 | loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
-| integer-mode lock: frequency error / phase window, last 1 us | 54.8 ppm / 0.061 ns | 61.7 ppm / 0.047 ns | no run | 100 ppm / 1 ns | schematic, agree bench, same run (2.8 us, N = 12, phase step at 0.8 us, +0.1 % reference step at 1.6 us) |
-| model against transistors: phase step / frequency step | 1.0 / 8.6 % | 11.7 / 12.6 % | no run | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
+| integer-mode lock: frequency error / phase window, last 1 us | 78.1 ppm / 0.081 ns | 88.1 ppm / 0.083 ns | 57.8 ppm / 0.072 ns | 100 ppm / 1 ns | schematic, agree bench, same run (2.8 us, N = 12, phase step at 0.8 us, +0.1 % reference step at 1.6 us, started from the analog blocks' operating point) |
+| model against transistors: phase step / frequency step | 3.4 / 5.5 % | 39.2 (missed) / 19.5 % | 4.4 / 10.9 % | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
 | logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | Icarus benches, noise-shaping checks and the model's closed-loop cases (`benches/logic_bench.sh`), same run |
 | fb / REF setup slack at ss_100C_1v60, 5 % derate | +2.35 / +8.08 ns | | | 0 | `make logic`: the logic mapped with Yosys's own adders, OpenSTA, no wires |
 
@@ -70,6 +70,11 @@ agree bench starts every corner's transistor run from initial conditions: the an
 operating point found without the dividers, with the filter held at the model's preset, and the
 dividers, output stage and spine from zero at full supply. The step comparisons run the model on
 the transistor run's REF grid.
+
+At slow the transistor loop leaves its start with a larger swing than the model (it corrects
+nothing of the 1 ns start error in the first two REF cycles) and is still 0.23 ns off at the phase
+step, so that step compares at 39 %; the row stays on the pending list. The phase margin at slow
+(a stretch row) reads 54.9 deg with the 248-MOSFET divider, 0.1 deg short.
 
 Simulation cost: the lean mmd (248 MOSFETs, from 331) and sel (100, from 369) take the core from
 997 to 645 MOSFETs (681 with the logic's six output buffers). A 20 ns whole-loop run at tt took
@@ -84,7 +89,7 @@ Everything else in the specification (reference spur, swallow pulse with mismatc
 logic's routed rows, the drawn ring, the datasheet, and the output-stage and layout faults) is not
 built yet and stands in `signoff/pending` with its reason. Two faults run in CI: `fault-logic`
 drops the MASH's third stage (the logic bench must fail) and `fault-circuit-model` reverses the
-pump's trim pins (the model bench's loop_bandwidth must fail).
+pump's reference diode to 40 units instead of 10 (the model bench's mtie must fail).
 
 ## Set-up
 

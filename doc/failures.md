@@ -346,3 +346,11 @@ In a fresh clone under a folder with capitals, the agree bench's divider counted
 lowercases the d_cosim path in the deck, so Icarus found no logic and the word stayed at zero.
 The loop bench was not hit, because signoff copies its logic into the run folder. Fix: the agree
 bench copies the logic into its own run folder and names it there.
+
+## Model fault: a stretch row judges nothing
+The first circuit fault for the model bench reversed the pump's trim pins, which moved only
+loop_bandwidth (4.2 to 4.3 MHz against 2.5) and phase_margin, both stretch rows. signoff's fault
+run judges no stretch row, so the fault read as an error. Fix: the fault draws the pump's
+reference diode with 40 units instead of 10; at a quarter of the pump current the model's mtie
+reads 4.87, 5.46 and 4.30 ns at tt, slow and fast against 4.2 (pump fit of the patched cell, the
+other fits of the CI run).
