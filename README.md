@@ -82,6 +82,10 @@ Simulation cost: the lean mmd (248 MOSFETs, from 331) and sel (100, from 369) ta
 loaded machine. The fits run one ngspice at a time inside a bench, since signoff runs the benches
 side by side.
 
+In the fresh-clone CI run (56.2 min in all, 8 cores, over the 45 min budget) the benches took:
+agree 34.5 min (fast), 20.7 (slow), 23.8 (tt); loop 18.2 min; model 16.3, 13.6 and 14.1 min; vco 7.7,
+4.4 and 5.0 min; logic 1.2 min; the two faults 15.3 min after the benches.
+
 `make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
 fast-hot, and passives against transistors); its record is `doc/crossings.md`.
 
