@@ -67,20 +67,6 @@ def ring_limits(limits=fb.LIMITS):
         raise CrossingError(f"{limits}: no ring row or bound {error}") from None
 
 
-# HEADER AND NETLIST
-
-def write_header_netlist(name, out):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CrossingError("PDK_ROOT is not set")
-    corner = dict(CORNERS[name], name=name)
-    out.mkdir(parents=True, exist_ok=True)
-    header, netlist = out / "header.spice", out / "cells.spice"
-    header.write_text(fb.header_text(corner, pdk_root))
-    netlist.write_text(fb.netlist_text())
-    return header, netlist
-
-
 # FIGURES
 
 def check(value, low=None, high=None):
@@ -363,7 +349,8 @@ def main(argv=None):
     (out / "table.md").unlink(missing_ok=True)
     try:
         for name in names:
-            files[name] = write_header_netlist(name, out / name)
+            header, netlist, _ = fb.write_header_netlist(name, out / name, dict(CORNERS[name], name=name))
+            files[name] = header, netlist
     except (fb.FitError, CrossingError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2

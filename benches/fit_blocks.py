@@ -21,15 +21,15 @@ DECKS = ROOT / "benches" / "fit"
 CONFIG = ROOT / "signoff" / "urbel.toml"
 LIMITS = ROOT / "signoff" / "urbel.limits.toml"
 STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-JOBS = 1                    # signoff runs the benches side by side, so one ngspice at a time
+JOBS = 4                    # ngspice runs at a time, one thread each
 
 # vctrl grid of the tuning curves (V), closed by the corner's vdd
 RING_GRID = [0.0, 0.3, 0.45, 0.625, 0.8, 0.975, 1.15, 1.4]
 RING_BANDS = 8
 RING_EDGES = 4              # rising ck edges a window holds at its lowest expected frequency
 RING_LEAST = 3              # fewer edges than this in a swinging window is an error
-RING_SETTLE = 8e-9          # from each step (and from the start) to its window
-RING_SETTLE_LOW = 14e-9     # the same below RING_LOW_V, where a step moves f the most
+RING_SETTLE = 20e-9         # from each step (and from the start) to its window
+RING_SETTLE_LOW = 26e-9     # the same below RING_LOW_V, where a step moves f the most
 RING_LOW_V = 0.5
 RING_F_LOW = 110e6          # below band 0 at 0 V at the slow corner (137 MHz measured)
 RING_F_HIGH = 1.8e9         # above band 7 at vdd at the fast corner
@@ -130,12 +130,16 @@ def netlist_text(config=CONFIG):
     return "\n".join(parts)
 
 
-def write_header_netlist(corner_name, out):
-    """Header and cell netlist for a corner, for runs outside signoff (make model)."""
+def write_header_netlist(corner_name, out, corner=None):
+    """Header and cell netlist for a corner, for runs outside signoff (make model).
+
+    The corner comes from the limits file by its name unless given as a dict.
+    """
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise FitError("PDK_ROOT is not set")
-    corner = read_corner(corner_name)
+    if corner is None:
+        corner = read_corner(corner_name)
     out.mkdir(parents=True, exist_ok=True)
     header, netlist = out / "header.spice", out / "cells.spice"
     header.write_text(header_text(corner, pdk_root))
@@ -290,9 +294,10 @@ def ring_staircase(grid, band, span=(RING_F_LOW, RING_F_HIGH)):
     The run starts at RING_OP_VCTRL, because the ring's operating point does not converge
     at 0.3 V nor, in bands 4 to 6, at vdd at the fast corner. The lowest frequency a step
     can have grows with vctrl about as (1 + 0.8 vctrl) up to 1.5 V, and its window holds
-    RING_EDGES periods of it. The window opens RING_SETTLE after the step (the starving
-    mirror's gate settles with about 2.7 ns), RING_SETTLE_LOW at low vctrl, where a step
-    of the grid moves the frequency by up to 17 %.
+    RING_EDGES periods of it. The window opens RING_SETTLE after the step, RING_SETTLE_LOW at
+    low vctrl, where a step of the grid moves the frequency by up to 17 %. The ring's
+    frequency follows a step with a time constant of up to about 4.5 ns (slow corner), so
+    a window must open more than four of them after its step.
     """
     f_low, _ = ring_band_span(band, span)
     points, windows = [(0.0, RING_OP_VCTRL), (RING_OP_HOLD, RING_OP_VCTRL)], []

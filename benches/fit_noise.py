@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -444,7 +445,7 @@ def main(argv=None):
              + [("oa", 0.3, 0), ("oa", 0.8, 0)] + sweep("gp", 4) + repeat("gp", 0.5)[2:],
              sweep("tn", 20) + sweep("tp", 12) + repeat("tn", 0.5) + [("tn", 0.25, 0)]
              + sweep("gn", 4) + repeat("gn", 0.5)[2:] + [("gn", 0.05, 0)]]
-    kick_time, schedules = 0.0, []
+    schedules, kick_runs = [], []
     for index, plan in enumerate(plans):
         kicks, schedule, cycles = {}, [], 3
         for name, phase, size in plan:
@@ -455,11 +456,14 @@ def main(argv=None):
             schedule.append((name, phase, t, q, after))
             cycles += after + 3
         stop = t0 + (cycles + 3) * period
-        _, seconds = spice(run, f"kick{index + 1}", "ring_tran.sp", ring_values(
+        kick_runs.append((run, f"kick{index + 1}", "ring_tran.sp", ring_values(
             header, netlist, vdd, (band, vctrl), kicks, f"kick{index + 1}.txt", ["ck", ref_node],
-            step, stop))
-        kick_time += seconds
+            step, stop)))
         schedules.append(schedule)
+
+    # the two kick runs side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(kick_runs)) as pool:
+        kick_time = max(seconds for _, seconds in pool.map(lambda a: spice(*a), kick_runs))
 
     # device copies at the bias points, and the bias chain with the gates held
     device_lines, meters = [], []
@@ -645,7 +649,7 @@ def main(argv=None):
         print(f"fit_noise: L(1 MHz) {name}: {to_dbc(rate, OFFSETS)[at_1m]:.1f} dBc/Hz")
     for line in check_lines:
         print(f"fit_noise: DC {line}")
-    print(f"fit_noise: wall time {time.time() - start:.0f} s (kick runs {kick_time:.0f} s)")
+    print(f"fit_noise: wall time {time.time() - start:.0f} s (kick runs {kick_time:.0f} s side by side)")
     return 0
 
 

@@ -341,6 +341,11 @@ def main(argv=None):
         say(f"model bench: {MODEL} is not built (make -C model)")
         return 1
 
+    # The agree bench's transistor run waits for its own fits and sets the length of a whole
+    # sign-off run, so the model bench's fits give way to them.
+    if not args.agree:
+        os.nice(10)
+
     start = time.time()
     try:
         params = fit(out, corner_args, noise=not args.agree)

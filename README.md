@@ -71,16 +71,16 @@ operating point found without the dividers, with the filter held at the model's 
 dividers, output stage and spine from zero at full supply. The step comparisons run the model on
 the transistor run's REF grid.
 
-At slow the transistor loop leaves its start with a larger swing than the model (it corrects
-nothing of the 1 ns start error in the first two REF cycles) and is still 0.23 ns off at the phase
-step, so that step compares at 39 %; the row stays on the pending list. The phase margin at slow
+The ring's tuning windows open 20 ns after each step of the staircase (26 ns below 0.5 V). With
+8 ns the slow corner's band 6 read 1.2 % high at 0.625 V, so the agree run started 3.5 % slow
+and its phase step compared at 39 %. The phase margin at slow
 (a stretch row) reads 54.9 deg with the 248-MOSFET divider, 0.1 deg short.
 
 Simulation cost: the lean mmd (248 MOSFETs, from 331) and sel (100, from 369) take the core from
 997 to 645 MOSFETs (681 with the logic's six output buffers). A 20 ns whole-loop run at tt took
 15.0 ms a step with the first cut's dividers and 9.2 with the 268-MOSFET mmd, side by side on a
-loaded machine. The fits run one ngspice at a time inside a bench, since signoff runs the benches
-side by side.
+loaded machine. The fits run four ngspice at a time inside a bench, and the model bench runs
+at a lower priority than the agree bench, whose transistor run waits for its own fits.
 
 In the fresh-clone CI run (56.2 min in all, 8 cores, over the 45 min budget) the benches took:
 agree 34.5 min (fast), 20.7 (slow), 23.8 (tt); loop 18.2 min; model 16.3, 13.6 and 14.1 min; vco 7.7,
@@ -92,8 +92,8 @@ fast-hot, and passives against transistors); its record is `doc/crossings.md`.
 Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
 logic's routed rows, the drawn ring, the datasheet, and the output-stage and layout faults) is not
 built yet and stands in `signoff/pending` with its reason. Two faults run in CI: `fault-logic`
-drops the MASH's third stage (the logic bench must fail) and `fault-circuit-model` reverses the
-pump's reference diode to 40 units instead of 10 (the model bench's mtie must fail).
+drops the MASH's third stage (the logic bench must fail) and `fault-circuit-model` draws the
+pump's reference diode with 40 units instead of 10 (the model bench's mtie must fail).
 
 ## Set-up
 

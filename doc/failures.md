@@ -354,3 +354,13 @@ run judges no stretch row, so the fault read as an error. Fix: the fault draws t
 reference diode with 40 units instead of 10; at a quarter of the pump current the model's mtie
 reads 4.87, 5.46 and 4.30 ns at tt, slow and fast against 4.2 (pump fit of the patched cell, the
 other fits of the CI run).
+
+## Fits: ring windows still inside the settling
+At the slow corner the ring's frequency follows a vctrl step with about 4.5 ns, so the 8 ns
+settle left 12 % of each step in its window. Band 6 read 612.7 MHz at 0.625 V where a 60 ns
+settle gives 605.5, so the model preset the agree run at 0.598 V while the transistor loop locks
+at 0.615 V. The slow corner's transistor run began 3.5 % slow, overshot to +1.23 ns and was
+still 0.23 ns off at the phase step, which set agree_phase_step to 39.2 %. Fix: the windows open
+20 ns after a step (26 ns below 0.5 V). The preset is now 0.613 V at slow, and agree_phase_step
+reads 1.2 % (agree bench at slow, schematic).
+
