@@ -32,9 +32,11 @@ urbel agree: whole transistor loop in integer mode, N = 12, reference phase and 
 * 16.61 ns, then every 20 ns, at tt on this deck). A lone REF edge after each partial cycle
 * (Vref0) and the regular train from tref0 put a REF crossing 1 ns after each fb edge, so the
 * loop starts with 1 ns of phase error and no extra pump pulse. The bench finds the edges at
-* the corner in a run of the first 80 ns and rewrites Vref0 and tref0.
+* the corner in a run of the first 80 ns and rewrites Vref0 and tref0. The model runs the
+* steps and the end of the transient as this deck sets them, and the lock figures are read
+* over the last 1 us.
 .param trst=5n
-.param tref=20n tphase=0.8u tfreq=1.6u dphase=1n fstep=1.001
+.param tref=20n tphase=0.6u tfreq=1.2u dphase=1n fstep=1.001
 .param nref1={floor((tphase - tref0)/tref) + 1}
 .param tref1={tref0 + dphase + nref1*tref}
 .param nref2={floor((tfreq - tref1)/tref) + 1}
@@ -45,7 +47,7 @@ Vdd vdd 0 {vdd}
 * REFERENCE
 * Four sources in series, one active at a time: the lone early edges, 50 MHz until the
 * phase step, the same 1 ns late until the frequency step, then 50.05 MHz from the phase the
-* reference had reached at 1.6 us.
+* reference had reached at that step.
 Vref0 refz 0    pwl(0 0 1.07n 0 1.17n {vdd} 4.97n {vdd} 5.07n 0 10.78n 0 10.88n {vdd} 14.1n {vdd} 14.2n 0)
 Vref1 refa refz pulse(0 {vdd} {tref0} 100p 100p {tref/2 - 100p} {tref} {nref1})
 Vref2 refb refa pulse(0 {vdd} {tref1} 100p 100p {tref/2 - 100p} {tref} {nref2})
@@ -126,7 +128,7 @@ cwr req   0 20f
 
 .control
 set num_threads=1
-tran 20p 2.8u 0 30p uic
+tran 20p 2.4u 0 30p uic
 rusage tranpoints traniter trantime
 set wr_singlescale
 set wr_vecnames

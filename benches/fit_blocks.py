@@ -662,8 +662,8 @@ def params_text(corner, vdd, temp, params, sources=()):
     return "\n".join(lines) + "\n"
 
 
-def fit(ctx, blocks):
-    """Run every block's deck, JOBS at a time, and gather the parameters.
+def fit(ctx, blocks, jobs=None):
+    """Run every block's deck, `jobs` (default JOBS) at a time, and gather the parameters.
 
     Two short pilot runs of the ring come first; they bound the corner's frequencies, so
     the tuning runs (queued once the pilots are in) get windows and step ceilings that fit
@@ -702,7 +702,7 @@ def fit(ctx, blocks):
             for other in futures:
                 other.cancel()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or JOBS) as pool:
         for name, (job, args) in jobs.items():
             futures[pool.submit(job, *args)] = name
         if "ring" in blocks:
@@ -771,6 +771,8 @@ def main(argv=None):
                         "signoff/urbel.limits.toml (outside signoff)")
     parser.add_argument("--only", default="ring,cp,lf,pfd,mmd,out",
                         help="comma-separated blocks, all by default")
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, 9),
+                        help=f"ngspice runs at a time (default {JOBS})")
     args = parser.parse_args(argv)
 
     out = args.out.resolve()
@@ -797,7 +799,7 @@ def main(argv=None):
             raise FitError(f"unknown blocks {' '.join(sorted(unknown))}")
         start = time.time()
         ctx = {"header": header, "netlist": netlist, "vdd": vdd, "out": out}
-        params = fit(ctx, blocks)
+        params = fit(ctx, blocks, args.jobs)
         sources = [f"header {header}", f"netlist {netlist}"]
         (out / "params_blocks.txt").write_text(params_text(corner, vdd, temp, params, sources))
     except (FitError, MeasError) as error:

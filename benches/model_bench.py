@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.edges import MeasError, crossings, read_wrdata  # noqa: E402
-from meas.step import agree_figures  # noqa: E402
+from meas.step import Stimulus, agree_figures  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "urbel_model"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -55,10 +55,13 @@ def figures_of(text):
 
 
 def fit(out, corner_args, noise=True):
+    # The agree bench's fits take eight runs at a time, since its transistor run waits for them.
     scripts = ("fit_blocks.py", "fit_noise.py") if noise else ("fit_blocks.py",)
     for script in scripts:
         log = out / f"{Path(script).stem}.log"
-        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args, log):
+        jobs = ["--jobs", "8"] if not noise and script == "fit_blocks.py" else []
+        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args + jobs,
+               log):
             say(log.read_text()[-3000:])
             raise BenchError(f"{script} failed, see {log}")
     params = []
@@ -111,11 +114,30 @@ def edges_file(wave, column, threshold, path):
     path.write_text("".join(f"{t:.15e}\n" for t in edges))
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+LOCK_WINDOW = 1e-6          # the lock figures are read over the run's last microsecond
+
+
+def deck_number(deck, name):
+    """A number the agree deck sets with .param NAME=VALUE (suffixes f, p, n, u, m)."""
+    found = re.findall(rf"^\.param\b.*?\s{name}=([0-9.eE+-]+)([fpnum]?)(?=\s|$)", deck, flags=re.M)
+    if len(found) != 1:
+        raise BenchError(f"benches/agree.sp: {len(found)} .param lines set {name}, 1 expected")
+    return float(found[0][0]) * SCALE[found[0][1]]
+
+
+def deck_stimulus(deck):
+    """The agree stimulus the deck runs: step times and sizes, and the end of its transient."""
+    stop = re.findall(r"^tran 20p ([0-9.]+)u 0 30p uic$", deck, flags=re.M)
+    if len(stop) != 1:
+        raise BenchError("benches/agree.sp: no single 'tran 20p Tu 0 30p uic' line")
+    return {"phase_at": deck_number(deck, "tphase"), "phase_step": deck_number(deck, "dphase"),
+            "freq_at": deck_number(deck, "tfreq"), "freq_step": deck_number(deck, "fstep") - 1.0,
+            "end": float(stop[0]) * 1e-6}
+
+
 def deck_period(deck):
-    m = re.search(r"^\.param tref=(\S+)n ", deck, flags=re.M)
-    if not m:
-        raise BenchError("benches/agree.sp: no '.param tref=Tn' line")
-    return float(m.group(1)) * 1e-9
+    return deck_number(deck, "tref")
 
 
 def regular_start(fb, period):
@@ -248,8 +270,13 @@ def spice_run(folder, deck, name):
 
 
 def agree(out, params, header, netlist, vdd):
+    deck = (ROOT / "benches" / "agree.sp").read_text()
+    stimulus = deck_stimulus(deck)
+    agree_args = ["--scenario", "agree"]
+    for key, value in stimulus.items():
+        agree_args += ["--" + key.replace("_", "-"), f"{value:.9g}"]
     model_dir = out / "model_agree"
-    rc, text = model(params, ["--scenario", "agree", "--out", str(model_dir)], out / "model_agree.log")
+    rc, text = model(params, agree_args + ["--out", str(model_dir)], out / "model_agree.log")
     if rc:
         say(text[-3000:])
         raise BenchError(f"the model's agree run failed (exit {rc})")
@@ -258,7 +285,6 @@ def agree(out, params, header, netlist, vdd):
     # the corner's models and cells, and the model's settled codes and filter voltages
     spice_dir = out / "spice_agree"
     spice_dir.mkdir(exist_ok=True)
-    deck = (ROOT / "benches" / "agree.sp").read_text()
     cells = re.search(r"^\* MODELS AND CELLS\n(.*?)\n\n", deck, flags=re.M | re.S)
     if not cells:
         raise BenchError("benches/agree.sp: no MODELS AND CELLS block")
@@ -294,8 +320,9 @@ def agree(out, params, header, netlist, vdd):
         f" ns; the regular train starts at edge {first + 1}")
 
     # the model again, on the transistor run's REF grid
-    rc, text = model(params, ["--scenario", "agree", "--out", str(model_dir),
-                              "--ref-start", f"{fb[first] + 1e-9:.6e}"], out / "model_agree.log")
+    rc, text = model(params, agree_args + ["--out", str(model_dir),
+                                           "--ref-start", f"{fb[first] + 1e-9:.6e}"],
+                     out / "model_agree.log")
     if rc:
         say(text[-3000:])
         raise BenchError(f"the model's agree run on the REF grid failed (exit {rc})")
@@ -303,7 +330,9 @@ def agree(out, params, header, netlist, vdd):
     wave = spice_run(spice_dir, deck, "agree")
     edges_file(wave, "v(ref)", vdd / 2, spice_dir / "ref_edges.txt")
     edges_file(wave, "v(fb)", vdd / 2, spice_dir / "fb_edges.txt")
-    figures, metrics = agree_figures(spice_dir, model_dir)
+    end = stimulus["end"]
+    figures, metrics = agree_figures(spice_dir, model_dir, Stimulus(
+        stimulus["phase_at"], stimulus["freq_at"], end, end - LOCK_WINDOW))
     for side, steps in metrics.items():
         for step, m in zip(("phase", "freq"), steps):
             say(f"agree {side} {step} step: peak {m.peak * 1e12:.2f} ps, time to peak "
@@ -344,7 +373,7 @@ def main(argv=None):
     # The agree bench's transistor run waits for its own fits and sets the length of a whole
     # sign-off run, so the model bench's fits give way to them.
     if not args.agree:
-        os.nice(10)
+        os.nice(19)
 
     start = time.time()
     try:

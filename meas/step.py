@@ -135,8 +135,6 @@ def compare(a, b):
 
 Stimulus = namedtuple("Stimulus", "phase_step freq_step end lock_start")
 
-AGREE = Stimulus(phase_step=0.8e-6, freq_step=1.6e-6, end=2.8e-6, lock_start=1.8e-6)
-
 
 def read_run(folder):
     """REF and fb edges of one agree run: ref_edges.txt and fb_edges.txt in folder."""
@@ -144,7 +142,7 @@ def read_run(folder):
             read_edges(os.path.join(folder, "fb_edges.txt")))
 
 
-def run_metrics(ref, fb, stimulus=AGREE):
+def run_metrics(ref, fb, stimulus):
     """Phase-step and frequency-step StepMetrics of one run.
 
     Both are read against the static offset over the last 0.2 us of the run.
@@ -176,7 +174,7 @@ def read_stop(ref, fb, end):
     return min(end, fb[-1] + period) - 0.5 * period
 
 
-def agree_figures(spice_folder, model_folder, stimulus=AGREE):
+def agree_figures(spice_folder, model_folder, stimulus):
     """The agree figures, in print order: the transistor run's lock, then the comparison."""
     s = stimulus
     ref, fb = read_run(spice_folder)

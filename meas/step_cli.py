@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.edges import MeasError  # noqa: E402
-from meas.step import AGREE, Stimulus, agree_figures  # noqa: E402
+from meas.step import Stimulus, agree_figures  # noqa: E402
 
 
 def main(argv=None):
@@ -17,10 +17,10 @@ def main(argv=None):
                    help="folder of the transistor run (ref_edges.txt, fb_edges.txt); "
                         "the lock figures are its own")
     p.add_argument("--model", required=True, help="folder of the model run")
-    p.add_argument("--phase-step", type=float, default=AGREE.phase_step, help="s")
-    p.add_argument("--freq-step", type=float, default=AGREE.freq_step, help="s")
-    p.add_argument("--end", type=float, default=AGREE.end, help="s")
-    p.add_argument("--lock-start", type=float, default=AGREE.lock_start, help="s")
+    p.add_argument("--phase-step", type=float, required=True, help="s")
+    p.add_argument("--freq-step", type=float, required=True, help="s")
+    p.add_argument("--end", type=float, required=True, help="s")
+    p.add_argument("--lock-start", type=float, required=True, help="s")
     p.add_argument("--steps-only", action="store_true",
                    help="print the two comparison figures only, for a bench that prints its "
                         "own lock figures")

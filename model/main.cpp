@@ -43,13 +43,15 @@ struct Options {
     std::string out_dir = ".";
     int p_offset = 0;
     double ref_start = 11e-9;  // agree: the first regular REF edge, 1 ns after an fb edge
+    // agree stimulus, from the agree deck: phase step (s at s), frequency step (relative at s), end
+    double phase_at = 0, phase_step = 0, freq_at = 0, freq_step = 0, end = 0;
 };
 
 [[noreturn]] void usage(const std::string& why) {
     std::cerr << "urbel_model: " << why << "\n"
               << "usage: urbel_model --params FILE [--params FILE] --carrier HZ --spread PCT --fmod HZ"
                  " --dssc on|off [--scenario figures|mtie|agree|logic] [--out DIR] [--p-offset K]"
-                 " [--ref-start S]\n";
+                 " [--ref-start S] [--phase-at S --phase-step S --freq-at S --freq-step REL --end S]\n";
     std::exit(2);
 }
 
@@ -85,8 +87,19 @@ Options parse_args(int argc, char** argv) {
             o.ref_start = number_arg(a, v);
             if (o.ref_start < 2e-9 || o.ref_start > 100e-9) usage("--ref-start outside 2-100 ns");
         }
+        else if (a == "--phase-at") o.phase_at = number_arg(a, v);
+        else if (a == "--phase-step") o.phase_step = number_arg(a, v);
+        else if (a == "--freq-at") o.freq_at = number_arg(a, v);
+        else if (a == "--freq-step") o.freq_step = number_arg(a, v);
+        else if (a == "--end") o.end = number_arg(a, v);
         else usage("unknown option " + a);
     }
+    if (o.scenario == "agree" &&
+        !(o.phase_at > 0 && o.freq_at > o.phase_at && o.end > o.freq_at && o.end <= 10e-6 &&
+          o.phase_step != 0 && std::fabs(o.phase_step) < 10e-9 && o.freq_step != 0 &&
+          std::fabs(o.freq_step) < 0.01))
+        usage("agree takes --phase-at < --freq-at < --end (at most 10 us), a phase step under "
+              "10 ns and a frequency step under 1 %");
     if (o.params.empty()) usage("--params is required");
     if (o.carrier < 380e6 || o.carrier > 700e6) usage("carrier outside 380-700 MHz");
     if (o.spread_pct < 0 || o.spread_pct > 7) usage("spread outside 0-7 %");
@@ -654,23 +667,23 @@ void agree(const Params& p, const Options& o, const LoopOptions& lo) {
     // the transistor run's REF grid, so that both sample the phase steps at the same edges
     const double first_fb = o.ref_start - 1.0e-9;
     Reference stepped(p.fref, o.ref_start);
-    stepped.phase_step(0.8e-6, 1.0e-9);
-    stepped.frequency_step(1.6e-6, 1e-3);
+    stepped.phase_step(o.phase_at, o.phase_step);
+    stepped.frequency_step(o.freq_at, o.freq_step);
     Loop loop(p, fixed, stepped, lo);
     loop.preset(vc1, vctrl);
     RingTable ring(p);
     double f = ring.f(codes.band, vctrl);
     loop.preset_phase(n - f * (first_fb - p.mmd_delay_s), n);
     loop.record_ref = loop.record_fb = true;
-    long cycles = std::lround(2.8e-6 * p.fref);
+    long cycles = std::lround(o.end * p.fref);
     loop.run_ref_cycles(cycles);
 
     std::filesystem::create_directories(o.out_dir);
     std::vector<double> ref_edges, fb_edges;
     for (double t : loop.ref_edges)
-        if (t <= 2.8e-6) ref_edges.push_back(t);
+        if (t <= o.end) ref_edges.push_back(t);
     for (double t : loop.fb_edges)
-        if (t <= 2.8e-6) fb_edges.push_back(t);
+        if (t <= o.end) fb_edges.push_back(t);
     write_edges(o.out_dir + "/ref_edges.txt", ref_edges);
     write_edges(o.out_dir + "/fb_edges.txt", fb_edges);
 

@@ -10,13 +10,14 @@ sys.path.insert(0, str(ROOT))
 
 from meas.edges import MeasError  # noqa: E402
 from meas.step import (  # noqa: E402
-    AGREE, StepMetrics, compare, lock_freq_error_ppm, lock_phase_window_ns, phase_trace,
+    Stimulus, StepMetrics, compare, lock_freq_error_ppm, lock_phase_window_ns, phase_trace,
     read_edges, run_metrics, static_offset, step_metrics,
 )
 
 CLI = ROOT / "meas" / "step_cli.py"
 NS = 1e-9
 T_REF = 20 * NS
+AGREE = Stimulus(phase_step=0.8e-6, freq_step=1.6e-6, end=2.8e-6, lock_start=1.8e-6)
 
 
 # ---------------------------------------------------------------- stimulus and responses
@@ -119,7 +120,7 @@ def test_static_offset_removed():
 
 def test_run_metrics_take_the_offset_at_the_end():
     ref, fb = agree_run(offset=-45e-12)
-    phase, freq = run_metrics(ref, fb)
+    phase, freq = run_metrics(ref, fb, AGREE)
     assert compare(phase, metrics(ref, fb, "phase", -45e-12)) < 0.01
     assert compare(freq, metrics(ref, fb, "freq", -45e-12)) < 0.01
 
@@ -140,7 +141,7 @@ def test_run_stopped_before_the_last_fb_edge():
     ref, fb = agree_run()
     last = ref[ref < AGREE.end][-1]
     keep_fb = fb[fb < last]
-    phase, freq = run_metrics(ref[ref <= last], keep_fb)
+    phase, freq = run_metrics(ref[ref <= last], keep_fb, AGREE)
     assert compare(freq, metrics(ref, fb, "freq")) < 0.5
     assert compare(phase, metrics(ref, fb, "phase")) < 0.5
 
@@ -148,9 +149,9 @@ def test_run_stopped_before_the_last_fb_edge():
 def test_short_run_fails():
     ref, fb = agree_run()
     with pytest.raises(MeasError, match="fb edges end at"):
-        run_metrics(ref, fb[fb < 2.5e-6])
+        run_metrics(ref, fb[fb < 2.5e-6], AGREE)
     with pytest.raises(MeasError, match="REF edges end at"):
-        run_metrics(ref[ref < 2.5e-6], fb)
+        run_metrics(ref[ref < 2.5e-6], fb, AGREE)
 
 
 def test_factor_of_two_and_sign_are_seen():
@@ -239,7 +240,7 @@ def test_non_finite_edge_fails(which, bad):
     with pytest.raises(MeasError, match="not finite"):
         step_metrics(*args, AGREE.freq_step, AGREE.end)
     with pytest.raises(MeasError, match="not finite"):
-        run_metrics(*args)
+        run_metrics(*args, AGREE)
     with pytest.raises(MeasError, match="not finite"):
         lock_freq_error_ppm(*args, AGREE.lock_start, AGREE.end)
 
@@ -264,9 +265,11 @@ def write_run(folder, ref, fb):
     np.savetxt(folder / "fb_edges.txt", fb, fmt="%.15e")
 
 
-def run_cli(spice, model, *extra):
+def run_cli(spice, model, *extra, s=AGREE):
+    times = ["--phase-step", str(s.phase_step), "--freq-step", str(s.freq_step),
+             "--end", str(s.end), "--lock-start", str(s.lock_start)]
     return subprocess.run([sys.executable, str(CLI), "--spice", str(spice), "--model", str(model),
-                           *extra], capture_output=True, text=True)
+                           *times, *extra], capture_output=True, text=True)
 
 
 def figures(stdout):

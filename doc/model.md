@@ -97,9 +97,11 @@ fails rather than reading 0.
 The scenario `mtie` makes the three MTIE figures alone, for the R4 run with `--p-offset -1`,
 `0` and `1`. The scenario `agree` writes the agree stimulus (integer mode, N = 12, 600 MHz): it
 first calibrates and locks through the logic, then presets that band, trim, vctrl and C1 voltage
-on fixed codes, puts the first REF edge 1.0 ns after the first fb edge, steps the reference phase
-by +1.0 ns at 0.8 us and its frequency by +0.1 % at 1.6 us, and writes `ref_edges.txt`,
-`fb_edges.txt` and `preset.txt` (the codes and voltages for the transistor deck) to `--out`.
+on fixed codes, puts the first REF edge 1.0 ns after the first fb edge (`--ref-start`), steps
+the reference phase and frequency as `--phase-at`, `--phase-step`, `--freq-at` and `--freq-step`
+give them, runs to `--end`, and writes `ref_edges.txt`, `fb_edges.txt` and `preset.txt` (the
+codes and voltages for the transistor deck) to `--out`. The agree bench takes these from the
+agree deck (+1.0 ns at 0.6 us, +0.1 % at 1.2 us, 2.4 us).
 
 The scenario `logic` is the self-checking logic bench around the model. It prints each failed
 check on stderr as `FAIL ...` and the count as `failures`. Its checks are:
