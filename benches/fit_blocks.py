@@ -662,8 +662,8 @@ def params_text(corner, vdd, temp, params, sources=()):
     return "\n".join(lines) + "\n"
 
 
-def fit(ctx, blocks, jobs=None):
-    """Run every block's deck, `jobs` (default JOBS) at a time, and gather the parameters.
+def fit(ctx, blocks, workers=None):
+    """Run every block's deck, `workers` (default JOBS) at a time, and gather the parameters.
 
     Two short pilot runs of the ring come first; they bound the corner's frequencies, so
     the tuning runs (queued once the pilots are in) get windows and step ceilings that fit
@@ -702,7 +702,7 @@ def fit(ctx, blocks, jobs=None):
             for other in futures:
                 other.cancel()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or JOBS) as pool:
         for name, (job, args) in jobs.items():
             futures[pool.submit(job, *args)] = name
         if "ring" in blocks:
