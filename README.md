@@ -41,23 +41,23 @@ bias points, passed through the model's closed loop; ngspice's devices are silen
 |---|---|---|---|---|---|
 | worst hop, to 10 ppm | 41.3 us | 45.6 us | 33.5 us | 60 us | model, model bench in a fresh-clone run of `.ci/run` (`signoff run`) |
 | worst hop, to the lock flag | 40.5 us | 44.6 us | 32.8 us | 60 us | same |
-| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.44 ns | 3.53 ns | 3.37 ns | 4.2 ns | same |
-| MTIE with the divider's latency p - 1 / p + 1 | 3.59 / 4.67 ns | 3.50 / 4.77 ns | 3.67 / 4.60 ns | (R4) | same |
-| MTIE without the lag term / without dither | 3.45 / 3.26 ns | 3.51 / 3.38 ns | 3.36 / 3.19 ns | (R5) | same |
+| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.42 ns | 3.52 ns | 3.37 ns | 4.2 ns | same |
+| MTIE with the divider's latency p - 1 / p + 1 | 3.59 / 4.67 ns | 3.51 / 4.76 ns | 3.68 / 4.60 ns | (R4) | same |
+| MTIE without the lag term / without dither | 3.42 / 3.20 ns | 3.50 / 3.35 ns | 3.36 / 3.19 ns | (R5) | same |
 | peak drop at 100 kHz RBW | 23.6 dB | 23.5 dB | 23.6 dB | 20 dB | same |
-| integrated jitter, integer mode, 10 kHz to 25 MHz | 40.9 ps | 35.0 ps | 42.4 ps | 12 ps (not met) | model, estimate |
-| of which the ring's starving reference | 35.9 ps | 28.3 ps | 39.2 ps | | same |
-| integrated jitter, fractional mode | 91.4 ps | 79.4 ps | 108.1 ps | 40 ps (stretch) | same |
-| loop bandwidth, least / greatest band after trim | 1.86 / 2.17 MHz | 1.70 / 2.37 MHz | 1.94 / 2.20 MHz | 1.5 to 2.5 MHz (stretch) | same |
-| phase margin (worst band after trim) | 57.9 deg | 54.9 deg (missed) | 57.4 deg | 55 deg (stretch) | same |
+| integrated jitter, integer mode, 10 kHz to 25 MHz | 40.3 ps | 35.8 ps | 42.1 ps | 12 ps (not met) | model, estimate |
+| of which the ring's starving reference | 35.4 ps | 29.0 ps | 38.9 ps | | same |
+| integrated jitter, fractional mode | 91.8 ps | 80.3 ps | 108.4 ps | 40 ps (stretch) | same |
+| loop bandwidth, least / greatest band after trim | 1.87 / 2.17 MHz | 1.72 / 2.22 MHz | 1.94 / 2.20 MHz | 1.5 to 2.5 MHz (stretch) | same |
+| phase margin (worst band after trim) | 57.9 deg | 56.1 deg | 57.4 deg | 55 deg (stretch) | same |
 | losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
 | lowest band at 0.45 V / highest band at 1.15 V | 257.8 / 1163.5 MHz | 180.6 / 955.5 MHz | 362.9 / 1399.0 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
 | least overlap of adjacent bands | 30.3 % | 27.3 % | 34.2 % | 8 % | same |
 | loop: frequency error, least squares over the last 2 us | 11.7 ppm | | | 100 ppm | schematic, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
 | loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.65 / 2.34 ns | | | 5 / 4.2 ns | same |
 | loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
-| integer-mode lock: frequency error / phase window, last 1 us | 78.1 ppm / 0.081 ns | 88.1 ppm / 0.083 ns | 57.8 ppm / 0.072 ns | 100 ppm / 1 ns | schematic, agree bench, same run (2.8 us, N = 12, phase step at 0.8 us, +0.1 % reference step at 1.6 us, started from the analog blocks' operating point) |
-| model against transistors: phase step / frequency step | 3.4 / 5.5 % | 39.2 (missed) / 19.5 % | 4.4 / 10.9 % | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
+| integer-mode lock: frequency error / phase window, last 1 us | 76.2 ppm / 0.081 ns | 87.3 ppm / 0.080 ns | 68.0 ppm / 0.091 ns | 100 ppm / 1 ns | schematic, agree bench, same run (2.4 us, N = 12, phase step at 0.6 us, +0.1 % reference step at 1.2 us, started from the analog blocks' operating point) |
+| model against transistors: phase step / frequency step | 3.5 / 7.8 % | 2.1 / 4.4 % | 6.5 / 16.6 % | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
 | logic bench failures / unknown outputs after reset | 0 / 0 | | | 0 / 0 | Icarus benches, noise-shaping checks and the model's closed-loop cases (`benches/logic_bench.sh`), same run |
 | fb / REF setup slack at ss_100C_1v60, 5 % derate | +2.35 / +8.08 ns | | | 0 | `make logic`: the logic mapped with Yosys's own adders, OpenSTA, no wires |
 
@@ -73,18 +73,22 @@ the transistor run's REF grid.
 
 The ring's tuning windows open 20 ns after each step of the staircase (26 ns below 0.5 V). With
 8 ns the slow corner's band 6 read 1.2 % high at 0.625 V, so the agree run started 3.5 % slow
-and its phase step compared at 39 %. The phase margin at slow
-(a stretch row) reads 54.9 deg with the 248-MOSFET divider, 0.1 deg short.
+and its phase step compared at 39 %. The vco bench starts each point from the operating point
+and counts ck from its 4th to its 12th rising edge, so it still reads band 6 at slow about
+0.5 % above the settled fit (525.0 against 522.2 MHz at 0.45 V). Its band rows keep wide
+margins, and the bench is left as it is.
 
 Simulation cost: the lean mmd (248 MOSFETs, from 331) and sel (100, from 369) take the core from
 997 to 645 MOSFETs (681 with the logic's six output buffers). A 20 ns whole-loop run at tt took
 15.0 ms a step with the first cut's dividers and 9.2 with the 268-MOSFET mmd, side by side on a
-loaded machine. The fits run four ngspice at a time inside a bench, and the model bench runs
-at a lower priority than the agree bench, whose transistor run waits for its own fits.
+loaded machine. The fits run four ngspice at a time inside a bench (eight in the agree bench,
+whose transistor run waits for them), and the model bench runs at nice 19.
 
-In the fresh-clone CI run (56.2 min in all, 8 cores, over the 45 min budget) the benches took:
-agree 34.5 min (fast), 20.7 (slow), 23.8 (tt); loop 18.2 min; model 16.3, 13.6 and 14.1 min; vco 7.7,
-4.4 and 5.0 min; logic 1.2 min; the two faults 15.3 min after the benches.
+In the fresh-clone CI run (43.6 min in all, 8 cores, within the 45 min budget but not the 30 min
+aim) the benches took: agree 28.0 min (fast), 19.0 (slow), 22.1 (tt); loop 24.8 min; model 24.7,
+23.5 and 23.7 min (at nice 19); vco 11.0, 5.7 and 5.7 min; logic 1.1 min; the two faults 8.8 min
+after the benches. signoff starts eight bench runs at a time, and the agree bench's slow and
+fast runs waited 5.7 min for a slot.
 
 `make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
 fast-hot, and passives against transistors); its record is `doc/crossings.md`.

@@ -364,3 +364,14 @@ still 0.23 ns off at the phase step, which set agree_phase_step to 39.2 %. Fix: 
 20 ns after a step (26 ns below 0.5 V). The preset is now 0.613 V at slow, and agree_phase_step
 reads 1.2 % (agree bench at slow, schematic).
 
+## CI: 56 min against its 45
+The fresh-clone CI run took 56.2 min. signoff starts eight bench runs at a time, and the agree
+bench's slow and fast runs waited about 5 min for a vco run to end; the agree bench's fits then
+ran one deck at a time (11 min at fast) before its 23 min transistor run, and the model fault
+reran the model bench at three corners for 15 min after every bench had ended. Fixes: the fits
+run four decks at a time and the agree bench's eight, the noise fit's two kick runs run side by
+side, the model bench runs at nice 19 so that it takes only the cores the agree bench leaves,
+and the agree stimulus is 0.4 us shorter (phase step at 0.6 us, frequency step at 1.2 us, 2.4 us
+in all). With nice 10 the model bench's twelve fit runs still slowed the agree run at fast from
+23 to 26 min. The CI run now takes 43.6 min, the faults 8.8 of it.
+
