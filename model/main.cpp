@@ -43,7 +43,8 @@ struct Options {
     std::string out_dir = ".";
     int p_offset = 0;
     double ref_start = 11e-9;  // agree: the first regular REF edge, 1 ns after an fb edge
-    // agree stimulus, from the agree deck: phase step (s at s), frequency step (relative at s), end
+    // agree stimulus as the agree deck sets it: phase step (s) and frequency step (relative) with
+    // their times, and the end of the run (s)
     double phase_at = 0, phase_step = 0, freq_at = 0, freq_step = 0, end = 0;
 };
 
