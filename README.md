@@ -84,11 +84,11 @@ Simulation cost: the lean mmd (248 MOSFETs, from 331) and sel (100, from 369) ta
 loaded machine. The fits run four ngspice at a time inside a bench (eight in the agree bench,
 whose transistor run waits for them), and the model bench runs at nice 19.
 
-In the fresh-clone CI run (43.6 min in all, 8 cores, within the 45 min budget but not the 30 min
-aim) the benches took: agree 28.0 min (fast), 19.0 (slow), 22.1 (tt); loop 24.8 min; model 24.7,
-23.5 and 23.7 min (at nice 19); vco 11.0, 5.7 and 5.7 min; logic 1.1 min; the two faults 8.8 min
+In the fresh-clone CI run (39.0 min in all, 8 cores, within the 45 min budget but not the 30 min
+aim) the benches took: agree 24.1 min (fast), 15.9 (slow), 19.0 (tt); loop 21.1 min; model 20.4,
+19.2 and 19.5 min (at nice 19); vco 8.8, 4.7 and 5.1 min; logic 1.1 min; the two faults 8.8 min
 after the benches. signoff starts eight bench runs at a time, and the agree bench's slow and
-fast runs waited 5.7 min for a slot.
+fast runs waited about 5 min for a slot. An earlier run of the same benches took 43.6 min.
 
 `make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
 fast-hot, and passives against transistors); its record is `doc/crossings.md`.

@@ -373,5 +373,5 @@ run four decks at a time and the agree bench's eight, the noise fit's two kick r
 side, the model bench runs at nice 19 so that it takes only the cores the agree bench leaves,
 and the agree stimulus is 0.4 us shorter (phase step at 0.6 us, frequency step at 1.2 us, 2.4 us
 in all). With nice 10 the model bench's twelve fit runs still slowed the agree run at fast from
-23 to 26 min. The CI run now takes 43.6 min, the faults 8.8 of it.
+23 to 26 min. The CI run now takes 39 to 44 min, the faults 8.8 of it.
 
