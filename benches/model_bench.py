@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas.edges import MeasError, crossings, read_wrdata  # noqa: E402
 from meas.step import Stimulus, agree_figures  # noqa: E402
+from loop_post import deck_arguments  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "urbel_model"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -54,13 +55,12 @@ def figures_of(text):
     return values
 
 
-def fit(out, corner_args, noise=True):
-    # The agree bench's fits take eight runs at a time, since its transistor run waits for them.
+def fit(out, corner_args, noise=True, jobs=None):
     scripts = ("fit_blocks.py", "fit_noise.py") if noise else ("fit_blocks.py",)
     for script in scripts:
         log = out / f"{Path(script).stem}.log"
-        jobs = ["--jobs", "8"] if not noise and script == "fit_blocks.py" else []
-        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args + jobs,
+        pool = ["--jobs", str(jobs)] if jobs and script == "fit_blocks.py" else []
+        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args + pool,
                log):
             say(log.read_text()[-3000:])
             raise BenchError(f"{script} failed, see {log}")
@@ -114,30 +114,20 @@ def edges_file(wave, column, threshold, path):
     path.write_text("".join(f"{t:.15e}\n" for t in edges))
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 LOCK_WINDOW = 1e-6          # the lock figures are read over the run's last microsecond
+AGREE_DECK = ROOT / "benches" / "agree.sp"
+STIMULUS_PARAMS = ("tref", "tphase", "dphase", "tfreq", "fstep")
 
 
-def deck_number(deck, name):
-    """A number the agree deck sets with .param NAME=VALUE (suffixes f, p, n, u, m)."""
-    found = re.findall(rf"^\.param\b.*?\s{name}=([0-9.eE+-]+)([fpnum]?)(?=\s|$)", deck, flags=re.M)
-    if len(found) != 1:
-        raise BenchError(f"benches/agree.sp: {len(found)} .param lines set {name}, 1 expected")
-    return float(found[0][0]) * SCALE[found[0][1]]
-
-
-def deck_stimulus(deck):
-    """The agree stimulus the deck runs: step times and sizes, and the end of its transient."""
-    stop = re.findall(r"^tran 20p ([0-9.]+)u 0 30p uic$", deck, flags=re.M)
-    if len(stop) != 1:
-        raise BenchError("benches/agree.sp: no single 'tran 20p Tu 0 30p uic' line")
-    return {"phase_at": deck_number(deck, "tphase"), "phase_step": deck_number(deck, "dphase"),
-            "freq_at": deck_number(deck, "tfreq"), "freq_step": deck_number(deck, "fstep") - 1.0,
-            "end": float(stop[0]) * 1e-6}
-
-
-def deck_period(deck):
-    return deck_number(deck, "tref")
+def deck_stimulus(path=AGREE_DECK):
+    """The agree stimulus the deck runs: REF period, step times and sizes, and its tstop."""
+    found = deck_arguments(path, STIMULUS_PARAMS)
+    missing = [name for name in STIMULUS_PARAMS + ("tstop",) if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {' '.join(missing)}")
+    return {"phase_at": found["tphase"], "phase_step": found["dphase"],
+            "freq_at": found["tfreq"], "freq_step": found["fstep"] - 1.0,
+            "end": found["tstop"]}, found["tref"]
 
 
 def regular_start(fb, period):
@@ -270,8 +260,8 @@ def spice_run(folder, deck, name):
 
 
 def agree(out, params, header, netlist, vdd):
-    deck = (ROOT / "benches" / "agree.sp").read_text()
-    stimulus = deck_stimulus(deck)
+    deck = AGREE_DECK.read_text()
+    stimulus, period = deck_stimulus()
     agree_args = ["--scenario", "agree"]
     for key, value in stimulus.items():
         agree_args += ["--" + key.replace("_", "-"), f"{value:.9g}"]
@@ -313,7 +303,7 @@ def agree(out, params, header, netlist, vdd):
         raise BenchError("benches/agree.sp: no 'tran 20p T 0 30p uic' line")
     wave = spice_run(spice_dir, deck.replace(stop.group(0), "tran 20p 80n 0 30p uic"), "first_edges")
     fb = crossings(wave.time, wave["v(fb)"], vdd / 2, "rise", "fb")
-    first = regular_start(fb, deck_period(deck))
+    first = regular_start(fb, period)
     deck = early_edges(deck, fb[:first + 1], vdd)
     deck = set_param(deck, "tref0", f"{(fb[first] + 0.95e-9) * 1e9:.3f}n")
     say("model bench: fb's first edges " + " ".join(f"{t * 1e9:.3f}" for t in fb) +
@@ -377,7 +367,8 @@ def main(argv=None):
 
     start = time.time()
     try:
-        params = fit(out, corner_args, noise=not args.agree)
+        # the agree bench's fits take eight runs at a time, since its transistor run waits for them
+        params = fit(out, corner_args, noise=not args.agree, jobs=8 if args.agree else None)
         if args.agree:
             vdd = float(os.environ.get("SIGNOFF_VDD") or
                         re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M).group(1))
