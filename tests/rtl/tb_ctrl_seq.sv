@@ -316,7 +316,7 @@ module tb_ctrl_seq;
   endtask
 
   initial begin
-    int cycles, t_release;
+    int cycles, t_release, lol_stop_edges;
     int n_fb, req_ref0, req_fb0;
     logic [4:0] n0;
 
@@ -419,14 +419,22 @@ module tb_ctrl_seq;
     repeat (100) @(negedge clk_ref);
     stuck = 1'b1;
     wait_for("lol", 500, cycles);
+    // the sequencer sets lol and mode 0 on the same REF edge; the fb domain takes the mode
+    // through its input flops and stops the triangle on the fifth fb edge
+    lol_stop_edges = 0;
+    while (!(dut.u_fbdom.offset == '0 && dut.tri_min === 1'b1) && lol_stop_edges < 50) begin
+      @(posedge fb);
+      #1 lol_stop_edges++;
+    end
+    $display("loss of lock: triangle at its minimum %0d fb edges after lol", lol_stop_edges);
     check(lol === 1'b1 && cycles < 200, $sformatf("lol after %0d cycles with vctrl at the rail", cycles));
     @(negedge clk_ref);
     check(lock === 1'b0 && oen === 1'b0 && hold === 1'b1 && hsel === 2'b01,
           "after loss of lock: lock, oen, hold or VMID wrong");
     repeat (3) @(negedge clk_ref);
     check(dut.spread_fb === 1'b0 && dut.dssc_fb === 1'b0, "spread or dssc on after loss of lock");
-    check(dut.u_fbdom.offset == '0 && dut.tri_min === 1'b1,
-          $sformatf("triangle still running after loss of lock (offset %0d)", dut.u_fbdom.offset));
+    check(lol_stop_edges <= 6,
+          $sformatf("triangle stopped %0d fb edges after loss of lock was flagged", lol_stop_edges));
     stuck = 1'b0;
     wait_for("lock", 5000, cycles);
     check(lock === 1'b1 && lol === 1'b0 && cycles * TREF <= 60000.0,
@@ -458,6 +466,28 @@ module tb_ctrl_seq;
           $sformatf("hop 700 to 380 MHz: word %.3f %% above the new carrier", 100.0 * excursion_max));
     check(excursion_max >= 0.065,
           $sformatf("hop 700 to 380 MHz: the new triangle reached only %.3f %%", 100.0 * excursion_max));
+
+    // the same near the peak, where the new ratio must wait for mode 0 to reach the fb domain
+    write(A_CARRIER, carrier_word(14.0));
+    wait_for("lock", 5000, cycles);
+    cycles = 0;
+    while (!(dut.spread_fb === 1'b1 && dut.tri_min === 1'b0) && cycles < 8000) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    while (dut.tri_min !== 1'b1 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    while (dut.tri_min !== 1'b0 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    repeat (1200) @(negedge clk_ref);
+    excursion_max = 0.0;
+    excursion_on = 1'b1;
+    write(A_CARRIER, carrier_word(7.6));
+    repeat (400) @(negedge clk_ref);
+    excursion_on = 1'b0;
+    $display("hop 700 to 380 MHz at the peak: highest word %.3f %% above the new ratio in 8 us",
+             100.0 * excursion_max);
+    check(excursion_max <= 0.07,
+          $sformatf("hop 700 to 380 MHz at the peak: word %.3f %% above the new ratio", 100.0 * excursion_max));
+    wait_for("lock", 5000, cycles);
     write(A_SPREAD, {4'd0, 12'd500, 6'd0, 10'd700});
 
     // CARRIER SWEEP 380 .. 700 MHz

@@ -209,7 +209,7 @@ The Icarus testbenches in `tests/rtl/` check themselves and end with `N passed, 
 | tb_fbdom | `urbel_fbdom` alone: reset with fb still and release through two fb flops, integer-mode clamps (7 and 15), first-order and MASH means, integer mode after a fraction and from a triangle peak (ndiv integer from the fourth fb edge, the triangle stopped within 5), the MASH state after integer mode (the seed 1 reloaded, the later stages cleared, and the same ratios as after reset), sum of ndiv - FCW within +-2 over 20 triangle periods at 600 MHz, triangle stops and changes at a minimum, requests against the TIE definition, and ndiv records for the noise-shaping and idle-tone checks (fractions 0.25, 0.125 and 2^-10) |
 | tb_ctrl_count | `urbel_fbcount` alone: fb from 0.5 to 2 f_ref at 8 phases with +-0.3 ns edge jitter, counts within +-1 of 128 f_fb/f_ref (and 32); fb locked to REF within +-2 ns counts exactly 32; a restarted window; fb still sets fb_quiet and stalls the window |
 | tb_ctrl_regs | reset values; refused carrier, depth, tri_half and integer-mode writes keep the old value and set cfg_err; tri_step and lag against their definitions, in both write orders and after a write during the calculation; hand-over to the fb domain |
-| tb_ctrl_seq | whole `urbel_ctrl` around a behavioural ring (bands 1.18 apart, 1.4 across the taps) and a phase loop: start-up order and fb-domain modes, a bias settle of at least 12.5 us at start and none on a hop, band margins and trim against the ring model for carriers 380 to 700 MHz, ndiv equal to the sequencer's N_s in every search count (N_s = 15 at 700 MHz), hops, a hop from 700 to 380 MHz 2 us into the rise of a 20 kHz triangle (the modulator's word never more than 7 % above the new carrier, and the new triangle reaching at least 6.5 %), the triangle at its minimum 4 REF cycles after a loss of lock, a depth change in lock (hand-over at a stopped minimum), requests crossing one for one with fb 0 and +-6 ns from REF, loss of lock with vctrl at the rail and relock, integer mode, a ring that starts late, cal_fail with fb absent, with no band fitting either way, and with a dead pump (acquisition watchdog) |
+| tb_ctrl_seq | whole `urbel_ctrl` around a behavioural ring (bands 1.18 apart, 1.4 across the taps) and a phase loop: start-up order and fb-domain modes, a bias settle of at least 12.5 us at start and none on a hop, band margins and trim against the ring model for carriers 380 to 700 MHz, ndiv equal to the sequencer's N_s in every search count (N_s = 15 at 700 MHz), hops, a hop from 700 to 380 MHz 2 us into the rise of a 20 kHz triangle (the modulator's word never more than 7 % above the new carrier, and the new triangle reaching at least 6.5 %) and one near its peak (the word never more than 7 % above the new ratio), the triangle at its minimum within 6 fb edges of a loss of lock, a depth change in lock (hand-over at a stopped minimum), requests crossing one for one with fb 0 and +-6 ns from REF, loss of lock with vctrl at the rail and relock, integer mode, a ring that starts late, cal_fail with fb absent, with no band fitting either way, and with a dead pump (acquisition watchdog) |
 | tb_reset | fb held still: output bits that are x or z in reset and 200 REF cycles after it (printed as `reset_unknown_outputs`), then cal_fail |
 
 The behavioural ring in `tb_ctrl_seq` is the testbench's own and is not fitted to the
