@@ -14,7 +14,7 @@ RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
 
-.PHONY: all rtl model-build model model-params loop loop-behav unit logic-bench logic crossings signoff pending test clean
+.PHONY: all rtl model-build model model-params loop loop-behav unit logic-bench logic crossings layout signoff pending test clean
 
 all: rtl model-build
 
@@ -83,6 +83,15 @@ logic:
 # each block's shortest bench once at four corners beyond sign-off (doc/crossings.md); exit 1 on a miss
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# one ring stage with its bank share, drawn in Magic, checked against Magic's rules and
+# extracted (capacitance only) under build/layout
+layout:
+	@mkdir -p $(BUILD)/layout; rm -f $(BUILD)/layout/ring_stage.spice
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl \
+	  < /dev/null > $(BUILD)/layout/magic.log 2>&1; rc=$$?; \
+	grep -E '^(DRC:|drc_errors|area_um2)' $(BUILD)/layout/magic.log; \
+	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && test -s $(BUILD)/layout/ring_stage.spice
 
 signoff: rtl
 	@start=$$(date +%s); \

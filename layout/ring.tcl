@@ -1,0 +1,463 @@
+snap internal
+drc off
+file mkdir build/layout
+cd build/layout
+
+# SIZES
+# name  kind                          w (total)  l     nf
+set devices {
+    sp    sky130_fd_pr__pfet_01v8_lvt  192   0.35  32
+    sn    sky130_fd_pr__nfet_01v8      108   1.5   16
+    pinv  sky130_fd_pr__pfet_01v8      8     0.15  2
+    ninv  sky130_fd_pr__nfet_01v8      4     0.15  2
+    px    sky130_fd_pr__pfet_01v8_lvt  4     0.35  1
+    nx    sky130_fd_pr__nfet_01v8      2     0.3   1
+    s1    sky130_fd_pr__nfet_01v8      2     0.15  1
+    s2    sky130_fd_pr__nfet_01v8      4.88  0.15  1
+}
+set caps {c1 3.4 c2 5.3}
+
+# HELPERS
+proc u {x} {expr {round($x*200)}}
+proc um {n} {expr {$n/200.0}}
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc sq {layer x y s} {
+    set h [expr {$s/2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+proc via1 {x y} {sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26}
+proc via2 {x y} {sq metal2 $x $y 0.4; sq metal3 $x $y 0.4; sq via2 $x $y 0.28}
+proc via3 {x y} {sq metal3 $x $y 0.45; sq metal4 $x $y 0.45; sq via3 $x $y 0.32}
+proc hwire {layer y x1 x2 {wd 0.3}} {
+    set h [expr {$wd/2.0}]
+    rect $layer $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+proc vwire {layer x y1 y2 {wd 0.3}} {
+    set h [expr {$wd/2.0}]
+    rect $layer [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
+}
+proc label_on {name layer x y {port 1}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    if {$port} {port make}
+}
+
+proc span {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# the rectangles of a saved cell, by layer, in um
+proc shapes {cell} {
+    set f [open $cell.mag]
+    set layer ""
+    set result [dict create]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend result $layer [list [um $a] [um $b] [um $c] [um $d]]
+        }
+    }
+    close $f
+    return $result
+}
+
+# DEVICE CELLS
+# Each device kind is drawn once in its own cell (stage_<name>, clear of the kit's cell names) at
+# the origin; its diffusion contacts (stripes,
+# left to right), gate contacts and core extent are read back from the saved cell.
+proc device {cell kind w l nf args} {
+    global dev
+    load stage_$cell -force
+    box values 0 0 0 0
+    set p [sky130::${kind}_defaults]
+    dict set p w [expr {double($w)/$nf}]
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    foreach {k v} $args {dict set p $k $v}
+    sky130::${kind}_draw $p
+    save stage_$cell
+    set s [shapes stage_$cell]
+    set stripes {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $s $layer]} {set stripes [dict get $s $layer]}
+    }
+    set dev($cell,stripes) [lsort -real -index 0 $stripes]
+    set dev($cell,pads) [dict get $s polycont]
+    set dev($cell,poly) [dict get $s poly]
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach layer {poly ndiff pdiff metal1} {
+        if {![dict exists $s $layer]} continue
+        foreach r [dict get $s $layer] {
+            lassign $r a b c d
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+            set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+        }
+    }
+    set dev($cell,core) [list $x1 $y1 $x2 $y2]
+    set diff {}
+    foreach layer {ndiff pdiff} {
+        if {[dict exists $s $layer]} {set diff [dict get $s $layer]}
+    }
+    set dev($cell,diff) [span $diff]
+}
+
+proc cap {cell side} {
+    global dev
+    load stage_$cell -force
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $side
+    dict set p l $side
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save stage_$cell
+    set s [shapes stage_$cell]
+    set dev($cell,top) [lindex [dict get $s mimcapcontact] 0]
+    set dev($cell,plate) [lindex [dict get $s metal3] 0]
+    set dev($cell,m3) [dict get $s metal3]
+    set dev($cell,via3) [lindex [dict get $s via3] 0]
+}
+
+proc width {cell} {global dev; lassign $dev($cell,core) a b c d; expr {$c-$a}}
+proc top {cell} {global dev; lindex $dev($cell,core) 3}
+proc bottom {cell} {global dev; lindex $dev($cell,core) 1}
+
+# PLACEMENT AND TERMINALS
+# inst(NAME) = {cell x y}; terminals come back in the stage's coordinates
+proc place {name cell x y} {
+    global inst
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell stage_$cell child 0 0
+    set inst($name) [list $cell $x $y]
+}
+proc stripe_x {name k} {
+    global inst dev
+    lassign $inst($name) cell x y
+    lassign [lindex $dev($cell,stripes) $k] a b c d
+    expr {$x + ($a+$c)/2.0}
+}
+proc nstripes {name} {
+    global inst dev
+    llength $dev([lindex $inst($name) 0],stripes)
+}
+proc stripe_y {name} {
+    global inst dev
+    lassign $inst($name) cell x y
+    lassign [lindex $dev($cell,stripes) 0] a b c d
+    list [expr {$y+$b}] [expr {$y+$d}]
+}
+proc dev_top {name} {global inst; lassign $inst($name) cell x y; expr {$y + [top $cell]}}
+proc dev_bottom {name} {global inst; lassign $inst($name) cell x y; expr {$y + [bottom $cell]}}
+
+# m2 strap across the even (parity 0) or odd stripes of a device at height y
+proc strap {name parity y {x1 ""} {x2 ""}} {
+    set xs {}
+    for {set k $parity} {$k < [nstripes $name]} {incr k 2} {
+        lappend xs [stripe_x $name $k]
+        via1 [lindex $xs end] $y
+    }
+    if {$x1 eq ""} {set x1 [lindex $xs 0]}
+    if {$x2 eq ""} {set x2 [lindex $xs end]}
+    hwire metal2 $y [expr {min($x1,[lindex $xs 0])}] [expr {max($x2,[lindex $xs end])}] 0.32
+    return $xs
+}
+
+# gate bar on the top or bottom row of gate contacts: poly reaches the ends of fingers whose
+# contact sits at the other end, metal1 joins the contacts; returns the bar's centre height
+proc gate_bar {name side} {
+    global inst dev
+    lassign $inst($name) cell x y
+    lassign $dev($cell,diff) dx1 dy1 dx2 dy2
+    set pads {}
+    foreach r $dev($cell,pads) {
+        set cy [expr {([lindex $r 1]+[lindex $r 3])/2.0}]
+        if {($side eq "top" && $cy > 0) || ($side eq "bottom" && $cy < 0)} {lappend pads $r}
+    }
+    if {$pads eq ""} return
+    set px1 1e9; set px2 -1e9
+    foreach r $dev($cell,poly) {
+        set px1 [expr {min($px1,[lindex $r 0])}]; set px2 [expr {max($px2,[lindex $r 2])}]
+    }
+    set cx1 1e9; set cx2 -1e9
+    foreach r $pads {
+        lassign $r a b c d
+        set cx1 [expr {min($cx1,$a)}]; set cx2 [expr {max($cx2,$c)}]
+        set cb $b; set ct $d
+    }
+    if {$side eq "top"} {
+        rect poly [expr {$x+$px1}] [expr {$y+$dy2+0.13}] [expr {$x+$px2}] [expr {$y+$ct+0.08}]
+    } else {
+        rect poly [expr {$x+$px1}] [expr {$y+$cb-0.08}] [expr {$x+$px2}] [expr {$y+$dy1-0.13}]
+    }
+    rect metal1 [expr {$x+min($cx1-0.06,$px1)}] [expr {$y+$cb-0.03}] [expr {$x+max($cx2+0.06,$px2)}] [expr {$y+$ct+0.03}]
+    expr {$y + ($cb+$ct)/2.0}
+}
+proc dev_core_y {name} {
+    global inst dev
+    lassign $inst($name) cell x y
+    list [expr {$y+[lindex $dev($cell,core) 1]}] [expr {$y+[lindex $dev($cell,core) 3]}]
+}
+
+# tap strip: n+ in the n-well for vdd, p+ in the substrate for vss, up to metal1
+proc tap {type x1 y1 x2 y2} {
+    rect ${type}subdiff $x1 $y1 $x2 $y2
+    rect ${type}subdiffcont [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
+    rect locali [expr {$x1+0.04}] [expr {$y1+0.04}] [expr {$x2-0.04}] [expr {$y2-0.04}]
+    rect viali [expr {$x1+0.2}] [expr {$y1+0.16}] [expr {$x2-0.2}] [expr {$y2-0.16}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# DRAW THE DEVICES
+foreach {cell kind w l nf} $devices {
+    switch -glob $cell {
+        p* - sp - s1 - s2 {device $cell $kind $w $l $nf topc 0}
+        default {device $cell $kind $w $l $nf botc 0}
+    }
+}
+foreach {cell side} $caps {cap $cell $side}
+
+# STAGE FLOORPLAN
+# Side a left, side b right, mirrored about x = 0. From the top: vdd rail and n-well ties, the
+# pfet starver, the pfet row, the four signal tracks, the nfet row, the nfet starver, vss rail
+# and substrate ties, the two switch rows with their MIM units below.
+load ring_stage -force
+box values 0 0 0 0
+
+set gap 0.8
+set cw [expr {max([width px],[width nx])}]
+set iw [expr {max([width pinv],[width ninv])}]
+set a2 [expr {$cw/2.0 + 0.9}]
+set a1 [expr {$a2 + $cw/2.0 + 1.8 + $iw/2.0}]
+set xo [expr {($a1 + $a2)/2.0}]
+set half [expr {max([width sp],[width sn])/2.0 + 1.0}]
+set half [expr {max($half, $a1 + $iw/2.0 + 1.0)}]
+lassign [span $dev(c1,m3)] c1x1 c1y1 c1x2 c1y2
+lassign [span $dev(c2,m3)] c2x1 c2y1 c2x2 c2y2
+set xc1 [expr {$xo + 1.0 - $c1x1}]
+set xc2 [expr {$xc1 + $c1x2 + 1.2 - $c2x1}]
+
+set half [expr {max($half, $xc2 + $c2x2 + 0.6)}]
+set west [expr {-$half}]
+set east $half
+
+# vdd rail with n-well ties
+set y_vdd -0.3
+tap n $west -0.6 $east 0.0
+
+# pfet starver: vdd strap high, tp strap low, gp bar below
+set y [expr {-0.6 - 1.2 - [top sp]}]
+place xsp sp 0 $y
+lassign [stripe_y xsp] sy1 sy2
+set y_sp_vdd [expr {$sy2 - 0.4}]
+set y_sp_tp [expr {$sy1 + 0.4}]
+foreach x [strap xsp 0 $y_sp_vdd] {vwire metal2 $x $y_sp_vdd $y_vdd 0.32; via1 $x $y_vdd}
+strap xsp 1 $y_sp_tp
+set y_gp [gate_bar xsp bottom]
+hwire metal1 $y_gp $west $east 0.23
+
+# pfet row
+set y [expr {[dev_bottom xsp] - 1.3 - [top pinv]}]
+place xpa pinv [expr {-$a1}] $y
+place xpb pinv $a1 $y
+set y [expr {[dev_bottom xsp] - 1.3 - [top px]}]
+place xpxa px [expr {-$a2}] $y
+place xpxb px $a2 $y
+set ptop [expr {min([lindex [stripe_y xpa] 1],[lindex [stripe_y xpxa] 1])}]
+set pbot [expr {max([lindex [stripe_y xpa] 0],[lindex [stripe_y xpxa] 0])}]
+set y_p_tp [expr {$ptop - 0.3}]
+set y_p_d [expr {$pbot + 0.3}]
+strap xpa 0 $y_p_tp -$a1 $a1
+strap xpxa 0 $y_p_tp
+strap xpxb 0 $y_p_tp
+strap xpb 0 $y_p_tp
+strap xpa 1 $y_p_d "" [stripe_x xpxa 1]
+strap xpxa 1 $y_p_d
+strap xpb 1 $y_p_d [stripe_x xpxb 1]
+strap xpxb 1 $y_p_d
+# tp drops from the starver's strap, one over each pfet's source
+foreach name {xpa xpxa xpxb xpb} {
+    set x [stripe_x $name 0]
+    vwire metal2 $x $y_p_tp $y_sp_tp 0.32
+}
+set g_pa [gate_bar xpa bottom]
+set g_pxa [gate_bar xpxa bottom]
+set g_pxb [gate_bar xpxb bottom]
+set g_pb [gate_bar xpb bottom]
+foreach name {xpa xpxa xpxb xpb} {gate_bar $name top}
+set pgate [expr {min($g_pa,$g_pxa) - 0.2}]
+
+# signal tracks: inputs leave west, outputs east
+set y_xa [expr {$pgate - 0.8}]
+set y_xb [expr {$y_xa - 0.6}]
+set y_oa [expr {$y_xb - 0.6}]
+set y_ob [expr {$y_oa - 0.6}]
+hwire metal2 $y_xa $west $a1
+hwire metal2 $y_xb $west $a1
+hwire metal2 $y_oa [expr {-$xo}] $east
+hwire metal2 $y_ob [expr {-$xo}] $east
+
+# nfet row, gates on top
+set ngate_top [expr {$y_ob - 0.8}]
+foreach {name cell x} [list xna ninv [expr {-$a1}] xnb ninv $a1 xnxa nx [expr {-$a2}] xnxb nx $a2] {
+    set y [expr {$ngate_top - [top $cell]}]
+    place $name $cell $x $y
+}
+set g_na [gate_bar xna top]
+set g_nxa [gate_bar xnxa top]
+set g_nxb [gate_bar xnxb top]
+set g_nb [gate_bar xnb top]
+foreach name {xna xnxa xnxb xnb} {gate_bar $name bottom}
+set ntop [expr {min([lindex [stripe_y xna] 1],[lindex [stripe_y xnxa] 1])}]
+set nbot [expr {max([lindex [stripe_y xna] 0],[lindex [stripe_y xnxa] 0])}]
+set y_n_d [expr {$ntop - 0.25}]
+set y_n_tn [expr {$nbot + 0.25}]
+strap xna 1 $y_n_d "" [stripe_x xnxa 1]
+strap xnxa 1 $y_n_d
+strap xnb 1 $y_n_d [stripe_x xnxb 1]
+strap xnxb 1 $y_n_d
+strap xna 0 $y_n_tn -$a1 $a1
+strap xnxa 0 $y_n_tn
+strap xnxb 0 $y_n_tn
+strap xnb 0 $y_n_tn
+
+# gate links across the tracks, each tied to its own track
+foreach {x gp gn track} [list [expr {-$a1}] $g_pa $g_na $y_xa  $a1 $g_pb $g_nb $y_xb \
+                             [expr {-$a2}] $g_pxa $g_nxa $y_ob  $a2 $g_pxb $g_nxb $y_oa] {
+    vwire metal1 $x $gn $gp 0.3
+    via1 $x $track
+}
+
+# n-well over the pfets, its edge midway between the two rows
+rect nwell [expr {$west - 0.2}] 0.2 [expr {$east + 0.2}] [expr {$y_xb - 0.3}]
+
+# outputs: drains joined through metal3 and the output track
+foreach {x track} [list [expr {-$xo}] $y_oa $xo $y_ob] {
+    via2 $x $y_p_d
+    via2 $x $y_n_d
+    via2 $x $track
+    vwire metal3 $x $y_n_d $y_p_d 0.4
+}
+
+# nfet starver: tn strap high, vss strap low, gn bar above
+set y [expr {[dev_bottom xna] - 1.4 - [top sn]}]
+set y [expr {min($y, [dev_bottom xnxa] - 1.4 - [top sn])}]
+place xsn sn 0 $y
+lassign [stripe_y xsn] sy1 sy2
+set y_sn_tn [expr {$sy2 - 0.3}]
+set y_sn_vss [expr {$sy1 + 0.3}]
+strap xsn 1 $y_sn_tn [expr {-$a1 - 1.0}] [expr {$a1 + 1.0}]
+set y_gn [gate_bar xsn top]
+gate_bar xsn bottom
+hwire metal1 $y_gn $west $east 0.23
+foreach name {xna xnxa xnxb xnb} {
+    set x [stripe_x $name 0]
+    vwire metal2 $x $y_n_tn $y_sn_tn 0.32
+}
+
+# vss rail with substrate ties
+set y_vss [expr {[dev_bottom xsn] - 1.0}]
+tap p $west [expr {$y_vss - 0.3}] $east [expr {$y_vss + 0.3}]
+foreach x [strap xsn 0 $y_sn_vss] {vwire metal2 $x $y_sn_vss $y_vss 0.32; via1 $x $y_vss}
+
+# BANK
+# The switches hang under the vss rail with their gates at the bottom; each MIM unit sits under
+# its switch, top plate to the stage output on metal4, bottom plate up to the switch on metal3.
+set y_sw [expr {$y_vss - 0.3 - 1.0}]
+foreach {side sign} {a -1 b 1} {
+    foreach {k cell} {1 s1 2 s2} {
+        set name xs$k$side
+        set xc [expr {$sign*[set xc$k]}]
+        place $name $cell $xc [expr {$y_sw - [top $cell]}]
+        set xs [stripe_x $name 0]
+        set xd [stripe_x $name 1]
+        lassign [stripe_y $name] sy1 sy2
+        vwire metal1 $xs $sy2 $y_vss 0.23
+        set yd [expr {($sy1+$sy2)/2.0}]
+        via1 $xd $yd
+        lappend inner u$k$side metal2 $xd $yd
+        hwire metal2 $yd $xd [expr {$xd + 0.5}] 0.32
+        via2 [expr {$xd + 0.5}] $yd
+        set gate($name) [gate_bar $name bottom]
+        set drop($name) [list [expr {$xd + 0.5}] $yd]
+    }
+}
+set y_on1 [expr {min($gate(xs1a),$gate(xs2a)) - 0.7}]
+set y_on2 [expr {$y_on1 - 0.6}]
+set y_m4 [expr {$y_on2 - 0.8}]
+set y_cap [expr {$y_m4 - 1.0 - max($c1y2,$c2y2)}]
+hwire metal2 $y_on1 $west $east
+hwire metal2 $y_on2 $west $east
+
+foreach {side sign} {a -1 b 1} {
+    foreach {k track} {1 y_on1 2 y_on2} {
+        set name xs$k$side
+        set xc [expr {$sign*[set xc$k]}]
+        place c$k$side c$k $xc $y_cap
+        lassign $drop($name) x y
+        vwire metal3 $x [expr {$y_cap + [set c${k}y2] - 0.2}] $y 0.4
+        vwire metal1 $xc [set $track] $gate($name) 0.3
+        via1 $xc [set $track]
+        lassign $dev(c$k,top) t1 t2 t3 t4
+        vwire metal4 [expr {$xc + ($t1+$t3)/2.0}] [expr {$y_cap + ($t2+$t4)/2.0}] $y_m4 0.6
+    }
+    set xt [expr {$sign*$xo}]
+    vwire metal3 $xt $y_m4 $y_n_d 0.4
+    via3 $xt $y_m4
+    set xfar [expr {$sign*$xc2 + ([lindex $dev(c2,top) 0]+[lindex $dev(c2,top) 2])/2.0}]
+    hwire metal4 $y_m4 $xt $xfar 0.6
+}
+
+# PORTS
+label_on vdd metal1 0 -0.3
+label_on vss metal1 0 $y_vss
+label_on gp metal1 [expr {$west + 0.2}] $y_gp
+label_on gn metal1 [expr {$west + 0.2}] $y_gn
+label_on xa metal2 [expr {$west + 0.2}] $y_xa
+label_on xb metal2 [expr {$west + 0.2}] $y_xb
+label_on oa metal2 [expr {$east - 0.2}] $y_oa
+label_on ob metal2 [expr {$east - 0.2}] $y_ob
+label_on on1 metal2 [expr {$west + 0.2}] $y_on1
+label_on on2 metal2 [expr {$west + 0.2}] $y_on2
+foreach {name layer x y} [concat $inner [list tp metal2 0 $y_sp_tp tn metal2 0 $y_sn_tn]] {
+    label_on $name $layer $x $y 0
+}
+save ring_stage
+gds write ring_stage.gds
+
+# DRC
+drc on
+select top cell
+drc check
+drc catchup
+drc count total
+set errors 0
+foreach {why boxes} [drc listall why] {
+    set where {}
+    foreach b [lrange $boxes 0 3] {lappend where [lmap v $b {um $v}]}
+    puts "DRC: $why ([llength $boxes]) at $where"
+    incr errors [llength $boxes]
+}
+puts "drc_errors $errors"
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts [format "area_um2 %.1f (%.2f x %.2f um)" [expr {[um [expr {$bx2-$bx1}]]*[um [expr {$by2-$by1}]]}] [um [expr {$bx2-$bx1}]] [um [expr {$by2-$by1}]]]
+
+# EXTRACTION
+# capacitance only; the flat netlist keeps the port names
+extract do local
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o ring_stage.spice
+if {$errors > 0} {exit 1}
+quit -noprompt
