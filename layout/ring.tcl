@@ -2,18 +2,19 @@ snap internal
 drc off
 file mkdir build/layout
 cd build/layout
+foreach f [glob -nocomplain *.mag *.ext ring_stage.spice ring_stage.gds] {file delete $f}
 
 # SIZES
 # name  kind                          w (total)  l     nf
 set devices {
     sp    sky130_fd_pr__pfet_01v8_lvt  192   0.35  32
-    sn    sky130_fd_pr__nfet_01v8      108   1.5   16
+    sn    sky130_fd_pr__nfet_01v8      108   1.5   12
     pinv  sky130_fd_pr__pfet_01v8      8     0.15  2
     ninv  sky130_fd_pr__nfet_01v8      4     0.15  2
     px    sky130_fd_pr__pfet_01v8_lvt  4     0.35  1
     nx    sky130_fd_pr__nfet_01v8      2     0.3   1
     s1    sky130_fd_pr__nfet_01v8      2     0.15  1
-    s2    sky130_fd_pr__nfet_01v8      4.88  0.15  1
+    s2    sky130_fd_pr__nfet_01v8      4.88  0.15  2
 }
 set caps {c1 3.4 c2 5.3}
 
@@ -132,18 +133,24 @@ proc top {cell} {global dev; lindex $dev($cell,core) 3}
 proc bottom {cell} {global dev; lindex $dev($cell,core) 1}
 
 # PLACEMENT AND TERMINALS
-# inst(NAME) = {cell x y}; terminals come back in the stage's coordinates
-proc place {name cell x y} {
+# inst(NAME) = {cell x y flip}, flip -1 for a cell mirrored left to right; terminals come back
+# in the stage's coordinates
+proc place {name cell x y {flip 1}} {
     global inst
     box values [u $x] [u $y] [u $x] [u $y]
-    getcell stage_$cell child 0 0
-    set inst($name) [list $cell $x $y]
+    if {$flip < 0} {getcell stage_$cell h child 0 0} else {getcell stage_$cell child 0 0}
+    set inst($name) [list $cell $x $y $flip]
+}
+proc xt {name lx} {
+    global inst
+    lassign $inst($name) cell x y flip
+    expr {$x + $flip*$lx}
 }
 proc stripe_x {name k} {
     global inst dev
     lassign $inst($name) cell x y
     lassign [lindex $dev($cell,stripes) $k] a b c d
-    expr {$x + ($a+$c)/2.0}
+    xt $name [expr {($a+$c)/2.0}]
 }
 proc nstripes {name} {
     global inst dev
@@ -194,11 +201,11 @@ proc gate_bar {name side} {
         set cb $b; set ct $d
     }
     if {$side eq "top"} {
-        rect poly [expr {$x+$px1}] [expr {$y+$dy2+0.13}] [expr {$x+$px2}] [expr {$y+$ct+0.08}]
+        rect poly [xt $name $px1] [expr {$y+$dy2+0.13}] [xt $name $px2] [expr {$y+$ct+0.08}]
     } else {
-        rect poly [expr {$x+$px1}] [expr {$y+$cb-0.08}] [expr {$x+$px2}] [expr {$y+$dy1-0.13}]
+        rect poly [xt $name $px1] [expr {$y+$cb-0.08}] [xt $name $px2] [expr {$y+$dy1-0.13}]
     }
-    rect metal1 [expr {$x+min($cx1-0.06,$px1)}] [expr {$y+$cb-0.03}] [expr {$x+max($cx2+0.06,$px2)}] [expr {$y+$ct+0.03}]
+    rect metal1 [xt $name [expr {min($cx1-0.06,$px1)}]] [expr {$y+$cb-0.03}] [xt $name [expr {max($cx2+0.06,$px2)}]] [expr {$y+$ct+0.03}]
     expr {$y + ($cb+$ct)/2.0}
 }
 proc dev_core_y {name} {
@@ -228,24 +235,31 @@ foreach {cell side} $caps {cap $cell $side}
 # STAGE FLOORPLAN
 # Side a left, side b right, mirrored about x = 0. From the top: vdd rail and n-well ties, the
 # pfet starver, the pfet row, the four signal tracks, the nfet row, the nfet starver, vss rail
-# and substrate ties, the two switch rows with their MIM units below.
+# and substrate ties, the switch gate lines. Each side's two bank units stand in a column beside
+# the rows, each MIM over its switch; beyond them run the switches' vss and gate risers.
 load ring_stage -force
 box values 0 0 0 0
 
-set gap 0.8
 set cw [expr {max([width px],[width nx])}]
 set iw [expr {max([width pinv],[width ninv])}]
 set a2 [expr {$cw/2.0 + 0.9}]
 set a1 [expr {$a2 + $cw/2.0 + 1.8 + $iw/2.0}]
 set xo [expr {($a1 + $a2)/2.0}]
-set half [expr {max([width sp],[width sn])/2.0 + 1.0}]
-set half [expr {max($half, $a1 + $iw/2.0 + 1.0)}]
+set core [expr {$a1 + $iw/2.0 + 0.8}]
+
+# bank column: plates' inner edges at the column's inner edge, top contacts on one line
 lassign [span $dev(c1,m3)] c1x1 c1y1 c1x2 c1y2
 lassign [span $dev(c2,m3)] c2x1 c2y1 c2x2 c2y2
-set xc1 [expr {$xo + 1.0 - $c1x1}]
-set xc2 [expr {$xc1 + $c1x2 + 1.2 - $c2x1}]
-
-set half [expr {max($half, $xc2 + $c2x2 + 0.6)}]
+set tc1 [expr {([lindex $dev(c1,top) 0]+[lindex $dev(c1,top) 2])/2.0}]
+set tc2 [expr {([lindex $dev(c2,top) 0]+[lindex $dev(c2,top) 2])/2.0}]
+set xc2 [expr {$core + 0.6 - $c2x1}]
+set xmim [expr {$xc2 + $tc2}]
+set xc1 [expr {$xmim - $tc1}]
+set outer [expr {max($xc2 + $c2x2, $xc1 + $c1x2)}]
+set x_vss [expr {$outer + 0.8}]
+set x_on1 [expr {$x_vss + 0.8}]
+set x_on2 [expr {$x_on1 + 0.8}]
+set half [expr {max(max([width sp],[width sn])/2.0 + 1.0, $x_on2 + 0.6)}]
 set west [expr {-$half}]
 set east $half
 
@@ -295,11 +309,12 @@ set g_pb [gate_bar xpb bottom]
 foreach name {xpa xpxa xpxb xpb} {gate_bar $name top}
 set pgate [expr {min($g_pa,$g_pxa) - 0.2}]
 
-# signal tracks: inputs leave west, outputs east
+# signal tracks: inputs leave west, outputs east; a wide pitch keeps oa and ob apart
+set pitch 1.2
 set y_xa [expr {$pgate - 0.8}]
-set y_xb [expr {$y_xa - 0.6}]
-set y_oa [expr {$y_xb - 0.6}]
-set y_ob [expr {$y_oa - 0.6}]
+set y_xb [expr {$y_xa - $pitch}]
+set y_oa [expr {$y_xb - $pitch}]
+set y_ob [expr {$y_oa - $pitch}]
 hwire metal2 $y_xa $west $a1
 hwire metal2 $y_xb $west $a1
 hwire metal2 $y_oa [expr {-$xo}] $east
@@ -336,8 +351,9 @@ foreach {x gp gn track} [list [expr {-$a1}] $g_pa $g_na $y_xa  $a1 $g_pb $g_nb $
     via1 $x $track
 }
 
-# n-well over the pfets, its edge midway between the two rows
-rect nwell [expr {$west - 0.2}] 0.2 [expr {$east + 0.2}] [expr {$y_xb - 0.3}]
+# n-well: the starver's full width, then only the pfet row, its edge midway to the nfet row
+rect nwell [expr {$west - 0.2}] 0.2 [expr {$east + 0.2}] [expr {$y_gp - 0.3}]
+rect nwell [expr {-$core}] [expr {$y_gp - 0.3}] $core [expr {$y_xb - 0.3}]
 
 # outputs: drains joined through metal3 and the output track
 foreach {x track} [list [expr {-$xo}] $y_oa $xo $y_ob] {
@@ -348,8 +364,7 @@ foreach {x track} [list [expr {-$xo}] $y_oa $xo $y_ob] {
 }
 
 # nfet starver: tn strap high, vss strap low, gn bar above
-set y [expr {[dev_bottom xna] - 1.4 - [top sn]}]
-set y [expr {min($y, [dev_bottom xnxa] - 1.4 - [top sn])}]
+set y [expr {min([dev_bottom xna],[dev_bottom xnxa]) - 1.4 - [top sn]}]
 place xsn sn 0 $y
 lassign [stripe_y xsn] sy1 sy2
 set y_sn_tn [expr {$sy2 - 0.3}]
@@ -368,52 +383,84 @@ set y_vss [expr {[dev_bottom xsn] - 1.0}]
 tap p $west [expr {$y_vss - 0.3}] $east [expr {$y_vss + 0.3}]
 foreach x [strap xsn 0 $y_sn_vss] {vwire metal2 $x $y_sn_vss $y_vss 0.32; via1 $x $y_vss}
 
-# BANK
-# The switches hang under the vss rail with their gates at the bottom; each MIM unit sits under
-# its switch, top plate to the stage output on metal4, bottom plate up to the switch on metal3.
-set y_sw [expr {$y_vss - 0.3 - 1.0}]
-foreach {side sign} {a -1 b 1} {
-    foreach {k cell} {1 s1 2 s2} {
-        set name xs$k$side
-        set xc [expr {$sign*[set xc$k]}]
-        place $name $cell $xc [expr {$y_sw - [top $cell]}]
-        set xs [stripe_x $name 0]
-        set xd [stripe_x $name 1]
-        lassign [stripe_y $name] sy1 sy2
-        vwire metal1 $xs $sy2 $y_vss 0.23
-        set yd [expr {($sy1+$sy2)/2.0}]
-        via1 $xd $yd
-        lappend inner u$k$side metal2 $xd $yd
-        hwire metal2 $yd $xd [expr {$xd + 0.5}] 0.32
-        via2 [expr {$xd + 0.5}] $yd
-        set gate($name) [gate_bar $name bottom]
-        set drop($name) [list [expr {$xd + 0.5}] $yd]
-    }
-}
-set y_on1 [expr {min($gate(xs1a),$gate(xs2a)) - 0.7}]
-set y_on2 [expr {$y_on1 - 0.6}]
-set y_m4 [expr {$y_on2 - 0.8}]
-set y_cap [expr {$y_m4 - 1.0 - max($c1y2,$c2y2)}]
+# switch gate lines under the vss rail
+set y_on1 [expr {$y_vss - 1.0}]
+set y_on2 [expr {$y_on1 - 0.8}]
 hwire metal2 $y_on1 $west $east
 hwire metal2 $y_on2 $west $east
 
-foreach {side sign} {a -1 b 1} {
-    foreach {k track} {1 y_on1 2 y_on2} {
+# BANK
+# Unit 1 (c1, s1) beside the nfet row, unit 2 (c2, s2) beside the pfet row, below the starver's
+# n-well. Each switch sits under its MIM with the bottom plate dropped onto its drain; its
+# source goes out to the vss riser beside a substrate tie, its gate out to its gate riser.
+# The MIMs of side a are mirrored so that their bottom-plate contacts face outwards.
+set y_s2top [expr {$y_gp - 0.3 - 1.0}]
+set y_s1top [expr {$y_ob - 1.2}]
+set y_c2 [expr {$y_gp - 0.8 - $c2y2}]
+set y_c1 [expr {min($y_c2 + $c2y1 - 1.0 - $c1y2, $y_ob - 0.9 - $c1y2)}]
+puts "rows: gp $y_gp xa $y_xa ob $y_ob n_d $y_n_d n_tn $y_n_tn sn_tn $y_sn_tn gn $y_gn vss $y_vss"
+
+foreach {side sign out} {a -1 oa b 1 ob} {
+    foreach {k ytop xon} [list 2 $y_s2top $x_on2 1 $y_s1top $x_on1] {
         set name xs$k$side
-        set xc [expr {$sign*[set xc$k]}]
-        place c$k$side c$k $xc $y_cap
-        lassign $drop($name) x y
-        vwire metal3 $x [expr {$y_cap + [set c${k}y2] - 0.2}] $y 0.4
-        vwire metal1 $xc [set $track] $gate($name) 0.3
-        via1 $xc [set $track]
-        lassign $dev(c$k,top) t1 t2 t3 t4
-        vwire metal4 [expr {$xc + ($t1+$t3)/2.0}] [expr {$y_cap + ($t2+$t4)/2.0}] $y_m4 0.6
+        set cell s$k
+        set xmid [expr {$sign*([set xc$k] + ([set c${k}x1] + [set c${k}x2])/2.0)}]
+        place $name $cell $xmid [expr {$ytop - [top $cell]}]
+        place c$k$side c$k [expr {$sign*[set xc$k]}] [set y_c$k] $sign
+        set n [nstripes $name]
+        if {$sign*[stripe_x $name 0] > $sign*[stripe_x $name [expr {$n-1}]]} {
+            set sp 0
+        } else {
+            set sp [expr {($n-1) % 2}]
+        }
+        lassign [stripe_y $name] sy1 sy2
+        set ys [expr {($sy1+$sy2)/2.0 - 0.3}]
+        set yd [expr {($sy1+$sy2)/2.0 + 0.3}]
+
+        # drain up to the bottom plate, whose via keeps clear of the MIM above
+        set xds [strap $name [expr {1 - $sp}] $yd]
+        set xd [lindex $xds [expr {$sign < 0 ? "end" : 0}]]
+        set yv [expr {[set y_c$k] + [set c${k}y2] + 0.1}]
+        vwire metal2 $xd $yd $yv 0.32
+        via2 $xd $yv
+        lappend inner u$k$side metal2 $xd $yd
+
+        # source out to the vss riser, with a substrate tie on the way
+        if {$sign < 0} {
+            set xss [strap $name $sp $ys [expr {-$x_vss}] ""]
+        } else {
+            set xss [strap $name $sp $ys "" $x_vss]
+        }
+        set xs [lindex $xss [expr {$sign < 0 ? 0 : "end"}]]
+        set xtap [expr {$xs + $sign*1.0}]
+        tap p [expr {$xtap - 0.3}] [expr {$ys - 0.3}] [expr {$xtap + 0.3}] [expr {$ys + 0.3}]
+        via1 $xtap $ys
+        via2 [expr {$sign*$x_vss}] $ys
+
+        # gate out to its riser
+        gate_bar $name top
+        set g [expr {[gate_bar $name bottom] - 0.3}]
+        vwire metal1 $xmid $g [expr {$g + 0.3}] 0.32
+        via1 $xmid $g
+        hwire metal2 $g $xmid [expr {$sign*$xon}] 0.32
+        via2 [expr {$sign*$xon}] $g
+        vwire metal3 [expr {$sign*$xon}] [set y_on$k] $g 0.4
+        via2 [expr {$sign*$xon}] [set y_on$k]
     }
+    set ytop [expr {$y_s2top - 2.4}]
+    vwire metal3 [expr {$sign*$x_vss}] $y_vss [expr {$y_s2top}] 0.4
+    via2 [expr {$sign*$x_vss}] $y_vss
+    via1 [expr {$sign*$x_vss}] $y_vss
+
+    # top plates: metal4 from the output's metal3 to both top contacts
     set xt [expr {$sign*$xo}]
-    vwire metal3 $xt $y_m4 $y_n_d 0.4
-    via3 $xt $y_m4
-    set xfar [expr {$sign*$xc2 + ([lindex $dev(c2,top) 0]+[lindex $dev(c2,top) 2])/2.0}]
-    hwire metal4 $y_m4 $xt $xfar 0.6
+    set y4 [expr {($y_p_d + $y_n_d)/2.0}]
+    via3 $xt $y4
+    set xm [expr {$sign*$xmim}]
+    hwire metal4 $y4 $xt $xm 0.6
+    set t2 [expr {$y_c2 + ([lindex $dev(c2,top) 1]+[lindex $dev(c2,top) 3])/2.0}]
+    set t1 [expr {$y_c1 + ([lindex $dev(c1,top) 1]+[lindex $dev(c1,top) 3])/2.0}]
+    vwire metal4 $xm [expr {min($t1,$y4)}] [expr {max($t2,$y4)}] 0.6
 }
 
 # PORTS
