@@ -72,9 +72,9 @@ proc shapes {cell} {
 }
 
 # DEVICE CELLS
-# Each device kind is drawn once in its own cell (stage_<name>, clear of the kit's cell names) at
-# the origin; its diffusion contacts (stripes,
-# left to right), gate contacts and core extent are read back from the saved cell.
+# Each device kind is drawn once at the origin of its own cell, named stage_<name> to stay clear
+# of the kit's cell names; its diffusion contacts (stripes, left to right), gate contacts and
+# extent are read back from the saved cell.
 proc device {cell kind w l nf args} {
     global dev
     load stage_$cell -force
@@ -123,9 +123,7 @@ proc cap {cell side} {
     save stage_$cell
     set s [shapes stage_$cell]
     set dev($cell,top) [lindex [dict get $s mimcapcontact] 0]
-    set dev($cell,plate) [lindex [dict get $s metal3] 0]
     set dev($cell,m3) [dict get $s metal3]
-    set dev($cell,via3) [lindex [dict get $s via3] 0]
 }
 
 proc width {cell} {global dev; lassign $dev($cell,core) a b c d; expr {$c-$a}}
@@ -162,7 +160,6 @@ proc stripe_y {name} {
     lassign [lindex $dev($cell,stripes) 0] a b c d
     list [expr {$y+$b}] [expr {$y+$d}]
 }
-proc dev_top {name} {global inst; lassign $inst($name) cell x y; expr {$y + [top $cell]}}
 proc dev_bottom {name} {global inst; lassign $inst($name) cell x y; expr {$y + [bottom $cell]}}
 
 # m2 strap across the even (parity 0) or odd stripes of a device at height y
@@ -207,11 +204,6 @@ proc gate_bar {name side} {
     }
     rect metal1 [xt $name [expr {min($cx1-0.06,$px1)}]] [expr {$y+$cb-0.03}] [xt $name [expr {max($cx2+0.06,$px2)}]] [expr {$y+$ct+0.03}]
     expr {$y + ($cb+$ct)/2.0}
-}
-proc dev_core_y {name} {
-    global inst dev
-    lassign $inst($name) cell x y
-    list [expr {$y+[lindex $dev($cell,core) 1]}] [expr {$y+[lindex $dev($cell,core) 3]}]
 }
 
 # tap strip: n+ in the n-well for vdd, p+ in the substrate for vss, up to metal1
@@ -398,9 +390,8 @@ set y_s2top [expr {$y_gp - 0.3 - 1.0}]
 set y_s1top [expr {$y_ob - 1.2}]
 set y_c2 [expr {$y_gp - 0.8 - $c2y2}]
 set y_c1 [expr {min($y_c2 + $c2y1 - 1.0 - $c1y2, $y_ob - 0.9 - $c1y2)}]
-puts "rows: gp $y_gp xa $y_xa ob $y_ob n_d $y_n_d n_tn $y_n_tn sn_tn $y_sn_tn gn $y_gn vss $y_vss"
 
-foreach {side sign out} {a -1 oa b 1 ob} {
+foreach {side sign} {a -1 b 1} {
     foreach {k ytop xon} [list 2 $y_s2top $x_on2 1 $y_s1top $x_on1] {
         set name xs$k$side
         set cell s$k
@@ -447,8 +438,7 @@ foreach {side sign out} {a -1 oa b 1 ob} {
         vwire metal3 [expr {$sign*$xon}] [set y_on$k] $g 0.4
         via2 [expr {$sign*$xon}] [set y_on$k]
     }
-    set ytop [expr {$y_s2top - 2.4}]
-    vwire metal3 [expr {$sign*$x_vss}] $y_vss [expr {$y_s2top}] 0.4
+    vwire metal3 [expr {$sign*$x_vss}] $y_vss $y_s2top 0.4
     via2 [expr {$sign*$x_vss}] $y_vss
     via1 [expr {$sign*$x_vss}] $y_vss
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Node loads of the drawn ring stage and its frequency factor against the bare schematic.
 
-The extracted stage (capacitance only) gives the wiring capacitance between its nets. A ring
-of four schematic stages with those capacitors added runs beside a bare one in one ngspice
-transient at tt, each with its own bias block, in band 4 at 0.8 V and band 7 at 1.15 V.
+The extracted stage (capacitance only) is first matched by netgen against the schematic stage
+and its bank share. Its wiring capacitance between nets then goes on four schematic stages,
+whose ring runs beside a bare one in one ngspice transient at tt, each with its own bias block,
+in band 4 at 0.8 V and band 7 at 1.15 V.
 """
 
 import argparse
@@ -91,6 +92,47 @@ def split_loads(pairs):
     return stage, unit
 
 
+# MATCH
+# The drawn cell holds the stage and its two bank units: the share's first unit is u1/on1, its
+# second u2/on2, and its ra/rb are the stage's oa/ob.
+
+PORTS = "vdd vss gp gn xa xb oa ob on1 on2"
+
+
+def schematic_cell(stage_text):
+    stage = subckt(stage_text, "ring_stage")
+    share = subckt(stage_text, "bank_share")
+    devices = [l for l in stage.splitlines()[1:-1] if l.startswith("X")]
+    units = share_units(stage_text)
+    names = {"ra": "oa", "rb": "ob"}
+    for i, k in enumerate(units, 1):
+        names[f"on{k}"] = f"on{i}"
+        names[f"u{k}a"], names[f"u{k}b"] = f"u{i}a", f"u{i}b"
+    for line in share.splitlines()[1:-1]:
+        if line.startswith("X"):
+            devices.append(" ".join(names.get(f, f) for f in line.split()))
+    return f".subckt ring_stage {PORTS}\n" + "\n".join(devices) + "\n.ends\n"
+
+
+def match(extracted, stage_text, out):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise FactorError("PDK_ROOT is not set")
+    devices = [l for l in extracted.read_text().splitlines() if l.startswith("X")]
+    (out / "lvs_layout.spice").write_text(f".subckt ring_stage {PORTS}\n" + "\n".join(devices)
+                                          + "\n.ends\n")
+    (out / "lvs_schematic.spice").write_text(schematic_cell(stage_text))
+    setup = f"{pdk}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    run = subprocess.run(["netgen", "-batch", "lvs", "lvs_layout.spice ring_stage",
+                          "lvs_schematic.spice ring_stage", setup, "lvs.out"],
+                         cwd=out, capture_output=True, text=True, timeout=600)
+    (out / "lvs.log").write_text(run.stdout + run.stderr)
+    report = (out / "lvs.out").read_text() if (out / "lvs.out").is_file() else ""
+    if ("Circuits match uniquely." not in report or "property error" in report.lower()
+            or "mismatch" in report.lower()):
+        raise FactorError(f"layout and schematic differ, see {out / 'lvs.out'}")
+
+
 # DECK
 
 def subckt(text, name):
@@ -100,31 +142,32 @@ def subckt(text, name):
     return m.group(0)
 
 
+def share_units(stage_text):
+    """Unit numbers of the bank share, smaller first."""
+    units = sorted({int(k) for k in re.findall(r"^XU(\d+)A\b", subckt(stage_text, "bank_share"),
+                                                re.M)})
+    if len(units) != 2:
+        raise FactorError(f"bank share with {len(units)} units, the drawn stage holds 2")
+    return units
+
+
 def bank_sizes(stage_text):
-    """Units 1 and 7 of a bank share (MIM side, switch width); the units between grow
-    geometrically. None keeps the ring's own bank."""
-    try:
-        share = subckt(stage_text, "bank_share")
-    except FactorError:
-        return None
+    """The ring's seven units (MIM side, switch width), geometric between the share's two."""
+    share = subckt(stage_text, "bank_share")
+    lo, hi = share_units(stage_text)
     size = {}
-    for k in (1, 7):
+    for k in (lo, hi):
         mim = re.search(rf"^XU{k}A\s.*\bw=([0-9.]+)", share, re.M)
         sw = re.search(rf"^XS{k}A\s.*\bw=([0-9.]+)", share, re.M)
         if not (mim and sw):
-            raise FactorError(f"bank share without unit {k}")
+            raise FactorError(f"bank share without the MIM or switch of unit {k}")
         size[k] = (float(mim.group(1)), float(sw.group(1)))
-    out = {}
-    for k in range(1, 8):
-        t = (k - 1) / 6
-        out[k] = tuple(size[1][i] * (size[7][i] / size[1][i]) ** t for i in (0, 1))
-    return out
+    return {k: tuple(size[lo][i] * (size[hi][i] / size[lo][i]) ** ((k - lo) / (hi - lo))
+                     for i in (0, 1)) for k in range(1, 8)}
 
 
 def ring_text(ring_sp, bank):
     ring = subckt(ring_sp, "ring")
-    if bank is None:
-        return ring
 
     def mim(m):
         w = bank[int(m.group(1))][0]
@@ -141,9 +184,10 @@ def ring_text(ring_sp, bank):
     return ring
 
 
-def loaded_ring(ring, stage_loads, unit_loads):
-    """The ring with the stage's wiring: stage capacitors inside each stage, each bank unit
-    loaded between the drawn small (unit 1) and large (unit 7) unit's wiring."""
+def loaded_ring(ring, unit_loads, units):
+    """The ring with the stage's wiring: stage capacitors inside each stage, each bank unit's
+    wiring interpolated between the drawn small and large unit's."""
+    lo, hi = units
     ring = re.sub(r"^\.subckt ring\b", ".subckt ring_loaded", ring, flags=re.M)
     ring = re.sub(r"\bring_stage$", "ring_stage_loaded", ring, flags=re.M)
     small = {s: unit_loads["1" + s] for s in "ab"}
@@ -151,7 +195,7 @@ def loaded_ring(ring, stage_loads, unit_loads):
     extra = ["* wiring of the drawn bank units"]
     for m in re.finditer(r"^XU(\d)([AB]) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1", ring, re.M):
         k, side, out, node = int(m.group(1)), m.group(2).lower(), m.group(3), m.group(4)
-        t = (k - 1) / 6
+        t = (k - lo) / (hi - lo)
         for what in ("gnd", "out"):
             c = small[side][what] + t * (large[side][what] - small[side][what])
             far = "vss" if what == "gnd" else out
@@ -224,7 +268,7 @@ Vb2 b2s 0 1.8
 
 {bare_stage(stage)}
 
-{loaded_ring(ring, stage_loads, unit_loads)}
+{loaded_ring(ring, unit_loads, share_units(stage_text))}
 
 {loaded_stage(stage, stage_loads)}
 
@@ -261,8 +305,8 @@ def loads_text(pairs, mims, factors, source, stage_file):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--stage", default=str(ROOT / "spice" / "ring.sp"),
-                    help="file with the ring_stage subcircuit drawn (and a bank_share)")
+    ap.add_argument("--stage", required=True,
+                    help="file with the ring_stage subcircuit drawn and its bank_share")
     ap.add_argument("--extracted", default=str(ROOT / "build" / "layout" / "ring_stage.spice"))
     ap.add_argument("--out", default=str(ROOT / "build" / "layout"))
     args = ap.parse_args()
@@ -272,6 +316,7 @@ def main():
         pairs, mims = read_extracted(Path(args.extracted))
         stage_loads, unit_loads = split_loads(pairs)
         stage_text = Path(args.stage).read_text()
+        match(Path(args.extracted), stage_text, out)
         ring_sp = (ROOT / "spice" / "ring.sp").read_text()
         (out / "factor.sp").write_text(deck(stage_text, ring_sp, stage_loads, unit_loads))
         start = time.time()
@@ -291,6 +336,7 @@ def main():
                          f"factor {wired / bare:.3f}")
         text = loads_text(pairs, mims, factors, args.extracted, args.stage)
         (out / "stage_loads.txt").write_text(text)
+        print("netgen: layout matches the schematic stage and bank share uniquely")
         print(text + "\n".join(freqs) + f"\nngspice wall time {time.time() - start:.0f} s")
     except (FactorError, OSError, subprocess.SubprocessError) as error:
         print(f"stage_factor: {error}", file=sys.stderr)

@@ -293,3 +293,64 @@ bias block's own ib_ring through a current source.
 Schematic with estimated wire loads, `signoff sim signoff/urbel.toml vco --corner C`. The rows
 band_low, band_high and band_overlap are met at all three corners. At fast, band 0 at 0.45 V sits
 5 % below the 380 MHz limit.
+
+## Ring stage layout
+One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
+`layout/ring.tcl`. Every device kind and size is drawn once by the kit's Magic generator in a
+cell of its own, then placed and wired by hand in Magic Tcl. The sizes are the reworked stage's
+first cut (4 times the first ring's widths): XSP w 192 l 0.35 in 32 fingers, XSN w 108 l 1.5 in
+12 fingers, inverters p 8 / n 4 at l 0.15 in 2 fingers, cross pair p 4 l 0.35 / n 2 l 0.3. The
+bank share is the largest and smallest unit, MIMs of 5.30 and 3.40 um with switches of w 4.88
+and 2 (ports `on2` and `on1`).
+
+Side a is drawn on the left and side b mirrored on the right. From the top, the cell holds the vdd
+rail with its n-well ties, the pfet starver, the four small pfets, the four signal tracks, the
+four small nfets, the nfet starver and the vss rail with its substrate ties. Each side's two MIMs
+stand in a column beside the inverter rows, each over its switch, whose source has a substrate
+tie beside it. The switches' vss and gate risers run down the cell's edges to the two gate lines
+under the vss rail. The inputs `xa`/`xb` leave the west edge and the outputs `oa`/`ob` the east
+edge on metal2, with the tracks 1.2 um apart. `gp`, `gn`, vdd and vss cross the whole cell on
+metal1, so the stages abut in a row.
+
+The cell is 33.3 x 37.0 um (1230 um²) and has no errors in Magic's DRC. netgen matches its
+extraction to the schematic stage and bank share, sizes included. `make layout` draws, checks
+and extracts the cell (capacitance only, `ext2spice cthresh 0`) into `build/layout`.
+`python3 layout/stage_factor.py --stage FILE` then matches the extraction against FILE's
+`ring_stage` and `bank_share`, writes the node loads and runs the factor deck.
+
+| node | wiring (fF) | largest parts (fF) |
+|---|---|---|
+| ra (`oa`, without the next stage's input) | 15.2 | u2a 3.1, tp 2.4, vss 2.2, ob 1.9, u1a 1.4, tn 1.4 |
+| rb (`ob`) | 14.7 | as ra |
+| xa, xb (the next stage's share of a ring node) | 4.9, 4.7 | vss 1.2, xb 1.0, vdd 0.8 |
+| tp | 40.4 | vdd 28.0, gp 7.0, oa 2.4, ob 2.3 |
+| tn | 18.9 | gn 8.8, vss 6.7, oa 1.4, ob 1.4 |
+| gp (the stage's share) | 20.7 | vdd 11.4, tp 7.0 |
+| gn (the stage's share) | 25.6 | vss 15.7, tn 8.8 |
+| switch node, unit 7 (u2a, u2b) | 7.9, 7.8 | vss 3.2, oa 3.1 |
+| switch node, unit 1 (u1a, u1b) | 4.2, 4.3 | vss 1.9, oa 1.4 |
+| MIM, unit 7 / unit 1 (model at tt) | 59.4 / 25.2 | 5.30 / 3.40 um square |
+
+Each figure is the node's total capacitance to all other nets, from the extracted layout at tt.
+A ring node thus carries about 20 fF of drawn wiring (ra + xa), without the wires between
+stages. About 4.5 fF of ra is capacitance between the MIM plates that Magic extracts beside the
+device (a lone 5.30 um unit shows 2.9 fF). The kit's model already holds the plate fringe in its
+dw, so that part is most likely counted twice. It sits in series with the switch and moves the
+factor by less than 0.02.
+
+| band, vctrl | bare schematic (MHz) | with the drawn wiring (MHz) | factor |
+|---|---|---|---|
+| 4, 0.80 V | 927.5 | 660.7 | 0.712 |
+| 7, 1.15 V | 1598.0 | 1018.3 | 0.637 |
+
+Factor deck: four schematic stages of the drawn sizes with every extracted capacitor of the
+stage between its own nets, against four bare stages, both in one ngspice transient at tt. The
+bias block, V-to-I, decode and output stage come from `spice/ring.sp` as it stands, which bias
+the larger stage harder than the reworked ring will (hence the high bare frequencies). The bank
+units between the share's two grow geometrically. The slowdown comes from the ring nodes: their
+capacitors alone give 0.693 and 0.624, and the tp and tn wiring, mostly to the rails, gains a
+little back. A first floorplan with the bank under the nfet starver was 36.5 x 46.3 um (1688 um²)
+and gave ra 18.9 fF with factors 0.665 and 0.592. Moving the bank beside the rows shortened the
+output's route to the MIMs and spreading the tracks cut the oa-ob coupling from 2.9 to 1.9 fF.
+Only one stage is drawn so far. The whole ring, its wires between stages and the bias and decode
+come later.
