@@ -345,9 +345,9 @@ factor by less than 0.02.
 
 Factor deck: four schematic stages of the drawn sizes with every extracted capacitor of the
 stage between its own nets, against four bare stages, both in one ngspice transient at tt. The
-bias block, V-to-I, decode and output stage come from `spice/ring.sp` as it stands, which bias
-the larger stage harder than the reworked ring will (hence the high bare frequencies). The bank
-units between the share's two grow geometrically. The slowdown comes from the ring nodes: their
+bias block, V-to-I, decode and output stage come from `spice/ring.sp` as it stands. Its nfet
+reference (l 0.25) does not match the reworked starver (l 1.5), so the bare frequencies are not
+the reworked ring's. The bank units between the share's two grow geometrically. The slowdown comes from the ring nodes: their
 capacitors alone give 0.693 and 0.624, and the tp and tn wiring, mostly to the rails, gains a
 little back. A first floorplan with the bank under the nfet starver was 36.5 x 46.3 um (1688 um²)
 and gave ra 18.9 fF with factors 0.665 and 0.592. Moving the bank beside the rows shortened the
