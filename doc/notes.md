@@ -312,9 +312,10 @@ under the vss rail. The inputs `xa`/`xb` leave the west edge and the outputs `oa
 edge on metal2, with the tracks 1.2 um apart. `gp`, `gn`, vdd and vss cross the whole cell on
 metal1, so the stages abut in a row.
 
-The cell is 33.3 x 37.0 um (1230 um²) and has no errors in Magic's DRC. netgen matches its
-extraction to the schematic stage and bank share, sizes included. `make layout` draws, checks
-and extracts the cell (capacitance only, `ext2spice cthresh 0`) into `build/layout`.
+The cell is 33.3 x 37.0 um (1230 um²). It has no errors in Magic's DRC, nor in the kit's KLayout
+deck (front end, back end and off-grid). netgen matches its extraction to the schematic stage and
+bank share, sizes included. `make layout` draws and checks the cell and extracts it (capacitance
+only, `ext2spice cthresh 0`) into `build/layout`.
 `python3 layout/stage_factor.py --stage FILE` then matches the extraction against FILE's
 `ring_stage` and `bank_share`, writes the node loads and runs the factor deck.
 
