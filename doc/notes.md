@@ -348,14 +348,16 @@ Factor deck: four schematic stages of the drawn sizes with every extracted capac
 stage between its own nets, against four bare stages, both in one ngspice transient at tt. The
 bias block, V-to-I, decode and output stage come from `spice/ring.sp` as it stands. Its nfet
 reference (l 0.25) does not match the reworked starver (l 1.5), so the bare frequencies are not
-the reworked ring's. The bank units between the share's two grow geometrically. The slowdown comes from the ring nodes: their
-capacitors alone give 0.693 and 0.624, and the tp and tn wiring, mostly to the rails, gains a
-little back. The same result (0.713 and 0.639) comes from a schematic with the totals to vss
-except oa-ob (1.9 fF) and xa-xb (1.0 fF), which stay between the two sides: oa 8.8, ob 8.2, xa
-and xb 3.7, tp 40.1 and tn 18.7 fF to vss, and each unit's switch node 2.7 to 4.7 fF to vss and
-1.5 to 3.1 fF to its output. With every total to vss the factors would read 0.744 and 0.673. A
-first floorplan with the bank under the nfet starver was 36.5 x 46.3 um (1688 um²)
-and gave ra 18.9 fF with factors 0.665 and 0.592. Moving the bank beside the rows shortened the
-output's route to the MIMs and spreading the tracks cut the oa-ob coupling from 2.9 to 1.9 fF.
-Only one stage is drawn so far. The whole ring, its wires between stages and the bias and decode
-come later.
+the reworked ring's. The bank units between the share's two grow geometrically.
+
+The slowdown comes from the ring nodes. Their capacitors alone give 0.693 and 0.624, and the tp
+and tn wiring, mostly to the rails, gains a little back. A schematic gets the same result (0.713
+and 0.639) with the totals to vss except oa-ob (1.9 fF) and xa-xb (1.0 fF), which stay between
+the two sides: oa 8.8, ob 8.2, xa and xb 3.7, tp 40.1 and tn 18.7 fF to vss, and each unit's
+switch node 2.7 to 4.7 fF to vss and 1.5 to 3.1 fF to its output. With every total to vss the
+factors would read 0.744 and 0.673.
+
+A first floorplan with the bank under the nfet starver was 36.5 x 46.3 um (1688 um²) and gave ra
+18.9 fF with factors 0.665 and 0.592. Moving the bank beside the rows shortened the output's route
+to the MIMs, and spreading the tracks cut the oa-ob coupling from 2.9 to 1.9 fF. Only one stage
+is drawn so far. The whole ring, its wires between stages, the bias and the decode come later.
