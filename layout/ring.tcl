@@ -7,16 +7,16 @@ foreach f [glob -nocomplain *.mag *.ext ring_stage.spice ring_stage.gds] {file d
 # SIZES
 # name  kind                          w (total)  l     nf
 set devices {
-    sp    sky130_fd_pr__pfet_01v8_lvt  192   0.35  32
-    sn    sky130_fd_pr__nfet_01v8      108   1.5   12
+    sp    sky130_fd_pr__pfet_01v8_lvt  217   0.35  28
+    sn    sky130_fd_pr__nfet_01v8      90    1.5   12
     pinv  sky130_fd_pr__pfet_01v8      8     0.15  2
     ninv  sky130_fd_pr__nfet_01v8      4     0.15  2
-    px    sky130_fd_pr__pfet_01v8_lvt  4     0.35  1
-    nx    sky130_fd_pr__nfet_01v8      2     0.3   1
-    s1    sky130_fd_pr__nfet_01v8      2     0.15  1
-    s2    sky130_fd_pr__nfet_01v8      4.88  0.15  2
+    px    sky130_fd_pr__pfet_01v8_lvt  1.4   0.35  1
+    nx    sky130_fd_pr__nfet_01v8      0.7   0.3   1
+    s1    sky130_fd_pr__nfet_01v8      3     0.15  2
+    s2    sky130_fd_pr__nfet_01v8      7.32  0.15  2
 }
-set caps {c1 3.4 c2 5.3}
+set caps {c1 4.56 c2 7.1}
 
 # HELPERS
 proc u {x} {expr {round($x*200)}}
@@ -270,29 +270,31 @@ strap xsp 1 $y_sp_tp
 set y_gp [gate_bar xsp bottom]
 hwire metal1 $y_gp $west $east 0.23
 
-# pfet row
-set y [expr {[dev_bottom xsp] - 1.3 - [top pinv]}]
-place xpa pinv [expr {-$a1}] $y
-place xpb pinv $a1 $y
-set y [expr {[dev_bottom xsp] - 1.3 - [top px]}]
-place xpxa px [expr {-$a2}] $y
-place xpxb px $a2 $y
-set ptop [expr {min([lindex [stripe_y xpa] 1],[lindex [stripe_y xpxa] 1])}]
-set pbot [expr {max([lindex [stripe_y xpa] 0],[lindex [stripe_y xpxa] 0])}]
-set y_p_tp [expr {$ptop - 0.3}]
-set y_p_d [expr {$pbot + 0.3}]
-strap xpa 0 $y_p_tp -$a1 $a1
-strap xpxa 0 $y_p_tp
-strap xpxb 0 $y_p_tp
-strap xpb 0 $y_p_tp
+# pfet row: stripes level at the bottom, over the gate row; the cross pair is mirrored on side a
+# so that each side's drains face each other, and each source has its own tp drop
+set ylim [expr {[dev_bottom xsp] - 1.3}]
+set sb 1e9
+set span 1e9
+foreach cell {pinv px} {
+    lassign [lindex $dev($cell,stripes) 0] a b c d
+    set sb [expr {min($sb, $ylim - [top $cell] + $b)}]
+    set span [expr {min($span, $d - $b)}]
+}
+foreach {name cell x flip} [list xpa pinv [expr {-$a1}] 1 xpb pinv $a1 1 \
+                                 xpxa px [expr {-$a2}] -1 xpxb px $a2 1] {
+    lassign [lindex $dev($cell,stripes) 0] a b c d
+    place $name $cell $x [expr {$sb - $b}] $flip
+}
+set y_p_d [expr {$sb + $span/2.0}]
 strap xpa 1 $y_p_d "" [stripe_x xpxa 1]
 strap xpxa 1 $y_p_d
-strap xpb 1 $y_p_d [stripe_x xpxb 1]
+strap xpb 1 $y_p_d [stripe_x xpxb 1] ""
 strap xpxb 1 $y_p_d
-# tp drops from the starver's strap, one over each pfet's source
 foreach name {xpa xpxa xpxb xpb} {
-    set x [stripe_x $name 0]
-    vwire metal2 $x $y_p_tp $y_sp_tp 0.32
+    lassign [stripe_y $name] sy1 sy2
+    set ys [expr {[nstripes $name] > 2 ? $sy2 - 0.35 : $y_p_d}]
+    set x [lindex [strap $name 0 $ys] 0]
+    vwire metal2 $x $ys $y_sp_tp 0.32
 }
 set g_pa [gate_bar xpa bottom]
 set g_pxa [gate_bar xpxa bottom]
@@ -312,29 +314,36 @@ hwire metal2 $y_xb $west $a1
 hwire metal2 $y_oa [expr {-$xo}] $east
 hwire metal2 $y_ob [expr {-$xo}] $east
 
-# nfet row, gates on top
-set ngate_top [expr {$y_ob - 0.8}]
-foreach {name cell x} [list xna ninv [expr {-$a1}] xnb ninv $a1 xnxa nx [expr {-$a2}] xnxb nx $a2] {
-    set y [expr {$ngate_top - [top $cell]}]
-    place $name $cell $x $y
+# nfet row, gates on top: stripes level at the top, mirrored as the pfet row
+set ylim [expr {$y_ob - 0.8}]
+set st 1e9
+set span 1e9
+foreach cell {ninv nx} {
+    lassign [lindex $dev($cell,stripes) 0] a b c d
+    set st [expr {min($st, $ylim - [top $cell] + $d)}]
+    set span [expr {min($span, $d - $b)}]
+}
+foreach {name cell x flip} [list xna ninv [expr {-$a1}] 1 xnb ninv $a1 1 \
+                                 xnxa nx [expr {-$a2}] -1 xnxb nx $a2 1] {
+    lassign [lindex $dev($cell,stripes) 0] a b c d
+    place $name $cell $x [expr {$st - $d}] $flip
 }
 set g_na [gate_bar xna top]
 set g_nxa [gate_bar xnxa top]
 set g_nxb [gate_bar xnxb top]
 set g_nb [gate_bar xnb top]
 foreach name {xna xnxa xnxb xnb} {gate_bar $name bottom}
-set ntop [expr {min([lindex [stripe_y xna] 1],[lindex [stripe_y xnxa] 1])}]
-set nbot [expr {max([lindex [stripe_y xna] 0],[lindex [stripe_y xnxa] 0])}]
-set y_n_d [expr {$ntop - 0.25}]
-set y_n_tn [expr {$nbot + 0.25}]
+set y_n_d [expr {$st - $span/2.0}]
 strap xna 1 $y_n_d "" [stripe_x xnxa 1]
 strap xnxa 1 $y_n_d
-strap xnb 1 $y_n_d [stripe_x xnxb 1]
+strap xnb 1 $y_n_d [stripe_x xnxb 1] ""
 strap xnxb 1 $y_n_d
-strap xna 0 $y_n_tn -$a1 $a1
-strap xnxa 0 $y_n_tn
-strap xnxb 0 $y_n_tn
-strap xnb 0 $y_n_tn
+set tn_drops {}
+foreach name {xna xnxa xnxb xnb} {
+    lassign [stripe_y $name] sy1 sy2
+    set ys [expr {[nstripes $name] > 2 ? $sy1 + 0.35 : $y_n_d}]
+    lappend tn_drops [lindex [strap $name 0 $ys] 0] $ys
+}
 
 # gate links across the tracks, each tied to its own track
 foreach {x gp gn track} [list [expr {-$a1}] $g_pa $g_na $y_xa  $a1 $g_pb $g_nb $y_xb \
@@ -365,10 +374,7 @@ strap xsn 1 $y_sn_tn [expr {-$a1 - 1.0}] [expr {$a1 + 1.0}]
 set y_gn [gate_bar xsn top]
 gate_bar xsn bottom
 hwire metal1 $y_gn $west $east 0.23
-foreach name {xna xnxa xnxb xnb} {
-    set x [stripe_x $name 0]
-    vwire metal2 $x $y_n_tn $y_sn_tn 0.32
-}
+foreach {x ys} $tn_drops {vwire metal2 $x $ys $y_sn_tn 0.32}
 
 # vss rail with substrate ties
 set y_vss [expr {[dev_bottom xsn] - 1.0}]

@@ -299,7 +299,7 @@ def loads_text(pairs, mims, factors, source, stage_file):
         lines.append(f"mim_{bottom} {c:.2f}   # {w} x {l} um, {top} to {bottom}")
     lines.append(f"oa_ob {pairs.get(('oa', 'ob'), 0.0):.2f}   # coupling within the totals")
     for band, f in factors.items():
-        lines.append(f"factor_band{band} {f:.3f}")
+        lines.append(f"factor_band{band} " + ("none" if f is None else f"{f:.3f}"))
     return "\n".join(lines) + "\n"
 
 
@@ -324,20 +324,28 @@ def main():
                              text=True, timeout=1800)
         (out / "factor.log").write_text(run.stdout + run.stderr)
         found = dict(re.findall(r"^(f_\w+_mhz) = ([-+0-9.eE]+)", run.stdout, re.M))
-        factors, freqs = {}, []
+        factors, freqs, missing = {}, [], []
         for band, vc in POINTS:
-            try:
-                bare = float(found[f"f_bare_band{band}_mhz"])
-                wired = float(found[f"f_wired_band{band}_mhz"])
-            except KeyError:
-                raise FactorError(f"band {band}: no frequency in {out / 'factor.log'}")
-            factors[band] = wired / bare
-            freqs.append(f"band {band} at {vc} V: bare {bare:.1f} MHz, wired {wired:.1f} MHz, "
-                         f"factor {wired / bare:.3f}")
+            f = {}
+            for tag in ("bare", "wired"):
+                value = found.get(f"f_{tag}_band{band}_mhz")
+                f[tag] = float(value) if value else None
+                if value is None or not value:
+                    missing.append(f"band {band} at {vc} V: the {tag} ring gives no frequency")
+            shown = {t: "no oscillation" if v is None else f"{v:.1f} MHz" for t, v in f.items()}
+            line = f"band {band} at {vc} V: bare {shown['bare']}, wired {shown['wired']}"
+            if None not in f.values():
+                factors[band] = f["wired"] / f["bare"]
+                line += f", factor {factors[band]:.3f}"
+            else:
+                factors[band] = None
+            freqs.append(line)
         text = loads_text(pairs, mims, factors, args.extracted, args.stage)
         (out / "stage_loads.txt").write_text(text)
         print("netgen: layout matches the schematic stage and bank share uniquely")
         print(text + "\n".join(freqs) + f"\nngspice wall time {time.time() - start:.0f} s")
+        if missing:
+            raise FactorError("; ".join(missing) + f" (see {out / 'factor.log'})")
     except (FactorError, OSError, subprocess.SubprocessError) as error:
         print(f"stage_factor: {error}", file=sys.stderr)
         return 1
