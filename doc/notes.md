@@ -298,7 +298,7 @@ band_low, band_high and band_overlap are met at all three corners. At fast, band
 One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
 `layout/ring.tcl`. Every device kind and size is drawn once by the kit's Magic generator in a
 cell of its own, then placed and wired by hand in Magic Tcl. The sizes are the reworked stage's
-second cut: XSP w 217 l 0.35 in 28 fingers, XSN w 108 l 1.5 in 12 fingers, inverters p 8 / n 4
+second cut: XSP w 217 l 0.35 in 28 fingers, XSN w 90 l 1.5 in 12 fingers, inverters p 8 / n 4
 at l 0.15 in 2 fingers, cross pair p 1.4 l 0.35 / n 0.7 l 0.3. The bank share is the largest and
 smallest unit, MIMs of 7.10 and 4.56 um with switches of w 7.32 and 3 in 2 fingers (ports `on2`
 and `on1`).
@@ -326,12 +326,12 @@ only, `ext2spice cthresh 0`) into `build/layout`.
 | ra (`oa`, without the next stage's input) | 17.1 | u2a 5.3, u1a 2.4, vss 2.2, tp 1.8, ob 1.7, tn 1.0 |
 | rb (`ob`) | 17.0 | as ra |
 | xa, xb (the next stage's share of a ring node) | 5.7, 5.1 | vss 1.2, xb 1.1, u2a 0.9, vdd 0.8 |
-| tp | 42.4 | mostly vdd and gp |
-| tn | 16.4 | mostly gn and vss |
-| gp (the stage's share) | 21.5 | mostly vdd and tp |
-| gn (the stage's share) | 23.7 | mostly vss and tn |
+| tp | 42.4 | vdd 30.6, gp 7.5, oa 1.8, ob 1.8 |
+| tn | 16.4 | gn 7.5, vss 6.1, ob 1.1, oa 1.0 |
+| gp (the stage's share) | 21.5 | vdd 11.6, tp 7.5, vss 1.7 |
+| gn (the stage's share) | 23.7 | vss 14.6, tn 7.5 |
 | switch node, unit 7 (u2a, u2b) | 12.7, 11.6 | oa 5.3, vss 4.4 |
-| switch node, unit 1 (u1a, u1b) | 6.2, 6.3 | oa 2.4 |
+| switch node, unit 1 (u1a, u1b) | 6.2, 6.3 | vss 2.4, oa 2.4 |
 | MIM, unit 7 / unit 1 (model at tt) | 105.1 / 44.4 | 7.10 / 4.56 um square |
 
 Each figure is the node's total capacitance to all other nets, from the extracted layout at tt.
