@@ -7,12 +7,12 @@ foreach f [glob -nocomplain *.mag *.ext ring_stage.spice ring_stage.gds] {file d
 # SIZES
 # name  kind                          w (total)  l     nf
 set devices {
-    sp    sky130_fd_pr__pfet_01v8_lvt  217   0.35  28
-    sn    sky130_fd_pr__nfet_01v8      90    1.5   12
+    sp    sky130_fd_pr__pfet_01v8_lvt  286   0.35  44
+    sn    sky130_fd_pr__nfet_01v8      119   1.5   14
     pinv  sky130_fd_pr__pfet_01v8      8     0.15  2
     ninv  sky130_fd_pr__nfet_01v8      4     0.15  2
-    px    sky130_fd_pr__pfet_01v8_lvt  1.4   0.35  1
-    nx    sky130_fd_pr__nfet_01v8      0.7   0.3   1
+    px    sky130_fd_pr__pfet_01v8_lvt  4     0.35  1
+    nx    sky130_fd_pr__nfet_01v8      1     0.15  1
     s1    sky130_fd_pr__nfet_01v8      3     0.15  2
     s2    sky130_fd_pr__nfet_01v8      7.32  0.15  2
 }
@@ -274,25 +274,23 @@ hwire metal1 $y_gp $west $east 0.23
 # so that each side's drains face each other, and each source has its own tp drop
 set ylim [expr {[dev_bottom xsp] - 1.3}]
 set sb 1e9
-set span 1e9
 foreach cell {pinv px} {
     lassign [lindex $dev($cell,stripes) 0] a b c d
     set sb [expr {min($sb, $ylim - [top $cell] + $b)}]
-    set span [expr {min($span, $d - $b)}]
 }
 foreach {name cell x flip} [list xpa pinv [expr {-$a1}] 1 xpb pinv $a1 1 \
                                  xpxa px [expr {-$a2}] -1 xpxb px $a2 1] {
     lassign [lindex $dev($cell,stripes) 0] a b c d
     place $name $cell $x [expr {$sb - $b}] $flip
 }
-set y_p_d [expr {$sb + $span/2.0}]
+set y_p_d [expr {$sb + 0.2}]
 strap xpa 1 $y_p_d "" [stripe_x xpxa 1]
 strap xpxa 1 $y_p_d
 strap xpb 1 $y_p_d [stripe_x xpxb 1] ""
 strap xpxb 1 $y_p_d
 foreach name {xpa xpxa xpxb xpb} {
     lassign [stripe_y $name] sy1 sy2
-    set ys [expr {[nstripes $name] > 2 ? $sy2 - 0.35 : $y_p_d}]
+    set ys [expr {$sy2 - ([nstripes $name] > 2 ? 0.35 : 0.2)}]
     set x [lindex [strap $name 0 $ys] 0]
     vwire metal2 $x $ys $y_sp_tp 0.32
 }
@@ -317,11 +315,9 @@ hwire metal2 $y_ob [expr {-$xo}] $east
 # nfet row, gates on top: stripes level at the top, mirrored as the pfet row
 set ylim [expr {$y_ob - 0.8}]
 set st 1e9
-set span 1e9
 foreach cell {ninv nx} {
     lassign [lindex $dev($cell,stripes) 0] a b c d
     set st [expr {min($st, $ylim - [top $cell] + $d)}]
-    set span [expr {min($span, $d - $b)}]
 }
 foreach {name cell x flip} [list xna ninv [expr {-$a1}] 1 xnb ninv $a1 1 \
                                  xnxa nx [expr {-$a2}] -1 xnxb nx $a2 1] {
@@ -333,7 +329,7 @@ set g_nxa [gate_bar xnxa top]
 set g_nxb [gate_bar xnxb top]
 set g_nb [gate_bar xnb top]
 foreach name {xna xnxa xnxb xnb} {gate_bar $name bottom}
-set y_n_d [expr {$st - $span/2.0}]
+set y_n_d [expr {$st - 0.2}]
 strap xna 1 $y_n_d "" [stripe_x xnxa 1]
 strap xnxa 1 $y_n_d
 strap xnb 1 $y_n_d [stripe_x xnxb 1] ""
@@ -341,7 +337,7 @@ strap xnxb 1 $y_n_d
 set tn_drops {}
 foreach name {xna xnxa xnxb xnb} {
     lassign [stripe_y $name] sy1 sy2
-    set ys [expr {[nstripes $name] > 2 ? $sy1 + 0.35 : $y_n_d}]
+    set ys [expr {$sy1 + ([nstripes $name] > 2 ? 0.35 : 0.2)}]
     lappend tn_drops [lindex [strap $name 0 $ys] 0] $ys
 }
 
@@ -448,15 +444,16 @@ foreach {side sign} {a -1 b 1} {
     via2 [expr {$sign*$x_vss}] $y_vss
     via1 [expr {$sign*$x_vss}] $y_vss
 
-    # top plates: metal4 from the output's metal3 to both top contacts
+    # top plates: metal4 from the output's metal3 straight into the larger unit's top contact,
+    # then down to the smaller one's
     set xt [expr {$sign*$xo}]
-    set y4 [expr {($y_p_d + $y_n_d)/2.0}]
-    via3 $xt $y4
-    set xm [expr {$sign*$xmim}]
-    hwire metal4 $y4 $xt $xm 0.6
     set t2 [expr {$y_c2 + ([lindex $dev(c2,top) 1]+[lindex $dev(c2,top) 3])/2.0}]
     set t1 [expr {$y_c1 + ([lindex $dev(c1,top) 1]+[lindex $dev(c1,top) 3])/2.0}]
-    vwire metal4 $xm [expr {min($t1,$y4)}] [expr {max($t2,$y4)}] 0.6
+    vwire metal3 $xt [expr {min($t2,$y_n_d)}] [expr {max($t2,$y_p_d)}] 0.4
+    via3 $xt $t2
+    set xm [expr {$sign*$xmim}]
+    hwire metal4 $t2 $xt $xm 0.6
+    vwire metal4 $xm $t1 $t2 0.6
 }
 
 # PORTS
