@@ -358,8 +358,9 @@ The slowdown comes from the ring nodes; on the first cut their capacitors alone 
 gains a little back. A schematic gets the coupled result with the totals to vss except oa-ob (1.9
 fF) and xa-xb (1.1 fF), which stay between the two sides: oa 8.3, ob 8.1, xa 3.8, xb 3.4, tp 80.5
 and tn 19.8 fF to vss, and each unit's switch node 4.0 to 7.0 fF to vss and 2.4 to 5.3 fF to its
-output. On the third cut this gave 0.730 and 0.610 against the coupled 0.730 and 0.608. With every total to vss the first cut read 0.744 and 0.673, so the
-coupling between the sides has to stay.
+output. On the third cut this gave 0.730 and 0.610 against the coupled 0.730 and 0.608. With
+every total to vss the first cut read 0.744 and 0.673, so the coupling between the sides has to
+stay.
 
 The stage was drawn for four cuts of the rework. The first (XSP w 192 in 32 fingers, XSN w 108,
 cross pair p 4 / n 2, units of 5.30 and 3.40 um) was drawn twice. With the bank under the nfet
@@ -372,7 +373,7 @@ bare ring never started. It settled at once into a common-mode latch (ra and rb 
 equal, 1.66 and 0.25 V alternating along the ring), also from a start on all eight ring nodes
 and from a 1 ns vdd ramp. Four stages form an even loop in the common mode, and a cross pair at
 one sixth of the inverters' strength no longer breaks it; the third cut restored half strength.
-Its stage (XSP w 286 in 44 fingers) drew at 36.9 x 37.0 um (1363 um²) with the same ring-node
+Its stage as drawn (XSP w 286 in 44 fingers) came to 36.9 x 37.0 um (1363 um²) with the same ring-node
 loads, tp 55.8 fF and factors 0.730 and 0.608.
 
 Only one stage is drawn so far. The whole ring, its wires between stages, the bias and the decode
