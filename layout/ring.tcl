@@ -7,7 +7,7 @@ foreach f [glob -nocomplain *.mag *.ext ring_stage.spice ring_stage.gds] {file d
 # SIZES
 # name  kind                          w (total)  l     nf
 set devices {
-    sp    sky130_fd_pr__pfet_01v8_lvt  450   0.35  50
+    sp    sky130_fd_pr__pfet_01v8_lvt  286   0.35  44
     sn    sky130_fd_pr__nfet_01v8      119   1.5   14
     pinv  sky130_fd_pr__pfet_01v8      8     0.15  2
     ninv  sky130_fd_pr__nfet_01v8      4     0.15  2
