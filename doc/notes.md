@@ -298,8 +298,8 @@ band_low, band_high and band_overlap are met at all three corners. At fast, band
 One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
 `layout/ring.tcl`. Every device kind and size is drawn once by the kit's Magic generator in a
 cell of its own, then placed and wired by hand in Magic Tcl. The sizes are the reworked stage's
-fourth cut: XSP w 450 l 0.35 in 50 fingers, XSN w 119 l 1.5 in 14 fingers, inverters p 8 / n 4
-at l 0.15 in 2 fingers, cross pair p 4 l 0.35 / n 1 l 0.15. The bank share is the largest and
+third cut: XSP w 286 l 0.35 in 44 fingers, XSN w 119 l 1.5 in 14 fingers, inverters p 8 / n 4 at
+l 0.15 in 2 fingers, cross pair p 4 l 0.35 / n 1 l 0.15. The bank share is the largest and
 smallest unit, MIMs of 7.10 and 4.56 um with switches of w 7.32 and 3 in 2 fingers (ports `on2`
 and `on1`).
 
@@ -314,7 +314,7 @@ to the two gate lines under the vss rail. The inputs `xa`/`xb` leave the west ed
 outputs `oa`/`ob` the east edge on metal2, with the tracks 1.2 um apart. `gp`, `gn`, vdd and vss
 cross the whole cell on metal1, so the stages abut in a row.
 
-The cell is 36.9 x 39.5 um (1456 um²). It has no errors in Magic's DRC, nor in the kit's KLayout
+The cell is 36.9 x 37.0 um (1363 um²). It has no errors in Magic's DRC, nor in the kit's KLayout
 deck (front end, back end and off-grid). netgen matches its extraction to the schematic stage and
 bank share, sizes included. `make layout` draws and checks the cell and extracts it (capacitance
 only, `ext2spice cthresh 0`) into `build/layout`.
@@ -326,11 +326,11 @@ only, `ext2spice cthresh 0`) into `build/layout`.
 | ra (`oa`, without the next stage's input) | 17.9 | u2a 5.3, u1a 2.3, tp 2.3, vss 2.1, ob 1.9, tn 1.1 |
 | rb (`ob`) | 17.8 | as ra |
 | xa, xb (the next stage's share of a ring node) | 5.8, 5.0 | vss 1.2, xb 1.1, u2a 0.9, vdd 0.8 |
-| tp | 81.0 | vdd 60.7, gp 14.8, oa 2.3, ob 2.3 |
+| tp | 55.8 | vdd 40.2, gp 10.0, oa 2.3, ob 2.3 |
 | tn | 20.4 | gn 9.7, vss 7.4, ob 1.2, oa 1.1 |
-| gp (the stage's share) | 39.3 | vdd 20.4, tp 14.8, vss 2.7 |
+| gp (the stage's share) | 29.0 | vdd 15.3, tp 10.0, vss 2.4 |
 | gn (the stage's share) | 29.2 | vss 17.6, tn 9.7 |
-| switch node, unit 7 (u2a, u2b) | 12.9, 11.8 | oa 5.3, vss 4.4 |
+| switch node, unit 7 (u2a, u2b) | 12.8, 11.8 | oa 5.3, vss 4.4 |
 | switch node, unit 1 (u1a, u1b) | 6.4, 6.5 | vss 2.4, oa 2.3 |
 | MIM, unit 7 / unit 1 (model at tt) | 105.1 / 44.4 | 7.10 / 4.56 um square |
 
@@ -344,8 +344,8 @@ larger MIM, so xa is 0.7 fF above xb.
 
 | band, vctrl | bare schematic (MHz) | with the drawn wiring (MHz) | factor |
 |---|---|---|---|
-| 4, 0.80 V | 900.3 | 660.9 | 0.734 |
-| 7, 1.15 V | 2021.2 | 1230.5 | 0.609 |
+| 4, 0.80 V | 873.8 | 637.8 | 0.730 |
+| 7, 1.15 V | 1942.3 | 1181.7 | 0.608 |
 
 Factor deck: four schematic stages of the drawn sizes with every extracted capacitor of the
 stage between its own nets, against four bare stages, both in one ngspice transient at tt. The
@@ -355,11 +355,10 @@ the reworked ring's. The bank units between the share's two grow geometrically.
 
 The slowdown comes from the ring nodes; on the first cut their capacitors alone gave 0.693 and
 0.624 against 0.712 and 0.637 with all of them, as the tp and tn wiring, mostly to the rails,
-gains a little back. A schematic gets the coupled result with the totals to vss except oa-ob (1.9
-fF) and xa-xb (1.1 fF), which stay between the two sides: oa 8.3, ob 8.1, xa 3.8, xb 3.4, tp 80.5
-and tn 19.8 fF to vss, and each unit's switch node 4.0 to 7.0 fF to vss and 2.4 to 5.3 fF to its
-output. On the third cut this gave 0.730 and 0.610 against the coupled 0.730 and 0.608. With
-every total to vss the first cut read 0.744 and 0.673, so the coupling between the sides has to
+gains a little back. A schematic gets the coupled result (0.730 and 0.610) with the totals to vss
+except oa-ob (1.9 fF) and xa-xb (1.1 fF), which stay between the two sides: oa 8.3, ob 8.1, xa
+3.8, xb 3.4, tp 55.3 and tn 19.8 fF to vss, and each unit's switch node 4.0 to 7.0 fF to vss and
+2.4 to 5.3 fF to its output. With every total to vss the first cut read 0.744 and 0.673, so the coupling between the sides has to
 stay.
 
 The stage was drawn for four cuts of the rework. The first (XSP w 192 in 32 fingers, XSN w 108,
@@ -373,8 +372,8 @@ bare ring never started. It settled at once into a common-mode latch (ra and rb 
 equal, 1.66 and 0.25 V alternating along the ring), also from a start on all eight ring nodes
 and from a 1 ns vdd ramp. Four stages form an even loop in the common mode, and a cross pair at
 one sixth of the inverters' strength no longer breaks it; the third cut restored half strength.
-Its stage as drawn (XSP w 286 in 44 fingers) came to 36.9 x 37.0 um (1363 um²) with the same ring-node
-loads, tp 55.8 fF and factors 0.730 and 0.608.
+A fourth cut (XSP w 450 in 50 fingers, since withdrawn) drew at 36.9 x 39.5 um (1456 um²) with the
+same ring-node loads, tp 81.0 fF and factors 0.734 and 0.609.
 
 Only one stage is drawn so far. The whole ring, its wires between stages, the bias and the decode
 come later.
