@@ -1,3 +1,6 @@
+# SETUP
+# Everything goes under build/layout, cleared of the last run's cells first: Magic's load would
+# reopen them, and the generators would draw over the old shapes.
 snap internal
 drc off
 file mkdir build/layout
