@@ -166,8 +166,17 @@ def bank_sizes(stage_text):
                      for i in (0, 1)) for k in range(1, 8)}
 
 
-def ring_text(ring_sp, bank):
+def ring_text(ring_sp, stage_text):
+    """The ring without its estimated wire loads. Its bank stays when its units match the
+    share's; otherwise the share's two units and the geometric ones between replace it."""
     ring = subckt(ring_sp, "ring")
+    ring = "\n".join(line for line in ring.splitlines() if not re.match(r"^\s*C", line))
+    bank = bank_sizes(stage_text)
+    lo, hi = share_units(stage_text)
+    own = {int(k): float(w) for k, w in
+           re.findall(r"^XU(\d)A \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=([0-9.]+)", ring, re.M)}
+    if all(k in own and abs(own[k] - bank[k][0]) < 0.01 * bank[k][0] for k in (lo, hi)):
+        return ring
 
     def mim(m):
         w = bank[int(m.group(1))][0]
@@ -220,7 +229,7 @@ def deck(stage_text, ring_sp, stage_loads, unit_loads):
     if not pdk:
         raise FactorError("PDK_ROOT is not set")
     stage = subckt(stage_text, "ring_stage")
-    ring = ring_text(ring_sp, bank_sizes(stage_text))
+    ring = ring_text(ring_sp, stage_text)
     bias = (ROOT / "spice" / "bias.sp").read_text()
     runs = []
     for band, vc in POINTS:
@@ -283,9 +292,9 @@ set num_threads=1
 
 # REPORT
 
-def loads_text(pairs, mims, factors, source, stage_file):
+def loads_text(pairs, mims, factors, source, stage_file, ring_file):
     lines = [f"# extracted C only (Magic, ext2spice cthresh 0, no R) from {source}",
-             f"# stage sizes: {stage_file}",
+             f"# stage sizes: {stage_file}; ring around the stages: {ring_file}",
              f"# written {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}",
              "# node fF: total wiring capacitance of the node to every other net; ra/rb are",
              "# oa/ob without the next stage's input (xa/xb, given apart)"]
@@ -307,6 +316,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--stage", required=True,
                     help="file with the ring_stage subcircuit drawn and its bank_share")
+    ap.add_argument("--ring", default=str(ROOT / "spice" / "ring.sp"),
+                    help="file with the ring subcircuit around the stages (bias, V-to-I, bank)")
     ap.add_argument("--extracted", default=str(ROOT / "build" / "layout" / "ring_stage.spice"))
     ap.add_argument("--out", default=str(ROOT / "build" / "layout"))
     args = ap.parse_args()
@@ -317,7 +328,7 @@ def main():
         stage_loads, unit_loads = split_loads(pairs)
         stage_text = Path(args.stage).read_text()
         match(Path(args.extracted), stage_text, out)
-        ring_sp = (ROOT / "spice" / "ring.sp").read_text()
+        ring_sp = Path(args.ring).read_text()
         (out / "factor.sp").write_text(deck(stage_text, ring_sp, stage_loads, unit_loads))
         start = time.time()
         run = subprocess.run(["ngspice", "-b", "factor.sp"], cwd=out, capture_output=True,
@@ -340,7 +351,7 @@ def main():
             else:
                 factors[band] = None
             freqs.append(line)
-        text = loads_text(pairs, mims, factors, args.extracted, args.stage)
+        text = loads_text(pairs, mims, factors, args.extracted, args.stage, args.ring)
         (out / "stage_loads.txt").write_text(text)
         print("netgen: layout matches the schematic stage and bank share uniquely")
         print(text + "\n".join(freqs) + f"\nngspice wall time {time.time() - start:.0f} s")
