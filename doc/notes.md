@@ -342,16 +342,19 @@ dw, so that part is most likely counted twice. It sits in series with the switch
 first cut it moved the factor by less than 0.02. On side a the input tracks pass under the
 larger MIM, so xa is 0.7 fF above xb.
 
-| band, vctrl | bare schematic (MHz) | with the drawn wiring (MHz) | factor |
-|---|---|---|---|
-| 4, 0.80 V | 873.8 | 637.8 | 0.730 |
-| 7, 1.15 V | 1942.3 | 1181.7 | 0.608 |
+| band, vctrl | bare (MHz) | with the drawn wiring (MHz) | factor | the same around the reworked ring |
+|---|---|---|---|---|
+| 4, 0.80 V | 873.8 | 637.8 | 0.730 | 917.1, 672.4, 0.733 |
+| 7, 1.15 V | 1942.3 | 1181.7 | 0.608 | 2000.6, 1233.0, 0.616 |
 
 Factor deck: four schematic stages of the drawn sizes with every extracted capacitor of the
-stage between its own nets, against four bare stages, both in one ngspice transient at tt. The
-bias block, V-to-I, decode and output stage come from `spice/ring.sp` as it stands. Its nfet
-reference (l 0.25) does not match the reworked starver (l 1.5), so the bare frequencies are not
-the reworked ring's. The bank units between the share's two grow geometrically.
+stage between its own nets, against four bare stages, both in one ngspice transient at tt, each
+ring with its own bias block. Around the stages sit the bias, V-to-I, decode, bank and output
+stage of `spice/ring.sp` as it stands (`--ring`, the default), or of the reworked ring at these
+stage sizes with its own refitted bank (last column). The ring's estimated wire loads are left out
+of both rings. Today's ring has a nfet reference of l 0.25 against the reworked starver's l 1.5,
+so its frequencies are not the reworked ring's; its bank is replaced by the share's two units and
+units between them that grow geometrically. Both give the same factor within 0.01.
 
 The slowdown comes from the ring nodes; on the first cut their capacitors alone gave 0.693 and
 0.624 against 0.712 and 0.637 with all of them, as the tp and tn wiring, mostly to the rails,
