@@ -352,7 +352,7 @@ stage between its own nets, against four bare stages, both in one ngspice transi
 ring with its own bias block. Around the stages sit the bias, V-to-I, decode, bank and output
 stage of `spice/ring.sp` as it stands (`--ring`, the default), or of the reworked ring at these
 stage sizes with its own refitted bank (last column). The ring's estimated wire loads are left out
-of both rings. Today's ring has a nfet reference of l 0.25 against the reworked starver's l 1.5,
+of both rings. Today's ring has an nfet reference of l 0.25 against the reworked starver's l 1.5,
 so its frequencies are not the reworked ring's; its bank is replaced by the share's two units and
 units between them that grow geometrically. Both give the same factor within 0.01.
 
