@@ -293,3 +293,90 @@ bias block's own ib_ring through a current source.
 Schematic with estimated wire loads, `signoff sim signoff/urbel.toml vco --corner C`. The rows
 band_low, band_high and band_overlap are met at all three corners. At fast, band 0 at 0.45 V sits
 5 % below the 380 MHz limit.
+
+## Ring stage layout
+One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
+`layout/ring.tcl`. Every device kind and size is drawn once by the kit's Magic generator in a
+cell of its own, then placed and wired by hand in Magic Tcl. The sizes are the reworked stage's
+third cut: XSP w 286 l 0.35 in 44 fingers, XSN w 119 l 1.5 in 14 fingers, inverters p 8 / n 4 at
+l 0.15 in 2 fingers, cross pair p 4 l 0.35 / n 1 l 0.15. The bank share is the largest and
+smallest unit, MIMs of 7.10 and 4.56 um with switches of w 7.32 and 3 in 2 fingers (ports `on2`
+and `on1`).
+
+Side a is drawn on the left and side b mirrored on the right. From the top, the cell holds the vdd
+rail with its n-well ties, the pfet starver, the four small pfets, the four signal tracks, the
+four small nfets, the nfet starver and the vss rail with its substrate ties. The small devices
+stand level on their gate side and the cross pair is mirrored on side a, so each side's drains
+face each other on one metal2 strap, and every source has its own drop to the starver's strap.
+Each side's two MIMs stand in a column beside the inverter rows, each over its switch, whose
+source has a substrate tie beside it. The switches' vss and gate risers run down the cell's edges
+to the two gate lines under the vss rail. The inputs `xa`/`xb` leave the west edge and the
+outputs `oa`/`ob` the east edge on metal2, with the tracks 1.2 um apart. `gp`, `gn`, vdd and vss
+cross the whole cell on metal1, so the stages abut in a row.
+
+The cell is 36.9 x 37.0 um (1363 um²). It has no errors in Magic's DRC, nor in the kit's KLayout
+deck (front end, back end and off-grid). netgen matches its extraction to the schematic stage and
+bank share, sizes included. `make layout` draws and checks the cell and extracts it (capacitance
+only, `ext2spice cthresh 0`) into `build/layout`.
+`python3 layout/stage_factor.py --stage FILE` then matches the extraction against FILE's
+`ring_stage` and `bank_share`, writes the node loads and runs the factor deck.
+
+| node | wiring (fF) | largest parts (fF) |
+|---|---|---|
+| ra (`oa`, without the next stage's input) | 17.9 | u2a 5.3, u1a 2.3, tp 2.3, vss 2.1, ob 1.9, tn 1.1 |
+| rb (`ob`) | 17.8 | as ra |
+| xa, xb (the next stage's share of a ring node) | 5.8, 5.0 | vss 1.2, xb 1.1, u2a 0.9, vdd 0.8 |
+| tp | 55.8 | vdd 40.2, gp 10.0, oa 2.3, ob 2.3 |
+| tn | 20.4 | gn 9.7, vss 7.4, ob 1.2, oa 1.1 |
+| gp (the stage's share) | 29.0 | vdd 15.3, tp 10.0, vss 2.4 |
+| gn (the stage's share) | 29.2 | vss 17.6, tn 9.7 |
+| switch node, unit 7 (u2a, u2b) | 12.8, 11.8 | oa 5.3, vss 4.4 |
+| switch node, unit 1 (u1a, u1b) | 6.4, 6.5 | vss 2.4, oa 2.3 |
+| MIM, unit 7 / unit 1 (model at tt) | 105.1 / 44.4 | 7.10 / 4.56 um square |
+
+Each figure is the node's total capacitance to all other nets, from the extracted layout at tt.
+A ring node thus carries about 24 fF of drawn wiring (ra + xa), without the wires between
+stages. About 7.6 fF of ra is capacitance between the MIM plates that Magic extracts beside the
+device (a lone 5.30 um unit shows 2.9 fF). The kit's model already holds the plate fringe in its
+dw, so that part is most likely counted twice. It sits in series with the switch, and on the
+first cut it moved the factor by less than 0.02. On side a the input tracks pass under the
+larger MIM, so xa is 0.7 fF above xb.
+
+| band, vctrl | bare (MHz) | with the drawn wiring (MHz) | factor | the same around the reworked ring |
+|---|---|---|---|---|
+| 4, 0.80 V | 873.8 | 637.8 | 0.730 | 917.1, 672.4, 0.733 |
+| 7, 1.15 V | 1942.3 | 1181.7 | 0.608 | 2000.6, 1233.0, 0.616 |
+
+Factor deck: four schematic stages of the drawn sizes with every extracted capacitor of the
+stage between its own nets, against four bare stages, both in one ngspice transient at tt, each
+ring with its own bias block. Around the stages sit the bias, V-to-I, decode, bank and output
+stage of `spice/ring.sp` as it stands (`--ring`, the default), or of the reworked ring at these
+stage sizes with its own refitted bank (last column). The ring's estimated wire loads are left out
+of both rings. Today's ring has an nfet reference of l 0.25 against the reworked starver's l 1.5,
+so its frequencies are not the reworked ring's; its bank is replaced by the share's two units and
+units between them that grow geometrically. Both give the same factor within 0.01.
+
+The slowdown comes from the ring nodes; on the first cut their capacitors alone gave 0.693 and
+0.624 against 0.712 and 0.637 with all of them, as the tp and tn wiring, mostly to the rails,
+gains a little back. A schematic gets the coupled result (0.730 and 0.610) with the totals to vss
+except oa-ob (1.9 fF) and xa-xb (1.1 fF), which stay between the two sides: oa 8.3, ob 8.1, xa
+3.8, xb 3.4, tp 55.3 and tn 19.8 fF to vss, and each unit's switch node 4.0 to 7.0 fF to vss and
+2.4 to 5.3 fF to its output. With every total to vss the first cut read 0.744 and 0.673, so the coupling between the sides has to
+stay.
+
+The stage was drawn for four cuts of the rework. The first (XSP w 192 in 32 fingers, XSN w 108,
+cross pair p 4 / n 2, units of 5.30 and 3.40 um) was drawn twice. With the bank under the nfet
+starver the cell was 36.5 x 46.3 um (1688 um²), with ra 18.9 fF and factors 0.665 and 0.592.
+With the bank beside the rows and the tracks spread it was 33.3 x 37.0 um (1230 um²), with ra
+15.2 fF and factors 0.712 and 0.637: the output's route to the MIMs was shorter and the oa-ob
+coupling fell from 2.9 to 1.9 fF. The second cut (cross pair p 1.4 / n 0.7, XSP w 217, XSN w 90,
+the units of the third cut) gave ra 17.1 fF and 0.732 in band 4, but in band 7 at 1.15 V its
+bare ring never started. It settled at once into a common-mode latch (ra and rb of each stage
+equal, 1.66 and 0.25 V alternating along the ring), also from a start on all eight ring nodes
+and from a 1 ns vdd ramp. Four stages form an even loop in the common mode, and a cross pair at
+one sixth of the inverters' strength no longer breaks it; the third cut restored half strength.
+A fourth cut (XSP w 450 in 50 fingers, since withdrawn) drew at 36.9 x 39.5 um (1456 um²) with the
+same ring-node loads, tp 81.0 fF and factors 0.734 and 0.609.
+
+Only one stage is drawn so far. The whole ring, its wires between stages, the bias and the decode
+come later.
