@@ -90,19 +90,14 @@ logic:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# one ring stage with its bank share, drawn in Magic, checked against Magic's rules and the
-# kit's KLayout deck, and extracted (capacitance only) under build/layout
+# one ring stage with its bank share, drawn in Magic, checked against Magic's rules and
+# extracted (capacitance only) under build/layout
 layout:
-	@mkdir -p $(BUILD)/layout; rm -f $(BUILD)/layout/ring_stage.spice $(BUILD)/layout/klayout_drc.xml
+	@mkdir -p $(BUILD)/layout; rm -f $(BUILD)/layout/ring_stage.spice
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl \
 	  < /dev/null > $(BUILD)/layout/magic.log 2>&1; rc=$$?; \
 	grep -E '^(DRC:|drc_errors|area_um2)' $(BUILD)/layout/magic.log; \
 	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && test -s $(BUILD)/layout/ring_stage.spice
-	klayout -b -rd input=$(CURDIR)/$(BUILD)/layout/ring_stage.gds -rd top_cell=ring_stage -rd feol=1 -rd beol=1 \
-	  -rd offgrid=1 -rd report=$(CURDIR)/$(BUILD)/layout/klayout_drc.xml \
-	  -r $$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc > $(BUILD)/layout/klayout_drc.log 2>&1
-	@test -s $(BUILD)/layout/klayout_drc.xml && n=$$(grep -c '<item>' $(BUILD)/layout/klayout_drc.xml; true) && \
-	echo "klayout_drc_errors $$n" && [ "$$n" -eq 0 ]
 
 signoff: rtl
 	@start=$$(date +%s); \

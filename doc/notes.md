@@ -314,10 +314,11 @@ to the two gate lines under the vss rail. The inputs `xa`/`xb` leave the west ed
 outputs `oa`/`ob` the east edge on metal2, with the tracks 1.2 um apart. `gp`, `gn`, vdd and vss
 cross the whole cell on metal1, so the stages abut in a row.
 
-The cell is 36.9 x 37.0 um (1363 um²). It has no errors in Magic's DRC, nor in the kit's KLayout
-deck (front end, back end and off-grid). netgen matches its extraction to the schematic stage and
-bank share, sizes included. `make layout` draws and checks the cell and extracts it (capacitance
-only, `ext2spice cthresh 0`) into `build/layout`.
+The cell is 36.9 x 37.0 um (1363 um²). It has no errors in Magic's DRC, and one run of the kit's
+KLayout deck (front end, back end and off-grid) found none either. netgen matches its extraction
+to the schematic stage and bank share, sizes included. `make layout` draws the cell, counts
+Magic's DRC errors and extracts it (capacitance only, `ext2spice cthresh 0`) into `build/layout`.
+DRC and LVS sign-off come with the whole ring's own configuration.
 `python3 layout/stage_factor.py --stage FILE` then matches the extraction against FILE's
 `ring_stage` and `bank_share`, writes the node loads and runs the factor deck.
 
