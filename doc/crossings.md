@@ -35,7 +35,7 @@ with ff, so the crossing adds to the transistor corner's stress rather than easi
 | ring | fit ring decks, two pilots and eight band staircases from vdd down to 0 V | fmin (band 0 at 0.45 V), fmax (band 7 at 1.15 V), least overlap of adjacent bands | rows band_low, band_high and band_overlap (380 MHz, 749 MHz, 8 %), and no band stopped anywhere on the grid |
 | vco | `benches/vco.sp`, with the bias block and the real dividers on ck | the same three figures | the same rows |
 | cp | fit cp, operating points | up and down current at trim 5 and 0.8 V | 10 to 40 uA |
-| | | up/down mismatch over 0.4 to 1.2 V, trim 5 | 5 % |
+| | | up/down mismatch over 0.35 to 1.2 V, trim 5 | 5 % |
 | | | least current over 0.4 to 1.2 V, over its value at 0.8 V | 90 % |
 | lf | fit lf, ac impedance of the vctrl node | R1, C1, C2 | within 20 % of the architecture's 23 kOhm, 16 pF and 0.8 pF |
 | pfd | fit pfd, zero phase error at 50 MHz into the pump | reset pulse (up and dn both high) | 200 ps to 1 ns |

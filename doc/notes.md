@@ -45,10 +45,24 @@ unity-gain buffer holds `vbuf` at `vctrl`, so both sources see the same drain vo
 steered in or out, and no charge is shared at the switching instant. Transmission gates (nfet
 plus pfet_lvt) are used because a lone pfet does not turn on at 0.4 V nor a lone nfet at 1.2 V.
 
-Matching comes from a half-size replica that meets at node `rep`. A second amplifier sets the
-pfet gate so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the same current
-at the same drain voltage over the compliance range. `rrep` sets the replica node's impedance,
-which moves the replica loop's second pole far above its unity gain.
+Matching comes from a half-size replica that meets at node `rep`. A second amplifier (a2) sets
+the pfet gate `vgp` so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the
+same current at the same drain voltage over the compliance range. `rrep` sets the replica node's
+impedance, which moves the replica loop's second pole far above its unity gain.
+
+a2 is a folded cascode: a pfet_lvt pair (2 uA tail) into nfet folding sinks of 3 uA, nfet
+cascodes and a pfet mirror load. Its output reaches within about 0.3 V of vdd at any input level.
+The first a2 was a pfet pair into an nfet mirror, whose output could not rise above its tail,
+about `vctrl` + 0.45 V. At fast-hot `vgp` must sit near 0.8 to 0.86 V, so below about 0.5 V of
+`vctrl` the replica lost control and the up source ran high (9.4 % of mismatch at 0.35 V, trim 5).
+Smaller sources lower `vgp` instead, but then `vgp` moves with the trim over more than a2 can
+follow. With the first a2 and sources at a total W/L of 3, fast-hot left 0.19 V of headroom at
+0.35 V and trim 0, and at trim 15 `vgp` sat on a2's floor (0.19 V) with 30 % of mismatch at 1.2 V.
+The cascode gate `vbc` is a copy of the cascode over 125 kOhm of res_high_po at 2 uA, which puts
+the folding nodes near 0.2 V at every corner. The folding poles cost phase, so the pole capacitor
+on `vgp` was doubled to 1.6 pF and the mirror load narrowed. A 0.5 uA step into `rep` then
+overshoots by 10 to 32 % at trim 5 and 0.8 V over tt, slow, fast and fast-hot, where the
+first a2 overshot by 20 to 41 % (a transient of the pump with bias and lf, vctrl forced).
 
 The current is set by ib sinking into a 10-unit nfet diode (1 uA a unit, w = 1, l = 2). The sink
 is 10 units plus 2, 4, 8 and 16 units switched by trim0 to trim3 through source switches, so
@@ -66,13 +80,21 @@ comparing `vctrl` with the ladder tap `vcl`. Below `vcl` the shunt is off. A 0.5
 the shunt gate still through each up pulse, so the shunt answers a pulse's R1 drop at once while
 the amplifier sets its bias from the average.
 
-| figure (pump_dev_dc, pump_dev_pulse, pump_dev_hold, pump_dev_clamp, with bias and lf) | tt | slow | fast |
-|---|---|---|---|
-| up / down at trim 5, 0.8 V | 20.06 / 20.03 uA | 16.06 / 15.99 uA | 25.01 / 25.05 uA |
-| up/down mismatch over 0.4 to 1.2 V, trim 5 | 0.23 % | 1.05 % | 0.16 % |
-| up/down mismatch, trim 15 (one sweep) | | 3.0 % | 5.3 % (at 1.2 V, not met there) |
-| supply power, trim 5 | 0.16 mW | 0.12 mW | 0.21 mW |
-| clamp level, settled / peak | 1.27 / 1.28 V | 1.21 / 1.22 V | 1.33 / 1.35 V |
+| figure (pump fit deck, `benches/fit/cp.sp`, with bias and lf) | tt | slow | fast | fast-hot |
+|---|---|---|---|---|
+| up / down at trim 5, 0.8 V | 20.04 / 20.03 uA | 16.00 / 15.99 uA | 25.02 / 25.05 uA | 20.90 / 20.90 uA |
+| up/down mismatch over 0.35 to 1.2 V, trim 0 / 5 | 0.15 / 0.18 % | 0.19 / 0.16 % | 0.14 / 0.13 % | 0.08 / 0.03 % |
+| up/down mismatch over 0.35 to 1.2 V, trim 15 | 4.35 % | 3.37 % | 5.18 % | 3.46 % |
+| a2 output headroom at 0.35 V, trim 0 | 0.81 V | 0.63 V | 0.94 V | 0.60 V |
+| supply power, trim 5 / 15 | 0.172 / 0.226 mW | 0.131 / 0.172 mW | 0.225 / 0.296 mW | 0.172 / 0.226 mW |
+| clamp level, settled | 1.27 V | 1.21 V | 1.33 V | 1.21 V |
+
+Fast-hot is ff, 125 C, 1.71 V with res and cap low (the corner crossings). The headroom is
+vdd - `vgp` - Vsd(sat) of a2's output pfet, and trim 0 is the least. At trim 15 the mismatch
+rises above 0.8 V because a1's 40 uA pull-up cannot carry the whole steered sink current, so
+`vbuf` falls below `vctrl` (0.70 V against 1.2 V at fast). Below 0.8 V every corner and trim is
+within 1.1 %. The clamp's peak through single pulses (1.28, 1.22 and 1.35 V at tt, slow and fast)
+comes from the first loop's pulse deck and was not rerun.
 
 The charge per cycle is about 0.9 Icp dt for pulses of 0.2 to 1 ns. Hold brings `vctrl` within
 5 mV of the tap in 30 to 52 ns, and C1 follows through R1 in 0.37 to 0.5 us. In the first 100 ns
