@@ -265,7 +265,15 @@ Requests now arrive retimed onto REF, at least one REF period (7.6 ck periods or
 slot comes every second ck period, so the synchroniser itself is the one-deep pending flag. A toggle
 that arrives while oen is low is dropped, since out stays low whatever x does. The five TSPC
 flip-flops are clocked every second ck period, so no node holds for longer than 1.5 ck periods.
-While ck is stopped (en = 0) their nodes are not held, and out may then rest at either level.
+A TSPC output is driven only while g is high, so the two output selects (o2 and x) each carry a
+weak latch, an inverter with a long feedback inverter (four MOSFETs). The NAND3s' inner nodes swing
+with ckd and ck2 next to o2 and x, and a held select must not drift or be kicked there. r1, r2 and
+o1 stay dynamic, since only the next flop samples them. At the rising edge of g, while both clocks
+are low, a TSPC output that stays high dips briefly before its precharged node falls. On o2 the dip
+reached 1.175 V at slow-cold and 749 MHz without the latch and 1.335 V with it, at 1.71 V, far
+above the NAND3's threshold, and o2 is back above 1.7 V about 0.1 ck period before ckd and ck2
+rise. While ck is stopped (en = 0) the
+other nodes are not held, and out may then rest at either level. The selector has 108 MOSFETs.
 
 | port | direction | description |
 |---|---|---|
@@ -278,20 +286,33 @@ While ck is stopped (en = 0) their nodes are not held, and out may then rest at 
 
 ### Results
 
-The output-stage deck (div2, sel and spine into 1 pF, ck through a kit inverter) sends six pairs of
-toggles 5.07 ck periods apart and six oen falls and rises at stepped phases.
+The output-stage deck (`benches/out_dev.sp`: div2, sel and spine into 1 pF, ck through a kit
+inverter) sends six pairs of toggles 5.07 ck periods apart and six oen falls and rises at stepped
+phases. The corner's header and the leaf cells are written into the run folder as the block fits
+write them, and fck and duty are set on the deck's parameter lines. The least pulse is the least
+high or low time at `out` from cycle 12 on, over the 749 MHz period.
 
-| run | swallows / toggles | least pulse (% of the 749 MHz period) |
-|---|---|---|
-| tt, ck high 50 %, 10 mismatch samples | 12 / 12 | 48.2 |
-| slow (ss, 125 C, 1.71 V), ck high 46 % | 12 / 12 | 47.0 |
-| slow, ck high 54 % | 12 / 12 | 44.7 |
-| ss, -40 C, 1.71 V, res and cap high, 46 % / 54 % | 12 / 12 | 46.4 / 45.2 |
-| ff, 125 C, 1.71 V, res and cap low, 46 % / 54 % | 12 / 12 | 46.4 / 45.0 |
+| corner | ck | duty of ck | swallows / toggles | least high / low | least pulse (% of 1.335 ns) |
+|---|---|---|---|---|---|
+| fast-hot (ff, 125 C, 1.71 V, res and cap low) | 380 MHz | 46 % | 12 / 12 | 1193 / 1406 ps | 89.4 |
+| fast-hot | 380 MHz | 54 % | 12 / 12 | 1404 / 1189 ps | 89.0 |
+| fast-hot | 749 MHz | 46 % | 12 / 12 | 619 / 710 ps | 46.4 |
+| fast-hot | 749 MHz | 54 % | 12 / 12 | 728 / 602 ps | 45.1 |
+| slow-cold (ss, -40 C, 1.71 V, res and cap high) | 380 MHz | 46 % | 12 / 12 | 1208 / 1394 ps | 90.4 |
+| slow-cold | 380 MHz | 54 % | 12 / 12 | 1418 / 1185 ps | 88.8 |
+| slow-cold | 749 MHz | 46 % | 12 / 12 | 618 / 700 ps | 46.3 |
+| slow-cold | 749 MHz | 54 % | 12 / 12 | 722 / 605 ps | 45.3 |
+| tt | 380 MHz | 50 % | 12 / 12 | 1308 / 1279 ps | 95.8 |
+| tt | 749 MHz | 50 % | 12 / 12 | 675 / 656 ps | 49.1 |
+| slow | 380 MHz | 50 % | 12 / 12 | 1320 / 1286 ps | 96.3 |
+| slow | 749 MHz | 50 % | 12 / 12 | 679 / 651 ps | 48.7 |
+| fast | 380 MHz | 50 % | 12 / 12 | 1303 / 1296 ps | 97.1 |
+| fast | 749 MHz | 50 % | 12 / 12 | 674 / 654 ps | 49.0 |
 
-All runs are of the schematic with estimated wire loads, at 749 MHz. The 405 MHz case and mismatch
-away from tt were not run. The selector draws 0.17 mW with div2 (slow, no swallow) and loads ck
-with 5.8 fF.
+All runs are of the schematic with estimated wire loads and without mismatch, each 15 to 33 s.
+The same fourteen runs without the weak latches gave the same counts and least pulses within
+1.2 points. The selector draws 0.155 to 0.194 mW with div2 at 749 MHz (no swallow) and loads ck
+with 5.2 to 6.4 fF.
 
 ## vco bench
 
