@@ -375,3 +375,58 @@ and the agree stimulus is 0.4 us shorter (phase step at 0.6 us, frequency step a
 in all). With nice 10 the model bench's twelve fit runs still slowed the agree run at fast from
 23 to 26 min. The CI run now takes 39 to 44 min, the faults 8.8 of it.
 
+
+## Logic: the fine idle-tone case does not see an even seed
+Standalone `urbel_mash` runs of 2^18 samples at a fraction of 2^-10 gave a highest bin of 5.59 dB
+with seed 1 and 3.91 dB with seed 2 (7.15 dB at 0.25 with seed 2). Only seed 0 shows tones (19.7
+and 33.1 dB). Cause: seed 2 behaves as an odd seed in a 23-bit accumulator. Fix: the bench reads
+the MASH state after integer mode (s1 must equal the seed), which catches the even seed; the
+2^-10 case stays as a tone check.
+
+## Logic benches: checks placed one edge early
+The first M8 check asked for more than 1000 search fb cycles at 700 MHz where the run has 944,
+and the first triangle-stop check looked 4 fb edges after the mode change while the stop lands on
+the fifth (the mode passes its input flops first). Fix: more than 500 cycles, and the check
+records the edge where the triangle stops (at most 5 in `tb_fbdom`, 6 fb edges after a loss of
+lock in `tb_ctrl_seq`).
+
+## Layout: a device cell named like a kit macro
+A device cell named `pinv` collided with an SRAM macro cell on the kit's library path, so Magic
+loaded that cell (1011 DRC errors, 32 extraction errors). `load -force` also reopened the last
+run's cells, and the generators drew over them (5006 DRC errors). Fix: device cells are named
+`stage_<name>`, and the script clears `build/layout` first.
+
+## Layout: a source strap shorted tn to vss
+A min/max slip stretched a switch's source strap to the cell's centre. The extraction showed tn
+with 0 fF and the nfet sources on vss. Fix: the strap stops at the vss riser, and the factor
+script matches the extraction against the schematic stage before every run.
+
+## Layout: rule slips around the MIM units
+A via2 under a MIM broke the via2-to-capm spacing (40 errors), a single-finger nfet's source and
+drain vias at one height stood 0.12 um apart against 0.14, and the metal4 feed ran 0.3 um under
+the large unit's top metal. Fix: the switch drain rises on metal2 to a via2 past the plate's
+edge, the vias are staggered, and the feed enters the top contact straight.
+
+## Layout: the first floorplan was too slow
+The bank under the nfet starver gave 1688 um^2, 18.9 fF on ra and a factor of 0.665 in band 4
+(0.592 in band 7). Fix: the bank stands beside the inverter rows with wider track pitch (first
+sizes: 1230 um^2, 15.2 fF, 0.712 and 0.637).
+
+## Ring: a weak cross-coupled pair let the ring stick
+With the cross-coupled pair at a sixth of the inverters' strength, the bare four-stage ring did
+not start in band 7 at 1.15 V and settled with a = b on every stage (band 6 at 1.15 V did not
+start either). Fix: the pair is back at half strength.
+
+## Pump: smaller sources did not give the replica amplifier its headroom
+The first replica amplifier (pfet pair into an nfet mirror) could not lift vgp above its tail,
+about vctrl + 0.45 V, while vgp needs 0.80 to 0.86 V at fast-hot: 9.37 % up/down mismatch at
+0.35 V and trim 5, 23.9 % at trim 0. Sources at a total W/L of 3 with the old amplifier kept
+only 0.19 V of headroom at trim 0, left vgp on the amplifier's floor at trim 15 (11 % at 0.35 V,
+30 % at 1.2 V), and at trim 5 gave 14.8 % with a 13 % offset, since the replica was not drawn
+from the main source's unit. Fix: a folded-cascode amplifier with the sources unchanged
+(at most 0.08 % at fast-hot from 0.35 to 0.8 V at trims 0, 5 and 15).
+
+## Pump: the first folded cascode rang
+With its mirror load at w 4 l 2 and 0.8 pF on vgp, a 0.5 uA step into the replica node
+overshot by 58 % at fast, against 41 % for the old amplifier. Fix: 1.6 pF on vgp and a w 2 l 2
+mirror (32 % at fast, 10 to 19 % at tt, slow and fast-hot).
