@@ -553,27 +553,46 @@ def main(argv=None):
         device_rates[f"stage.{name}"] = rate
         stage_rate += rate
 
-    # bias chain inside the ring and the bias block, through the gates' sensitivity
+    # Bias-chain groups: the diode on gn is the starving reference. The mirrors are the devices
+    # gated by gp or gn, the devices on the copy's path (its cascode), and the chain that biases
+    # a cascode gate, followed through drains, sources and resistors. The rest is the V-to-I.
     ring_devices = mosfets(ring_elements)
+    resistors = {e[0].lower(): (e[1], e[2]) for e in ring_elements
+                 if e[0][0].lower() == "x" and len(e) > 4 and e[4].startswith("sky130_fd_pr__res")}
+    gates = {first["gp"], first["gn"]}
+    stops = gates | {"vdd", "vss"}
+    reference = {n for n, d in ring_devices.items() if d["d"] == d["g"] == first["gn"]}
+    mirrors = {n for n, d in ring_devices.items() if d["g"] in gates} - reference
+    path_nets = {ring_devices[n][t] for n in mirrors for t in ("d", "s")} - stops
+    frontier = set()
+    for name, dev in ring_devices.items():
+        if name not in mirrors | reference and {dev["d"], dev["s"]} & path_nets:
+            mirrors.add(name)
+            frontier.add(dev["g"])
+    frontier -= stops
+    seen = set()
+    while frontier:
+        net = frontier.pop()
+        seen.add(net)
+        ends = [(n, (d["d"], d["s"])) for n, d in ring_devices.items()] + list(resistors.items())
+        for name, terminals in ends:
+            if name in mirrors | reference or net not in terminals:
+                continue
+            mirrors.add(name)
+            frontier |= set(terminals) - stops - seen
     groups = {"starve_ref": np.zeros(len(OFFSETS)), "mirrors": np.zeros(len(OFFSETS)),
               "vtoi": np.zeros(len(OFFSETS)), "bias_block_isf": np.zeros(len(OFFSETS))}
     for gate, raw in (("gp", "bias_gp.raw"), ("gn", "bias_gn.raw")):
         bfreqs, bparts = device_noise(read_raw(run / raw))
         if not np.array_equal(bfreqs, freqs):
             raise FitError(f"{raw}: frequencies differ from the stage noise run")
-        gate_node = first[gate]
         for device, density in bparts.items():
             path = device.split(".")
             if path[0] == "xbias":
                 group = "bias_block_isf"
             elif path[0] == "xring" and len(path) == 2:
-                dev = ring_devices.get(path[1], {})
-                if dev.get("d") == gate_node and dev.get("g") == gate_node and gate == "gn":
-                    group = "starve_ref"
-                elif dev.get("g") in (first["gp"], first["gn"]):
-                    group = "mirrors"
-                else:
-                    group = "vtoi"
+                group = ("starve_ref" if path[1] in reference
+                         else "mirrors" if path[1] in mirrors else "vtoi")
             else:
                 continue
             rate = phase_noise_stationary(isf[gate], density, offsets, white)
