@@ -327,10 +327,11 @@ let tbeg = ts - 10e-9
 alter @vstp[pulse] = [ 0 0.01 $&ts 50p 50p 1 2 ]
 let tmax = 1/(fr[22]*1e6*300)
 tran 5p $&tend 0 $&tmax
-meas tran vint integ v(vctrl) from=$&ts to=$&tend
+let tlast = tend - 50e-12
+meas tran vint integ v(vctrl) from=$&ts to=$&tlast
 meas tran vv0 find v(vctrl) at=$&ts
-meas tran vv1 find v(vctrl) at=$&tend
-let tauv = (vv1*(tend - ts) - vint)/(vv1 - vv0)
+meas tran vv1 find v(vctrl) at=$&tlast
+let tauv = (vv1*(tlast - ts) - vint)/(vv1 - vv0)
 let nedge = floor(fr[22]*1e6*(tend - tbeg)) - 1
 let te = vector(nedge)*0
 let k = 0
