@@ -127,6 +127,13 @@ strength or less, the ring stayed there from a common-mode start at some bands a
 in the vco bench it stopped at three of its forty points. The pair's nfet is at minimum length,
 which gave back most of the speed that the stronger pair costs.
 
+The control path has three poles (gp, gn and the shifter's source p1), each at 68 MHz or
+more at slow (estimated from the operating point's gm and gate capacitance). One pole with the
+same first moment lies at 31 MHz at slow, 39 MHz at tt and 58 MHz at fast (vco bench,
+`pole_mhz`), and the loop's phase budget takes that one. The ring still follows its supply at
+about 280 MHz/V at 50 MHz (`push_mhz_per_v`): the swing between tn and tp moves with vdd, and gn
+couples to vdd through the starvers' gate-drain overlap to tn and the cascode's drain junction.
+
 The band code b2 b1 b0 is decoded by static gates to seven thermometer switches. Unit k is on
 while the code is at most 7 - k, so code 0 has all seven on (lowest band) and code 7 none. The
 unit areas grow 1.16 times a step. With the wire load the bank's span compresses, so the units
