@@ -9,7 +9,7 @@ XCIB ibf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ---------------------------------------------------------------- V-to-I
 * fixed share, 7.25 ib into the summing diode (V/R, so the tuning ratio is a resistor
-* ratio); l 8 for a low Vov-to-flicker product
+* ratio); l 8 for low flicker
 XMFX gp ibf vss vss sky130_fd_pr__nfet_01v8 w=29 l=8 ad=6.308 as=6.308 pd=44.66 ps=44.66
 * shifter bias, 2 ib into an lvt diode; its gate line filtered again (250 kOhm, 3.5 pF)
 XMNB pb ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -17,8 +17,9 @@ XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58
 XRPB pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=268
 XCPB pbf vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMPS p1 pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* control share: p1 = vctrl + Vsg (lvt, body to source), Iv = (vctrl + Vsg - Vgs) / Rv; wide
-* shifter so p1 stays low enough for its source at 1.71 V
+* control share: p1 = vctrl + Vsg (lvt, body to source), Iv = (vctrl + Vsg - Vgs) / Rv. At
+* slow and -40 C the shifter's Vsg takes p1 within 20 mV of vdd near 1.15 V, XMPS leaves
+* saturation there and the control share stops rising.
 XMSH vss vctrl p1 p1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=8.7 as=8.7 pd=61.16 ps=61.16
 XMF1 gp p1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=8.7 as=8.7 pd=61.16 ps=61.16
 XRV s1 vss vss sky130_fd_pr__res_high_po w=2.85 l=34.6
