@@ -3,7 +3,8 @@ Design review
 
 This is the project's one review table. It holds the findings of the plan's review (R1 to R14),
 the two cases of the second reading of the plan (S1, S2), the review of the first transistor
-loop (V1 to V13) and the review of the plan's changes after it (P1 to P5). Each row gives the
+loop (V1 to V13), the review of the plan's changes after it (P1 to P5), the review of the model
+and corners (M1 to M13) and the review of those changes (Q1 to Q4). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A row whose test or run is not built says so, and the item stands on the pending list.
 
@@ -234,3 +235,106 @@ meaning, *low* is a matter of record or style.
      - high
      - bank units sized with the extracted load (the ring's next revision)
      - vco rows on the extracted ring (not drawn yet, pending ``layout``)
+   * - M1
+     - the ring's stages, not only its starving reference, miss the jitter (40.3 ps at tt)
+     - high
+     - stages 4x wider at minimum L, starvers and their reference at l 1.5 with 2.2 times a
+       stage's current in the reference, cascoded mirror, fixed share from the V/R bias, filtered
+       shifter and cascode bias
+     - noise fits at three corners with the model's jitter by source: 7.5 / 10.6 / 7.8 ps at
+       tt / slow / fast (estimate, 600 MHz); the mirrors (4.0 to 4.7 ps), the reference at fast
+       (5.2) and the stages at slow (7.0) stand over their shares of the budget
+   * - M2
+     - the ring's nodes carry no wire load, and 3 fF already breaks the slow top band
+     - high
+     - one stage with its bank share drawn and extracted first (``layout/ring.tcl``); its node
+       loads and inter-stage wire estimates on every stage; bank refitted on the loaded nodes
+     - ``make layout`` and ``layout/stage_factor.py`` (factor 0.73 in band 4, 0.61 in band 7 at
+       tt); vco bench at three corners: band rows met; with the ring loads 15 % higher the slow
+       top band reads 786 MHz against 824 (pending ``ring-margin``)
+   * - M3
+     - the ring follows its supply (481 MHz/V static)
+     - high
+     - fixed share from the V/R bias, cascoded mirror, local decoupling
+     - vco bench ``push_mhz_per_v``: 280 / 281 / 261 MHz/V at tt / slow / fast against the
+       100 aim (pending ``ring-push``)
+   * - M4
+     - the pump's replica amplifier runs out of output range at low vctrl (9.4 % at 0.35 V)
+     - high
+     - folded-cascode replica amplifier, sources unchanged
+     - ``make crossings``: fast_hot mismatch 0.03 % over 0.35 to 1.2 V; ``benches/fit/cp.sp``
+       runs at trims 0, 5 and 15 (trim 15 at fast reads 5.18 % at 1.2 V, pending ``cp-trim15``)
+   * - M5
+     - the selector's output selects o2 and x are dynamic
+     - medium
+     - a weak static latch on o2 and x (8 MOSFETs, sel 108)
+     - ``benches/out_dev.sp`` at 380 and 749 MHz, fast-hot and slow-cold at 46 and 54 % duty,
+       and at the three sign-off corners: swallows equal toggles, least pulse 45.1 %; the
+       mismatch samples come with the output-stage bench (pending ``swallow_pulse``)
+   * - M6
+     - the peak search misses where a DSSC output carries its energy
+     - medium
+     - the search runs over f_c(1 - d) to f_c(1 + 2d)
+     - ``model/tests/test_measure.cpp``: a line at the top of the spread is found
+   * - M7
+     - the spectrum is not the pulse train's, and the detector is not stated
+     - medium
+     - spectrum summed from the edge times; average detector for the row, peak detector printed
+     - ``test_measure``: a train missing every m-th edge has its line at (m - 1)/m
+   * - M8
+     - at 700 MHz the band search counts against the wrong ratio (15 against 14)
+     - high
+     - one limit ``NS_MAX = 15`` for the sequencer's N_s and the fb domain's integer clamp
+     - ``tb_ctrl_seq``: ndiv equals N_s in every search count at 700 MHz and the band holds
+       [f_c, 1.07 f_c]; ``tb_fbdom`` integer clamp at 15
+   * - M9
+     - an old triangle can outlive a hop
+     - high
+     - leaving MASH mode stops the triangle at once; it restarts at a minimum after the new lock
+     - ``tb_ctrl_seq``: hop 700 to 380 MHz under a 20 kHz triangle (in the rise and at the
+       peak) stays within 7 % of the new carrier; stop after a loss of lock
+   * - M10
+     - two MASH mutants (even seed, integer mode keeping s1) survive the tests
+     - medium
+     - a case reading the MASH state after integer mode; an idle-tone case at 2^-10
+     - logic bench: both mutants fail it (1 and 2 failures, run on copies), today's logic passes
+   * - M11
+     - the fb timing margin exists only with the fast adders; reset release without recovery
+       slack
+     - high
+     - the flow keeps the fast-adder map and the speed script; recovery and removal reported
+     - ``make logic``: fb +2.29 ns, clk_ref +7.27 ns at ss_100C_1v60; the routed rows are not
+       built yet (pending ``pnr_*``)
+   * - M12
+     - MTIE rises to the floor at the low end of the range
+     - medium
+     - MTIE and peak drop against carrier recorded; the jitter row takes the worst of 400, 600
+       and 700 MHz
+     - ``make sweep`` (``doc/sweep.md``, model at tt); the datasheet is not built yet
+   * - M13
+     - CI passes only on a fast machine
+     - high
+     - @M13_FIX@
+     - @M13_TEST@
+   * - Q1
+     - a peak detector judging the row would make it impossible
+     - medium
+     - the row keeps the average detector; ``peak_drop_peak_db`` is printed, not judged
+     - ``test_measure``: a linear chirp reads 10 log(2 pi sigma^2 k) on the peak detector
+   * - Q2
+     - a wider ring alone may not close the jitter budget
+     - high
+     - the stage noise split by device before sizing (``noise_detail.txt``); starvers and
+       reference long, stages 4x at minimum L
+     - noise fits at three corners, per device at 1 MHz (M1)
+   * - Q3
+     - the ring's bias nodes are poles inside the loop
+     - medium
+     - @Q3_FIX@
+     - @Q3_TEST@
+   * - Q4
+     - the new device rules take headroom from the top band at slow and 1.71 V
+     - high
+     - XMPD at Vov 0.144 V (lvt, wide), XSN and XMND at Vdsat 0.232 V at slow and 1.15 V
+     - operating point at slow, 1.15 V: met; at slow-cold the shifter's source falls into triode
+       (pending ``ring-slow-cold``)
