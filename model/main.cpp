@@ -46,13 +46,15 @@ struct Options {
     // agree stimulus as the agree deck sets it: phase step (s) and frequency step (relative) with
     // their times, and the end of the run (s)
     double phase_at = 0, phase_step = 0, freq_at = 0, freq_step = 0, end = 0;
+    int band = -1, trim = -1;  // agree: preset codes in place of the logic's calibration
 };
 
 [[noreturn]] void usage(const std::string& why) {
     std::cerr << "urbel_model: " << why << "\n"
               << "usage: urbel_model --params FILE [--params FILE] --carrier HZ --spread PCT --fmod HZ"
                  " --dssc on|off [--scenario figures|mtie|agree|logic] [--out DIR] [--p-offset K]"
-                 " [--ref-start S] [--phase-at S --phase-step S --freq-at S --freq-step REL --end S]\n";
+                 " [--ref-start S] [--phase-at S --phase-step S --freq-at S --freq-step REL --end S]"
+                 " [--band B --trim T]\n";
     std::exit(2);
 }
 
@@ -93,6 +95,11 @@ Options parse_args(int argc, char** argv) {
         else if (a == "--freq-at") o.freq_at = number_arg(a, v);
         else if (a == "--freq-step") o.freq_step = number_arg(a, v);
         else if (a == "--end") o.end = number_arg(a, v);
+        else if (a == "--band" || a == "--trim") {
+            double k = number_arg(a, v);
+            if (k != std::floor(k) || k < 0 || k > (a == "--band" ? kBands - 1 : kTrims - 1)) usage(a + " out of range");
+            (a == "--band" ? o.band : o.trim) = static_cast<int>(k);
+        }
         else usage("unknown option " + a);
     }
     if (o.scenario == "agree" &&
@@ -101,6 +108,7 @@ Options parse_args(int argc, char** argv) {
           std::fabs(o.freq_step) < 0.01))
         usage("agree takes --phase-at < --freq-at < --end (at most 10 us), a phase step under "
               "10 ns and a frequency step under 1 %");
+    if ((o.band < 0) != (o.trim < 0)) usage("--band and --trim go together");
     if (o.params.empty()) usage("--params is required");
     if (o.carrier < 380e6 || o.carrier > 700e6) usage("carrier outside 380-700 MHz");
     if (o.spread_pct < 0 || o.spread_pct > 7) usage("spread outside 0-7 %");
@@ -182,6 +190,7 @@ LinearLoop linear_at(const Params& p, const RingTable& ring, const LogicOutputs&
     l.r1 = p.lf_r1;
     l.c1 = p.lf_c1;
     l.c2 = p.lf_c2;
+    l.ring_pole_hz = p.ring_pole_hz;
     l.kvco = ring.dfdv(o.band, vctrl);
     auto comp = [](const std::vector<double>& x, const std::vector<double>& y, double v) {
         auto at = [&](double u) {
@@ -651,13 +660,21 @@ void write_edges(const std::string& path, const std::vector<double>& edges) {
 void agree(const Params& p, const Options& o, const LoopOptions& lo) {
     const double carrier = 600e6, n = 12;
 
-    // calibration and lock as the logic does it, integer mode
-    Session s(p, lo);
-    s.configure(carrier, p.fref, 0, o.fmod, kRun | 8u);
-    if (!s.run_to_lock(kLockWaitCycles)) throw std::runtime_error("agree: no lock at 600 MHz");
-    s.loop->run_ref_cycles(500);
-    LogicOutputs codes = s.loop->out();
-    double vctrl = s.loop->vctrl(), vc1 = s.loop->vc1();
+    // calibration and lock as the logic does it, integer mode, or the lock on preset codes
+    LogicOutputs codes;
+    double vctrl, vc1;
+    if (o.band >= 0) {
+        FixedLock lock = settle_on_codes(p, o.band, o.trim, static_cast<int>(n), kLockWaitCycles, lo);
+        codes = lock.codes, vctrl = lock.vctrl, vc1 = lock.vc1;
+    } else {
+        Session s(p, lo);
+        s.configure(carrier, p.fref, 0, o.fmod, kRun | 8u);
+        if (!s.run_to_lock(kLockWaitCycles)) throw std::runtime_error("agree: no lock at 600 MHz");
+        s.loop->run_ref_cycles(500);
+        codes = s.loop->out();
+        vctrl = s.loop->vctrl();
+        vc1 = s.loop->vc1();
+    }
 
     // preset run on fixed codes
     codes.hold = false;
