@@ -799,8 +799,8 @@ def fit(ctx, blocks, workers=None, bands=range(RING_BANDS)):
     its control-path pole and df/dib; "ring" stands for the tables, df/dib and tc. Two
     short pilot runs of the ring come first; they bound the corner's frequencies, so the
     tuning runs (queued once the pilots are in) get windows and step ceilings that fit the
-    corner. The long runs (pilots, pole, tables) are queued ahead of the short ones. The
-    first failure cancels the runs not yet started.
+    corner. The tables, the longest runs, are queued first, then the rest from the longest.
+    The first failure cancels the runs not yet started.
     """
     blocks = set(blocks)
     if "ring" in blocks:
@@ -814,11 +814,11 @@ def fit(ctx, blocks, workers=None, bands=range(RING_BANDS)):
     if "tables" in blocks:
         jobs["pilot_b7"] = (ring_job, (ctx, RING_BANDS - 1, [ctx["vdd"]], 0.0, "pilot_b7"))
         jobs["pilot_b0"] = (ring_job, (ctx, 0, [RING_PILOT_VCTRL], 0.0, "pilot_b0"))
+    early = list(jobs)
     if "pole" in blocks or "tc" in blocks:
         jobs["pole_ref"] = (pole_job, (ctx, "pole_ref", 0.0))
     if "pole" in blocks:
         jobs["pole_step"] = (pole_job, (ctx, "pole_step", RING_POLE_DV))
-    early = list(jobs)
     if "mmd" in blocks:
         jobs["mmd"] = (mmd_job, (ctx,))
     if "dfdib" in blocks:

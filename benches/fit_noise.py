@@ -345,6 +345,8 @@ def main(argv=None):
     parser.add_argument("--blocks", help="params_blocks.txt of the fits (default OUT's own)")
     parser.add_argument("--carrier", type=float, default=CARRIER)
     parser.add_argument("--trim", type=int, default=5, help="pump trim code in lock")
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 9),
+                        help="ngspice runs at a time (default 2)")
     args = parser.parse_args(argv)
     start = time.time()
 
@@ -372,13 +374,13 @@ def main(argv=None):
         vgrid = blocks["ring.vctrl"]
         op_source = f"tuning tables of {blocks_path.name}"
         band, vctrl = choose_band(vgrid, tables, args.carrier)
-        pump_log, _ = spice(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL=f"{vctrl:.5f}"))
+        pump_vctrl = f"{vctrl:.5f}"
     else:
         op_source = "own tuning transient"
         tables = tune(run, header, netlist, vdd)
         vgrid = np.array(TUNE_VCTRL)
         band, vctrl = choose_band(vgrid, tables, args.carrier)
-        pump_log, _ = spice(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL="0.8"))
+        pump_vctrl = "0.8"
 
     # ring without kicks: period, bias points over a clean cycle, mean starving gates
     stage_ports, stage_elements = subcircuit(netlist_text, "ring_stage")
@@ -405,12 +407,15 @@ def main(argv=None):
     ref_node = ring_node("oa")
     step = 1 / args.carrier / STEPS_PER_PERIOD
     pre_stop = CHECK_CYCLES[1] / args.carrier
-    spice(run, "pre", "ring_tran.sp",
-          ring_values(header, netlist, vdd, (band, vctrl), {}, "pre.txt", save, step, pre_stop))
+    first_runs = [(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL=pump_vctrl)),
+                  (run, "pre", "ring_tran.sp", ring_values(
+                      header, netlist, vdd, (band, vctrl), {}, "pre.txt", save, step, pre_stop))]
     for port, current in CHECK_CURRENT.items():
-        spice(run, f"check_{port}", "ring_tran.sp", ring_values(
+        first_runs.append((run, f"check_{port}", "ring_tran.sp", ring_values(
             header, netlist, vdd, (band, vctrl), {}, f"check_{port}.txt", ["ck"], step, pre_stop,
-            [f"idc_{port} 0 {ring_node(port)} dc {current:.4e}"]))
+            [f"idc_{port} 0 {ring_node(port)} dc {current:.4e}"])))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pump_log, _ = list(pool.map(lambda a: spice(*a), first_runs))[0]
     wave = read_wrdata(run / "pre.txt")
     half = vdd / 2
     free_ck = crossings(wave.time, wave["v(ck)"], half, "rise", "ck")
@@ -462,7 +467,7 @@ def main(argv=None):
         schedules.append(schedule)
 
     # the two kick runs side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(kick_runs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(kick_runs))) as pool:
         kick_time = max(seconds for _, seconds in pool.map(lambda a: spice(*a), kick_runs))
 
     # device copies at the bias points, and the bias chain with the gates held
@@ -587,8 +592,6 @@ def main(argv=None):
     bias_block = groups["bias_block_isf"]
     dfdib = np.sqrt(bias_block / s_ib) / (2 * np.pi) * ib / fring
     bias_check = f"df/dib {dfdib[0]:.3f} at {OFFSETS[0]:g} Hz, {dfdib[at_1m]:.3f} at 1 MHz"
-    if "ring.dfdib" in blocks:
-        bias_check += f" ({blocks_path.name}: ring.dfdib {float(blocks['ring.dfdib'][0]):.3f})"
 
     # pump and R1
     pump = fit_values(pump_log, ["r1", "icp_on", "icp_off"])
