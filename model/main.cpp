@@ -665,7 +665,9 @@ void agree(const Params& p, const Options& o, const LoopOptions& lo) {
     double vctrl, vc1;
     if (o.band >= 0) {
         FixedLock lock = settle_on_codes(p, o.band, o.trim, static_cast<int>(n), kLockWaitCycles, lo);
-        codes = lock.codes, vctrl = lock.vctrl, vc1 = lock.vc1;
+        codes = lock.codes;
+        vctrl = lock.vctrl;
+        vc1 = lock.vc1;
     } else {
         Session s(p, lo);
         s.configure(carrier, p.fref, 0, o.fmod, kRun | 8u);
