@@ -430,3 +430,51 @@ from the main source's unit. Fix: a folded-cascode amplifier with the sources un
 With its mirror load at w 4 l 2 and 0.8 pF on vgp, a 0.5 uA step into the replica node
 overshot by 58 % at fast, against 41 % for the old amplifier. Fix: 1.6 pF on vgp and a w 2 l 2
 mirror (32 % at fast, 10 to 19 % at tt, slow and fast-hot).
+
+## Ring: the first 4x cut ran 14 % fast with too much gain
+Stages 4x wider with placeholder loads, the starvers and their reference at l 1.5 and the
+reference at 3 times the stage current gave 11.1 ps at tt (model estimate), but band 4 at 0.8 V
+ran at 707 MHz (+14 %) with a relative gain of 0.98 /V against 0.64, and the supply pushed it by
+264 MHz/V. Fix: the V-to-I's total current doubled with a larger fixed share.
+
+## Ring: starvers at l 2 were noisier
+XSN and XMND at l 2 gave 12.0 ps at tt: XSN's own share rose from -104.0 to -95.2 dBc/Hz at
+1 MHz and the reference did not improve. Fix: back to l 1.5. With the extracted stage loads this
+ring then ran at 0.76 (band 4) and 0.67 (band 7) of its placeholder-load speed, 463 MHz at tt
+and 615 MHz for band 7 at slow, which set the refit of the bank on the loaded nodes.
+
+## Ring: a weaker cross-coupled pair has a still state
+At a quarter of the inverters' strength the ring ran 32 % faster, and at a sixth it gave 7.8 ps,
+607 MHz and 3.00 mW. But the eight-inverter loop has a still state with a = b on every stage: at
+a sixth the vco bench stopped at 3 of its 40 points (tt: band 2 at 0.45 V, band 6 at 0.45 and
+0.8 V), and from a common-mode start the ring stayed still at most points at a quarter and a
+third. Fix: half strength with a minimum-length nfet; it starts at every point tried, for about
+8 % of speed. More current at half strength gave only 2 % (+15 % current), since the stages at
+the top of a band are no longer starved (tn at or below 0.2 V).
+
+## Ring: a wider pfet starver for the slow top band
+XSP at w 450 raised the slow top band by 6 % to 877 MHz but moved band 4 at 0.8 V to 644 MHz at
+tt and the ring's power at 700 MHz to 3.97 mW. Withdrawn (w 286).
+
+## Ring: supply push stays near 280 MHz/V
+The fixed share from the V/R current, the cascoded mirror and local decoupling took the push
+from 390 to 280 MHz/V at 50 MHz (vco bench, tt), against the 100 aim. A probe run at tt shows gn
+moving 46 mV per volt of vdd through XSN's gate-drain overlap to tn and the cascode's drain
+junction; tn follows vdd by 0.39 V/V and tp by 0.9 V/V. Not fixed (pending).
+
+## Ring: gain ratio 2.0 to 2.8 within a band
+The top of each band is set by the stage's own delay with the wire load and the half-strength
+pair, not by the starving current, so the gain falls across the window: max/min 2.66 / 2.76 /
+2.04 at tt / slow / fast against 1.5, and band 7 spans only 1.33 at slow against 1.40. Not
+fixed (pending).
+
+## CI: timed out on a slower machine
+Eight bench runs at a time, each with a pool of four to eight ngspice and the model bench at
+nice 19, put up to 33 runnable processes on 8 cores, and the time-outs stood at 1.2 to 2.6
+times the wall time. On an idle machine 2.6 times slower the loop, agree and model benches were
+killed. Fix: no nice, pools of two, the agree bench fits one band's table on preset codes, the
+ring's df/dib run is gone from the fits, every time-out is at least 2.5 times its measured wall
+time, and CI prints each run's wall and CPU time. Three attempts at the 30 min aim, estimated
+from measured CPU times: trimmed fits with pools of two, 39.3 min; pools of three, 38.0 min; a
+loop preset closer to lock, no settling gain in the model (vpre 0.743 to 0.86 V). The agree run
+at fast, the loop run and the model fault's rerun after every bench set the time.
