@@ -64,3 +64,8 @@ failures=$(( failures + model_fail ))
 
 echo "failures = $failures"
 echo "reset_unknown_outputs = $unknown"
+
+# wall and CPU time of the bench and the processes it waited for
+times > "$out/times.txt"
+cpu=$(tail -1 "$out/times.txt" | tr 'ms' '  ' | awk '{ printf "%.0f", $1 * 60 + $2 + $3 * 60 + $4 }')
+echo "bench times: wall $SECONDS s, cpu $cpu s" >&2

@@ -373,5 +373,6 @@ let pole = 1/(2*3.14159265358979*(tauf - tauv))/1e6
 let dfstep = (f1 - f0)/1e6
 echo "step_df_mhz = $&dfstep"
 echo "pole_mhz = $&pole"
+rusage all
 .endc
 .end
