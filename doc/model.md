@@ -36,7 +36,10 @@ in cycles, the PFD flops and the logic's outputs.
   `ring.f.bK` points, constant beyond the grid. The phase is `phi(t) = phi0 + integral of f(v2(s))
   ds`. We integrate it with 4-point Gauss-Legendre over segments of at most 2 ns, which is exact to
   far below a femtosecond for this smooth integrand, and find each ring edge (`phi` an integer) by
-  Newton's method on the same integral. The ring stops while `en` is low.
+  Newton's method on the same integral. The ring stops while `en` is low. The table is read at
+  v_r, which follows vctrl through the control path's first-order lag, dv_r/dt = (vctrl - v_r)
+  2 pi f_p with f_p = `ring.pole_hz` (solved in closed form over each segment, since vctrl is an
+  exponential there), and the linear loop multiplies the ring's gain by 1/(1 + s/(2 pi f_p)).
 - **Divider.** The mmd fires fb `mmd.delay_s` after the ring edge that completes its count.
   The cycle that starts at fb edge m counts the ndiv that the logic set at fb edge m - p, with
   p = `mmd.p` (plus `--p-offset`), and codes below 4 read as 4. fb falls two ring cycles after it
@@ -63,15 +66,16 @@ files share must have the same value in both.
 | keys | use |
 |---|---|
 | `fref`, `vdd`, `temp`, `corner` | reference frequency, and the corner the fits were made at |
-| `ring.vctrl`, `ring.f.b0` .. `ring.f.b7` | tuning tables |
+| `ring.vctrl`, `ring.f.b0` .. `ring.f.b7` | tuning tables (a band without a table fails where it is used, so the agree bench fits only its preset band) |
+| `ring.pole_hz` | control-path pole, fitted from a 10 mV vctrl step in band 4 near 0.8 V and applied to every band |
 | `ring.tc` (optional) | relative frequency change per kelvin at fixed vctrl, for the drift run |
 | `cp.iup`, `cp.idn`, `cp.vgrid`, `cp.iup_v`, `cp.idn_v`, `cp.leak`, `cp.hold_v`, `cp.clamp_v` | pump |
 | `lf.r1`, `lf.c1`, `lf.c2` | filter |
 | `pfd.reset_s`, `pfd.delay_s`, `mmd.delay_s`, `mmd.p`, `out.delay_s` | delays and divider latency |
 | `noise.f`, `noise.op`, `noise.ring.<source>`, `noise.cp`, `noise.r1` | jitter estimate |
 
-`ring.dfdib` is read and checked but not used yet, because the noise fits already give the bias
-block's share as a ring source.
+The ring's df/dib is printed by the vco bench and not fitted here, because the noise fits
+already give the bias block's share as a ring source.
 
 ## Runs and figures
 Every run is bounded by a count of REF cycles. The `figures` scenario makes these runs:
