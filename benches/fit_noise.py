@@ -436,11 +436,9 @@ def main(argv=None):
     # kick plan: stage output, stage tails and starving gates, two sizes and both signs at
     # a few phases, and zero kicks for the floor. The starving gates settle through their
     # diodes and the starvers' gate area in about 3 cycles (gp), so they are read 16 cycles on.
-    # The charges scale with the stages' width (4x the first ring's): at the first ring's sizes a
-    # kick on tn moved the phase by no more than the run's floor at fast (3e-4 rad).
-    kick_nodes = {"oa": (ring_node("oa"), 4e-15, KICK_AFTER), "tn": (ring_node("tn"), 0.8e-15, KICK_AFTER),
-                  "tp": (ring_node("tp"), 0.8e-15, KICK_AFTER), "gn": (ring_node("gn"), 2e-15, GATE_AFTER),
-                  "gp": (ring_node("gp"), 2e-15, GATE_AFTER)}
+    kick_nodes = {"oa": (ring_node("oa"), 1e-15, KICK_AFTER), "tn": (ring_node("tn"), 0.2e-15, KICK_AFTER),
+                  "tp": (ring_node("tp"), 0.2e-15, KICK_AFTER), "gn": (ring_node("gn"), 0.5e-15, GATE_AFTER),
+                  "gp": (ring_node("gp"), 0.5e-15, GATE_AFTER)}
 
     def sweep(name, count):
         return [(name, (k + 0.5) / count, (-1) ** k) for k in range(count)]

@@ -45,7 +45,7 @@ AGREE_PARTS = "tables,pole,cp,lf,pfd,mmd,out"
 # chose for the 600 MHz integer lock in the model with every band's table fitted (the model
 # bench's fits at that corner). Where the band no longer reaches 600 MHz between the hold
 # taps, the bench fits every band and lets the logic calibrate, and says so.
-AGREE_CODES = {"tt": (4, 5), "slow": (6, 6), "fast": (2, 3)}
+AGREE_CODES = {"tt": (4, 4), "slow": (6, 3), "fast": (2, 3)}
 
 
 class BenchError(RuntimeError):

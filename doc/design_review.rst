@@ -238,26 +238,29 @@ meaning, *low* is a matter of record or style.
    * - M1
      - the ring's stages, not only its starving reference, miss the jitter (40.3 ps at tt)
      - high
-     - stages 4x wider at minimum L, starvers and their reference at l 1.5 with 2.2 times a
-       stage's current in the reference, cascoded mirror, fixed share from the V/R bias, filtered
-       shifter and cascode bias
-     - noise fits at three corners with the model's jitter by source: 7.5 / 10.6 / 7.8 ps at
-       tt / slow / fast (estimate, 600 MHz); the mirrors (4.0 to 4.7 ps), the reference at fast
-       (5.2) and the stages at slow (7.0) stand over their shares of the budget
+     - a reworked ring (commit 30b5b6c): stages 4x wider at minimum L, starvers and reference at
+       l 1.5 with 2.2 times a stage's current in the reference, cascoded mirror, fixed share from
+       the V/R bias, filtered shifter and cascode bias; not yet the product's ring, since its
+       transistor loop settles more slowly than the model at fast
+     - noise fits and the model's jitter by source in a fresh-clone CI run of the reworked ring:
+       7.8 / 12.0 / 7.9 ps at tt / slow / fast (estimate, worst carrier); its agree run at fast
+       read 31.7 % (pending ``ring-rework``); the product ring's ``jitter_int`` stays pending
    * - M2
      - the ring's nodes carry no wire load, and 3 fF already breaks the slow top band
      - high
-     - one stage with its bank share drawn and extracted first (``layout/ring.tcl``); its node
-       loads and inter-stage wire estimates on every stage; bank refitted on the loaded nodes
+     - one stage of the reworked ring with its bank share drawn and extracted first
+       (``layout/ring.tcl``); the reworked ring carries its node loads and the inter-stage wire
+       estimates, with the bank refitted on the loaded nodes
      - ``make layout`` and ``layout/stage_factor.py`` (factor 0.73 in band 4, 0.61 in band 7 at
-       tt); vco bench at three corners: band rows met; with the ring loads 15 % higher the slow
-       top band reads 786 MHz against 824 (pending ``ring-margin``)
+       tt); the reworked ring's vco bench met the band rows at three corners, but with the loads
+       15 % higher its slow top band read 786 MHz against 824; the product ring carries no drawn
+       load yet (pending ``ring-margin``, ``ring-rework``)
    * - M3
      - the ring follows its supply (481 MHz/V static)
      - high
-     - fixed share from the V/R bias, cascoded mirror, local decoupling
-     - vco bench ``push_mhz_per_v``: 280 / 281 / 261 MHz/V at tt / slow / fast against the
-       100 aim (pending ``ring-push``)
+     - in the reworked ring: fixed share from the V/R bias, cascoded mirror, local decoupling
+     - vco bench ``push_mhz_per_v`` at three corners; the reworked ring read 261 to 281 MHz/V
+       against the 100 aim (pending ``ring-push``, ``ring-rework``)
    * - M4
      - the pump's replica amplifier runs out of output range at low vctrl (9.4 % at 0.35 V)
      - high
@@ -314,8 +317,11 @@ meaning, *low* is a matter of record or style.
    * - M13
      - CI passes only on a fast machine
      - high
-     - @M13_FIX@
-     - @M13_TEST@
+     - no bench niced below another; pools of two ngspice a bench; the agree bench fits one band's
+       table on preset codes; df/dib left to the vco bench; time-outs at least 2.5 times the
+       measured wall time
+     - CI prints each run's wall and CPU time and their sums (``tools/bench_times.py``); the
+       fresh-clone CI run's wall time stays above the 30 min aim (pending ``ci-time``)
    * - Q1
      - a peak detector judging the row would make it impossible
      - medium
@@ -325,16 +331,19 @@ meaning, *low* is a matter of record or style.
      - a wider ring alone may not close the jitter budget
      - high
      - the stage noise split by device before sizing (``noise_detail.txt``); starvers and
-       reference long, stages 4x at minimum L
+       reference long, stages 4x at minimum L (reworked ring)
      - noise fits at three corners, per device at 1 MHz (M1)
    * - Q3
      - the ring's bias nodes are poles inside the loop
      - medium
-     - @Q3_FIX@
-     - @Q3_TEST@
+     - the ring's control-path pole fitted from a 10 mV vctrl step (``ring.pole_hz``); the model's
+       ring follows vctrl through it and the linear loop counts it
+     - ``model/tests``: a pole at infinity leaves the loop unchanged, 20 MHz costs 5.71 deg at
+       2 MHz; vco bench ``pole_mhz``; 27.5 MHz at slow against 50 (pending ``ring-pole``)
    * - Q4
      - the new device rules take headroom from the top band at slow and 1.71 V
      - high
-     - XMPD at Vov 0.144 V (lvt, wide), XSN and XMND at Vdsat 0.232 V at slow and 1.15 V
-     - operating point at slow, 1.15 V: met; at slow-cold the shifter's source falls into triode
-       (pending ``ring-slow-cold``)
+     - in the reworked ring: XMPD at Vov 0.144 V (lvt, wide), XSN and XMND at Vdsat 0.232 V at
+       slow and 1.15 V
+     - operating point of the reworked ring at slow, 1.15 V: met; at slow-cold its shifter's
+       source falls into triode (pending ``ring-rework``)

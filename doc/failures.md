@@ -478,3 +478,17 @@ time, and CI prints each run's wall and CPU time. Three attempts at the 30 min a
 from measured CPU times: trimmed fits with pools of two, 39.3 min; pools of three, 38.0 min; a
 loop preset closer to lock, no settling gain in the model (vpre 0.743 to 0.86 V). The agree run
 at fast, the loop run and the model fault's rerun after every bench set the time.
+
+## Ring: the reworked ring's transistor loop settles slower than its model at fast
+The reworked ring (stages 4x wide with the drawn stage's loads, long starvers and reference,
+cascoded mirror, fixed share from the V/R current; spice/ring.sp of commit 30b5b6c) met
+jitter_int at every corner (7.8 / 12.0 / 7.9 ps, model estimate) and every band, lock, model and
+loop row in a fresh-clone CI run, but the agree bench at fast read 31.7 % on the frequency step
+against 20 %: the transistor loop settled in 868 ns where the model settled in 593 ns (peak
+96 against 85 ps, time to peak 111 against 101 ns). The transistor run's phase-step tail also
+decayed about 18 % more slowly than the model's (0.95 to 1.2 us), and after the frequency step
+its error wandered by 5 to 10 ps around 10 ps for 0.4 us where the model's fell below 2 ps. The
+first ring gives 16 % there. Cause not found yet: a slow component of the ring's control path
+(its filtered bias nodes) that the model's single pole does not hold, or a lower local gain than
+the band's table gives. The product keeps the first ring until the reworked ring's step response
+at fast is understood and the model holds it.
