@@ -4,7 +4,10 @@ Design review
 This is the project's one review table. It holds the findings of the plan's review (R1 to R14),
 the two cases of the second reading of the plan (S1, S2), the review of the first transistor
 loop (V1 to V13), the review of the plan's changes after it (P1 to P5), the review of the model
-and corners (M1 to M13) and the review of those changes (Q1 to Q4). Each row gives the
+and corners (M1 to M13) and the review of those changes (Q1 to Q4). The fixes of M1 to M13 and
+Q1 to Q4 are built in commit 0a24bf9 and the reworked ring in commit 30b5b6c, but both are held
+back (pending ``review-repairs`` and ``urbel:spec:jitter_int``), so the tests and runs named in
+those rows ran on that tree, and only the drawn stage (M2) is in this one. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A row whose test or run is not built says so, and the item stands on the pending list.
 

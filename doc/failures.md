@@ -374,8 +374,6 @@ side, the model bench runs at nice 19 so that it takes only the cores the agree 
 and the agree stimulus is 0.4 us shorter (phase step at 0.6 us, frequency step at 1.2 us, 2.4 us
 in all). With nice 10 the model bench's twelve fit runs still slowed the agree run at fast from
 23 to 26 min. The CI run now takes 39 to 44 min, the faults 8.8 of it.
-
-
 ## Logic: the fine idle-tone case does not see an even seed
 Standalone `urbel_mash` runs of 2^18 samples at a fraction of 2^-10 gave a highest bin of 5.59 dB
 with seed 1 and 3.91 dB with seed 2 (7.15 dB at 0.25 with seed 2). Only seed 0 shows tones (19.7
@@ -492,3 +490,18 @@ first ring gives 16 % there. Cause not found yet: a slow component of the ring's
 (its filtered bias nodes) that the model's single pole does not hold, or a lower local gain than
 the band's table gives. The product keeps the first ring until the reworked ring's step response
 at fast is understood and the model holds it.
+
+## Integration: the repairs held back at fast
+Commit 0a24bf9 holds the repairs of the review of the model and corners together: the pump's
+folded-cascode replica amplifier, the selector's latches, the logic's M8, M9 and M10 repairs
+and its bias settle, the spectrum measure from the edge times, the ring's control-path pole in
+the model, and CI with pools of two and the agree bench on preset codes. With the first ring,
+its fresh-clone CI run missed two rows at fast that this landing meets: the model's hop from
+651.3 to 400 MHz (a carrier its hop set had just gained) settled in band 1 at 39 % off, so
+hop_settle and hop_lock read 80 us against 60, and the agree bench's frequency step read
+21.3 % against 20 (time to peak 129.3 ns on transistors against 101.8 in the model, on a flat
+peak; 16.6 % before). The same fits made outside signoff chose band 0 and settled that hop in
+14.7 us, so the band choice at 400 MHz sits on an edge at fast. Three agree runs at fast, with
+the first pump, the first logic and both, were started to find which change moved the step;
+they had not ended when the work stopped. So the product stays as it was, with the stage layout
+added, until the fast corner holds with the repairs in.
