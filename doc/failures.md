@@ -501,7 +501,8 @@ its fresh-clone CI run missed two rows at fast that this landing meets: the mode
 hop_settle and hop_lock read 80 us against 60, and the agree bench's frequency step read
 21.3 % against 20 (time to peak 129.3 ns on transistors against 101.8 in the model, on a flat
 peak; 16.6 % before). The same fits made outside signoff chose band 0 and settled that hop in
-14.7 us, so the band choice at 400 MHz sits on an edge at fast. Three agree runs at fast, with
-the first pump, the first logic and both, were started to find which change moved the step;
-they had not ended when the work stopped. So the product stays as it was, with the stage layout
+14.7 us, so the band choice at 400 MHz sits on an edge at fast. Three agree runs at fast (signoff
+sim, first ring, the held-back tree with one block put back) found the pump's change to be the
+cause: with the first pump the frequency step reads 11.1 % (time to peak 114.3 ns against
+101.8), with the first logic still 21.3 %, with both 11.1 %. So the product stays as it was, with the stage layout
 added, until the fast corner holds with the repairs in.
