@@ -41,6 +41,7 @@ RING_WINDOW = (0.45, 1.15)
 PFD_RESET = (200e-12, 1e-9)
 CP_CURRENT = (10e-6, 40e-6)
 CP_MISMATCH = 0.05
+CP_MISMATCH_RANGE = (0.35, 1.2)     # from below the hold tap VLO, which sits at 0.43 V at 1.71 V
 CP_COMPLIANCE = (0.4, 1.2)
 CP_DROOP = 0.9              # least current over the compliance range, over its 0.8 V value
 LF_PLAN = {"lf.r1": 23e3, "lf.c1": 16e-12, "lf.c2": 0.8e-12}
@@ -127,15 +128,21 @@ def cp_rows(params):
     mean = (up + down) / 2
     mismatch = abs(up - down) / mean if mean > 0 else math.inf
     grid = params["cp.vgrid"]
-    low, high = CP_COMPLIANCE
-    inside = [k for k, v in enumerate(grid) if low - 1e-6 <= v <= high + 1e-6]
-    if len(inside) < 3:
-        raise CrossingError(f"cp: {len(inside)} sweep points in {low}..{high} V")
+
+    def points(low, high):
+        inside = [k for k, v in enumerate(grid) if low - 1e-6 <= v <= high + 1e-6]
+        if len(inside) < 3:
+            raise CrossingError(f"cp: {len(inside)} sweep points in {low}..{high} V")
+        return inside
+
     mid = min(range(len(grid)), key=lambda k: abs(grid[k] - fb.CP_VCTRL))
+    worst = max(abs(u - d) / ((u + d) / 2) if u + d > 0 else math.inf
+                for u, d in ((params["cp.iup_v"][k], params["cp.idn_v"][k])
+                             for k in points(*CP_MISMATCH_RANGE)))
+    low, high = CP_COMPLIANCE
+    inside = points(low, high)
     sweep_up = [params["cp.iup_v"][k] for k in inside]
     sweep_down = [params["cp.idn_v"][k] for k in inside]
-    worst = max(abs(u - d) / ((u + d) / 2) if u + d > 0 else math.inf
-                for u, d in zip(sweep_up, sweep_down))
     droop = min(min(sweep_up) / params["cp.iup_v"][mid],
                 min(sweep_down) / params["cp.idn_v"][mid])
     lo_i, hi_i = CP_CURRENT
@@ -144,7 +151,8 @@ def cp_rows(params):
          f"{lo_i * 1e6:g}..{hi_i * 1e6:g}", check(up, lo_i, hi_i)),
         ("cp", f"down current, trim {fb.CP_TRIM}, {fb.CP_VCTRL:g} V", f"{down * 1e6:.2f} uA",
          f"{lo_i * 1e6:g}..{hi_i * 1e6:g}", check(down, lo_i, hi_i)),
-        ("cp", f"up/down mismatch over {low:g}..{high:g} V", f"{worst * 100:.2f} %",
+        ("cp", "up/down mismatch over {:g}..{:g} V".format(*CP_MISMATCH_RANGE),
+         f"{worst * 100:.2f} %",
          f"<= {CP_MISMATCH * 100:g}", check(worst, high=CP_MISMATCH)),
         ("cp", f"least current over {low:g}..{high:g} V / at {fb.CP_VCTRL:g} V",
          f"{droop * 100:.1f} %", f">= {CP_DROOP * 100:g}", check(droop, low=CP_DROOP)),

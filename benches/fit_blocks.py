@@ -21,7 +21,7 @@ DECKS = ROOT / "benches" / "fit"
 CONFIG = ROOT / "signoff" / "urbel.toml"
 LIMITS = ROOT / "signoff" / "urbel.limits.toml"
 STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-JOBS = 4                    # ngspice runs at a time, one thread each
+JOBS = 2                    # ngspice runs at a time, one thread each
 
 # vctrl grid of the tuning curves (V), closed by the corner's vdd
 RING_GRID = [0.0, 0.3, 0.45, 0.625, 0.8, 0.975, 1.15, 1.4]
@@ -40,10 +40,17 @@ RING_PILOT_LOW = 0.85       # margins on the pilots' frequencies
 RING_PILOT_HIGH = 1.1
 RING_BAND_RATIO = 1.16      # frequency step from one band to the next
 RING_STEPS = 50             # time steps a period at the band's highest frequency
-RING_DFDIB_BAND = 4
+RING_DFDIB_BAND = 4         # df/dib and ring.tc: band 4 at 0.8 V
 RING_DFDIB_VCTRL = 0.8
 RING_DFDIB_IADD = 1e-6      # test current added to ib (about 10 %)
-RING_TC_TEMPS = (-40, 125)  # ring.tc: band 4 at 0.8 V at both ends of the range
+RING_TC_TEMPS = (-40, 125)  # ring.tc at both ends of the range
+RING_POLE_DV = 0.01         # vctrl step of the control-path pole, band 4 from 0.8 V
+RING_POLE_AT = 40e-9        # after the tc window, which the reference run shares
+RING_POLE_EDGE = 50e-12
+RING_POLE_WINDOW = 60e-9    # about ten time constants of a 30 MHz pole
+RING_POLE_TAU = (1e-12, 1e-7)
+RING_POLE_MISFIT = 0.03     # largest rms misfit of the excess cycles, over their final value
+RING_POLE_LEAST = 10        # edges after the step
 
 CP_TRIM = 5
 CP_VCTRL = 0.8
@@ -374,6 +381,125 @@ def ring_dfdib(f0, ib0, f1, ib1):
     return (f1 / f0 - 1.0) / (ib1 / ib0 - 1.0)
 
 
+def excess_cycles(ref_edges, step_edges, t_step):
+    """Cycles that the stepped run has gained on the reference, at each of its edges after t_step.
+
+    Both runs are the same deck up to the step, so their edges before it must coincide.
+    """
+    ref, step = np.asarray(ref_edges, dtype=float), np.asarray(step_edges, dtype=float)
+    early_ref, early_step = ref[ref < t_step], step[step < t_step]
+    if early_ref.size < 4 or early_ref.size != early_step.size:
+        raise MeasError(f"ring pole: {early_ref.size} reference and {early_step.size} stepped "
+                        "edges before the step, need the same number and at least 4")
+    if np.max(np.abs(early_ref - early_step)) > 1e-12:
+        raise MeasError("ring pole: the two runs differ before the step")
+    later = np.nonzero((step > t_step) & (step <= ref[-1]))[0]
+    if later.size < RING_POLE_LEAST:
+        raise MeasError(f"ring pole: {later.size} edges after the step, need {RING_POLE_LEAST}")
+    t = step[later]
+    return t, later - np.interp(t, ref, np.arange(ref.size))
+
+
+def lag_integral(time, dv, tau):
+    """Running integral of dv through a first-order lag of time constant tau (V s).
+
+    dv is taken as linear between samples, for which the lag's update y = a y + u is exact.
+    The recursion is summed in closed form over stretches of at most 500 tau, so that the
+    weights exp(t / tau) stay finite.
+    """
+    h = np.diff(time)
+    slope = np.diff(dv) / h
+    decay = np.exp(-h / tau)
+    kick = dv[1:] - slope * tau - decay * (dv[:-1] - slope * tau)
+    lagged = np.zeros_like(dv)
+    first = 1
+    while first < len(time):
+        last = max(int(np.searchsorted(time, time[first - 1] + 500 * tau, "right")), first + 1)
+        last = min(last, len(time))
+        weight = np.exp((time[first:last] - time[first - 1]) / tau)
+        lagged[first:last] = (lagged[first - 1] + np.cumsum(kick[first - 1:last - 1] * weight)) / weight
+        first = last
+    return np.concatenate([[0.0], np.cumsum(0.5 * (lagged[1:] + lagged[:-1]) * h)])
+
+
+def ring_pole(time, dv, ref_edges, step_edges, t_step, taus=RING_POLE_TAU):
+    """First-order fit of the ring's frequency after a vctrl step, against a reference run.
+
+    time and dv: the step in vctrl (stepped run less reference); the edges: rising ck
+    crossings of both runs. The excess cycles are fitted as K times the integral of dv through
+    a lag of time constant tau; tau by a search on its logarithm, K (Hz/V) by least squares.
+    Returns the pole 1/(2 pi tau), K and the misfit (rms over the final excess).
+    """
+    time, dv = np.asarray(time, dtype=float), np.asarray(dv, dtype=float)
+    if time.size < 3 or time.size != dv.size or np.any(np.diff(time) <= 0):
+        raise MeasError("ring pole: the vctrl step is missing or its time axis is not ascending")
+    t, excess = excess_cycles(ref_edges, step_edges, t_step)
+    first = max(int(np.searchsorted(time, t_step)) - 1, 0)
+    if np.any(np.abs(dv[:first + 1]) > 1e-6):
+        raise MeasError("ring pole: vctrl moved before the step")
+    time, dv = time[first:], dv[first:]
+    if not abs(excess[-1]) > 1e-3:
+        raise MeasError(f"ring pole: the step moved the ring by {excess[-1]:.2g} cycles")
+
+    def misfit(log_tau):
+        area = np.interp(t, time, lag_integral(time, dv, math.exp(log_tau)))
+        gain = float(area @ excess / (area @ area))
+        return float(np.sqrt(np.mean((excess - gain * area) ** 2))), gain
+
+    logs = np.linspace(math.log(taus[0]), math.log(taus[1]), 61)
+    errors = [misfit(x)[0] for x in logs]
+    best = int(np.argmin(errors))
+    if best == len(logs) - 1:
+        raise MeasError(f"ring pole: slower than {1 / (2 * math.pi * taus[1]):.3g} Hz")
+    low, high = logs[max(best - 1, 0)], logs[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    a, b = high - golden * (high - low), low + golden * (high - low)
+    for _ in range(40):
+        if misfit(a)[0] < misfit(b)[0]:
+            high, b = b, a
+            a = high - golden * (high - low)
+        else:
+            low, a = a, b
+            b = low + golden * (high - low)
+    log_tau = 0.5 * (low + high)
+    error, gain = misfit(log_tau)
+    relative = error / abs(excess[-1])
+    if not gain > 0 or not relative < RING_POLE_MISFIT:
+        raise MeasError(f"ring pole: gain {gain:.3g} Hz/V and misfit {relative:.3g}; the settling "
+                        "is not a first-order lag")
+    return {"pole_hz": 1 / (2 * math.pi * math.exp(log_tau)), "kvco": gain, "misfit": relative}
+
+
+def pole_job(ctx, name, dv):
+    """One run of the step deck: band 4 at 0.8 V from the operating point, dv at RING_POLE_AT.
+
+    Its window before the step is the tc runs' window, which gives the nominal frequency.
+    """
+    band, v0 = RING_DFDIB_BAND, RING_DFDIB_VCTRL
+    _, windows, _ = ring_staircase([v0], band)
+    _, f_high = ring_band_span(band)
+    if windows[0][2] >= RING_POLE_AT:
+        raise FitError("ring pole: the step comes before the nominal window closes")
+    b = bits_volts(band, ctx["vdd"], 3)
+    values = {"HEADER": ctx["header"], "NETLIST": ctx["netlist"], "BAND": band, "DV": dv,
+              "V0": f"{v0:.4f}", "V1": f"{v0 + dv:.4f}", "TSTEP": f"{RING_POLE_AT:.4e}",
+              "TEDGE": f"{RING_POLE_AT + RING_POLE_EDGE:.4e}", "B0": b[0], "B1": b[1], "B2": b[2],
+              "TSTOP": f"{RING_POLE_AT + RING_POLE_WINDOW:.4e}",
+              "TMAX": f"{1.0 / (RING_STEPS * f_high):.3e}", "WAVE": f"{name}.txt"}
+    folder = ctx["out"] / name
+    seconds = run_deck(folder, fill("ring_step.sp", values), name)
+    wave = read_wrdata(folder / f"{name}.txt")
+    edges = crossings(wave.time, wave["v(ck)"], ctx["vdd"] / 2, "rise", f"{wave.path}: ck")
+    _, t0, t1 = windows[0]
+    return {"time": wave.time, "vctrl": wave["v(vctrl)"], "edges": edges,
+            "f": window_frequency(wave.time, wave["v(ck)"], ctx["vdd"] / 2, t0, t1)}, seconds
+
+
+def pole_params(ref, step):
+    dv = step["vctrl"] - np.interp(step["time"], ref["time"], ref["vctrl"])
+    return ring_pole(step["time"], dv, ref["edges"], step["edges"], RING_POLE_AT)
+
+
 # CP
 
 def cp_params(values, log, vdd):
@@ -662,27 +788,47 @@ def params_text(corner, vdd, temp, params, sources=()):
     return "\n".join(lines) + "\n"
 
 
-def fit(ctx, blocks, workers=None):
+BLOCKS = ("tables", "tc", "pole", "dfdib", "cp", "lf", "pfd", "mmd", "out")
+RING_PARTS = ("tables", "dfdib", "tc")    # what "ring" stands for
+
+
+def fit(ctx, blocks, workers=None, bands=range(RING_BANDS)):
     """Run every block's deck, `workers` (default JOBS) at a time, and gather the parameters.
 
-    Two short pilot runs of the ring come first; they bound the corner's frequencies, so
-    the tuning runs (queued once the pilots are in) get windows and step ceilings that fit
-    the corner. The first failure cancels the runs not yet started.
+    The ring's parts are its tuning tables (of `bands`), its temperature coefficient (tc),
+    its control-path pole and df/dib; "ring" stands for the tables, df/dib and tc. Two
+    short pilot runs of the ring come first; they bound the corner's frequencies, so the
+    tuning runs (queued once the pilots are in) get windows and step ceilings that fit the
+    corner. The tables, the longest runs, are queued first, then the rest from the longest.
+    The first failure cancels the runs not yet started.
     """
-    grid = ring_grid(ctx["vdd"])
-    jobs = {}
+    blocks = set(blocks)
     if "ring" in blocks:
+        blocks = (blocks - {"ring"}) | set(RING_PARTS)
+    bands = sorted(set(bands))
+    if not bands or not set(bands) <= set(range(RING_BANDS)):
+        raise FitError(f"bands {bands}: not a set of 0..{RING_BANDS - 1}")
+    grid = ring_grid(ctx["vdd"])
+    band, vctrl = RING_DFDIB_BAND, RING_DFDIB_VCTRL
+    jobs = {}
+    if "tables" in blocks:
         jobs["pilot_b7"] = (ring_job, (ctx, RING_BANDS - 1, [ctx["vdd"]], 0.0, "pilot_b7"))
         jobs["pilot_b0"] = (ring_job, (ctx, 0, [RING_PILOT_VCTRL], 0.0, "pilot_b0"))
+    early = list(jobs)
+    if "pole" in blocks or "tc" in blocks:
+        jobs["pole_ref"] = (pole_job, (ctx, "pole_ref", 0.0))
+    if "pole" in blocks:
+        jobs["pole_step"] = (pole_job, (ctx, "pole_step", RING_POLE_DV))
     if "mmd" in blocks:
         jobs["mmd"] = (mmd_job, (ctx,))
-    if "ring" in blocks:
+    if "dfdib" in blocks:
         for name, iadd in (("ring_ib0", 0.0), ("ring_ib1", RING_DFDIB_IADD)):
-            jobs[name] = (ring_job, (ctx, RING_DFDIB_BAND, [RING_DFDIB_VCTRL], iadd, name))
+            jobs[name] = (ring_job, (ctx, band, [vctrl], iadd, name))
+    if "tc" in blocks:
         for name, temp in zip(("ring_cold", "ring_hot"), RING_TC_TEMPS):
-            jobs[name] = (ring_job, (ctx, RING_DFDIB_BAND, [RING_DFDIB_VCTRL], 0.0, name,
-                                     (RING_F_LOW, RING_F_HIGH), temp))
-    for block, job in (("out", out_job), ("pfd", pfd_job), ("cp", cp_job), ("lf", lf_job)):
+            jobs[name] = (ring_job, (ctx, band, [vctrl], 0.0, name, (RING_F_LOW, RING_F_HIGH),
+                                     temp))
+    for block, job in (("pfd", pfd_job), ("cp", cp_job), ("out", out_job), ("lf", lf_job)):
         if block in blocks:
             jobs[block] = (job, (ctx,))
 
@@ -702,10 +848,14 @@ def fit(ctx, blocks, workers=None):
             for other in futures:
                 other.cancel()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or JOBS) as pool:
-        for name, (job, args) in jobs.items():
+    def submit(names):
+        for name in names:
+            job, args = jobs[name]
             futures[pool.submit(job, *args)] = name
-        if "ring" in blocks:
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or JOBS) as pool:
+        submit(early)
+        if "tables" in blocks:
             pilots = [f for f, n in futures.items() if n.startswith("pilot")]
             for future in pilots:
                 collect(future)
@@ -716,36 +866,47 @@ def fit(ctx, blocks, workers=None):
                 except MeasError as error:
                     failures.append(str(error))
                     span = None
-                for band in range(RING_BANDS - 1, -1, -1) if span else ():
-                    name = f"ring_b{band}"
-                    futures[pool.submit(ring_job, ctx, band, grid, 0.0, name, span)] = name
+                for b in reversed(bands) if span else ():
+                    name = f"ring_b{b}"
+                    futures[pool.submit(ring_job, ctx, b, grid, 0.0, name, span)] = name
+        if not failures:
+            submit([name for name in jobs if name not in early])
         for future in concurrent.futures.as_completed(list(futures)):
             collect(future)
     if failures:
         raise FitError("; ".join(failures))
 
     params = {}
-    if "ring" in blocks:
+    if "tables" in blocks:
         params["ring.vctrl"] = grid
         stopped = []
-        for band in range(RING_BANDS):
-            curve = results[f"ring_b{band}"]["curve"]
-            params[f"ring.f.b{band}"] = [curve[v] for v in grid]
-            stopped += [f"b{band} at {v:g} V" for v in grid if curve[v] == 0.0]
+        for b in bands:
+            curve = results[f"ring_b{b}"]["curve"]
+            params[f"ring.f.b{b}"] = [curve[v] for v in grid]
+            stopped += [f"b{b} at {v:g} V" for v in grid if curve[v] == 0.0]
         if stopped:
             params["ring.stopped"] = ("ck does not swing (written as 0 Hz): "
                                       + ", ".join(stopped))
+    if "dfdib" in blocks:
         r0, r1 = results["ring_ib0"], results["ring_ib1"]
-        f0, f1 = r0["curve"][RING_DFDIB_VCTRL], r1["curve"][RING_DFDIB_VCTRL]
+        f0, f1 = r0["curve"][vctrl], r1["curve"][vctrl]
         params["ring.dfdib"] = ring_dfdib(f0, r0["ib"], f1, r1["ib"])
         params["ring.ib"] = (f"ib {r0['ib']:.4g} A from the bias block, "
                              f"{r1['ib']:.4g} A with the test current")
-        cold = results["ring_cold"]["curve"][RING_DFDIB_VCTRL]
-        hot = results["ring_hot"]["curve"][RING_DFDIB_VCTRL]
-        params["ring.tc"] = ring_tc(f0, cold, hot, *RING_TC_TEMPS)
-        params["ring.tc_note"] = (f"band {RING_DFDIB_BAND} at {RING_DFDIB_VCTRL:g} V: "
-                                  f"{cold:.6g} Hz at {RING_TC_TEMPS[0]} C, {hot:.6g} Hz at "
+    if "tc" in blocks:
+        nominal = results["pole_ref"]["f"]
+        cold = results["ring_cold"]["curve"][vctrl]
+        hot = results["ring_hot"]["curve"][vctrl]
+        params["ring.tc"] = ring_tc(nominal, cold, hot, *RING_TC_TEMPS)
+        params["ring.tc_note"] = (f"band {band} at {vctrl:g} V: {cold:.6g} Hz at "
+                                  f"{RING_TC_TEMPS[0]} C, {nominal:.6g} Hz here, {hot:.6g} Hz at "
                                   f"{RING_TC_TEMPS[1]} C, bias block included")
+    if "pole" in blocks:
+        pole = pole_params(results["pole_ref"], results["pole_step"])
+        params["ring.pole_hz"] = pole["pole_hz"]
+        params["ring.pole_note"] = (f"band {band}, vctrl {vctrl:g} V stepped by "
+                                    f"{RING_POLE_DV * 1e3:g} mV: gain {pole['kvco']:.4g} Hz/V, "
+                                    f"misfit {pole['misfit']:.2%} of the final excess cycles")
     if "cp" in blocks:
         params.update(results["cp"])
     if "lf" in blocks:
@@ -769,8 +930,11 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="every cell's subcircuit")
     parser.add_argument("--corner", help="build header and netlist for this corner of "
                         "signoff/urbel.limits.toml (outside signoff)")
-    parser.add_argument("--only", default="ring,cp,lf,pfd,mmd,out",
-                        help="comma-separated blocks, all by default")
+    parser.add_argument("--only", default="tables,tc,pole,cp,lf,pfd,mmd,out",
+                        help="comma-separated parts: " + ", ".join(BLOCKS) + ", or ring for "
+                        + ", ".join(RING_PARTS) + " (default: what the model uses)")
+    parser.add_argument("--bands", default=",".join(str(b) for b in range(RING_BANDS)),
+                        help="comma-separated bands of the tuning tables (default all)")
     parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, 9),
                         help=f"ngspice runs at a time (default {JOBS})")
     args = parser.parse_args(argv)
@@ -794,12 +958,16 @@ def main(argv=None):
         if not corner:
             raise FitError("no corner name: give --corner")
         blocks = set(args.only.split(","))
-        unknown = blocks - {"ring", "cp", "lf", "pfd", "mmd", "out"}
+        unknown = blocks - set(BLOCKS) - {"ring"}
         if unknown:
             raise FitError(f"unknown blocks {' '.join(sorted(unknown))}")
+        try:
+            bands = [int(b) for b in args.bands.split(",")]
+        except ValueError:
+            raise FitError(f"--bands {args.bands}: not a list of integers") from None
         start = time.time()
         ctx = {"header": header, "netlist": netlist, "vdd": vdd, "out": out}
-        params = fit(ctx, blocks, args.jobs)
+        params = fit(ctx, blocks, args.jobs, bands)
         sources = [f"header {header}", f"netlist {netlist}"]
         (out / "params_blocks.txt").write_text(params_text(corner, vdd, temp, params, sources))
     except (FitError, MeasError) as error:

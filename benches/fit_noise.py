@@ -345,6 +345,8 @@ def main(argv=None):
     parser.add_argument("--blocks", help="params_blocks.txt of the fits (default OUT's own)")
     parser.add_argument("--carrier", type=float, default=CARRIER)
     parser.add_argument("--trim", type=int, default=5, help="pump trim code in lock")
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 9),
+                        help="ngspice runs at a time (default 2)")
     args = parser.parse_args(argv)
     start = time.time()
 
@@ -372,13 +374,13 @@ def main(argv=None):
         vgrid = blocks["ring.vctrl"]
         op_source = f"tuning tables of {blocks_path.name}"
         band, vctrl = choose_band(vgrid, tables, args.carrier)
-        pump_log, _ = spice(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL=f"{vctrl:.5f}"))
+        pump_vctrl = f"{vctrl:.5f}"
     else:
         op_source = "own tuning transient"
         tables = tune(run, header, netlist, vdd)
         vgrid = np.array(TUNE_VCTRL)
         band, vctrl = choose_band(vgrid, tables, args.carrier)
-        pump_log, _ = spice(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL="0.8"))
+        pump_vctrl = "0.8"
 
     # ring without kicks: period, bias points over a clean cycle, mean starving gates
     stage_ports, stage_elements = subcircuit(netlist_text, "ring_stage")
@@ -405,12 +407,15 @@ def main(argv=None):
     ref_node = ring_node("oa")
     step = 1 / args.carrier / STEPS_PER_PERIOD
     pre_stop = CHECK_CYCLES[1] / args.carrier
-    spice(run, "pre", "ring_tran.sp",
-          ring_values(header, netlist, vdd, (band, vctrl), {}, "pre.txt", save, step, pre_stop))
+    first_runs = [(run, "pump", "pump_noise.sp", dict(pump_values, VCTRL=pump_vctrl)),
+                  (run, "pre", "ring_tran.sp", ring_values(
+                      header, netlist, vdd, (band, vctrl), {}, "pre.txt", save, step, pre_stop))]
     for port, current in CHECK_CURRENT.items():
-        spice(run, f"check_{port}", "ring_tran.sp", ring_values(
+        first_runs.append((run, f"check_{port}", "ring_tran.sp", ring_values(
             header, netlist, vdd, (band, vctrl), {}, f"check_{port}.txt", ["ck"], step, pre_stop,
-            [f"idc_{port} 0 {ring_node(port)} dc {current:.4e}"]))
+            [f"idc_{port} 0 {ring_node(port)} dc {current:.4e}"])))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pump_log, _ = list(pool.map(lambda a: spice(*a), first_runs))[0]
     wave = read_wrdata(run / "pre.txt")
     half = vdd / 2
     free_ck = crossings(wave.time, wave["v(ck)"], half, "rise", "ck")
@@ -431,9 +436,11 @@ def main(argv=None):
     # kick plan: stage output, stage tails and starving gates, two sizes and both signs at
     # a few phases, and zero kicks for the floor. The starving gates settle through their
     # diodes and the starvers' gate area in about 3 cycles (gp), so they are read 16 cycles on.
-    kick_nodes = {"oa": (ring_node("oa"), 1e-15, KICK_AFTER), "tn": (ring_node("tn"), 0.2e-15, KICK_AFTER),
-                  "tp": (ring_node("tp"), 0.2e-15, KICK_AFTER), "gn": (ring_node("gn"), 0.5e-15, GATE_AFTER),
-                  "gp": (ring_node("gp"), 0.5e-15, GATE_AFTER)}
+    # The charges scale with the stages' width (4x the first ring's): at the first ring's sizes a
+    # kick on tn moved the phase by no more than the run's floor at fast (3e-4 rad).
+    kick_nodes = {"oa": (ring_node("oa"), 4e-15, KICK_AFTER), "tn": (ring_node("tn"), 0.8e-15, KICK_AFTER),
+                  "tp": (ring_node("tp"), 0.8e-15, KICK_AFTER), "gn": (ring_node("gn"), 2e-15, GATE_AFTER),
+                  "gp": (ring_node("gp"), 2e-15, GATE_AFTER)}
 
     def sweep(name, count):
         return [(name, (k + 0.5) / count, (-1) ** k) for k in range(count)]
@@ -462,7 +469,7 @@ def main(argv=None):
         schedules.append(schedule)
 
     # the two kick runs side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(kick_runs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, len(kick_runs))) as pool:
         kick_time = max(seconds for _, seconds in pool.map(lambda a: spice(*a), kick_runs))
 
     # device copies at the bias points, and the bias chain with the gates held
@@ -553,27 +560,46 @@ def main(argv=None):
         device_rates[f"stage.{name}"] = rate
         stage_rate += rate
 
-    # bias chain inside the ring and the bias block, through the gates' sensitivity
+    # Bias-chain groups: the diode on gn is the starving reference. The mirrors are the devices
+    # gated by gp or gn, the devices on the copy's path (its cascode), and the chain that biases
+    # a cascode gate, followed through drains, sources and resistors. The rest is the V-to-I.
     ring_devices = mosfets(ring_elements)
+    resistors = {e[0].lower(): (e[1], e[2]) for e in ring_elements
+                 if e[0][0].lower() == "x" and len(e) > 4 and e[4].startswith("sky130_fd_pr__res")}
+    gates = {first["gp"], first["gn"]}
+    stops = gates | {"vdd", "vss"}
+    reference = {n for n, d in ring_devices.items() if d["d"] == d["g"] == first["gn"]}
+    mirrors = {n for n, d in ring_devices.items() if d["g"] in gates} - reference
+    path_nets = {ring_devices[n][t] for n in mirrors for t in ("d", "s")} - stops
+    frontier = set()
+    for name, dev in ring_devices.items():
+        if name not in mirrors | reference and {dev["d"], dev["s"]} & path_nets:
+            mirrors.add(name)
+            frontier.add(dev["g"])
+    frontier -= stops
+    seen = set()
+    while frontier:
+        net = frontier.pop()
+        seen.add(net)
+        ends = [(n, (d["d"], d["s"])) for n, d in ring_devices.items()] + list(resistors.items())
+        for name, terminals in ends:
+            if name in mirrors | reference or net not in terminals:
+                continue
+            mirrors.add(name)
+            frontier |= set(terminals) - stops - seen
     groups = {"starve_ref": np.zeros(len(OFFSETS)), "mirrors": np.zeros(len(OFFSETS)),
               "vtoi": np.zeros(len(OFFSETS)), "bias_block_isf": np.zeros(len(OFFSETS))}
     for gate, raw in (("gp", "bias_gp.raw"), ("gn", "bias_gn.raw")):
         bfreqs, bparts = device_noise(read_raw(run / raw))
         if not np.array_equal(bfreqs, freqs):
             raise FitError(f"{raw}: frequencies differ from the stage noise run")
-        gate_node = first[gate]
         for device, density in bparts.items():
             path = device.split(".")
             if path[0] == "xbias":
                 group = "bias_block_isf"
             elif path[0] == "xring" and len(path) == 2:
-                dev = ring_devices.get(path[1], {})
-                if dev.get("d") == gate_node and dev.get("g") == gate_node and gate == "gn":
-                    group = "starve_ref"
-                elif dev.get("g") in (first["gp"], first["gn"]):
-                    group = "mirrors"
-                else:
-                    group = "vtoi"
+                group = ("starve_ref" if path[1] in reference
+                         else "mirrors" if path[1] in mirrors else "vtoi")
             else:
                 continue
             rate = phase_noise_stationary(isf[gate], density, offsets, white)
@@ -587,8 +613,6 @@ def main(argv=None):
     bias_block = groups["bias_block_isf"]
     dfdib = np.sqrt(bias_block / s_ib) / (2 * np.pi) * ib / fring
     bias_check = f"df/dib {dfdib[0]:.3f} at {OFFSETS[0]:g} Hz, {dfdib[at_1m]:.3f} at 1 MHz"
-    if "ring.dfdib" in blocks:
-        bias_check += f" ({blocks_path.name}: ring.dfdib {float(blocks['ring.dfdib'][0]):.3f})"
 
     # pump and R1
     pump = fit_values(pump_log, ["r1", "icp_on", "icp_off"])

@@ -37,7 +37,7 @@ run_tb tb_reset $rtl_fb $rtl_ctrl
 unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$out/tb_reset.log" | tail -1)
 [ -n "$unknown" ] || die "tb_reset printed no reset_unknown_outputs"
 
-# NOISE SHAPING (V8) AND IDLE TONES (V9)
+# NOISE SHAPING (V8) AND IDLE TONES (V9, M10)
 psd() {
   local file=$1; shift
   [ -s "$out/$file" ] || die "tb_fbdom wrote no $file"
@@ -51,6 +51,7 @@ psd() {
 psd mash_v8.txt --ratio24 206666945 --octave-db 3 --bin-db 8
 psd mash_v9_4.txt --ratio24 205520896 --bin-db 12
 psd mash_v9_8.txt --ratio24 203423744 --bin-db 12
+psd mash_m10.txt --ratio24 201342976 --bin-db 12
 
 # CLOSED-LOOP CASES AROUND THE MODEL
 make -s -C model > "$out/model_build.log" 2>&1 || die "the model does not build, see $out/model_build.log"
@@ -63,3 +64,8 @@ failures=$(( failures + model_fail ))
 
 echo "failures = $failures"
 echo "reset_unknown_outputs = $unknown"
+
+# wall and CPU time of the bench and the processes it waited for
+times > "$out/times.txt"
+cpu=$(tail -1 "$out/times.txt" | tr 'ms' '  ' | awk '{ printf "%.0f", $1 * 60 + $2 + $3 * 60 + $4 }')
+echo "bench times: wall $SECONDS s, cpu $cpu s" >&2

@@ -88,7 +88,7 @@ cwr req   0 20f
 .control
 set num_threads=1
 tran 20p 3.2u 0 30p
-rusage tranpoints traniter trantime
+rusage all
 set wr_singlescale
 set wr_vecnames
 let vctrl = v(xcore.vctrl)

@@ -9,6 +9,7 @@ Figures go to stdout as name = number; everything else goes to stderr.
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -27,6 +28,24 @@ from loop_post import deck_arguments  # noqa: E402
 MODEL = ROOT / "build" / "model" / "urbel_model"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 SPREAD_ARGS = ["--carrier", "600e6", "--spread", "7", "--fmod", "50e3", "--dssc", "on"]
+
+# Runs at a time inside one bench. signoff runs eight benches at a time, so a bench's own
+# pool is small; two keep a bench's wall time near half its CPU time once the short vco
+# benches are done, and let the three corners of a fault's rerun fill the machine.
+JOBS = 2
+
+# What each bench fits. The model bench needs every band's table, the temperature coefficient
+# for the drift run, the ring's control-path pole and the other blocks; df/dib is measured by
+# the vco bench and not used by the model. The agree bench runs on preset codes, so it needs
+# only their band's table.
+MODEL_PARTS = "tables,tc,pole,cp,lf,pfd,mmd,out"
+AGREE_PARTS = "tables,pole,cp,lf,pfd,mmd,out"
+
+# Band and trim of the agree run at each corner: the codes that the logic's own calibration
+# chose for the 600 MHz integer lock in the model with every band's table fitted (the model
+# bench's fits at that corner). Where the band no longer reaches 600 MHz between the hold
+# taps, the bench fits every band and lets the logic calibrate, and says so.
+AGREE_CODES = {"tt": (4, 5), "slow": (6, 6), "fast": (2, 3)}
 
 
 class BenchError(RuntimeError):
@@ -55,12 +74,14 @@ def figures_of(text):
     return values
 
 
-def fit(out, corner_args, noise=True, jobs=None):
+def fit(out, corner_args, noise=True, parts=MODEL_PARTS, bands=None):
     scripts = ("fit_blocks.py", "fit_noise.py") if noise else ("fit_blocks.py",)
     for script in scripts:
         log = out / f"{Path(script).stem}.log"
-        pool = ["--jobs", str(jobs)] if jobs and script == "fit_blocks.py" else []
-        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args + pool,
+        extra = ["--jobs", str(JOBS)]
+        if script == "fit_blocks.py":
+            extra += ["--only", parts] + (["--bands", str(bands)] if bands is not None else [])
+        if run(["python3", str(ROOT / "benches" / script), "--out", str(out)] + corner_args + extra,
                log):
             say(log.read_text()[-3000:])
             raise BenchError(f"{script} failed, see {log}")
@@ -259,10 +280,39 @@ def spice_run(folder, deck, name):
     return read_wrdata(folder / "agree_wave.txt")
 
 
-def agree(out, params, header, netlist, vdd):
+def read_params(path):
+    """key: list of numbers from a parameter file (comments and words left out)."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, rest = line.split("#")[0].partition("=")
+        try:
+            values[key.strip()] = [float(x) for x in rest.split()]
+        except ValueError:
+            continue
+    return values
+
+
+def check_codes(path, band, carrier=600e6):
+    """vctrl at which the band's table gives the carrier, which must lie between the hold taps."""
+    params = read_params(path)
+    grid, table, taps = (params.get(k) for k in ("ring.vctrl", f"ring.f.b{band}", "cp.hold_v"))
+    if not grid or not table or not taps or len(grid) != len(table) or len(taps) != 3:
+        raise BenchError(f"{path}: no ring.vctrl, ring.f.b{band} or cp.hold_v")
+    if not all(b > a for a, b in zip(table, table[1:])) or not table[0] < carrier < table[-1]:
+        raise BenchError(f"band {band} does not tune monotonically through {carrier / 1e6:g} MHz")
+    vctrl = float(np.interp(carrier, table, grid))
+    if not taps[0] <= vctrl <= taps[2]:
+        raise BenchError(f"band {band} reaches {carrier / 1e6:g} MHz at {vctrl:.3f} V, outside the "
+                         f"hold taps {taps[0]:.3f}-{taps[2]:.3f} V: update AGREE_CODES")
+    return vctrl
+
+
+def agree(out, params, header, netlist, vdd, codes):
     deck = AGREE_DECK.read_text()
     stimulus, period = deck_stimulus()
     agree_args = ["--scenario", "agree"]
+    if codes:
+        agree_args += ["--band", str(codes[0]), "--trim", str(codes[1])]
     for key, value in stimulus.items():
         agree_args += ["--" + key.replace("_", "-"), f"{value:.9g}"]
     model_dir = out / "model_agree"
@@ -360,26 +410,44 @@ def main(argv=None):
         say(f"model bench: {MODEL} is not built (make -C model)")
         return 1
 
-    # The agree bench's transistor run waits for its own fits and sets the length of a whole
-    # sign-off run, so the model bench's fits give way to them.
-    if not args.agree:
-        os.nice(19)
-
     start = time.time()
     try:
-        # the agree bench's fits take eight runs at a time, since its transistor run waits for them
-        params = fit(out, corner_args, noise=not args.agree, jobs=8 if args.agree else None)
         if args.agree:
+            corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+            codes = AGREE_CODES.get(corner)
+            params = fit(out, corner_args, noise=False, parts=AGREE_PARTS,
+                         bands=codes[0] if codes else None)
+            try:
+                if not codes:
+                    raise BenchError(f"none for corner {corner!r}")
+                vctrl = check_codes(out / "params_blocks.txt", codes[0])
+                say(f"model bench: band {codes[0]}, trim {codes[1]}: 600 MHz at {vctrl:.3f} V")
+            except BenchError as error:
+                say(f"model bench: preset codes: {error}; every band is fitted and the logic "
+                    "calibrates")
+                if codes:
+                    params = fit(out, corner_args, noise=False, parts=AGREE_PARTS)
+                codes = None
             vdd = float(os.environ.get("SIGNOFF_VDD") or
                         re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M).group(1))
-            agree(out, params, header, netlist, vdd)
+            agree(out, params, header, netlist, vdd, codes)
         else:
+            params = fit(out, corner_args)
             model_figures(out, params)
     except (BenchError, MeasError, OSError) as error:
         say(f"model bench: {error}")
         return 1
-    say(f"model bench: wall time {time.time() - start:.0f} s")
+    finally:
+        say(times_line(start))
     return 0
+
+
+def times_line(start):
+    """Wall time, and CPU time of this process and every process it waited for (ngspice too)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return f"bench times: wall {time.time() - start:.0f} s, cpu {cpu:.0f} s"
 
 
 if __name__ == "__main__":

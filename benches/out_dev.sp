@@ -1,9 +1,16 @@
 urbel output stage bench: div2, sel and spine into 1 pF
 
+* CORNER AND CELLS
+* header.spice (models, .temp and vdd, as the block fits write it) and the leaf cells, from the
+* run folder
+.include header.spice
+.include cells.spice
+
 * PARAMETERS
-* duty is ck's high share at the kit inverter's output (the source side is corrected to first
-* order)
-.param fck=749e6 duty=0.5
+* fck and duty are set per run (380 and 749 MHz, 46 and 54 %); duty is ck's high share at the
+* kit inverter's output (the source side is corrected to first order)
+.param fck=749e6
+.param duty=0.5
 .param tck={1/fck}
 .param tedge=60p
 .param thi={(1-duty)*tck - tedge}

@@ -11,34 +11,51 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from fit_noise import FitError, read_params  # noqa: E402
 
-# loop of the plan, for this estimate only; the model computes the loop from the fits
-BANDWIDTH = 2e6
-MARGIN_DEG = 60.0
+# operating point the pump trim holds (Icp Kvco/N); the filter and fref come from the fits
 RATIO = 12
 CARRIER = 600e6
 ICP = 20e-6
-KVCO = 28.5e6 * RATIO        # Hz/V
-R1 = 23.2e3
-C1 = 16.0e-12
-C2 = 0.8e-12
+KVCO = 28e6 * RATIO          # Hz/V
 BAND = (10e3, 25e6)          # integration band of jitter_int
 
 
-def open_loop(f, bandwidth=BANDWIDTH, margin_deg=MARGIN_DEG):
-    """Type-II loop gain with its zero and pole placed symmetrically about the crossover."""
-    spread = math.tan(math.radians(margin_deg)) + 1 / math.cos(math.radians(margin_deg))
-    wc = 2 * math.pi * bandwidth
-    wz, wp = wc / spread, wc * spread
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    shape = (1 + s / wz) / (s ** 2 * (1 + s / wp))
-    gain = 1 / abs((1 + 1j * wc / wz) / ((1j * wc) ** 2 * (1 + 1j * wc / wp)))
-    return gain * shape
+class Loop:
+    """The loop model's gain, Icp Kvco Z(s) / (N s) exp(-s / (2 fref)), with the sampling delay."""
+
+    def __init__(self, params):
+        for key in ("lf.r1", "lf.c1", "lf.c2", "fref"):
+            if key not in params:
+                raise FitError(f"no {key}: give the parameter file with the block fits as well")
+        self.r1 = float(params["lf.r1"][0])
+        self.c1 = float(params["lf.c1"][0])
+        self.c2 = float(params["lf.c2"][0])
+        self.fref = float(params["fref"][0])
+
+    def z(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        ct = self.c1 + self.c2
+        return (1 + s * self.r1 * self.c1) / (s * ct * (1 + s * self.r1 * self.c1 * self.c2 / ct))
+
+    def __call__(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return ICP * KVCO * self.z(f) / (RATIO * s) * np.exp(-s / (2 * self.fref))
+
+    def crossover(self):
+        """Unity-gain frequency and phase margin in degrees."""
+        grid = np.logspace(4, 9, 20001)
+        gain = np.abs(self(grid))
+        k = int(np.argmax(gain < 1))
+        if k == 0:
+            raise FitError("the loop gain never falls below 1")
+        f = np.exp(np.interp(0.0, [np.log(gain[k]), np.log(gain[k - 1])],
+                             [np.log(grid[k]), np.log(grid[k - 1])]))
+        return f, 180 + math.degrees(np.angle(self(f)))
 
 
-def output_noise(params, loop=None):
+def output_noise(params, loop):
     """Single-sideband phase noise at the output by source, power ratio per Hz."""
     f = np.asarray(params["noise.f"], dtype=float)
-    g = open_loop(f) if loop is None else loop(f)
+    g = loop(f)
     high_pass = np.abs(1 / (1 + g)) ** 2
     low_pass = np.abs(g / (1 + g)) ** 2
     out = {}
@@ -57,7 +74,7 @@ def output_noise(params, loop=None):
         raise FitError(f"noise.cp: {len(cp)} values for {len(f)} offsets")
     out["pump"] = 0.5 * cp * (RATIO * 2 * np.pi / ICP) ** 2 * low_pass
     s = 2j * np.pi * f
-    divider = (1 / (s * C2)) / (R1 + 1 / (s * C1) + 1 / (s * C2))
+    divider = (1 / (s * loop.c2)) / (loop.r1 + 1 / (s * loop.c1) + 1 / (s * loop.c2))
     vctrl = float(params["noise.r1"][0]) * np.abs(divider) ** 2
     out["r1"] = 0.5 * vctrl * (KVCO / f) ** 2 * high_pass
     return f, out
@@ -79,16 +96,21 @@ def jitter_s(f, ssb, band=BAND, carrier=CARRIER):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase noise by source and jitter estimate")
-    parser.add_argument("--params", required=True, help="params_noise.txt of fit_noise.py")
+    parser.add_argument("--params", required=True, action="append",
+                        help="parameter file with the noise and block fits (may be given twice)")
     parser.add_argument("--plot", help="PNG to write")
     parser.add_argument("--label", default="", help="run named on the plot")
     args = parser.parse_args(argv)
-    params = read_params(args.params)
-    f, out = output_noise(params)
+    params = {}
+    for path in args.params:
+        params.update(read_params(path))
+    loop = Loop(params)
+    bandwidth, margin = loop.crossover()
+    f, out = output_noise(params, loop)
 
     total = sum(out.values())
-    print(f"jitter estimate ({Path(args.params).parent.name}, type-II loop "
-          f"{BANDWIDTH / 1e6:g} MHz {MARGIN_DEG:g} deg, N {RATIO}, 10 kHz-25 MHz):")
+    print(f"jitter estimate ({params.get('corner', '?')}, the model's loop with its sampling delay: "
+          f"{bandwidth / 1e6:.2f} MHz, {margin:.1f} deg, N {RATIO}, 10 kHz-25 MHz):")
     for name, ssb in out.items():
         print(f"  {name:<12} {jitter_s(f, ssb) * 1e12:7.2f} ps")
     print(f"  {'total':<12} {jitter_s(f, total) * 1e12:7.2f} ps")
@@ -112,8 +134,8 @@ def main(argv=None):
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
         ax.set_title(f"Phase noise by source, an estimate from the schematic {args.label}\n"
-                     f"loop taken as type II, {BANDWIDTH / 1e6:g} MHz, {MARGIN_DEG:g} deg, "
-                     f"N = {RATIO}; reference noiseless", fontsize=9)
+                     f"the model's loop with the T_ref/2 sampling delay, {bandwidth / 1e6:.2f} MHz, "
+                     f"{margin:.1f} deg, N = {RATIO}; reference noiseless", fontsize=9)
         fig.tight_layout()
         fig.savefig(args.plot)
     return 0

@@ -2,10 +2,10 @@ vco: tuning curves of the ring's eight bands
 .option method=trap klu
 
 * SUPPLIES
-* The ring alone on vdd, so p_700_mw is the ring's power. The dividers' supply rises in 0.5 ns
-* at the start of each transient: off at the operating point, their dynamic nodes do not
-* stall it.
-Vdd vdd 0 {vdd}
+* The ring alone on vdd, so p_700_mw is the ring's power and the ripple of the push run
+* reaches the ring only. The dividers' supply rises in 0.5 ns at the start of each transient:
+* off at the operating point, their dynamic nodes do not stall it.
+Vdd vdd 0 dc {vdd} sin({vdd} 0 50meg)
 Vdb vdb 0 {vdd}
 Vdl vdl 0 pwl(0 0 0.5n {vdd})
 
@@ -21,9 +21,11 @@ Iib vdb ib 0
 Cwib ib 0 20f                                  $ bias to ring, about 100 um
 
 * CONTROLS
-* vctrl through 5 kOhm (the loop filter's impedance order), band bits through 2 kOhm
+* vctrl through 5 kOhm (the loop filter's impedance order), band bits through 2 kOhm; Vstp
+* stays at 0 V until the step run
 Vctl vcs 0 0.8
-Rctl vcs vctrl 5k
+Vstp vst vcs dc 0 pulse(0 0 1 50p 50p 1 2)
+Rctl vst vctrl 5k
 Vb0 b0s 0 0
 Vb1 b1s 0 0
 Vb2 b2s 0 0
@@ -53,7 +55,7 @@ Roen vdl oen 1k
 Xsel vdl 0 ck ck2 req oen out sel
 Cout out 0 5f                                  $ spine input and wire
 
-.save v(ck) v(vdd) i(vdd) i(vib)
+.save v(ck) v(vdd) i(vdd) i(vib) v(vctrl)
 .control
 set num_threads=1
 option method=trap
@@ -269,5 +271,108 @@ meas tran t2 when v(ck)=$&vh rise=12
 let fib = 8/(t2 - t1)/1e6
 let dfdib = (fib - const.f0)/const.f0*100/10
 echo "dfdib_pct_per_pct = $&dfdib"
+setplot const
+destroy all
+
+* SUPPLY PUSH
+* band 4 at 0.80 V with 10 mV of 50 MHz on vdd; each period's frequency is projected on the
+* ripple over about four of its cycles, after 20 ns of settling
+alter iib dc = 0
+alter @vdd[sin] = [ $vddv 0.01 50meg ]
+let tst = 106e-9
+let tmax = 1/(fr[22]*1e6*200)
+tran 10p $&tst 0 $&tmax
+let nedge = floor(fr[22]*1e6*80e-9) + 1
+let te = vector(nedge)*0
+let k = 0
+while k < nedge
+  let kk = k + 1
+  meas tran tk when v(ck)=$&vh rise=$&kk td=20n
+  let te[k] = tk
+  let k = k + 1
+end
+let w = 2*3.14159265358979*50e6
+let k = 0
+let tsum = 0
+let fsum = 0
+while k < nedge - 1
+  let dt = te[k+1] - te[k]
+  let tsum = tsum + dt
+  let fsum = fsum + 1
+  let k = k + 1
+end
+let fbar = fsum/tsum
+let ps = 0
+let pc = 0
+let k = 0
+while k < nedge - 1
+  let dt = te[k+1] - te[k]
+  let tm = (te[k+1] + te[k])/2
+  let ps = ps + (1/dt - fbar)*sin(w*tm)*dt
+  let pc = pc + (1/dt - fbar)*cos(w*tm)*dt
+  let k = k + 1
+end
+let push = 2*sqrt(ps*ps + pc*pc)/tsum/1e6/0.01
+echo "push_mhz_per_v = $&push"
+setplot const
+destroy all
+alter @vdd[sin] = [ $vddv 0 50meg ]
+
+* VCTRL STEP
+* band 4 at 0.80 V, +10 mV at ts through the 5 kOhm; the frequency's settling less that of
+* the vctrl pin, each matched by its first moment to one pole
+let ts = 14/(fr[22]*1e6) + 3e-9
+let tend = ts + 30e-9
+let tbeg = ts - 10e-9
+alter @vstp[pulse] = [ 0 0.01 $&ts 50p 50p 1 2 ]
+let tmax = 1/(fr[22]*1e6*300)
+tran 5p $&tend 0 $&tmax
+let tlast = tend - 50e-12
+meas tran vint integ v(vctrl) from=$&ts to=$&tlast
+meas tran vv0 find v(vctrl) at=$&ts
+meas tran vv1 find v(vctrl) at=$&tlast
+let tauv = (vv1*(tlast - ts) - vint)/(vv1 - vv0)
+let nedge = floor(fr[22]*1e6*(tend - tbeg)) - 1
+let te = vector(nedge)*0
+let k = 0
+while k < nedge
+  let kk = k + 1
+  meas tran tk when v(ck)=$&vh rise=$&kk td=$&tbeg
+  let te[k] = tk
+  let k = k + 1
+end
+let n0 = 0
+let f0 = 0
+let n1 = 0
+let f1 = 0
+let k = 0
+while k < nedge - 1
+  if te[k+1] <= ts
+    let f0 = f0 + 1/(te[k+1] - te[k])
+    let n0 = n0 + 1
+  end
+  if te[k] >= ts + 20e-9
+    let f1 = f1 + 1/(te[k+1] - te[k])
+    let n1 = n1 + 1
+  end
+  let k = k + 1
+end
+let f0 = f0/n0
+let f1 = f1/n1
+let tauf = 0
+let k = 0
+while k < nedge - 1
+  if te[k+1] > ts
+    let ta = max(te[k], ts)
+    let fk = 1/(te[k+1] - te[k])
+    let tauf = tauf + (1 - (fk - f0)/(f1 - f0))*(te[k+1] - ta)
+  end
+  let k = k + 1
+end
+let pole = 1/(2*3.14159265358979*(tauf - tauv))/1e6
+let dfstep = (f1 - f0)/1e6
+echo "step_df_mhz = $&dfstep"
+echo "pole_mhz = $&pole"
+rusage all
 .endc
 .end

@@ -39,9 +39,14 @@ std::complex<double> LinearLoop::z(double f) const {
     return (1.0 + s * r1 * c1) / (s * (c1 + c2) * (1.0 + s * r1 * c1 * c2 / (c1 + c2)));
 }
 
+std::complex<double> LinearLoop::ring(double f) const {
+    std::complex<double> s(0, 2 * kPi * f);
+    return 2 * kPi * kvco / s / (1.0 + s / (2 * kPi * ring_pole_hz));
+}
+
 std::complex<double> LinearLoop::open_loop(double f) const {
     std::complex<double> s(0, 2 * kPi * f);
-    return icp * kvco * z(f) / (n * s) * std::exp(-s * 0.5 / fref);
+    return icp * z(f) * ring(f) / (2 * kPi * n) * std::exp(-s * 0.5 / fref);
 }
 
 double LinearLoop::unity_gain_hz() const {
@@ -73,7 +78,7 @@ NoiseBudget noise_budget(const Params& p, const LinearLoop& loop, double carrier
         std::complex<double> g = loop.open_loop(f);
         std::complex<double> s(0, 2 * kPi * f);
         std::complex<double> high_pass = 1.0 / (1.0 + g);
-        std::complex<double> vco = 2 * kPi * loop.kvco / s;  // ring phase per volt of vctrl
+        std::complex<double> vco = loop.ring(f);
 
         for (const auto& src : p.noise_ring) {
             double l = lin_db(p.noise_f, src.second, f) + ring_scale_db;

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace urbel {
 
@@ -15,6 +16,8 @@ double interp_linear(const std::vector<double>& x, const std::vector<double>& y,
     double u = (v - x[k]) / (x[k + 1] - x[k]);
     return y[k] + u * (y[k + 1] - y[k]);
 }
+
+const double kPi = 3.14159265358979323846;
 
 // 4-point Gauss-Legendre on [-1, 1]
 constexpr double kGaussX[4] = {-0.8611363115940526, -0.3399810435848563, 0.3399810435848563,
@@ -30,6 +33,11 @@ RingTable::RingTable(const Params& p) : v_(p.ring_vctrl) {
     size_t n = v_.size();
     for (int b = 0; b < kBands; ++b) {
         const auto& f = p.ring_f[b];
+        if (f.empty()) {
+            f_.emplace_back();
+            slope_.emplace_back();
+            continue;
+        }
         std::vector<double> d(n - 1), m(n);
         for (size_t k = 0; k + 1 < n; ++k) d[k] = (f[k + 1] - f[k]) / (v_[k + 1] - v_[k]);
         m[0] = d[0];
@@ -48,7 +56,10 @@ RingTable::RingTable(const Params& p) : v_(p.ring_vctrl) {
     }
 }
 
+bool RingTable::has(int band) const { return band >= 0 && band < kBands && !f_[band].empty(); }
+
 double RingTable::f(int band, double v) const {
+    if (!has(band)) throw std::runtime_error("ring: band " + std::to_string(band) + " has no table");
     const auto& f = f_[band];
     if (v <= v_.front()) return f.front();
     if (v >= v_.back()) return f.back();
@@ -61,6 +72,7 @@ double RingTable::f(int band, double v) const {
 }
 
 double RingTable::dfdv(int band, double v) const {
+    if (!has(band)) throw std::runtime_error("ring: band " + std::to_string(band) + " has no table");
     const auto& f = f_[band];
     if (v <= v_.front() || v >= v_.back()) return 0.0;
     size_t k = std::upper_bound(v_.begin(), v_.end(), v) - v_.begin() - 1;
@@ -70,6 +82,18 @@ double RingTable::dfdv(int band, double v) const {
     return ((6 * u2 - 6 * u) * f[k] + (3 * u2 - 4 * u + 1) * h * slope_[band][k] +
             (-6 * u2 + 6 * u) * f[k + 1] + (3 * u2 - 2 * u) * h * slope_[band][k + 1]) /
            h;
+}
+
+double RingTable::voltage(int band, double target) const {
+    double lo = v_.front(), hi = v_.back();
+    if (!(f(band, lo) <= target && target <= f(band, hi)))
+        throw std::runtime_error("ring: band " + std::to_string(band) + " does not reach " +
+                                 std::to_string(target / 1e6) + " MHz on its grid");
+    for (int i = 0; i < 100; ++i) {
+        double mid = 0.5 * (lo + hi);
+        if (f(band, mid) < target) lo = mid; else hi = mid;
+    }
+    return 0.5 * (lo + hi);
 }
 
 // REFERENCE
@@ -127,10 +151,52 @@ Trajectory filter_trajectory(double r1, double c1, double c2, double v1, double 
     return tr;
 }
 
+// RING CONTROL
+
+double ring_lag_tau(double pole_hz) {
+    if (!(pole_hz > 0)) throw std::invalid_argument("ring pole must be positive");
+    return std::isinf(pole_hz) ? 0.0 : 1.0 / (2 * kPi * pole_hz);
+}
+
+// The lag's answer to a + b s + c1 exp(l1 s) + c2 exp(l2 s), starting from r0:
+//   a + b (s - tau) + (r0 - a + b tau) exp(-s/tau) + sum c (exp(l s) - exp(-s/tau)) / (1 + l tau),
+// where a term with l near -1/tau takes its limit c (s/tau) exp(-s/tau).
+double RingControl::at(double s) const {
+    if (tau == 0) return tr.vctrl(s);
+    double decay = std::exp(-s / tau);
+    auto term = [&](double c, double l) {
+        if (c == 0) return 0.0;
+        double d = 1 + l * tau;
+        if (std::fabs(d) > 1e-6) return c * (std::exp(l * s) - decay) / d;
+        double x = (l + 1 / tau) * s;
+        return c * (s / tau) * decay * (x == 0 ? 1.0 : std::expm1(x) / x);
+    };
+    return tr.a2 + tr.b2 * (s - tau) + (r0 - tr.a2 + tr.b2 * tau) * decay + term(tr.c12, tr.l1) +
+           term(tr.c22, tr.l2);
+}
+
+FixedLock settle_on_codes(const Params& p, int band, int trim, int ndiv, long cycles,
+                          const LoopOptions& opt) {
+    if (band < 0 || band >= kBands || trim < 0 || trim >= kTrims || ndiv < 4)
+        throw std::invalid_argument("preset codes out of range");
+    LogicOutputs codes;
+    codes.band = band;
+    codes.trim = trim;
+    codes.ndiv = ndiv;
+    codes.hold = false;
+    codes.en = true;
+    FixedLogic logic(codes);
+    Loop loop(p, logic, Reference(p.fref), opt);
+    double v = RingTable(p).voltage(band, ndiv * p.fref);
+    loop.preset(v, v);
+    loop.run_ref_cycles(cycles);
+    return {codes, loop.vctrl(), loop.vc1()};
+}
+
 // LOOP
 
 Loop::Loop(const Params& p, Logic& logic, Reference ref, const LoopOptions& opt)
-    : p_(p), logic_(logic), ref_(ref), opt_(opt), ring_(p) {
+    : p_(p), logic_(logic), ref_(ref), opt_(opt), ring_(p), tau_(ring_lag_tau(p.ring_pole_hz)) {
     if (p_.mmd_p + opt_.p_offset < 1) throw std::invalid_argument("divider latency below 1");
     double mid_up = interp_linear(p_.cp_vgrid, p_.cp_iup_v, 0.8);
     double mid_dn = interp_linear(p_.cp_vgrid, p_.cp_idn_v, 0.8);
@@ -166,11 +232,11 @@ double Loop::pump_current() const {
     return i;
 }
 
-double Loop::phase_gain(const Trajectory& tr, double s0, double s1) const {
+double Loop::phase_gain(const RingControl& rc, double s0, double s1) const {
     if (s1 <= s0 || !out_.en) return 0.0;
     double half = 0.5 * (s1 - s0), mid = 0.5 * (s1 + s0);
     double sum = 0;
-    for (int i = 0; i < 4; ++i) sum += kGaussW[i] * ring_f(tr.vctrl(mid + half * kGaussX[i]));
+    for (int i = 0; i < 4; ++i) sum += kGaussW[i] * ring_f(rc.at(mid + half * kGaussX[i]));
     return sum * half;
 }
 
@@ -228,7 +294,8 @@ void Loop::segment(double dt) {
     const bool on = out_.en;
     Trajectory tr = filter_trajectory(p_.lf_r1, p_.lf_c1, p_.lf_c2, v1_, v2_, pump_current(), out_.hold,
                                       opt_.hold_r, p_.cp_hold_v[out_.hsel >= 2 ? 2 : out_.hsel]);
-    double end_phase = phase_ + phase_gain(tr, 0, dt);
+    const RingControl rc{tr, tau_, vr_};
+    double end_phase = phase_ + phase_gain(rc, 0, dt);
     if (ring_decimation > 0 && next_record_edge_ < phase_)
         next_record_edge_ = std::ceil(phase_ / ring_decimation) * ring_decimation;
     double s_known = 0, phase_known = phase_;
@@ -248,11 +315,11 @@ void Loop::segment(double dt) {
             }
             if (target > end_phase) break;
 
-            double s = s_known + (target - phase_known) / std::max(1.0, ring_f(tr.vctrl(s_known)));
+            double s = s_known + (target - phase_known) / std::max(1.0, ring_f(rc.at(s_known)));
             for (int it = 0; it < 20; ++it) {
                 s = std::clamp(s, s_known, dt);
-                double g = phase_known + phase_gain(tr, s_known, s) - target;
-                double step = g / std::max(1.0, ring_f(tr.vctrl(s)));
+                double g = phase_known + phase_gain(rc, s_known, s) - target;
+                double step = g / std::max(1.0, ring_f(rc.at(s)));
                 s -= step;
                 if (std::fabs(g) < 1e-9) break;
             }
@@ -291,10 +358,11 @@ void Loop::segment(double dt) {
 
     v1_ = tr.vc1(stop);
     v2_ = tr.vctrl(stop);
+    vr_ = rc.at(stop);
     if (stop < dt)
         phase_ = phase_known;
     else
-        phase_ = std::max(phase_known + phase_gain(tr, s_known, dt), phase_known);
+        phase_ = std::max(phase_known + phase_gain(rc, s_known, dt), phase_known);
     t_ += stop;
 
     if (!on_out_edge) {
@@ -371,7 +439,7 @@ void Loop::handle(const Event& e) {
         double exact;
         if (logic_.divider_word(exact)) exact_words_.push_back(exact);
         schedule(e.t + p_.pfd_delay_s, Ev::DnRise);
-        double f = ring_f(v2_);
+        double f = ring_f(vr_);
         schedule(e.t + (f > 0 ? 2.0 / f : 1e-9), Ev::FbFall);
         break;
     }

@@ -59,12 +59,15 @@ private:
     LogicOutputs out_;
 };
 
-// Ring frequency against vctrl per band: monotone cubic through the fitted points.
+// Ring frequency against vctrl per band: monotone cubic through the fitted points. A band
+// without a table throws where it is used.
 class RingTable {
 public:
     explicit RingTable(const Params& p);
+    bool has(int band) const;
     double f(int band, double vctrl) const;
     double dfdv(int band, double vctrl) const;
+    double voltage(int band, double f) const;  // inside the grid, or throws
     const std::vector<double>& grid() const { return v_; }
 
 private:
@@ -101,6 +104,16 @@ struct Trajectory {
 Trajectory filter_trajectory(double r1, double c1, double c2, double v1, double v2, double current,
                              bool hold, double hold_r, double hold_v);
 
+// vctrl as the ring's frequency follows it: the filter's trajectory through the control path's
+// first-order lag (time constant tau, none at 0), from the lagged value r0 at s = 0.
+struct RingControl {
+    Trajectory tr;
+    double tau = 0, r0 = 0;
+    double at(double s) const;
+};
+
+double ring_lag_tau(double pole_hz);  // 0 for a pole at infinity
+
 struct LoopOptions {
     double hold_r = 2e3;          // hold buffer output resistance, ohm (not fitted)
     int swallow_latency = 3;      // ck cycles from a req toggle to the swallowed edge
@@ -109,11 +122,20 @@ struct LoopOptions {
     double max_step = 2e-9;
 };
 
+// Settled lock on preset band and trim at an integer ratio: C1 and vctrl start where the band's
+// table gives ndiv fref, and the loop runs `cycles` REF cycles from there.
+struct FixedLock {
+    LogicOutputs codes;
+    double vctrl = 0, vc1 = 0;
+};
+FixedLock settle_on_codes(const Params& p, int band, int trim, int ndiv, long cycles,
+                          const LoopOptions& opt = {});
+
 class Loop {
 public:
     Loop(const Params& p, Logic& logic, Reference ref, const LoopOptions& opt = {});
 
-    void preset(double v1, double vctrl) { v1_ = v1; v2_ = vctrl; }
+    void preset(double v1, double vctrl) { v1_ = v1; v2_ = vctrl; vr_ = vctrl; }
     void preset_phase(double cycles, double next_fb_count);  // ring phase, cycles
     void write(int addr, uint32_t data) { writes_.push_back({addr, data}); }
     void run_ref_cycles(long cycles);
@@ -121,6 +143,7 @@ public:
     double time() const { return t_; }
     double vctrl() const { return v2_; }
     double vc1() const { return v1_; }
+    double ring_vctrl() const { return vr_; }  // after the control path's lag
     double phase() const { return phase_; }
     long ref_cycles() const { return ref_count_; }
     long fb_count() const { return fb_index_; }
@@ -156,7 +179,7 @@ private:
     void handle(const Event& e);
     void advance_to(double t_end);
     void segment(double dt);
-    double phase_gain(const Trajectory& tr, double s0, double s1) const;
+    double phase_gain(const RingControl& rc, double s0, double s1) const;
     double ring_f(double vctrl) const;
     void refresh_outputs();
     void on_ring_edge_target(double t_cross);
@@ -172,7 +195,8 @@ private:
     uint64_t seq_ = 0;
     std::deque<std::pair<int, uint32_t>> writes_;
 
-    double t_ = 0, v1_ = 0.8, v2_ = 0.8, phase_ = 0;
+    double t_ = 0, v1_ = 0.8, v2_ = 0.8, vr_ = 0.8, phase_ = 0;
+    double tau_ = 0;
     double ring_scale_ = 1.0;
     bool up_ = false, dn_ = false, resetting_ = false;
     long ref_count_ = 0;

@@ -22,8 +22,9 @@ using namespace urbel;
 namespace {
 
 // REGISTERS
-constexpr int kCtrl = 0, kCarrier = 1, kSpread = 2, kLagk = 3;
-constexpr uint32_t kRun = 1, kSpreadOn = 2, kDssc = 4;
+constexpr int kCtrl = 0, kCarrier = 1, kSpread = 2, kLagk = 3, kStatus = 4;
+constexpr uint32_t kRun = 1, kSpreadOn = 2, kDssc = 4, kInteger = 8;
+constexpr uint32_t kStateHold = 1;
 
 // RUN LENGTHS, REF cycles
 constexpr long kResetCycles = 4;
@@ -46,13 +47,15 @@ struct Options {
     // agree stimulus as the agree deck sets it: phase step (s) and frequency step (relative) with
     // their times, and the end of the run (s)
     double phase_at = 0, phase_step = 0, freq_at = 0, freq_step = 0, end = 0;
+    int band = -1, trim = -1;  // agree: preset codes in place of the logic's calibration
 };
 
 [[noreturn]] void usage(const std::string& why) {
     std::cerr << "urbel_model: " << why << "\n"
               << "usage: urbel_model --params FILE [--params FILE] --carrier HZ --spread PCT --fmod HZ"
-                 " --dssc on|off [--scenario figures|mtie|agree|logic] [--out DIR] [--p-offset K]"
-                 " [--ref-start S] [--phase-at S --phase-step S --freq-at S --freq-step REL --end S]\n";
+                 " --dssc on|off [--scenario figures|mtie|sweep|agree|logic] [--out DIR] [--p-offset K]"
+                 " [--ref-start S] [--phase-at S --phase-step S --freq-at S --freq-step REL --end S]"
+                 " [--band B --trim T]\n";
     std::exit(2);
 }
 
@@ -93,6 +96,11 @@ Options parse_args(int argc, char** argv) {
         else if (a == "--freq-at") o.freq_at = number_arg(a, v);
         else if (a == "--freq-step") o.freq_step = number_arg(a, v);
         else if (a == "--end") o.end = number_arg(a, v);
+        else if (a == "--band" || a == "--trim") {
+            double k = number_arg(a, v);
+            if (k != std::floor(k) || k < 0 || k > (a == "--band" ? kBands - 1 : kTrims - 1)) usage(a + " out of range");
+            (a == "--band" ? o.band : o.trim) = static_cast<int>(k);
+        }
         else usage("unknown option " + a);
     }
     if (o.scenario == "agree" &&
@@ -101,6 +109,7 @@ Options parse_args(int argc, char** argv) {
           std::fabs(o.freq_step) < 0.01))
         usage("agree takes --phase-at < --freq-at < --end (at most 10 us), a phase step under "
               "10 ns and a frequency step under 1 %");
+    if ((o.band < 0) != (o.trim < 0)) usage("--band and --trim go together");
     if (o.params.empty()) usage("--params is required");
     if (o.carrier < 380e6 || o.carrier > 700e6) usage("carrier outside 380-700 MHz");
     if (o.spread_pct < 0 || o.spread_pct > 7) usage("spread outside 0-7 %");
@@ -165,6 +174,15 @@ struct Session {
         return logic->rdata();
     }
 
+    // Runs until the sequencer has left its bias settle, at most `limit` REF cycles; the cycles
+    // taken.
+    long run_past_settle(long limit) {
+        long n = 0;
+        for (; n < limit; n += 2)
+            if (((read(kStatus) >> 12) & 0xf) > kStateHold) break;
+        return n;
+    }
+
     // Time after `since` from which lock stays asserted to the end; negative if it does not,
     // or if it never fell after `since`.
     double lock_from(double since) const {
@@ -182,6 +200,7 @@ LinearLoop linear_at(const Params& p, const RingTable& ring, const LogicOutputs&
     l.r1 = p.lf_r1;
     l.c1 = p.lf_c1;
     l.c2 = p.lf_c2;
+    l.ring_pole_hz = p.ring_pole_hz;
     l.kvco = ring.dfdv(o.band, vctrl);
     auto comp = [](const std::vector<double>& x, const std::vector<double>& y, double v) {
         auto at = [&](double u) {
@@ -204,28 +223,30 @@ struct LockedPoint {
     double vctrl, vc1;
 };
 
+std::string mhz(double f) { return std::to_string(f / 1e6).substr(0, 7) + " MHz"; }
+
 // HOPS
 
-// The carriers of the integer and fractional jitter figures.
-double integer_carrier(const Options& o, double fref) {
-    double n = std::round(o.carrier / fref);
-    return std::min(std::floor(700e6 / fref), std::max(std::ceil(380e6 / fref), n)) * fref;
-}
+// The carriers of the integer jitter figure (the worst of them is the row's) and of the
+// fractional one.
+const double kIntegerCarriers[] = {400e6, 600e6, 700e6};
 
 double fractional_carrier(const Options& o) { return std::min(700e6, o.carrier * 1.035); }
 
 // Both ends of the range, then a ladder of 8 % steps (about half a band step, so most steps
 // cross a band edge), then the carriers of the other figures.
-std::vector<double> hop_set(const Options& o, double fref) {
+std::vector<double> hop_set(const Options& o) {
     std::vector<double> set = {380e6, 700e6, 380e6};
     for (double f = 380e6 * 1.08; f < 700e6; f *= 1.08) set.push_back(std::round(f / 1e5) * 1e5);
-    for (double f : {700e6, integer_carrier(o, fref), o.carrier, fractional_carrier(o), o.carrier})
+    std::vector<double> others(std::begin(kIntegerCarriers), std::end(kIntegerCarriers));
+    for (double f : {o.carrier, fractional_carrier(o), o.carrier}) others.push_back(f);
+    for (double f : others)
         if (std::fabs(f - set.back()) > 1.0) set.push_back(f);
     return set;
 }
 
 void hop_figures(const Params& p, const Options& o, const LoopOptions& lo, std::vector<LockedPoint>& points) {
-    std::vector<double> carriers = hop_set(o, p.fref);
+    std::vector<double> carriers = hop_set(o);
 
     Session s(p, lo);
     s.loop->ring_decimation = kRingDecimation;
@@ -303,30 +324,45 @@ bool jitter_figures(const Params& p, const Options& o, const std::vector<LockedP
         return false;
     }
     RingTable ring(p);
-    struct Case {
-        const char* name;
-        double carrier;
-        bool fractional;
-    };
-    const Case cases[] = {{"jitter_int", integer_carrier(o, p.fref), false},
-                          {"jitter_frac", fractional_carrier(o), true}};
-    for (const auto& c : cases) {
-        const LockedPoint* pt = nullptr;
-        for (const auto& q : points)
-            if (std::fabs(q.carrier - c.carrier) < 1.0) pt = &q;
-        if (!pt) throw std::runtime_error(std::string(c.name) + ": no locked point at the carrier");
-        LinearLoop l = linear_at(p, ring, pt->codes, pt->vc1, c.carrier / p.fref);
-        NoiseBudget nb = noise_budget(p, l, c.carrier, c.fractional);
+    struct Result {
         double total = 0;
         std::vector<std::pair<std::string, double>> parts;
+    };
+    auto estimate = [&](const char* name, double carrier, bool fractional) {
+        const LockedPoint* pt = nullptr;
+        for (const auto& q : points)
+            if (std::fabs(q.carrier - carrier) < 1.0) pt = &q;
+        if (!pt) throw std::runtime_error(std::string(name) + ": no locked point at " + mhz(carrier));
+        LinearLoop l = linear_at(p, ring, pt->codes, pt->vc1, carrier / p.fref);
+        NoiseBudget nb = noise_budget(p, l, carrier, fractional);
+        Result r;
         for (const auto& src : nb.l_dbc) {
-            double j = measure::integrated_jitter(nb.f, src.second, c.carrier);
-            total += j * j;
-            parts.push_back({src.first, j});
+            double j = measure::integrated_jitter(nb.f, src.second, carrier);
+            r.total += j * j;
+            r.parts.push_back({src.first, j});
         }
-        figure(std::string(c.name) + "_ps", std::sqrt(total) * 1e12);
-        for (const auto& part : parts) figure(std::string(c.name) + "_" + part.first + "_ps", part.second * 1e12);
+        r.total = std::sqrt(r.total);
+        return r;
+    };
+    auto report = [](const std::string& name, const Result& r) {
+        figure(name + "_ps", r.total * 1e12);
+        for (const auto& part : r.parts) figure(name + "_" + part.first + "_ps", part.second * 1e12);
+    };
+
+    // integer mode: each carrier, then the worst with its parts
+    Result worst;
+    double worst_carrier = 0;
+    for (double carrier : kIntegerCarriers) {
+        Result r = estimate("jitter_int", carrier, false);
+        figure("jitter_int_" + std::to_string(std::lround(carrier / 1e6)) + "mhz_ps", r.total * 1e12);
+        if (r.total > worst.total) {
+            worst = r;
+            worst_carrier = carrier;
+        }
     }
+    figure("jitter_int_carrier_mhz", worst_carrier / 1e6);
+    report("jitter_int", worst);
+    report("jitter_frac", estimate("jitter_frac", fractional_carrier(o), true));
     return true;
 }
 
@@ -383,8 +419,92 @@ void mtie_figures(const Params& p, const Options& o, const LoopOptions& lo, bool
     }
     if (spectrum) {
         SpreadRun off = spread_run(p, o, lo, false, false, true, true, record);
-        figure("peak_drop_db", measure::peak_drop_db(on.out_edges, off.out_edges, 100e3));
+        measure::PeakDrop drop = measure::peak_drop(on.out_edges, off.out_edges, 100e3, o.carrier, o.spread_pct / 100);
+        figure("peak_drop_db", drop.average_db);
+        figure("peak_drop_peak_db", drop.peak_db);
     }
+}
+
+// SWEEP AGAINST CARRIER
+
+// MTIE and peak drop at 7 %, 50 kHz with DSSC on, and integer-mode jitter with spread off,
+// against carrier, as a Markdown record on stdout.
+void sweep(const Params& p, const Options& o, const LoopOptions& lo) {
+    const double spread_carriers[] = {380e6, 450e6, 600e6, 700e6};
+    const double spread_pct = 7, fmod = 50e3, decision = 1.4e-9;
+
+    struct SpreadRow {
+        double carrier, mtie, floor, drop_average, drop_peak;
+        long swallows;
+    };
+    std::vector<SpreadRow> spread_rows;
+    for (double fc : spread_carriers) {
+        Options at = o;
+        at.carrier = fc;
+        at.spread_pct = spread_pct;
+        at.fmod = fmod;
+        at.dssc = true;
+        long record = std::lround(5 * p.fref / fmod);
+        SpreadRun on = spread_run(p, at, lo, true, true, true, true, record);
+        SpreadRun off = spread_run(p, at, lo, false, false, true, true, record);
+        measure::PeakDrop drop = measure::peak_drop(on.out_edges, off.out_edges, 100e3, fc, spread_pct / 100);
+        SpreadRow row{fc, mtie_of(on, fc), 1 / fc + decision, drop.average_db, drop.peak_db, on.swallows};
+        std::cerr << "sweep " << mhz(fc) << ": MTIE " << row.mtie * 1e9 << " ns, peak drop " << row.drop_average
+                  << " dB (peak detector " << row.drop_peak << " dB), " << row.swallows << " swallows\n";
+        spread_rows.push_back(row);
+    }
+
+    struct JitterRow {
+        double carrier;
+        LogicOutputs codes;
+        double total;
+    };
+    std::vector<JitterRow> jitter_rows;
+    if (!p.has_noise) throw std::runtime_error("sweep: the parameter file has no noise.* keys");
+    RingTable ring(p);
+    for (double fc : kIntegerCarriers) {
+        Session s(p, lo);
+        s.configure(fc, p.fref, 0, fmod, kRun | kInteger);
+        if (!s.run_to_lock(kStartCycles)) throw std::runtime_error("sweep: no integer lock at " + mhz(fc));
+        s.loop->run_ref_cycles(500);
+        LinearLoop l = linear_at(p, ring, s.loop->out(), s.loop->vc1(), fc / p.fref);
+        NoiseBudget nb = noise_budget(p, l, fc, false);
+        double total = 0;
+        for (const auto& src : nb.l_dbc) {
+            double j = measure::integrated_jitter(nb.f, src.second, fc);
+            total += j * j;
+        }
+        jitter_rows.push_back({fc, s.loop->out(), std::sqrt(total)});
+        std::cerr << "sweep " << mhz(fc) << " integer: jitter " << std::sqrt(total) * 1e12 << " ps\n";
+    }
+
+    std::string corner = p.corner.empty() ? "tt" : p.corner;
+    std::printf("Generated by `make sweep` (the loop model's sweep scenario with the typical parameters "
+                "in model/params_tt.txt); do not edit.\n\n");
+    std::printf("# MTIE, peak drop and jitter against carrier\n\n");
+    std::printf("These figures come from the loop model at the %s corner, with the block fits of the "
+                "committed typical parameters. They are model figures, not transistor runs. The spread "
+                "runs use a 7 %% up-spread triangle at 50 kHz with DSSC on, and each record holds five "
+                "triangle periods of OUT edges after lock. The peak drop is taken at 100 kHz RBW "
+                "against a run with spread and DSSC off at the same carrier, searched from f_c (1 - d) "
+                "to f_c (1 + 2d). The average detector is the row's figure and the peak detector is "
+                "printed beside it. The MTIE floor is one carrier period plus the 1.4 ns that TIE "
+                "grows by in one decision.\n\n",
+                corner.c_str());
+    std::printf("| carrier (MHz) | MTIE (ns) | floor T_c + 1.4 ns (ns) | peak drop, average (dB) "
+                "| peak drop, peak detector (dB) | swallows |\n");
+    std::printf("|---|---|---|---|---|---|\n");
+    for (const auto& r : spread_rows)
+        std::printf("| %.0f | %.2f | %.2f | %.1f | %.1f | %ld |\n", r.carrier / 1e6, r.mtie * 1e9, r.floor * 1e9,
+                    r.drop_average, r.drop_peak, r.swallows);
+    std::printf("\nIntegrated jitter from 10 kHz to 25 MHz in integer mode with spread off, estimated "
+                "from the noise fits (ring impulse sensitivity and .noise) through the linear loop at "
+                "the band, trim and C1 voltage of an integer-mode lock:\n\n");
+    std::printf("| carrier (MHz) | band | trim | jitter (ps rms) |\n");
+    std::printf("|---|---|---|---|\n");
+    for (const auto& r : jitter_rows)
+        std::printf("| %.0f | %d | %d | %.1f |\n", r.carrier / 1e6, r.codes.band, r.codes.trim, r.total * 1e12);
+    std::fflush(stdout);
 }
 
 // DRIFT
@@ -450,8 +570,6 @@ double voltage_for(const RingTable& ring, int band, double f) {
     return 0.5 * (lo + hi);
 }
 
-std::string mhz(double f) { return std::to_string(f / 1e6).substr(0, 7) + " MHz"; }
-
 // Records OUT edges for `cycles` REF cycles and returns their peak-to-peak TIE.
 double record_mtie(Session& s, double carrier, long cycles, const std::function<void(long)>& at_cycle) {
     std::vector<double> edges;
@@ -474,10 +592,15 @@ void logic_bench(const Params& p, const Options& o, const LoopOptions& lo) {
     const uint32_t spread_ctrl = kRun | kSpreadOn | kDssc;
     const double mtie_limit = 4.2e-9;
 
-    // carrier sweep at 7 %: no cal_fail, lock, and a band that holds the whole spread
+    // carrier sweep at 7 %: no cal_fail, lock within 60 us of the bias settle, and a band that
+    // holds the whole spread
     for (double fc = 380e6; fc <= 700e6 + 1; fc += 2e6) {
         Session s(p, lo);
         s.configure(fc, p.fref, 7, o.fmod, kRun);
+        long settle = s.run_past_settle(kStartCycles);
+        if (fc == 380e6) std::cerr << "bias settle at start-up: " << settle << " REF cycles\n";
+        b.check(settle >= std::lround(12.5e-6 * p.fref) && settle < kStartCycles,
+                "sweep " + mhz(fc) + ": bias settle of " + std::to_string(settle) + " REF cycles");
         bool locked = s.run_to_lock(lock_limit);
         const auto& out = s.loop->out();
         b.check(!out.cal_fail, "sweep " + mhz(fc) + ": cal_fail");
@@ -548,7 +671,7 @@ void logic_bench(const Params& p, const Options& o, const LoopOptions& lo) {
     {
         Session s(p, lo);
         s.configure(o.carrier, p.fref, 0, o.fmod, kRun);
-        b.check(s.run_to_lock(lock_limit), "kick: no first lock");
+        b.check(s.run_to_lock(kStartCycles), "kick: no first lock");
         s.loop->preset(p.vdd, p.vdd);
         double t_kick = s.loop->time();
         s.loop->ring_decimation = 1;
@@ -651,13 +774,23 @@ void write_edges(const std::string& path, const std::vector<double>& edges) {
 void agree(const Params& p, const Options& o, const LoopOptions& lo) {
     const double carrier = 600e6, n = 12;
 
-    // calibration and lock as the logic does it, integer mode
-    Session s(p, lo);
-    s.configure(carrier, p.fref, 0, o.fmod, kRun | 8u);
-    if (!s.run_to_lock(kLockWaitCycles)) throw std::runtime_error("agree: no lock at 600 MHz");
-    s.loop->run_ref_cycles(500);
-    LogicOutputs codes = s.loop->out();
-    double vctrl = s.loop->vctrl(), vc1 = s.loop->vc1();
+    // calibration and lock as the logic does it, integer mode, or the lock on preset codes
+    LogicOutputs codes;
+    double vctrl, vc1;
+    if (o.band >= 0) {
+        FixedLock lock = settle_on_codes(p, o.band, o.trim, static_cast<int>(n), kLockWaitCycles, lo);
+        codes = lock.codes;
+        vctrl = lock.vctrl;
+        vc1 = lock.vc1;
+    } else {
+        Session s(p, lo);
+        s.configure(carrier, p.fref, 0, o.fmod, kRun | 8u);
+        if (!s.run_to_lock(kLockWaitCycles)) throw std::runtime_error("agree: no lock at 600 MHz");
+        s.loop->run_ref_cycles(500);
+        codes = s.loop->out();
+        vctrl = s.loop->vctrl();
+        vc1 = s.loop->vc1();
+    }
 
     // preset run on fixed codes
     codes.hold = false;
@@ -729,6 +862,8 @@ int main(int argc, char** argv) {
             }
         } else if (o.scenario == "mtie") {
             mtie_figures(p, o, lo, false);
+        } else if (o.scenario == "sweep") {
+            sweep(p, o, lo);
         } else if (o.scenario == "logic") {
             logic_bench(p, o, lo);
         } else if (o.scenario == "agree") {

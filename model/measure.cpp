@@ -77,28 +77,6 @@ void fft(std::vector<Complex>& x, const std::vector<Complex>& twiddle)
     }
 }
 
-// RECORD FREQUENCY RANGE
-
-struct Range {
-    double lo;
-    double hi;
-};
-
-Range block_range(const std::vector<double>& edges)
-{
-    const std::size_t block = 64;
-    if (edges.size() < 2 * block + 1)
-        fail("spectrum: " + std::to_string(edges.size()) + " edges, need at least " +
-             std::to_string(2 * block + 1));
-    Range r{INFINITY, 0.0};
-    for (std::size_t k = 0; k + block < edges.size(); k += block) {
-        const double f = block / (edges[k + block] - edges[k]);
-        r.lo = std::min(r.lo, f);
-        r.hi = std::max(r.hi, f);
-    }
-    return r;
-}
-
 }
 
 // TIE AND MTIE
@@ -149,6 +127,12 @@ double mtie(const std::vector<double>& tie, std::size_t window)
 }
 
 // SPECTRUM
+// Each window's sum runs over the edges mixed down by f_mix, c_k = w_k exp(-j 2 pi f_mix t_k).
+// An edge sits d_k from the nearest point of a grid at fs, so exp(-j 2 pi v t_k) is the grid
+// point's phase times the Taylor series of exp(-j 2 pi v d_k). Each power of d_k is summed onto
+// the grid and transformed, and the series is put back together bin by bin. With fs at least
+// 4 times the largest offset v the series' argument stays under pi / 4, and 16 terms leave an
+// error under 1e-15, so the sum is exact and nothing aliases.
 
 Spectrum rbw_spectrum(const std::vector<double>& edges, double rbw, double f_lo, double f_hi)
 {
@@ -162,37 +146,32 @@ Spectrum rbw_spectrum(const std::vector<double>& edges, double rbw, double f_lo,
     const double sigma = std::sqrt(std::log(2.0)) / (pi * rbw);
     const double length = 8 * sigma;
     const double record = edges.back() - edges.front();
-
-    // sampled band: the record's range and the asked range, and at least the carrier's own
-    // width, so that the skirts of swallows and dither fold in only from far away
-    const Range own = block_range(edges);
-    const double band_lo = std::min(own.lo, f_lo) - 8 * rbw;
-    const double band_hi = std::max(own.hi, f_hi) + 8 * rbw;
-    const double f_mix = 0.5 * (band_lo + band_hi);
-    const double fs_least = std::max(4 * (band_hi - band_lo), f_mix);
-    std::size_t samples = 1;
-    while (samples < fs_least * length)
-        samples <<= 1;
-    const std::size_t n = 2 * samples;
-    if (n > fft_limit)
-        fail("spectrum: a " + std::to_string(rbw) + " Hz rbw over " +
-             std::to_string((band_hi - band_lo) * 1e-6) + " MHz needs more than 2^24 points");
     if (record < length)
         fail("spectrum: record of " + std::to_string(record * 1e6) + " us is shorter than the " +
              std::to_string(length * 1e6) + " us window of a " + std::to_string(rbw) +
              " Hz rbw");
-    const double fs = double(samples) / length;
+
+    // grid
+    const int terms = 16;
+    const double f_mix = 0.5 * (f_lo + f_hi);
+    const double reach = 0.5 * (f_hi - f_lo) + 4 * rbw;
+    const double fs = 4 * reach;
+    std::size_t n = 1;
+    while (double(n) < 2 * fs * length)
+        n <<= 1;
+    if (n > fft_limit)
+        fail("spectrum: a " + std::to_string(rbw) + " Hz rbw over " +
+             std::to_string((f_hi - f_lo) * 1e-6) + " MHz needs more than 2^24 points");
+    const double step = fs / double(n);
 
     std::vector<Complex> twiddle(n / 2);
     for (std::size_t k = 0; k < n / 2; ++k)
         twiddle[k] = std::polar(1.0, -2 * pi * double(k) / double(n));
-    std::vector<double> window(samples);
-    double gain = 0;
-    for (std::size_t m = 0; m < samples; ++m) {
-        const double u = (double(m) - 0.5 * double(samples - 1)) / fs;
-        window[m] = std::exp(-u * u / (2 * sigma * sigma));
-        gain += window[m];
-    }
+
+    // bins in [f_lo, f_hi] and one beyond each end
+    const long first = long(std::floor((f_lo - f_mix) / step)) - 1;
+    const long last = long(std::ceil((f_hi - f_mix) / step)) + 1;
+    const std::size_t bins = std::size_t(last - first + 1);
 
     // window positions a 32nd of a window apart or closer, at most 4096, each at the middle
     // of its own share of the record so that neither end is counted twice
@@ -200,46 +179,73 @@ Spectrum rbw_spectrum(const std::vector<double>& edges, double rbw, double f_lo,
         std::min<std::size_t>(4096, std::size_t((record - length) / (length / 32)) + 1);
     const double hop = (record - length) / double(positions);
 
-    std::vector<double> sum(n, 0.0);
-    std::vector<Complex> x(n);
+    // |X|^2 / (f W)^2, W the integral of the window over +-4 sigma
+    const double area = sigma * std::sqrt(2 * pi) * std::erf(4 / std::sqrt(2.0));
+    std::vector<double> scale(bins);
+    for (std::size_t i = 0; i < bins; ++i) {
+        const double f = f_mix + double(first + long(i)) * step;
+        if (!(f > 0))
+            fail("spectrum: the range reaches 0 Hz");
+        scale[i] = 1.0 / (f * area * f * area);
+    }
+
+    std::vector<std::vector<Complex>> grid(terms, std::vector<Complex>(n));
+    std::vector<double> sum(bins, 0.0), most(bins, 0.0);
     const double origin = edges.front();
     for (std::size_t p = 0; p < positions; ++p) {
         const double start = origin + (double(p) + 0.5) * hop;
-        std::size_t k = std::upper_bound(edges.begin(), edges.end(), start) - edges.begin();
-        k = k > 0 ? k - 1 : 0;
-        for (std::size_t m = 0; m < samples; ++m) {
-            const double t = std::min(start + double(m) / fs, edges.back());
-            while (k + 2 < edges.size() && edges[k + 1] <= t)
-                ++k;
-            const double cycles = double(k) + (t - edges[k]) / (edges[k + 1] - edges[k]);
-            const double base = cycles - f_mix * (t - origin);
-            x[m] = window[m] * std::polar(1.0, 2 * pi * (base - std::floor(base)));
+        const double centre = start + 0.5 * length;
+        for (auto& g : grid)
+            std::fill(g.begin(), g.end(), Complex(0));
+
+        auto k = std::lower_bound(edges.begin(), edges.end(), start);
+        for (; k != edges.end() && *k <= start + length; ++k) {
+            const double t = *k - start;
+            const double u = *k - centre;
+            const double weight = std::exp(-u * u / (2 * sigma * sigma));
+            const double cycles = f_mix * (*k - origin);
+            Complex c = weight * std::polar(1.0, -2 * pi * (cycles - std::floor(cycles)));
+            const double slot = std::round(t * fs);
+            const double offset = t * fs - slot;  // d_k fs, within +-0.5
+            const std::size_t m = std::size_t(slot) % n;
+            for (int q = 0; q < terms; ++q) {
+                grid[std::size_t(q)][m] += c;
+                c *= offset;
+            }
         }
-        std::fill(x.begin() + std::ptrdiff_t(samples), x.end(), Complex(0));
-        fft(x, twiddle);
-        for (std::size_t i = 0; i < n; ++i)
-            sum[i] += std::norm(x[i]);
+
+        for (auto& g : grid)
+            fft(g, twiddle);
+
+        for (std::size_t i = 0; i < bins; ++i) {
+            const long bin = first + long(i);
+            const std::size_t at = std::size_t((bin % long(n) + long(n)) % long(n));
+            // z = -j 2 pi v / fs; sum over q of z^q / q! times term q, by Horner
+            const Complex z(0, -2 * pi * double(bin) * step / fs);
+            Complex x = grid[terms - 1][at];
+            for (int q = terms - 1; q >= 1; --q)
+                x = grid[std::size_t(q - 1)][at] + x * z / double(q);
+            const double power = std::norm(x) * scale[i];
+            sum[i] += power;
+            most[i] = std::max(most[i], power);
+        }
     }
 
-    const double step = fs / double(n);
-    const long first = long(std::floor((f_lo - f_mix) / step)) - 1;
-    const long last = long(std::ceil((f_hi - f_mix) / step)) + 1;
-    Spectrum s{f_mix + double(first) * step, step, {}};
-    s.power.reserve(std::size_t(last - first + 1));
-    const double scale = 1.0 / (double(positions) * gain * gain);
-    for (long i = first; i <= last; ++i)
-        s.power.push_back(sum[std::size_t((i + long(n)) % long(n))] * scale);
+    Spectrum s{f_mix + double(first) * step, step, {}, std::move(most)};
+    s.power.resize(bins);
+    for (std::size_t i = 0; i < bins; ++i)
+        s.power[i] = sum[i] / double(positions);
     return s;
 }
 
-Line highest(const Spectrum& spectrum, double f_lo, double f_hi)
+Line highest(const Spectrum& spectrum, double f_lo, double f_hi, Detector detector)
 {
-    check_values(spectrum.power, 1, "spectrum");
+    const auto& p = detector == Detector::peak ? spectrum.peak : spectrum.power;
+    check_values(p, 1, detector == Detector::peak ? "spectrum (peak)" : "spectrum");
     check_positive(spectrum.step, "spectrum step");
     check_finite(spectrum.f_start, "spectrum start");
     check_finite(f_lo, "f_lo");
     check_finite(f_hi, "f_hi");
-    const auto& p = spectrum.power;
     const double f0 = spectrum.f_start, df = spectrum.step;
 
     // every local maximum refined, since the grid may favour a slightly lower line
@@ -270,25 +276,37 @@ Line highest(const Spectrum& spectrum, double f_lo, double f_hi)
     return best;
 }
 
-Line rbw_peak(const std::vector<double>& edges, double rbw, double f_lo, double f_hi)
+Line rbw_peak(const std::vector<double>& edges, double rbw, double f_lo, double f_hi,
+              Detector detector)
 {
-    return highest(rbw_spectrum(edges, rbw, f_lo, f_hi), f_lo, f_hi);
+    return highest(rbw_spectrum(edges, rbw, f_lo, f_hi), f_lo, f_hi, detector);
 }
 
-Line rbw_peak(const std::vector<double>& edges, double rbw)
+Line spread_peak(const std::vector<double>& edges, double rbw, double f_carrier, double depth,
+                 Detector detector)
 {
-    check_edges(edges, 3, "spectrum edges");
-    check_positive(rbw, "rbw");
-    const Range own = block_range(edges);
-    return rbw_peak(edges, rbw, own.lo - 4 * rbw, own.hi + 4 * rbw);
+    check_positive(f_carrier, "carrier frequency");
+    check_positive(depth, "spread depth");
+    if (!(depth < 0.5))
+        fail("spread depth " + std::to_string(depth) + " is not a fraction under 0.5");
+    return rbw_peak(edges, rbw, f_carrier * (1 - depth), f_carrier * (1 + 2 * depth), detector);
 }
 
-double peak_drop_db(const std::vector<double>& spread_edges,
-                    const std::vector<double>& unspread_edges, double rbw)
+PeakDrop peak_drop(const std::vector<double>& spread_edges,
+                   const std::vector<double>& unspread_edges, double rbw, double f_carrier,
+                   double depth)
 {
-    const double spread = rbw_peak(spread_edges, rbw).power;
-    const double unspread = rbw_peak(unspread_edges, rbw).power;
-    return 10 * std::log10(unspread / spread);
+    check_positive(f_carrier, "carrier frequency");
+    check_positive(depth, "spread depth");
+    if (!(depth < 0.5))
+        fail("spread depth " + std::to_string(depth) + " is not a fraction under 0.5");
+    const double lo = f_carrier * (1 - depth), hi = f_carrier * (1 + 2 * depth);
+    const Spectrum spread = rbw_spectrum(spread_edges, rbw, lo, hi);
+    const Spectrum unspread = rbw_spectrum(unspread_edges, rbw, lo, hi);
+    const auto drop = [&](Detector d) {
+        return 10 * std::log10(highest(unspread, lo, hi, d).power / highest(spread, lo, hi, d).power);
+    };
+    return {drop(Detector::average), drop(Detector::peak)};
 }
 
 // INTEGRATED JITTER

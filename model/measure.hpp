@@ -19,35 +19,49 @@ double mtie(const std::vector<double>& tie, std::size_t window);
 
 // SPECTRUM WITH A GAUSSIAN RBW
 
-// The fundamental is taken as cos(phi), phi rising by 2 pi from one rising edge to the next
-// and linear in between. Power is relative to the whole fundamental, so a clean carrier
+// The fundamental is taken from the rising edges themselves, X(f) = sum w(t_k) exp(-j 2 pi f t_k),
+// as a pulse train's, so a missing edge costs the line 1/m of a train of m. Power is relative
+// to the whole fundamental, |X|^2 / (f W)^2 with W the window's integral, so a clean carrier
 // reads 1. The filter is a Gaussian window of -3 dB width rbw, truncated at +-4 sigma
-// (2.12 / rbw long), and the power is averaged over window positions along the record.
+// (2.12 / rbw long). Over window positions along the record the power is averaged (average
+// detector) and its largest value kept (peak detector).
 struct Line {
     double frequency;
     double power;
 };
 
+enum class Detector { average, peak };
+
 struct Spectrum {
     double f_start;
-    double step;                // half of 1 / window length, about rbw / 4.24
-    std::vector<double> power;  // at f_start + i * step
+    double step;                // about rbw / 4.24 or finer
+    std::vector<double> power;  // average detector, at f_start + i * step
+    std::vector<double> peak;   // peak detector, same points
 };
 
-// Covers [f_lo, f_hi]; the sampling always spans the record's own frequency range as well.
 Spectrum rbw_spectrum(const std::vector<double>& edges, double rbw, double f_lo, double f_hi);
 
 // Highest point in [f_lo, f_hi], refined by a parabola through the log of its neighbours.
-Line highest(const Spectrum& spectrum, double f_lo, double f_hi);
+Line highest(const Spectrum& spectrum, double f_lo, double f_hi,
+             Detector detector = Detector::average);
 
-Line rbw_peak(const std::vector<double>& edges, double rbw, double f_lo, double f_hi);
+Line rbw_peak(const std::vector<double>& edges, double rbw, double f_lo, double f_hi,
+              Detector detector = Detector::average);
 
-// Searched over the record's own range (frequency over blocks of 64 edges) widened by 4 rbw.
-Line rbw_peak(const std::vector<double>& edges, double rbw);
+// Searched over f_carrier (1 - depth) to f_carrier (1 + 2 depth): a DSSC output carries its
+// energy at the ring's instantaneous frequency, up to f_carrier (1 + depth), not at its mean.
+Line spread_peak(const std::vector<double>& edges, double rbw, double f_carrier, double depth,
+                 Detector detector = Detector::average);
 
-// 10 log10(unspread peak / spread peak), each searched over its own range
-double peak_drop_db(const std::vector<double>& spread_edges,
-                    const std::vector<double>& unspread_edges, double rbw);
+// 10 log10(unspread peak / spread peak), both searched as spread_peak, by each detector
+struct PeakDrop {
+    double average_db;
+    double peak_db;
+};
+
+PeakDrop peak_drop(const std::vector<double>& spread_edges,
+                   const std::vector<double>& unspread_edges, double rbw, double f_carrier,
+                   double depth);
 
 // INTEGRATED JITTER
 

@@ -143,13 +143,20 @@ Params params_from_keys(const std::map<std::string, std::vector<std::string>>& r
     // RING
     p.ring_vctrl = k.list("ring.vctrl", 2);
     require_ascending(p.ring_vctrl, "ring.vctrl");
+    // A run on preset codes needs only its own band's table; a band without one fails where
+    // it is used.
+    int tables = 0;
     for (int b = 0; b < kBands; ++b) {
         std::string key = "ring.f.b" + std::to_string(b);
+        if (!k.has(key)) continue;
         p.ring_f[b] = k.exactly(key, p.ring_vctrl.size());
         for (double f : p.ring_f[b])
             if (f < 0) throw ParamError("key " + key + ": negative frequency");
+        ++tables;
     }
-    p.ring_dfdib = k.one("ring.dfdib");
+    if (tables == 0) throw ParamError("missing key ring.f.b0 .. ring.f.b7");
+    p.ring_pole_hz = k.one("ring.pole_hz");
+    require_positive(p.ring_pole_hz, "ring.pole_hz");
     if (k.has("ring.tc")) {
         p.has_ring_tc = true;
         p.ring_tc = k.one("ring.tc");

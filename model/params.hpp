@@ -21,8 +21,8 @@ struct Params {
 
     // RING
     std::vector<double> ring_vctrl;
-    std::array<std::vector<double>, kBands> ring_f;
-    double ring_dfdib = 0;
+    std::array<std::vector<double>, kBands> ring_f;  // empty for a band with no table
+    double ring_pole_hz = 0;                         // control-path pole, vctrl to frequency
     bool has_ring_tc = false;
     double ring_tc = 0;  // relative f change per kelvin at fixed vctrl (optional key ring.tc)
 

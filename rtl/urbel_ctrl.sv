@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module urbel_ctrl #(
-  parameter int P = 2  // the mmd's word-to-count latency, fb edges
+  parameter int P           = 2,    // the mmd's word-to-count latency, fb edges
+  parameter int BIAS_CYCLES = 800   // bias settle, 16 us: over five time constants of the ring's bias filter
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -66,7 +67,10 @@ module urbel_ctrl #(
   logic [4:0]  nc_int_fb;
   logic [23:0] nc_frac_fb;
 
-  urbel_seq u_seq (
+  // One limit on the integer ratio for the search's count and the divider's word.
+  localparam logic [4:0] NS_MAX = 5'd15;
+
+  urbel_seq #(.NS_MAX(NS_MAX), .BIAS_CYCLES(BIAS_CYCLES)) u_seq (
     .clk_ref, .rst_ref_n,
     .run, .integer_mode, .nc_int, .nc_frac, .hop, .regs_busy,
     .count_start, .count_short, .count_done, .count, .fb_quiet,
@@ -90,7 +94,7 @@ module urbel_ctrl #(
   // model (tt fits, 600 MHz, 7 %) MTIE is 4.85, 3.58 and 3.42 ns for a lead of 0, 1 and 2.
   localparam int REQ_LEAD = 2;
 
-  urbel_fbdom #(.P(P - REQ_LEAD)) u_fbdom (
+  urbel_fbdom #(.P(P - REQ_LEAD), .NS_MAX(NS_MAX)) u_fbdom (
     .fb, .rst_n,
     .nc_int(nc_int_fb), .nc_frac(nc_frac_fb), .mode,
     .spread(spread_fb), .tri_step(tri_step_fb), .tri_half(tri_half_fb),
@@ -99,9 +103,10 @@ module urbel_ctrl #(
   );
 
   // REQUEST RETIMING
-  // In lock fb rises within a few ns of REF's rising edge, so REF's falling edge samples the
-  // request toggle at least 6 ns from any fb edge: one flop with a fixed latency suffices.
-  // Out of lock it may go metastable, but oen is then low and sel drops requests.
+  // In lock fb rises near REF's rising edge and the MASH moves it by a few ring cycles either
+  // way, so REF's falling edge samples the request toggle about 4.5 ns from any fb edge at
+  // worst: one flop with a fixed latency suffices. Out of lock it may go metastable, but oen is
+  // then low and sel drops requests.
 
   logic req_fall;
 

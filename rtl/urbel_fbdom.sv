@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module urbel_fbdom #(
-  parameter int P = 2                      // the mmd's word-to-count latency, fb edges
+  parameter int P = 2,                     // the mmd's word-to-count latency, fb edges
+  parameter logic [4:0] NS_MAX = 5'd15     // highest integer ratio, the search's N_s at 700 MHz
 ) (
   input  logic               fb,
   input  logic               rst_n,
@@ -20,8 +21,8 @@ module urbel_fbdom #(
 );
 
   localparam logic [4:0] NDIV_RST = 5'd12;
-  localparam logic [4:0] NINT_MIN = 5'd7;  // with y in -3..4, ndiv stays within 4..18
-  localparam logic [4:0] NINT_MAX = 5'd14;
+  localparam logic [4:0] NINT_MIN = 5'd7;   // with y in -3..4, ndiv stays within 4..18
+  localparam logic [4:0] NINT_MAX = 5'd14;  // fractional words; integer words go to NS_MAX
 
   // RESET RELEASE
   logic [1:0] rst_sync;
@@ -35,13 +36,14 @@ module urbel_fbdom #(
 
   // INPUT SAMPLING
   // The REF domain changes these only while they are not in use, so one flop serves the words.
-  // The control bits are taken only when two samples agree, so a mode change that lands on an
-  // fb edge never shows a third mode for a cycle (a passing 0 would clear the MASH).
+  // The control bits pass two flops and are then taken only when two samples agree, so a mode
+  // change that lands on an fb edge never shows a third mode for a cycle (a passing 0 would
+  // clear the MASH). The compare reads no first-stage flop, which may still be resolving.
   logic [28:0]        carrier;
   logic [23:0]        step_in;
   logic [11:0]        half_in;
   logic signed [24:0] lag_in;
-  logic [3:0]         control_1, control_2, control, control_next;
+  logic [3:0]         control_0, control_1, control_2, control, control_next;
 
   assign control_next = (control_1 == control_2) ? control_2 : control;
 
@@ -51,6 +53,7 @@ module urbel_fbdom #(
       step_in   <= '0;
       half_in   <= '0;
       lag_in    <= '0;
+      control_0 <= '0;
       control_1 <= '0;
       control_2 <= '0;
       control   <= '0;
@@ -59,7 +62,8 @@ module urbel_fbdom #(
       step_in   <= tri_step;
       half_in   <= tri_half;
       lag_in    <= lag;
-      control_1 <= {mode, spread, dssc};
+      control_0 <= {mode, spread, dssc};
+      control_1 <= control_0;
       control_2 <= control_1;
       control   <= control_next;
     end
@@ -71,19 +75,21 @@ module urbel_fbdom #(
   assign mash_mode = mode_now[1];
 
   // TRIANGLE
+  // Leaving MASH mode (a hop, a loss of lock, integer mode) stops the triangle at once, so an
+  // old step never acts on a new carrier; it starts again only from its minimum.
   logic [24:0] offset;
   logic [1:0]  dir;
 
   urbel_tri u_tri (
-    .fb(fb), .rst_n(rst_fb_n), .run(spread_now && mash_mode), .step(step_in), .half(half_in),
-    .offset(offset), .dir(dir), .at_min(tri_min)
+    .fb(fb), .rst_n(rst_fb_n), .run(spread_now && mash_mode), .stop(!mash_mode),
+    .step(step_in), .half(half_in), .offset(offset), .dir(dir), .at_min(tri_min)
   );
 
   // RATIO WORD
-  function automatic logic [4:0] clamp_int(input logic [5:0] n);
-    if (n < {1'b0, NINT_MIN})      clamp_int = NINT_MIN;
-    else if (n > {1'b0, NINT_MAX}) clamp_int = NINT_MAX;
-    else                           clamp_int = n[4:0];
+  function automatic logic [4:0] clamp_int(input logic [5:0] n, input logic [4:0] top);
+    if (n < {1'b0, NINT_MIN}) clamp_int = NINT_MIN;
+    else if (n > {1'b0, top}) clamp_int = top;
+    else                      clamp_int = n[4:0];
   endfunction
 
   logic [29:0] fcw;
@@ -99,9 +105,9 @@ module urbel_fbdom #(
       word_dir     <= 2'b00;
     end else begin
       case (mode_now)
-        2'd0:    word <= {clamp_int({1'b0, carrier[28:24]}), 24'd0};
-        2'd1:    word <= {clamp_int({1'b0, carrier[28:24]}), carrier[23:0]};
-        default: word <= {clamp_int(fcw[29:24]), fcw[23:0]};
+        2'd0:    word <= {clamp_int({1'b0, carrier[28:24]}, NS_MAX), 24'd0};
+        2'd1:    word <= {clamp_int({1'b0, carrier[28:24]}, NINT_MAX), carrier[23:0]};
+        default: word <= {clamp_int(fcw[29:24], NINT_MAX), fcw[23:0]};
       endcase
       word_carrier <= carrier;
       word_dir     <= mash_mode ? dir : 2'b00;
@@ -109,11 +115,11 @@ module urbel_fbdom #(
   end
 
   // MODULATOR AND REQUESTS
-  // The MASH takes its mode a cycle ahead of the word so that ndiv is integer on the third fb
+  // The MASH takes its mode a cycle ahead of the word so that ndiv is integer on the fourth fb
   // edge after a change to integer mode; in that mode it ignores the word.
   urbel_mash #(.NDIV_RST(NDIV_RST)) u_mash (
     .fb(fb), .rst_n(rst_fb_n), .mode(control_next[3:2]), .nint(word[28:24]), .frac(word[23:0]),
-    .nint_integer(clamp_int({1'b0, carrier[28:24]})), .ndiv(ndiv)
+    .nint_integer(clamp_int({1'b0, carrier[28:24]}, NS_MAX)), .ndiv(ndiv)
   );
 
   urbel_tie #(.P(P)) u_tie (

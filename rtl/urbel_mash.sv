@@ -10,7 +10,7 @@ module urbel_mash #(
   input  logic [1:0]  mode,          // 0 integer, 1 first order, 2 and 3 third order
   input  logic [4:0]  nint,          // 7..14, clamped by the caller
   input  logic [23:0] frac,
-  input  logic [4:0]  nint_integer,  // ndiv in integer mode
+  input  logic [4:0]  nint_integer,  // ndiv in integer mode, up to the search's 15
   output logic [4:0]  ndiv
 );
 

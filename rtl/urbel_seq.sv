@@ -2,7 +2,10 @@
 
 `timescale 1ns / 1ps
 
-module urbel_seq (
+module urbel_seq #(
+  parameter logic [4:0] NS_MAX      = 5'd15,  // highest search ratio, the fb domain's integer limit
+  parameter int         BIAS_CYCLES = 800     // bias settle after start, REF cycles
+) (
   input  logic        clk_ref,
   input  logic        rst_ref_n,
 
@@ -61,9 +64,9 @@ module urbel_seq (
   localparam logic [1:0] VMID = 2'b01;
   localparam logic [1:0] VHI  = 2'b10;
 
-  localparam int BIAS_CYCLES   = 100;
   localparam int SETTLE_CYCLES = 50;    // hold settle after a band or tap change
   localparam int COUNT_LEAD    = 8;     // the counter holds its window low this long before it opens
+  localparam int MODE_LEAD     = 8;     // mode 0 in the fb domain before N_s is sent
   localparam int WATCHDOG      = 2500;  // 50 us
   localparam int QUIET_GRACE   = 128;   // a ring that starts late gets this long into the search
   localparam int LOCK_WINDOWS  = 4;
@@ -72,6 +75,8 @@ module urbel_seq (
   // SEARCH ARITHMETIC
   // The search counts fb at N_s = N_int + 1, where the carrier counts under 128, so fb stays
   // under 1.5 f_ref at VHI, also on the band above the candidate, for bands up to 1.5 wide.
+  // N_s is limited to NS_MAX, the same limit the fb domain puts on integer words, so the count
+  // is always taken at the ratio the divider runs.
   // A carrier at f_c counts T0 = 128 N_c / N_s in a window. Counts are compared multiplied by
   // N_s, against N_c to 8 fraction bits (nc256 = 256 N_c), so T0 N_s = nc256 / 2 and the
   // spread's 7 % of it, 0.035 nc256, is taken as 9/256 nc256. The count is held from at least
@@ -81,6 +86,7 @@ module urbel_seq (
   logic [4:0]  nint_cfg;
   logic [23:0] nfrac_cfg;
   logic [4:0]  ns;           // N_int + 1
+  logic [4:0]  ns_next;
   logic [12:0] nc256;
   logic [19:0] trim_limit;
   logic [15:0] nc_extra;     // the spread's width, 0.07 T0 N_s
@@ -89,6 +95,7 @@ module urbel_seq (
   logic [15:0] span;         // (VHI count - VLO count) * N_s of the chosen band
   logic        top_ok, bottom_ok, centre_up;
 
+  assign ns_next  = (nc_int >= NS_MAX) ? NS_MAX : nc_int + 5'd1;
   assign nc256    = int_cfg ? {nint_cfg, 8'd0} : {nint_cfg, nfrac_cfg[23:16]};
   assign nc_extra = 16'((17'(nc256) * 17'd9) >> 8);
 
@@ -241,9 +248,7 @@ module urbel_seq (
         int_cfg      <= integer_mode;
         nint_cfg     <= nc_int;
         nfrac_cfg    <= nc_frac;
-        ns           <= nc_int + 5'd1;
-        nc_int_fb    <= nc_int + 5'd1;
-        nc_frac_fb   <= '0;
+        ns           <= ns_next;
 
       end else if (state >= S_SCAN && state <= S_MASH
                    && ((fb_quiet && watchdog >= 12'(QUIET_GRACE)) || watchdog == 12'(WATCHDOG))) begin
@@ -259,6 +264,13 @@ module urbel_seq (
         case (state)
           // BAND SEARCH
           S_SCAN, S_LOW, S_NEXT_LO, S_NEXT_HI: begin
+            // N_s goes out once mode 0 has reached the fb domain, so that a triangle running
+            // at a hop never acts on the new ratio
+            if (timer == 12'(SETTLE_CYCLES - MODE_LEAD)) begin
+              nc_int_fb  <= ns;
+              nc_frac_fb <= '0;
+            end
+
             if (timer == 12'(COUNT_LEAD) && !counting) begin
               count_start <= 1'b1;
               count_short <= 1'b0;

@@ -5,6 +5,7 @@ module urbel_tri (
   input  logic        fb,
   input  logic        rst_n,
   input  logic        run,       // spread requested in MASH mode; seen only at the minimum
+  input  logic        stop,      // back to the minimum at once
   input  logic [23:0] step,      // 2^-24 units per fb cycle; taken at the minimum
   input  logic [11:0] half,      // fb cycles per half triangle; taken at the minimum
   output logic [24:0] offset,
@@ -29,6 +30,11 @@ module urbel_tri (
       count     <= '0;
       step_held <= '0;
       half_held <= '0;
+    end else if (stop) begin
+      offset <= '0;
+      dir    <= FLAT;
+      at_min <= 1'b1;
+      count  <= '0;
     end else begin
       case (dir)
         RISE: begin

@@ -1,46 +1,47 @@
 .subckt ring vdd vss vctrl b0 b1 b2 ib ck
 
 * ---------------------------------------------------------------- bias from ib
-* diode sink for the ~10 uA from the bias block; long L for mirror matching
-XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1:1 nfet mirror into an lvt pfet diode (lvt keeps the shifter compliance up to ~1.55 V)
-XMNB pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* shifter bias sources, 10 uA each
-XMPS1 p1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPS2 p2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate line filter, about 250 kOhm and 10 pF (64 kHz): the bias block's and XMIB's noise stays
+* out of the fixed share, the shifter bias and the cascode bias
+XRIB ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=268
+XCIB ibf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* ---------------------------------------------------------------- V-to-I, control share
-* level shifter: p1 = vctrl + Vsg (lvt pfet, body to source, ~0.46 V at 10 uA); wide so p1
-* stays <= 1.57 V and its 10 uA source keeps saturated at 1.71 V; its gate is the only load on vctrl
-XMSH1 vss vctrl p1 p1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* follower with res_high_po degeneration: Iv = v(s1)/Rv; regular nfet: its larger Vgs keeps
-* s1 (<= ~0.72 V) well below gp (~1.23 V), so it stays saturated at 1.15 V
-XMF1 gp p1 s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Rv ~ 18 kOhm (w 1 um for matching to Rf): Iv 12-39 uA over the window
-XRV s1 vss vss sky130_fd_pr__res_high_po w=1 l=66
-
-* ---------------------------------------------------------------- V-to-I, fixed share
-* ladder over res_high_po: tap ~0.80 V at 1.8 V, ~9 uA
-XRLA vdd vl vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRLB vl vss vss sky130_fd_pr__res_high_po w=0.35 l=80
-XMSH2 vss vl p2 p2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* gate filter of the fixed share: 250 kOhm res_high_po and 10 pF MIM, corner ~64 kHz
-XRFL p2 p2f vss sky130_fd_pr__res_high_po w=0.35 l=270
-XCFL p2f vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XMF2 gp p2f s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Rf ~ 49 kOhm (2.7 Rv): Ifix ~10 uA, Itot 22-49 uA over the window
-XRF s2 vss vss sky130_fd_pr__res_high_po w=1 l=84
+* ---------------------------------------------------------------- V-to-I
+* fixed share, 7.25 ib into the summing diode (V/R, so the tuning ratio is a resistor
+* ratio); l 8 for low flicker
+XMFX gp ibf vss vss sky130_fd_pr__nfet_01v8 w=29 l=8 ad=6.308 as=6.308 pd=44.66 ps=44.66
+* shifter bias, 2 ib into an lvt diode; its gate line filtered again (250 kOhm, 3.5 pF)
+XMNB pb ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRPB pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=268
+XCPB pbf vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XMPS p1 pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* control share: p1 = vctrl + Vsg (lvt, body to source), Iv = (vctrl + Vsg - Vgs) / Rv. At
+* slow and -40 C the shifter's Vsg takes p1 within 20 mV of vdd near 1.15 V, XMPS leaves
+* saturation there and the control share stops rising.
+XMSH vss vctrl p1 p1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMF1 gp p1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XRV s1 vss vss sky130_fd_pr__res_high_po w=2.85 l=34.6
 
 * ---------------------------------------------------------------- starving mirrors
-* summing diode (lvt pfet: leaves the followers >= 0.45 V of drain headroom at 1.15 V)
-XMPD gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* copy into the nfet starving reference
-XMPM gn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMND gn gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* gate decoupling against the stages' kick-back (~0.2 pF each)
-XCGP vdd gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCGN gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* summing diode, Vov <= 0.15 V at slow so the follower below it stays saturated
+XMPD gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=174 l=0.5 ad=28.033 as=28.033 pd=194.49 ps=194.49
+* 2.2x copy into the nfet reference; the cascode holds its drain near gp, so the copy is exact
+XMPM mc gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=383 l=0.5 ad=58.312 as=58.312 pd=403.31 ps=403.31
+XMPC gn cb mc vdd sky130_fd_pr__pfet_01v8_lvt w=191 l=0.35 ad=30.464 as=30.464 pd=211.26 ps=211.26
+* cascode bias: two lvt diodes on 1 ib, filtered toward the cascode gate
+XMNC cbd ibf vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCB2 cbd cbd c1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRCB cbd cb vss sky130_fd_pr__res_high_po w=0.35 l=268
+XCCB cb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* nfet reference at one stage's current; l 1.5 and Vdsat <= 0.25 V at slow for the starvers'
+* headroom
+XMND gn gn vss vss sky130_fd_pr__nfet_01v8 w=119 l=1.5 ad=20.131 as=20.131 pd=139.99 ps=139.99
+
+* ---------------------------------------------------------------- local decoupling
+XCDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- ring
 * stage i drives stage i+1 straight; stage 4 drives stage 1 crossed (odd differential inversion)
@@ -48,6 +49,19 @@ X1 vdd vss gp gn rb4 ra4 ra1 rb1 ring_stage
 X2 vdd vss gp gn ra1 rb1 ra2 rb2 ring_stage
 X3 vdd vss gp gn ra2 rb2 ra3 rb3 ring_stage
 X4 vdd vss gp gn ra3 rb3 ra4 rb4 ring_stage
+* estimated wire load between stages (about 20 um a link, 2 fF per 10 um)
+Cwra1 ra1 vss 4f
+Cwrb1 rb1 vss 4f
+Cwra2 ra2 vss 4f
+Cwrb2 rb2 vss 4f
+Cwra3 ra3 vss 4f
+Cwrb3 rb3 vss 4f
+Cwra4 ra4 vss 4f
+Cwrb4 rb4 vss 4f
+* estimated wire load from stage 4 to the output stage
+Cwoa ra4 vss 4f
+Cwob rb4 vss 4f
+
 
 * ---------------------------------------------------------------- band bank
 * thermometer decode: on_k high while code <= 7 - k
@@ -93,44 +107,56 @@ XD1N1 on1 b0 d1a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XD1N2 d1a b1 d1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD1N3 d1b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* units: one pair of MIM caps (one per side of a stage) and two nfet switches to vss.
-* Sum of stage delays ~ Csum, so a unit may sit on any stage; spread over the stages so the
-* stage loads stay within ~1.2x of each other. Unit area grows 1.16x a step (5.2 to 12.8 fF);
-* the sizes were set by simulation (vco bench), since the starved stage is not a pure
-* 1/C load. Switch width grows with the unit (Ron*Cu ~ 20 ps) and is kept small for
-* a small off-state junction load.
-* unit 1 (smallest) and 7 (largest) on stage 1
-XU1A ra1 u1a sky130_fd_pr__cap_mim_m3_1 w=1.70 l=1.70
-XU1B rb1 u1b sky130_fd_pr__cap_mim_m3_1 w=1.70 l=1.70
-XS1A u1a on1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
-XS1B u1b on1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
-XU7A ra1 u7a sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-XU7B rb1 u7b sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-XS7A u7a on7 vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.35 as=0.35 pd=3.02 ps=3.02
-XS7B u7b on7 vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.35 as=0.35 pd=3.02 ps=3.02
-* unit 2 and 6 on stage 2
-XU2A ra2 u2a sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83
-XU2B rb2 u2b sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83
-XS2A u2a on2 vss vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.17 as=0.17 pd=1.74 ps=1.74
-XS2B u2b on2 vss vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.17 as=0.17 pd=1.74 ps=1.74
-XU6A ra2 u6a sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XU6B rb2 u6b sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XS6A u6a on6 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3 as=0.3 pd=2.68 ps=2.68
-XS6B u6b on6 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3 as=0.3 pd=2.68 ps=2.68
-* unit 3 and 5 on stage 3
-XU3A ra3 u3a sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-XU3B rb3 u3b sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-XS3A u3a on3 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92
-XS3B u3b on3 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92
-XU5A ra3 u5a sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
-XU5B rb3 u5b sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
-XS5A u5a on5 vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.26 as=0.26 pd=2.4 ps=2.4
-XS5B u5b on5 vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.26 as=0.26 pd=2.4 ps=2.4
-* unit 4 on stage 4 (which also drives the output stage)
-XU4A ra4 u4a sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
-XU4B rb4 u4b sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
-XS4A u4a on4 vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
-XS4B u4b on4 vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.23 as=0.23 pd=2.14 ps=2.14
+* units: one MIM pair (one cap a side of a stage) and two nfet switches to vss each.
+* A unit may sit on any stage (the period follows the sum of the stage loads), so they are
+* spread to keep the stages' loads within about 1.2x of each other. Unit k is a (1.16)^k step
+* in area, fitted on the loaded nodes; switch width grows with the unit (Ron Cu near 25 ps).
+* stage 1: units 1 and 7
+XU1A ra1 u1a sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+XU1B rb1 u1b sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+XS1A u1a on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1B u1b on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Cwu1a u1a vss 6.5f
+Cwu1b u1b vss 6.5f
+XU7A ra1 u7a sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XU7B rb1 u7b sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XS7A u7a on7 vss vss sky130_fd_pr__nfet_01v8 w=7.32 l=0.15 ad=2.123 as=2.123 pd=15.22 ps=15.22
+XS7B u7b on7 vss vss sky130_fd_pr__nfet_01v8 w=7.32 l=0.15 ad=2.123 as=2.123 pd=15.22 ps=15.22
+Cwu7a u7a vss 11.4f
+Cwu7b u7b vss 11.4f
+* stage 2: units 2 and 6
+XU2A ra2 u2a sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XU2B rb2 u2b sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XS2A u2a on2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54
+XS2B u2b on2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54
+Cwu2a u2a vss 7.1f
+Cwu2b u2b vss 7.1f
+XU6A ra2 u6a sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
+XU6B rb2 u6b sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
+XS6A u6a on6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XS6B u6b on6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Cwu6a u6a vss 10.4f
+Cwu6b u6b vss 10.4f
+* stage 3: units 3 and 5
+XU3A ra3 u3a sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
+XU3B rb3 u3b sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
+XS3A u3a on3 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62 ps=8.62
+XS3B u3b on3 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62 ps=8.62
+Cwu3a u3a vss 7.9f
+Cwu3b u3b vss 7.9f
+XU5A ra3 u5a sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
+XU5B rb3 u5b sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
+XS5A u5a on5 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.583 as=1.583 pd=11.5 ps=11.5
+XS5B u5b on5 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.583 as=1.583 pd=11.5 ps=11.5
+Cwu5a u5a vss 9.5f
+Cwu5b u5b vss 9.5f
+* stage 4: unit 4
+XU4A ra4 u4a sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
+XU4B rb4 u4b sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
+XS4A u4a on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
+XS4B u4b on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
+Cwu4a u4a vss 8.6f
+Cwu4b u4b vss 8.6f
 
 * ---------------------------------------------------------------- differential to CMOS
 * input inverters on a4 / b4 (small: they load the ring); weak cross-coupled pair holds
@@ -156,21 +182,29 @@ XOBBN zb yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * one pseudo-differential stage: both sides share one top (pfet) and one bottom (nfet)
 * starving device; a weak cross-coupled pair keeps a and b complementary.
 .subckt ring_stage vdd vss gp gn xa xb oa ob
-* starvers: nfet 2x its reference (short L 0.25: a small tn node, whose charge would
-* otherwise feed each edge unstarved and flatten the tuning), pfet 3x the summing diode so
-* it only bounds the current.
-XSP tp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XSN tn gn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* main inverters at minimum L: at 2x L the stage delay (~0.3 ns unstarved) left no room
-* for the 1.15 GHz top band; pfet 2x for its lower mobility
-XPA oa xa tp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNA oa xa tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB ob xb tp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB ob xb tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cross-coupled pair, half strength, long L: enforces differential operation without
-* stalling it (lvt pfet: a regular one switches too late from a starved tp)
-XPXA oa ob tp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNXA oa ob tn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XPXB ob oa tp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNXB ob oa tn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* nfet starver 1:1 with the reference, l 1.5 like it; the pfet starver only bounds the rising
+* edge (about 1.2 times the nfet's current), lvt at its least length for a small gp load
+XSP tp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=286 l=0.35 ad=44.235 as=44.235 pd=306.23 ps=306.23
+XSN tn gn vss vss sky130_fd_pr__nfet_01v8 w=119 l=1.5 ad=20.131 as=20.131 pd=139.99 ps=139.99
+* main inverters at minimum L, 4x the first ring's widths so wire load moves them less
+XPA oa xa tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA oa xa tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB ob xb tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB ob xb tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled pair at half strength: the single-ended loop has eight inverters and holds
+* still with a = b in every stage; at 1/3 strength and below the ring stayed there from a
+* common-mode start. The nfet at minimum length carries a quarter of the gate load.
+XPXA oa ob tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNXA oa ob tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPXB ob oa tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNXB ob oa tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* estimated wire load from the drawn stage's extraction
+Cwoa oa vss 15.2f
+Cwob ob vss 14.7f
+Cwxa xa vss 4.9f
+Cwxb xb vss 4.7f
+Cwtp tp vss 40.4f
+Cwtn tn vss 18.9f
+Cwgp gp vss 20.7f
+Cwgn gn vss 25.6f
 .ends ring_stage

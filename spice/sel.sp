@@ -25,6 +25,16 @@ XN4 qn c z vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=
 XN5 z b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 .ends sel_ff
 
+* WEAK LATCH ON A TSPC OUTPUT
+* The flop drives q only while its clock is high, so the output selects would float for 1.5 ck
+* periods. The feedback inverter is long, five to ten times weaker than the flop's output stage.
+.subckt sel_keep vdd vss q
+XP qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFN q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sel_keep
+
 .subckt sel_inv vdd vss a y
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -66,6 +76,7 @@ XR1 vdd vss g req r1 sel_ff
 XR2 vdd vss g r1 r2 sel_ff
 XO1 vdd vss g oen o1 sel_ff
 XO2 vdd vss g o1 o2 sel_ff
+XKO2 vdd vss o2 sel_keep
 
 * SWALLOW SELECT
 * r2 follows req; x is 1 for the one slot after r2 has changed, and the flop makes it ready
@@ -81,6 +92,7 @@ XAN2 xa r2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86
 XAN3 xd r1n xb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XAN4 xb r2n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XX vdd vss g xd x sel_ff
+XKX vdd vss x sel_keep
 XXN vdd vss x xn sel_inv
 
 * OUTPUT MUX

@@ -8,7 +8,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from meas.edges import MeasError  # noqa: E402
-from model_bench import AGREE_DECK, BenchError, deck_stimulus  # noqa: E402
+from model_bench import (  # noqa: E402
+    AGREE_CODES, AGREE_DECK, BenchError, check_codes, deck_stimulus,
+)
 
 DECK = AGREE_DECK.read_text()
 
@@ -48,3 +50,38 @@ def test_missing_doubled_or_garbled_value_fails(tmp_path):
         deck_stimulus(variant(tmp_path, "", "", "\n.control\ntran 20p 3u\n.endc\n"))
     with pytest.raises(MeasError, match="not a number"):
         deck_stimulus(variant(tmp_path, "tphase=0.6u", "tphase=abc"))
+
+
+# PRESET CODES
+
+def params_file(tmp_path, table, taps="0.45 0.8 1.15", band=4):
+    path = tmp_path / "params_blocks.txt"
+    path.write_text("# fits\ncorner = tt\nring.vctrl = 0 0.4 0.8 1.2 1.8\n"
+                    f"ring.f.b{band} = {table}\ncp.hold_v = {taps}\n")
+    return path
+
+
+def test_preset_band_reaches_the_carrier_between_the_taps(tmp_path):
+    path = params_file(tmp_path, "400e6 500e6 580e6 660e6 800e6")
+    assert check_codes(path, 4) == pytest.approx(0.8 + 0.4 * 20 / 80)
+
+
+@pytest.mark.parametrize("table, taps, band", [
+    ("400e6 500e6 590e6 599e6 800e6", "0.45 0.8 1.15", 4),   # 600 MHz above the upper tap
+    ("610e6 620e6 630e6 640e6 800e6", "0.45 0.8 1.15", 4),   # never as low as 600 MHz
+    ("400e6 500e6 580e6 560e6 800e6", "0.45 0.8 1.15", 4),   # not monotonic
+    ("400e6 500e6 580e6 660e6 800e6", "0.45 0.8", 4),        # taps missing
+    ("400e6 500e6 580e6 660e6 800e6", "0.45 0.8 1.15", 3),   # another band's table
+])
+def test_preset_band_that_misses_fails(tmp_path, table, taps, band):
+    path = params_file(tmp_path, table, taps, band)
+    with pytest.raises(BenchError):
+        check_codes(path, 4)
+
+
+def test_every_corner_has_preset_codes():
+    import tomllib
+    with open(ROOT / "signoff" / "urbel.limits.toml", "rb") as f:
+        corners = [c["name"] for c in tomllib.load(f)["corner"]]
+    assert sorted(AGREE_CODES) == sorted(corners)
+    assert all(0 <= band < 8 and 0 <= trim < 16 for band, trim in AGREE_CODES.values())

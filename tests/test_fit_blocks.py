@@ -133,6 +133,65 @@ def test_dfdib_known_answer_and_sign():
         fb.ring_dfdib(600e6, 10e-6, 603e6, 10e-6)
 
 
+# RING POLE
+
+def lagged_step(t, t_step, rise, height, tau):
+    """A ramp of `rise` seconds to `height` from t_step, through a first-order lag (closed form)."""
+    x = t - t_step
+    ramp = height / rise * (x - tau * (1 - np.exp(-x / tau)))
+    after = height - height * tau / rise * (np.exp(-(x - rise) / tau) - np.exp(-x / tau))
+    return np.where(x <= 0, 0.0, np.where(x <= rise, ramp, after))
+
+
+def pole_case(pole_hz, gain=342e6, f0=600e6, t_step=40 * NS, stop=100 * NS):
+    """Edges of a reference run and of a run whose vctrl steps by 10 mV at t_step, and the step.
+
+    Both runs share a slow drift of the frequency; the stepped one gains gain * lag(step).
+    """
+    tau = 1 / (2 * np.pi * pole_hz)
+    fine = np.arange(0, stop, 0.05e-12)
+    drift = f0 * (1 + 1e-3 * fine / stop)
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (drift[1:] + drift[:-1]) * np.diff(fine))])
+    lagged = lagged_step(fine, t_step, 50e-12, 0.01, tau)
+    extra = np.concatenate([[0.0], np.cumsum(0.5 * (lagged[1:] + lagged[:-1]) * np.diff(fine))])
+    levels = np.arange(1, int(cycles[-1])) + 0.3
+    ref = np.interp(levels, cycles, fine)
+    step = np.interp(levels, cycles + gain * extra, fine)
+    ref, step = ref[ref < stop - 1 * NS], step[step < stop - 1 * NS]
+    time = np.arange(0, stop, 5e-12)
+    dv = np.interp(time, [0, t_step, t_step + 50e-12, stop], [0, 0, 0.01, 0.01])
+    return time, dv, ref, step, t_step
+
+
+@pytest.mark.parametrize("pole_hz", [30e6, 60e6, 200e6])
+def test_ring_pole_recovers_a_first_order_lag(pole_hz):
+    got = fb.ring_pole(*pole_case(pole_hz))
+    assert got["pole_hz"] == pytest.approx(pole_hz, rel=0.02)
+    assert got["kvco"] == pytest.approx(342e6, rel=0.005)
+    assert got["misfit"] < 0.005
+
+
+def test_ring_pole_tells_a_factor_of_two():
+    slow, fast = fb.ring_pole(*pole_case(30e6)), fb.ring_pole(*pole_case(60e6))
+    assert fast["pole_hz"] / slow["pole_hz"] == pytest.approx(2.0, rel=0.03)
+
+
+def test_ring_pole_missing_or_broken_input_fails():
+    time, dv, ref, step, t_step = pole_case(30e6)
+    with pytest.raises(MeasError):
+        fb.ring_pole(time, dv, ref, step[step < t_step + 3 * NS], t_step)
+    with pytest.raises(MeasError):
+        fb.ring_pole(time, dv, ref, np.array([]), t_step)
+    with pytest.raises(MeasError):
+        fb.ring_pole(time, dv, ref, step[1:], t_step)
+    with pytest.raises(MeasError):
+        fb.ring_pole(time, dv, ref, ref, t_step)
+    with pytest.raises(MeasError):
+        fb.ring_pole(time[:1], dv[:1], ref, step, t_step)
+    with pytest.raises(MeasError):
+        fb.ring_pole(time, -dv, ref, step, t_step)
+
+
 def test_ring_tc_known_answer_and_sign():
     assert fb.ring_tc(600e6, 594e6, 603.9e6, -40, 125) == pytest.approx(1e-4)
     assert fb.ring_tc(600e6, 603.9e6, 594e6, -40, 125) == pytest.approx(-1e-4)

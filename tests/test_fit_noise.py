@@ -235,10 +235,26 @@ def test_wrong_kit_fails_before_any_run(tmp_path):
 
 # ---------------------------------------------------------------- jitter estimate
 
-def test_open_loop_crosses_at_bandwidth_with_margin():
-    g = pn.open_loop(np.array([2e6]))[0]
-    assert abs(g) == pytest.approx(1.0, rel=1e-9)
-    assert 180 + math.degrees(np.angle(g)) == pytest.approx(60.0, abs=1e-6)
+PLAN_FILTER = {"lf.r1": np.array([23.2e3]), "lf.c1": np.array([16e-12]),
+               "lf.c2": np.array([0.8e-12]), "fref": np.array([50e6])}
+
+
+def test_loop_is_the_models_with_its_sampling_delay():
+    loop = pn.Loop(PLAN_FILTER)
+    f = 2e6
+    s = 2j * math.pi * f
+    ct = 16.8e-12
+    z = (1 + s * 23.2e3 * 16e-12) / (s * ct * (1 + s * 23.2e3 * 16e-12 * 0.8e-12 / ct))
+    plain = pn.ICP * pn.KVCO * z / (pn.RATIO * s)
+    g = loop(np.array([f]))[0]
+    assert abs(g) == pytest.approx(abs(plain), rel=1e-12)
+    # T_ref/2 at 50 MHz costs 7.2 degrees at 2 MHz
+    assert math.degrees(np.angle(plain / g)) == pytest.approx(7.2, abs=1e-9)
+    bandwidth, margin = loop.crossover()
+    assert abs(loop(np.array([bandwidth]))[0]) == pytest.approx(1.0, rel=1e-3)
+    assert 1e6 < bandwidth < 4e6 and 30 < margin < 70
+    with pytest.raises(fn.FitError):
+        pn.Loop({k: v for k, v in PLAN_FILTER.items() if k != "lf.c2"})
 
 
 def test_jitter_of_flat_noise_known_answer():
@@ -258,15 +274,16 @@ def test_output_noise_needs_every_key():
     f = np.logspace(3, 8, 51)
     params = {"noise.f": f, "noise.ring.stages": np.full(51, -100.0),
               "noise.cp": np.full(51, 1e-24), "noise.r1": np.array([3.8e-16])}
-    _, out = pn.output_noise(params)
+    loop = pn.Loop(PLAN_FILTER)
+    _, out = pn.output_noise(params, loop)
     assert set(out) == {"stages", "pump", "r1"}
     # far above the loop the ring passes unchanged
     assert 10 * math.log10(out["stages"][-1]) == pytest.approx(-100.0, abs=0.1)
     for key in ("noise.cp", "noise.r1"):
         with pytest.raises(fn.FitError):
-            pn.output_noise({k: v for k, v in params.items() if k != key})
+            pn.output_noise({k: v for k, v in params.items() if k != key}, loop)
     with pytest.raises(fn.FitError):
-        pn.output_noise(dict(params, **{"noise.ring.stages": np.full(50, -100.0)}))
+        pn.output_noise(dict(params, **{"noise.ring.stages": np.full(50, -100.0)}), loop)
 
 
 def test_kick_response_refuses_an_overlapping_next_kick():

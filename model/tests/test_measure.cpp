@@ -228,7 +228,7 @@ void test_clean_carrier()
 {
     // a clean carrier reads the whole fundamental, at its own frequency, off the grid
     const Edges e = carrier(600.0123e6, 40e-6, 3e-9);
-    const m::Line line = m::rbw_peak(e, 100e3);
+    const m::Line line = m::spread_peak(e, 100e3, 600e6, 0.07);
     near(db(line.power), 0, 0.01, "clean carrier reads 0 dB");
     near(line.frequency, 600.0123e6, 1e3, "clean carrier frequency");
 }
@@ -243,12 +243,12 @@ void test_two_tones_both_orders()
         e.insert(e.end(), tail.begin(), tail.end());
         return e;
     };
-    near(m::rbw_peak(join(600e6, 30e-6, 604e6, 15e-6), 100e3).frequency, 600e6, 2e3,
-         "longer tone first wins");
-    near(m::rbw_peak(join(604e6, 15e-6, 600e6, 30e-6), 100e3).frequency, 600e6, 2e3,
-         "longer tone second wins");
-    near(m::rbw_peak(join(600e6, 15e-6, 604e6, 30e-6), 100e3).frequency, 604e6, 2e3,
-         "durations swapped, the other tone wins");
+    near(m::spread_peak(join(600e6, 30e-6, 604e6, 15e-6), 100e3, 600e6, 0.07).frequency, 600e6,
+         2e3, "longer tone first wins");
+    near(m::spread_peak(join(604e6, 15e-6, 600e6, 30e-6), 100e3, 600e6, 0.07).frequency, 600e6,
+         2e3, "longer tone second wins");
+    near(m::spread_peak(join(600e6, 15e-6, 604e6, 30e-6), 100e3, 600e6, 0.07).frequency, 604e6,
+         2e3, "durations swapped, the other tone wins");
 }
 
 void test_triangle_lines()
@@ -298,16 +298,17 @@ void test_peak_drop()
     const Edges clean = carrier(fc, 230e-6);
     const std::vector<double> lines = triangle_lines(fc, depth, fmod, 420);
     const double exact = -db(*std::max_element(lines.begin(), lines.end()));
-    const double drop = m::peak_drop_db(spread, clean, rbw);
+    const double drop = m::peak_drop(spread, clean, rbw, fc, depth).average_db;
     near(drop, exact, 0.1, "peak drop at 10 kHz against the highest Fourier line");
     check(drop > 25 && drop < 27.5, "peak drop lies 3 dB under 10 log(delta f / F)");
 
     // swapped arguments read the rise, not the drop
-    near(m::peak_drop_db(clean, spread, rbw), -drop, 0.01, "peak drop with arguments swapped");
+    near(m::peak_drop(clean, spread, rbw, fc, depth).average_db, -drop, 0.01,
+         "peak drop with arguments swapped");
 
     // a factor of 2 in the carrier (edges of the halved clock) halves delta f: 3 dB less
     const Edges half = triangle(fc / 2, depth, fmod, 230e-6);
-    const double halved = m::peak_drop_db(half, carrier(fc / 2, 230e-6), rbw);
+    const double halved = m::peak_drop(half, carrier(fc / 2, 230e-6), rbw, fc / 2, depth).average_db;
     near(drop - halved, db(2), 0.5, "halved carrier drops 3 dB less");
     check(std::fabs(halved - drop) > 0.5, "peak drop: carrier halved is seen");
 }
@@ -328,7 +329,7 @@ void test_spread_sign()
         const std::string side = sign > 0 ? "up" : "down";
         near(moment / total, fc * (1 + sign * depth / 2), 0.02 * fc * depth,
              side + "-spread centroid");
-        const double f = m::rbw_peak(e, rbw).frequency;
+        const double f = m::spread_peak(e, rbw, fc, depth).frequency;
         check(sign * (f - fc) > 0, side + "-spread peak on its own side");
     }
 }
@@ -353,39 +354,159 @@ void test_row_case()
         }
         top = std::max(top, sum);
     }
-    const double drop = m::peak_drop_db(up_triangle(fc, depth, fmod, 2.12 / rbw + 3 / fmod),
-                                        carrier(fc, 80e-6), rbw);
+    const double drop = m::peak_drop(up_triangle(fc, depth, fmod, 2.12 / rbw + 3 / fmod),
+                                     carrier(fc, 80e-6), rbw, fc, depth).average_db;
     std::printf("     ideal 7 %% up-spread at 100 kHz rbw: peak drop %.2f dB, lines %.2f dB\n",
                 drop, -db(top));
     near(drop, -db(top), 0.05, "ideal up-spread at 100 kHz against the filtered Fourier lines");
 }
 
+void test_missing_edges()
+{
+    // a train at f_r missing every m-th edge: its f_r line is (m - 1) / m in amplitude, as a
+    // pulse train's; the line f_r / m below carries 1 / m of the rate, read against its own
+    // frequency (m - 1) / m f_r
+    const double fr = 600e6, rbw = 100e3;
+    for (int every : {10, 15}) {
+        const Edges full = carrier(fr, 40e-6, 3e-9);
+        Edges e;
+        for (std::size_t k = 0; k < full.size(); ++k)
+            if (k % std::size_t(every) != std::size_t(every) - 1)
+                e.push_back(full[k]);
+        const double want = db(std::pow(double(every - 1) / every, 2));
+        const m::Line line = m::rbw_peak(e, rbw, fr * 0.99, fr * 1.01);
+        near(db(line.power), want, 0.01,
+             "train missing every " + std::to_string(every) + "th edge: line at (m - 1) / m");
+        near(line.frequency, fr, 1e3, "train missing every " + std::to_string(every) + "th edge: frequency");
+        const m::Line side = m::rbw_peak(e, rbw, fr * (1 - 1.5 / every), fr * (1 - 0.5 / every));
+        near(db(side.power), db(1.0 / ((every - 1) * (every - 1))), 0.05,
+             "train missing every " + std::to_string(every) + "th edge: line f_r / m below");
+    }
+}
+
+void test_top_of_spread()
+{
+    // a DSSC-like record: the ring at 15/14 f_c, every 15th edge swallowed, so the edges keep
+    // the mean rate f_c while the highest line lies at the top of the spread, 0.6 dB down;
+    // near f_c there is only the 1/15 line, 23.5 dB down
+    const double fc = 600e6, fr = fc * 15 / 14, rbw = 100e3;
+    const Edges ring = carrier(fr, 60e-6, 1e-9);
+    Edges e;
+    for (std::size_t k = 0; k < ring.size(); ++k)
+        if (k % 15 != 14)
+            e.push_back(ring[k]);
+    near(double(e.size()) / (e.back() - e.front()), fc, 1e-4 * fc, "top of the spread: mean rate f_c");
+    const m::Line line = m::spread_peak(e, rbw, fc, 0.07);
+    near(line.frequency, fr, 2e3, "top of the spread: highest line found at 15/14 f_c");
+    near(db(line.power), db(std::pow(14.0 / 15, 2)), 0.01, "top of the spread: its level");
+    const m::Line low = m::rbw_peak(e, rbw, fc * 0.99, fc * 1.01);
+    check(db(line.power) - db(low.power) > 20, "top of the spread: the line at f_c is 20 dB lower");
+}
+
+// Edges of a linear chirp f0 + k t over [0, duration].
+Edges chirp(double f0, double k, double duration)
+{
+    Edges e;
+    for (long n = 0;; ++n) {
+        // f0 t + k t^2 / 2 = n
+        const double t = 2 * double(n) / (f0 + std::sqrt(f0 * f0 + 2 * k * double(n)));
+        if (t > duration)
+            break;
+        e.push_back(t);
+    }
+    return e;
+}
+
+void test_chirp_peak_detector()
+{
+    // a linear chirp through a Gaussian window of sigma: the peak detector reads
+    // 10 log sqrt(1 + (2 pi sigma^2 k)^2), about 10 log(2 pi sigma^2 k); 22.7 dB at the row's
+    // 100 kHz rbw and 4.2 MHz/us (7 % of 600 MHz in 10 us)
+    const double rbw = 100e3, sigma = std::sqrt(std::log(2.0)) / (pi * rbw);
+    const double f0 = 560e6, duration = 30e-6;
+    for (double k : {4.2e12, 8.4e12}) {
+        const Edges e = chirp(f0, k, duration);
+        const double x = 2 * pi * sigma * sigma * k;
+        const double want = 10 * std::log10(std::sqrt(1 + x * x));
+        const m::Spectrum s = m::rbw_spectrum(e, rbw, f0, f0 + k * duration);
+        const double got = -db(m::highest(s, f0 + k * 5 * sigma, f0 + k * (duration - 5 * sigma),
+                                          m::Detector::peak).power);
+        near(got, want, 0.05, "chirp at " + std::to_string(k * 1e-12) + " MHz/us: peak detector reads 10 log(2 pi sigma^2 k)");
+        if (k == 4.2e12)
+            near(got, 22.7, 0.05, "chirp at the row's rate: 22.7 dB");
+        // the average detector reads lower power: the chirp passes each bin once
+        check(-db(m::highest(s, f0 + k * 5 * sigma, f0 + k * (duration - 5 * sigma)).power) > got + 1,
+              "chirp: the average detector reads below the peak detector");
+    }
+    // a factor of 2 in the rate is 3 dB
+    const Edges slow = chirp(f0, 4.2e12, duration), fast = chirp(f0, 8.4e12, duration);
+    const double a = -db(m::rbw_peak(slow, rbw, 570e6, 660e6, m::Detector::peak).power);
+    const double b = -db(m::rbw_peak(fast, rbw, 600e6, 780e6, m::Detector::peak).power);
+    near(b - a, db(2), 0.05, "chirp: rate doubled reads 3 dB lower");
+}
+
+void test_row_detectors()
+{
+    // Q1: at 7 %, 50 kHz and 100 kHz rbw the peak detector reads about 17 dB for any
+    // triangle, the two sweeps of each turn adding; the average detector reads more
+    const double fc = 600e6, depth = 0.07, fmod = 50e3, rbw = 100e3;
+    const m::PeakDrop drop = m::peak_drop(up_triangle(fc, depth, fmod, 2.12 / rbw + 3 / fmod),
+                                          carrier(fc, 80e-6), rbw, fc, depth);
+    std::printf("     ideal 7 %% up-spread at 100 kHz rbw: average %.2f dB, peak %.2f dB\n",
+                drop.average_db, drop.peak_db);
+    near(drop.peak_db, 17.4, 1.0, "peak detector near 17 dB at the row's conditions");
+    check(drop.average_db > drop.peak_db + 4, "average detector reads more drop than the peak detector");
+}
+
 void test_spectrum_rejects_bad_input()
 {
     const Edges e = carrier(600e6, 30e-6);
-    throws<std::invalid_argument>([&] { m::rbw_peak(carrier(600e6, 10e-6), 100e3); },
+    auto peak = [](const Edges& x, double rbw) { return m::spread_peak(x, rbw, 600e6, 0.07); };
+    throws<std::invalid_argument>([&] { peak(carrier(600e6, 10e-6), 100e3); },
                                   "spectrum: record shorter than the window");
-    throws<std::invalid_argument>([] { m::rbw_peak({}, 100e3); }, "spectrum: empty");
+    throws<std::invalid_argument>([&] { peak({}, 100e3); }, "spectrum: empty");
     Edges bad = e;
     bad[1000] = nan_value;
-    throws<std::invalid_argument>([&] { m::rbw_peak(bad, 100e3); }, "spectrum: NaN edge");
+    throws<std::invalid_argument>([&] { peak(bad, 100e3); }, "spectrum: NaN edge");
+    bad[1000] = inf_value;
+    throws<std::invalid_argument>([&] { peak(bad, 100e3); }, "spectrum: Inf edge");
     bad = e;
     std::swap(bad[1000], bad[1001]);
-    throws<std::invalid_argument>([&] { m::rbw_peak(bad, 100e3); }, "spectrum: swapped edges");
-    throws<std::invalid_argument>([&] { m::rbw_peak(e, 0); }, "spectrum: zero rbw");
-    throws<std::invalid_argument>([&] { m::rbw_peak(e, nan_value); }, "spectrum: NaN rbw");
+    throws<std::invalid_argument>([&] { peak(bad, 100e3); }, "spectrum: swapped edges");
+    throws<std::invalid_argument>([&] { peak(e, 0); }, "spectrum: zero rbw");
+    throws<std::invalid_argument>([&] { peak(e, nan_value); }, "spectrum: NaN rbw");
     throws<std::invalid_argument>([&] { m::rbw_peak(e, 100e3, 610e6, 590e6); },
                                   "spectrum: inverted range");
-    throws<std::invalid_argument>([&] { m::rbw_peak(e, 10.0); },
-                                  "spectrum: rbw too fine for the sampled band");
-    throws<std::invalid_argument>([&] { m::peak_drop_db(e, {}, 100e3); },
+    throws<std::invalid_argument>([&] { m::rbw_peak(e, 1e3, 1e6, 3e9); },
+                                  "spectrum: rbw too fine for the band asked");
+    throws<std::invalid_argument>([&] { m::spread_peak(e, 100e3, 600e6, 0); },
+                                  "spread peak: zero depth");
+    throws<std::invalid_argument>([&] { m::spread_peak(e, 100e3, 600e6, -0.07); },
+                                  "spread peak: negative depth");
+    throws<std::invalid_argument>([&] { m::spread_peak(e, 100e3, 600e6, 7); },
+                                  "spread peak: depth in percent, not a fraction");
+    throws<std::invalid_argument>([&] { m::spread_peak(e, 100e3, nan_value, 0.07); },
+                                  "spread peak: NaN carrier");
+    throws<std::invalid_argument>([&] { m::peak_drop(e, {}, 100e3, 600e6, 0.07); },
                                   "peak drop: unspread record missing");
+    throws<std::invalid_argument>([&] { m::peak_drop({}, e, 100e3, 600e6, 0.07); },
+                                  "peak drop: spread record missing");
+    throws<std::invalid_argument>([&] { m::peak_drop(e, e, 100e3, 0, 0.07); },
+                                  "peak drop: zero carrier");
     const m::Spectrum s = m::rbw_spectrum(e, 100e3, 599e6, 601e6);
     throws<std::invalid_argument>([&] { m::highest(s, 700e6, 701e6); },
                                   "highest: range outside the spectrum");
     m::Spectrum garbled = s;
     garbled.power[3] = nan_value;
     throws<std::invalid_argument>([&] { m::highest(garbled, 599e6, 601e6); }, "highest: NaN");
+    garbled = s;
+    garbled.peak[3] = inf_value;
+    throws<std::invalid_argument>([&] { m::highest(garbled, 599e6, 601e6, m::Detector::peak); },
+                                  "highest: Inf in the peak detector");
+    garbled = s;
+    garbled.peak.clear();
+    throws<std::invalid_argument>([&] { m::highest(garbled, 599e6, 601e6, m::Detector::peak); },
+                                  "highest: peak detector missing");
 }
 
 // INTEGRATED JITTER
@@ -552,6 +673,10 @@ int main()
     test_peak_drop();
     test_spread_sign();
     test_row_case();
+    test_missing_edges();
+    test_top_of_spread();
+    test_chirp_peak_detector();
+    test_row_detectors();
     test_spectrum_rejects_bad_input();
     test_jitter();
     test_freq_error();

@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <limits>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -84,6 +85,29 @@ void test_params() {
     check(throws_param_error(replace_line(text, "mmd.p", "mmd.p = 2.5")), "params fractional latency fails");
     check(throws_param_error(replace_line(text, "noise.cp", "")), "params partial noise group fails");
     check(throws_param_error(text + "garbage line\n"), "params unparsed line fails");
+    check(throws_param_error(replace_line(text, "ring.pole_hz", "")), "params missing ring pole fails");
+    check(throws_param_error(replace_line(text, "ring.pole_hz", "ring.pole_hz = 0")), "params zero ring pole fails");
+    check(throws_param_error(replace_line(text, "ring.pole_hz", "ring.pole_hz = -3e7")),
+          "params negative ring pole fails");
+
+    // one band's table serves a run on preset codes; any other band fails where it is used
+    std::string one = text;
+    for (int b : {0, 1, 2, 3, 5, 6, 7}) one = replace_line(one, "ring.f.b" + std::to_string(b), "");
+    check(!throws_param_error(one), "params one band's table parses");
+    std::string none = replace_line(one, "ring.f.b4", "");
+    check(throws_param_error(none), "params no band's table fails");
+    {
+        Params q = params_from_keys(parse_param_text(one, "case"));
+        RingTable t(q);
+        bool other_fails = false;
+        try {
+            t.f(3, 0.8);
+        } catch (const std::runtime_error&) {
+            other_fails = true;
+        }
+        check(t.has(4) && !t.has(3) && t.f(4, 0.8) == RingTable(p).f(4, 0.8) && other_fails,
+              "ring table of one band, and a band without a table fails");
+    }
 
     // two files: a shared key must agree
     {
@@ -149,6 +173,67 @@ void test_filter() {
     double e = std::max(std::fabs(th.vc1(200e-9) - x1), std::fabs(th.vctrl(200e-9) - x2));
     check(e < 1e-9, "filter hold buffer against RK4", std::to_string(e));
     check(std::fabs(th.vctrl(1e-3) - vt) < 1e-9, "filter hold settles to the tap");
+}
+
+// RING CONTROL PATH
+
+// RK4 of dr/ds = (vctrl(s) - r) / tau against the closed form.
+double lag_error(const RingControl& rc, double until) {
+    double r = rc.r0, h = 1e-12, worst = 0;
+    auto d = [&](double s, double x) { return (rc.tr.vctrl(s) - x) / rc.tau; };
+    for (double s = 0; s < until - h / 2; s += h) {
+        double k1 = d(s, r), k2 = d(s + h / 2, r + h / 2 * k1), k3 = d(s + h / 2, r + h / 2 * k2);
+        double k4 = d(s + h, r + h * k3);
+        r += h / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
+        worst = std::max(worst, std::fabs(rc.at(s + h) - r));
+    }
+    return worst;
+}
+
+void test_ring_control() {
+    const double r1 = 23e3, c1 = 16e-12, c2 = 0.8e-12;
+    const double tau = ring_lag_tau(30e6);
+    check(std::fabs(tau * 2 * 3.14159265358979323846 * 30e6 - 1) < 1e-12, "ring pole's time constant");
+    check(ring_lag_tau(std::numeric_limits<double>::infinity()) == 0, "ring pole at infinity has no lag");
+
+    RingControl pump{filter_trajectory(r1, c1, c2, 0.78, 0.8, 20e-6, false, 0, 0), tau, 0.75};
+    check(lag_error(pump, 10e-9) < 1e-9, "ring lag behind a pump pulse against RK4",
+          std::to_string(lag_error(pump, 10e-9)));
+    RingControl hold{filter_trajectory(r1, c1, c2, 0.4, 0.6, 0, true, 2e3, 1.15), tau, 0.65};
+    check(lag_error(hold, 10e-9) < 1e-9, "ring lag behind the hold buffer against RK4",
+          std::to_string(lag_error(hold, 10e-9)));
+    // a filter exponent at -1/tau takes the limiting form
+    Trajectory tr = filter_trajectory(r1, c1, c2, 0.78, 0.8, 20e-6, false, 0, 0);
+    RingControl equal{tr, -1 / tr.l1, 0.8};
+    RingControl near{tr, -1 / tr.l1 * (1 + 1e-5), 0.8};
+    check(lag_error(equal, 10e-9) < 1e-9 && std::fabs(equal.at(5e-9) - near.at(5e-9)) < 1e-6,
+          "ring lag with a filter exponent at -1/tau");
+    RingControl none{tr, 0, 0.3};
+    check(none.at(3e-9) == tr.vctrl(3e-9), "no ring lag follows vctrl itself");
+
+    // the linear loop: a pole at infinity is today's loop, one at 20 MHz costs atan(2/20) at 2 MHz
+    LinearLoop l;
+    l.kvco = 340e6;
+    l.r1 = r1;
+    l.c1 = c1;
+    l.c2 = c2;
+    LinearLoop far = l, pole = l;
+    far.ring_pole_hz = 1e18;
+    pole.ring_pole_hz = 20e6;
+    const double pi = 3.14159265358979323846;
+    std::complex<double> s(0, 2 * pi * 2e6);
+    std::complex<double> today = l.icp * l.kvco * l.z(2e6) / (l.n * s) * std::exp(-s * 0.5 / l.fref);
+    check(std::abs(l.open_loop(2e6) / today - 1.0) < 1e-12 && std::abs(far.open_loop(2e6) / today - 1.0) < 1e-9,
+          "ring pole at infinity leaves the open loop as it was");
+    check(std::fabs(l.phase_margin_deg() - far.phase_margin_deg()) < 1e-6 &&
+              std::fabs(l.unity_gain_hz() / far.unity_gain_hz() - 1) < 1e-9,
+          "ring pole at infinity leaves bandwidth and phase margin");
+    double cost = (std::arg(l.open_loop(2e6)) - std::arg(pole.open_loop(2e6))) * 180 / pi;
+    check(std::fabs(cost - std::atan(0.1) * 180 / pi) < 1e-9 && std::fabs(cost - 5.71) < 0.01,
+          "ring pole at 20 MHz costs 5.71 deg at 2 MHz", std::to_string(cost));
+    check(std::fabs(std::abs(pole.open_loop(2e6)) * std::sqrt(1.01) / std::abs(l.open_loop(2e6)) - 1) < 1e-9,
+          "ring pole at 20 MHz costs its gain at 2 MHz");
+    check(pole.phase_margin_deg() < l.phase_margin_deg() - 4, "ring pole lowers the phase margin");
 }
 
 // OPEN LOOP RING
@@ -387,6 +472,7 @@ void test_closed_loop() {
     l.r1 = p.lf_r1;
     l.c1 = p.lf_c1;
     l.c2 = p.lf_c2;
+    l.ring_pole_hz = p.ring_pole_hz;
     double worst = 0;
     double model_peak = 0, linear_peak = 0;
     for (size_t k = 0; k < m; ++k) {
@@ -426,6 +512,7 @@ void test_closed_loop() {
     check(std::fabs(loop2.vctrl() - v_expect) < 2e-3, "closed loop control voltage after the frequency step");
 
     // the linear loop itself: bandwidth from the plan's hand formula
+    l.ring_pole_hz = std::numeric_limits<double>::infinity();
     LinearLoop plain = l;
     plain.fref = 1e15;  // no sampling delay
     double fc = plain.unity_gain_hz();
@@ -479,7 +566,8 @@ int main(int argc, char** argv) {
         {"params", test_params},         {"filter", test_filter},
         {"free ring", test_free_ring},   {"divider latency", test_divider_latency},
         {"swallow", test_swallow},       {"reference", test_reference},
-        {"closed loop", test_closed_loop}, {"noise", test_noise}};
+        {"closed loop", test_closed_loop}, {"noise", test_noise},
+        {"ring control", test_ring_control}};
     for (const auto& g : groups) {
         try {
             g.second();

@@ -150,6 +150,33 @@ module tb_ctrl_seq;
   end
   always @(req) req_ref++;
 
+  // M8: during a search count the divider runs the ratio the sequencer counts against
+  int search_ratio_errors = 0, search_ratio_samples = 0;
+  always @(posedge fb)
+    if (dut.u_seq.counting && dut.u_seq.state >= S_SCAN && dut.u_seq.state <= S_NEXT_HI) begin
+      search_ratio_samples++;
+      if (ndiv !== dut.u_seq.ns) search_ratio_errors++;
+    end
+
+  // length of the last stay in HOLD, REF cycles
+  int hold_run = 0, last_hold_run = 0;
+  always @(posedge clk_ref) begin
+    if (dut.u_seq.state == S_HOLD) hold_run++;
+    else if (hold_run != 0) begin
+      last_hold_run = hold_run;
+      hold_run = 0;
+    end
+  end
+
+  // M9: the spread's excursion above the carrier, as a fraction of the carrier
+  bit  excursion_on = 1'b0;
+  real excursion_max = 0.0;
+  always @(posedge fb) if (excursion_on) begin
+    real e;
+    e = (real'(dut.u_fbdom.word) - real'(dut.u_fbdom.word_carrier)) / real'(dut.u_fbdom.word_carrier);
+    if (e > excursion_max) excursion_max = e;
+  end
+
   always @(posedge clk_ref) begin
     if (oen && !lock) bad_oen++;
     if (!hold && !(dut.u_seq.state >= S_ACQ && dut.u_seq.state <= S_LOCK)) bad_hold++;
@@ -271,9 +298,11 @@ module tb_ctrl_seq;
     foreach (states[i]) trace = {trace, $sformatf(" %0d", states[i])};
     mode_trace = "";
     foreach (modes[i]) mode_trace = {mode_trace, $sformatf(" %0d", modes[i])};
-    $display("%s: lock after %.2f us, states%s", name, cycles * TREF / 1000.0, trace);
-    check(lock === 1'b1 && cycles * TREF <= 60000.0,
-          $sformatf("%s: lock after %0d REF cycles (limit 3000)", name, cycles));
+    $display("%s: lock after %.2f us, %.2f us after the bias settle, states%s", name,
+             cycles * TREF / 1000.0, (cycles - last_hold_run) * TREF / 1000.0, trace);
+    check(lock === 1'b1 && (cycles - last_hold_run) * TREF <= 60000.0,
+          $sformatf("%s: lock after %0d REF cycles, %0d after the bias settle (limit 3000)", name,
+                    cycles, cycles - last_hold_run));
     check(cal_fail === 1'b0, $sformatf("%s: cal_fail", name));
     check(order_ok(expect_mash), $sformatf("%s: state order%s", name, trace));
     if (expect_mash)
@@ -287,7 +316,7 @@ module tb_ctrl_seq;
   endtask
 
   initial begin
-    int cycles, t_release;
+    int cycles, t_release, lol_stop_edges;
     int n_fb, req_ref0, req_fb0;
     logic [4:0] n0;
 
@@ -298,6 +327,9 @@ module tb_ctrl_seq;
 
     // START-UP, FRACTIONAL WITH SPREAD AND SWALLOWS
     start_case(12.42, 700, 4'b0111, "621 MHz, 7 %", 1'b1);
+    // the bias settle covers five time constants of the ring's 2.5 us bias filter
+    $display("bias settle at start-up: %0d REF cycles (%.2f us)", last_hold_run, last_hold_run * TREF / 1000.0);
+    check(last_hold_run >= 625, $sformatf("bias settle %0d REF cycles, under 12.5 us", last_hold_run));
     repeat (50) @(negedge clk_ref);
     check(dut.spread_fb === 1'b1 && dut.dssc_fb === 1'b1, "spread and dssc not on in lock");
 
@@ -361,12 +393,21 @@ module tb_ctrl_seq;
     wait_for("lock", 5000, cycles);
     $display("hop to 400 MHz: lock after %.2f us, band %0d", cycles * TREF / 1000.0, band);
     check(lock && cycles * TREF <= 60000.0, $sformatf("hop to 400 MHz: lock after %0d cycles", cycles));
+    check(states.size() > 0 && states[0] == S_SCAN, "hop to 400 MHz: a bias settle before the search");
     check(mode_moves == 2, $sformatf("zero fraction without integer mode: %0d mode changes, expected 2", mode_moves));
     check_band(8.0, 1'b0);
+    search_ratio_errors = 0;
+    search_ratio_samples = 0;
     write(A_CARRIER, carrier_word(14.0));
     wait_for("lock", 5000, cycles);
     $display("hop to 700 MHz: lock after %.2f us, band %0d", cycles * TREF / 1000.0, band);
     check(lock && cycles * TREF <= 60000.0, $sformatf("hop to 700 MHz: lock after %0d cycles", cycles));
+    // M8: N_s = 15 at 700 MHz, and the divider must run 15 while the search counts
+    $display("hop to 700 MHz: ndiv differs from N_s = %0d in %0d of %0d fb cycles of search counts",
+             dut.u_seq.ns, search_ratio_errors, search_ratio_samples);
+    check(search_ratio_samples > 500 && search_ratio_errors == 0 && dut.u_seq.ns == 5'd15,
+          $sformatf("hop to 700 MHz: ndiv differs from N_s %0d in %0d of %0d fb cycles of search counts",
+                    dut.u_seq.ns, search_ratio_errors, search_ratio_samples));
     check_band(14.0, 1'b0);
     write(A_CARRIER, carrier_word(7.6));
     wait_for("lock", 5000, cycles);
@@ -378,16 +419,76 @@ module tb_ctrl_seq;
     repeat (100) @(negedge clk_ref);
     stuck = 1'b1;
     wait_for("lol", 500, cycles);
+    // the sequencer sets lol and mode 0 on the same REF edge; the fb domain takes the mode
+    // through its input flops and stops the triangle on the fifth fb edge
+    lol_stop_edges = 0;
+    while (!(dut.u_fbdom.offset == '0 && dut.tri_min === 1'b1) && lol_stop_edges < 50) begin
+      @(posedge fb);
+      #1 lol_stop_edges++;
+    end
+    $display("loss of lock: triangle at its minimum %0d fb edges after lol", lol_stop_edges);
     check(lol === 1'b1 && cycles < 200, $sformatf("lol after %0d cycles with vctrl at the rail", cycles));
     @(negedge clk_ref);
     check(lock === 1'b0 && oen === 1'b0 && hold === 1'b1 && hsel === 2'b01,
           "after loss of lock: lock, oen, hold or VMID wrong");
     repeat (3) @(negedge clk_ref);
     check(dut.spread_fb === 1'b0 && dut.dssc_fb === 1'b0, "spread or dssc on after loss of lock");
+    check(lol_stop_edges <= 6,
+          $sformatf("triangle stopped %0d fb edges after loss of lock was flagged", lol_stop_edges));
     stuck = 1'b0;
     wait_for("lock", 5000, cycles);
     check(lock === 1'b1 && lol === 1'b0 && cycles * TREF <= 60000.0,
           $sformatf("relock after loss: %0d cycles, lol %0b", cycles, lol));
+
+    // M9: HOP FROM 700 TO 380 MHZ UNDER A 20 KHZ TRIANGLE
+    // The hop comes 2 us into a rise, so the old period would have 48 us left at the new lock.
+    start_case(14.0, 700, 4'b0111, "700 MHz, 7 %", 1'b1);
+    write(A_SPREAD, {4'd0, 12'd1250, 6'd0, 10'd700});
+    cycles = 0;
+    while (!(dut.spread_fb === 1'b1 && dut.tri_half_fb == 12'd1250) && cycles < 4000) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    check(dut.spread_fb === 1'b1 && dut.tri_half_fb == 12'd1250, "20 kHz triangle not running at 700 MHz");
+    while (dut.tri_min !== 1'b1 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    while (dut.tri_min !== 1'b0 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    repeat (100) @(negedge clk_ref);
+    excursion_max = 0.0;
+    excursion_on = 1'b1;
+    write(A_CARRIER, carrier_word(7.6));
+    wait_for("lock", 5000, cycles);
+    $display("hop 700 to 380 MHz under a 20 kHz triangle: lock after %.2f us", cycles * TREF / 1000.0);
+    check(lock && cycles * TREF <= 60000.0, $sformatf("hop 700 to 380 MHz: lock after %0d cycles", cycles));
+    repeat (7500 - cycles) @(negedge clk_ref);
+    excursion_on = 1'b0;
+    $display("hop 700 to 380 MHz: highest word %.3f %% above the new carrier in 150 us", 100.0 * excursion_max);
+    check(excursion_max <= 0.07,
+          $sformatf("hop 700 to 380 MHz: word %.3f %% above the new carrier", 100.0 * excursion_max));
+    check(excursion_max >= 0.065,
+          $sformatf("hop 700 to 380 MHz: the new triangle reached only %.3f %%", 100.0 * excursion_max));
+
+    // the same near the peak, where the new ratio must wait for mode 0 to reach the fb domain
+    write(A_CARRIER, carrier_word(14.0));
+    wait_for("lock", 5000, cycles);
+    cycles = 0;
+    while (!(dut.spread_fb === 1'b1 && dut.tri_min === 1'b0) && cycles < 8000) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    while (dut.tri_min !== 1'b1 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    while (dut.tri_min !== 1'b0 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    repeat (1200) @(negedge clk_ref);
+    excursion_max = 0.0;
+    excursion_on = 1'b1;
+    write(A_CARRIER, carrier_word(7.6));
+    repeat (400) @(negedge clk_ref);
+    excursion_on = 1'b0;
+    $display("hop 700 to 380 MHz at the peak: highest word %.3f %% above the new ratio in 8 us",
+             100.0 * excursion_max);
+    check(excursion_max <= 0.07,
+          $sformatf("hop 700 to 380 MHz at the peak: word %.3f %% above the new ratio", 100.0 * excursion_max));
+    wait_for("lock", 5000, cycles);
+    write(A_SPREAD, {4'd0, 12'd500, 6'd0, 10'd700});
 
     // CARRIER SWEEP 380 .. 700 MHz
     for (int k = 0; k <= 8; k++) begin
@@ -478,6 +579,8 @@ module tb_ctrl_seq;
     check(bad_en == 0, $sformatf("en low outside IDLE in %0d cycles", bad_en));
     check(bad_handover == 0, $sformatf("%0d of %0d triangle hand-overs away from a stopped minimum",
                                        bad_handover, handovers));
+    check(search_ratio_errors == 0,
+          $sformatf("ndiv differs from N_s in %0d fb cycles of search counts", search_ratio_errors));
 
     $display("%0d passed, %0d failed", npass, nfail);
     $finish;

@@ -234,6 +234,17 @@ module tb_fbdom;
     $display("dump: %s, N_c %0d + %0d/2^24, %0d samples", file, ni, nf, n);
   endtask
 
+  // ndiv over the first cycles of MASH mode, entered from integer mode
+  logic [4:0] entry_ratios [2][512];  // 0 after reset, 1 after a run and integer mode
+
+  task automatic record_ndiv(input logic [4:0] ni, input logic [23:0] nf, input int which);
+    nc_int = ni; nc_frac = nf; mode = 2'd2;
+    for (int k = 0; k < 512; k++) begin
+      cycles(1);
+      entry_ratios[which][k] = ndiv;
+    end
+  endtask
+
   // TRIANGLE STEPS
   // 7 % of the carrier over 500 cycles a half: 50 kHz at 50 MHz.
   function automatic logic [23:0] step_for(input real carrier_ratio, input real depth, input int half);
@@ -279,7 +290,10 @@ module tb_fbdom;
     nc_int = 5'd3; cycles(8);
     check(ndiv == 5'd7, $sformatf("integer mode nc_int 3: ndiv %0d, expected 7", ndiv));
     nc_int = 5'd20; cycles(8);
-    check(ndiv == 5'd14, $sformatf("integer mode nc_int 20: ndiv %0d, expected 14", ndiv));
+    check(ndiv == 5'd15, $sformatf("integer mode nc_int 20: ndiv %0d, expected 15", ndiv));
+    // M8: the search's N_s at 700 MHz is 15, and the divider must run it
+    nc_int = 5'd15; cycles(8);
+    check(ndiv == 5'd15, $sformatf("integer mode nc_int 15 (search at 700 MHz): ndiv %0d", ndiv));
 
     // FIRST-ORDER AND MASH MEANS
     mean_case(2'd1, 5'd9,  0.3,        1 << 14, 1'b1);
@@ -296,26 +310,52 @@ module tb_fbdom;
     mode = 2'd2; nc_int = 5'd12; nc_frac = frac_of(0.25);
     cycles(1000);
     nc_frac = '0; mode = 2'd0;
-    cycles(3);
+    cycles(4);
     k = 0;
     for (int n = 0; n < 4096; n++) begin
       if (ndiv != 5'd12) k++;
       cycles(1);
     end
-    check(k == 0, $sformatf("integer mode after 12.25: ndiv not 12 in %0d of 4096 cycles from the third edge", k));
+    check(k == 0, $sformatf("integer mode after 12.25: ndiv not 12 in %0d of 4096 cycles from the fourth edge", k));
     // the same near the peak of a 7 % triangle on 12.75, where the word's integer part is 13;
     // integer mode ignores the carrier's fraction
     mode = 2'd2; nc_frac = frac_of(0.75); tri_half = 12'd500; tri_step = step_for(12.75, 0.07, 500);
     spread = 1'b1;
     cycles(520);
     mode = 2'd0; spread = 1'b0;
-    cycles(3);
+    cycles(4);
     k = 0;
+    e0 = -1;
     for (int n = 0; n < 1024; n++) begin
       if (ndiv != 5'd12) k++;
+      if (e0 < 0 && dut.offset == '0 && tri_min == 1'b1) e0 = n + 4;
       cycles(1);
     end
-    check(k == 0, $sformatf("integer mode from a triangle peak: ndiv not 12 in %0d of 1024 cycles from the third edge", k));
+    // M9: leaving MASH mode stops the triangle as soon as the mode has passed the input flops
+    check(e0 >= 0 && e0 <= 5,
+          $sformatf("integer mode from a triangle peak: triangle stopped %0d fb edges after the change", e0));
+    check(k == 0, $sformatf("integer mode from a triangle peak: ndiv not 12 in %0d of 1024 cycles from the fourth edge", k));
+
+    // M10: MASH STATE AFTER INTEGER MODE
+    // Integer mode reloads the odd seed and clears the later stages, so MASH mode starts from
+    // the same state after it as after reset and gives the same ratios.
+    mode = 2'd0; nc_int = 5'd12; nc_frac = '0; spread = 1'b0; dssc = 1'b0;
+    do_reset();
+    cycles(8);
+    record_ndiv(5'd12, frac_of(0.3712), 0);
+    mode = 2'd2; nc_frac = frac_of(0.61);
+    cycles(777);
+    mode = 2'd0;
+    cycles(8);
+    check(dut.u_mash.s1 == 24'd1 && dut.u_mash.s2 == '0 && dut.u_mash.s3 == '0,
+          $sformatf("after integer mode: MASH state %0d %0d %0d, expected the seed 1, 0, 0",
+                    dut.u_mash.s1, dut.u_mash.s2, dut.u_mash.s3));
+    record_ndiv(5'd12, frac_of(0.3712), 1);
+    k = 0;
+    for (int n = 0; n < 512; n++) if (entry_ratios[1][n] != entry_ratios[0][n]) k++;
+    check(k == 0, $sformatf("after integer mode: ratios differ from those after reset in %0d of 512 cycles", k));
+    mode = 2'd0;
+    cycles(8);
 
     // P1: SPREAD AT 600 MHZ, 7 %, 20 TRIANGLE PERIODS
     mode = 2'd0; nc_int = 5'd12; nc_frac = '0; dssc = 1'b0; lag = '0;
@@ -451,6 +491,7 @@ module tb_fbdom;
     dump_case({dump_dir, "/mash_v8.txt"},   5'd12, 24'd5340353, 1 << 18);
     dump_case({dump_dir, "/mash_v9_4.txt"}, 5'd12, 24'h400000,  1 << 18);
     dump_case({dump_dir, "/mash_v9_8.txt"}, 5'd12, 24'h200000,  1 << 18);
+    dump_case({dump_dir, "/mash_m10.txt"},  5'd12, 24'h004000,  1 << 18);
 
     // RESET WHILE RUNNING
     mode = 2'd2; nc_int = 5'd14; nc_frac = frac_of(0.98); dssc = 1'b1;

@@ -36,7 +36,10 @@ in cycles, the PFD flops and the logic's outputs.
   `ring.f.bK` points, constant beyond the grid. The phase is `phi(t) = phi0 + integral of f(v2(s))
   ds`. We integrate it with 4-point Gauss-Legendre over segments of at most 2 ns, which is exact to
   far below a femtosecond for this smooth integrand, and find each ring edge (`phi` an integer) by
-  Newton's method on the same integral. The ring stops while `en` is low.
+  Newton's method on the same integral. The ring stops while `en` is low. The table is read at
+  v_r, which follows vctrl through the control path's first-order lag, dv_r/dt = (vctrl - v_r)
+  2 pi f_p with f_p = `ring.pole_hz` (solved in closed form over each segment, since vctrl is an
+  exponential there), and the linear loop multiplies the ring's gain by 1/(1 + s/(2 pi f_p)).
 - **Divider.** The mmd fires fb `mmd.delay_s` after the ring edge that completes its count.
   The cycle that starts at fb edge m counts the ndiv that the logic set at fb edge m - p, with
   p = `mmd.p` (plus `--p-offset`), and codes below 4 read as 4. fb falls two ring cycles after it
@@ -63,30 +66,32 @@ files share must have the same value in both.
 | keys | use |
 |---|---|
 | `fref`, `vdd`, `temp`, `corner` | reference frequency, and the corner the fits were made at |
-| `ring.vctrl`, `ring.f.b0` .. `ring.f.b7` | tuning tables |
+| `ring.vctrl`, `ring.f.b0` .. `ring.f.b7` | tuning tables (a band without a table fails where it is used, so the agree bench fits only its preset band) |
+| `ring.pole_hz` | control-path pole, fitted from a 10 mV vctrl step in band 4 near 0.8 V and applied to every band |
 | `ring.tc` (optional) | relative frequency change per kelvin at fixed vctrl, for the drift run |
 | `cp.iup`, `cp.idn`, `cp.vgrid`, `cp.iup_v`, `cp.idn_v`, `cp.leak`, `cp.hold_v`, `cp.clamp_v` | pump |
 | `lf.r1`, `lf.c1`, `lf.c2` | filter |
 | `pfd.reset_s`, `pfd.delay_s`, `mmd.delay_s`, `mmd.p`, `out.delay_s` | delays and divider latency |
 | `noise.f`, `noise.op`, `noise.ring.<source>`, `noise.cp`, `noise.r1` | jitter estimate |
 
-`ring.dfdib` is read and checked but not used yet, because the noise fits already give the bias
-block's share as a ring source.
+The ring's df/dib is printed by the vco bench and not fitted here, because the noise fits
+already give the bias block's share as a ring source.
 
 ## Runs and figures
 Every run is bounded by a count of REF cycles. The `figures` scenario makes these runs:
 
 | figure | run |
 |---|---|
-| `hop_settle_us` | hop set with spread and DSSC off: 380 to 700 MHz and back, a ladder of 8 % steps from 380 to 700 MHz, the integer and fractional carriers of the jitter figures and the carrier itself, 4000 REF cycles a hop. Time from the CARRIER write until a sliding 5 us least-squares window over every ring edge is within 10 ppm of the new carrier and stays there to the end of the hop. Worst hop. The run fails if fewer than 3 hops change band. |
+| `hop_settle_us` | hop set with spread and DSSC off: 380 to 700 MHz and back, a ladder of 8 % steps from 380 to 700 MHz, the integer carriers 400, 600 and 700 MHz, the carrier itself and the fractional carrier of the jitter figure, 4000 REF cycles a hop. Time from the CARRIER write until a sliding 5 us least-squares window over every ring edge is within 10 ppm of the new carrier and stays there to the end of the hop. Worst hop. The run fails if fewer than 3 hops change band. |
 | `hop_lock_us` | same hops, time from the write until lock rises for the last time and stays high |
 | `bandwidth_mhz`, `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | linear loop at the end of every hop, with the band and trim the logic chose and Kvco at the C1 voltage. The bandwidth figure is the one farther from 2 MHz, and the margin is the least. |
-| `jitter_int_ps` and its parts | linear loop at the integer carrier nearest `--carrier`, spread off |
+| `jitter_int_ps` and its parts | linear loop at each integer carrier 400, 600 and 700 MHz, spread off, at the end of its hop. Each is printed as `jitter_int_400mhz_ps` and so on, the figure is the worst of the three, `jitter_int_carrier_mhz` names it, and the parts are that carrier's. |
 | `jitter_frac_ps` and its parts | linear loop at 1.035 times the carrier (N = 12.42 at 600 MHz), MASH noise included |
 | `mtie_ns` | spread and DSSC on at `--carrier`, `--spread` and `--fmod`. After lock and oen and 1500 more REF cycles, the TIE of every OUT edge against the ideal carrier is taken over five triangle periods, and MTIE is its peak-to-peak value. |
 | `mtie_nolag_ns` | the same with LAGK written to 0 |
 | `mtie_nodither_ns` | the same with the divider counting the modulator's exact input word instead of its integer output (the MASH wander removed from the ring) |
-| `peak_drop_db` | the MTIE record's OUT edges against a run with spread and DSSC off at the same carrier, 100 kHz Gaussian RBW |
+| `peak_drop_db` | the MTIE record's OUT edges against a run with spread and DSSC off at the same carrier, 100 kHz Gaussian RBW, both searched from f_c (1 - d) to f_c (1 + 2d), average detector |
+| `peak_drop_peak_db` | the same records read by the peak detector; printed, not judged |
 | `drift_unlocks` | spread on, locked with the ring tables scaled to -40 C by `ring.tc`, then the scale ramped to 125 C over 1 ms. The figure counts the falls of the lock flag. |
 
 A part of the run that cannot finish gives no figure. The spread runs stop when no swallow is
@@ -103,12 +108,17 @@ give them, runs to `--end`, and writes `ref_edges.txt`, `fb_edges.txt` and `pres
 codes and voltages for the transistor deck) to `--out`. The agree bench takes these from the
 agree deck (+1.0 ns at 0.6 us, +0.1 % at 1.2 us, 2.4 us).
 
+The scenario `sweep` writes the record of MTIE and peak drop against carrier (380, 450, 600 and
+700 MHz at 7 %, 50 kHz, DSSC on, each with its floor T_c + 1.4 ns) and of integer-mode jitter at
+400, 600 and 700 MHz, each from its own integer-mode lock, as Markdown on stdout. `make sweep`
+runs it with `model/params_tt.txt` into `doc/sweep.md`.
+
 The scenario `logic` is the self-checking logic bench around the model. It prints each failed
 check on stderr as `FAIL ...` and the count as `failures`. Its checks are:
 
 | case | checks |
 |---|---|
-| carrier sweep 380 to 700 MHz in 2 MHz steps, depth 7 % | no cal_fail, lock within 60 us, the chosen band reaches the carrier and 1.07 times it inside the hold taps' window, C1 voltage inside the window |
+| carrier sweep 380 to 700 MHz in 2 MHz steps, depth 7 % | a bias settle of at least 12.5 us, no cal_fail, lock within 60 us of the end of the bias settle, the chosen band reaches the carrier and 1.07 times it inside the hold taps' window, C1 voltage inside the window |
 | ring at 0.3 of its table (no band fits) | cal_fail within 50 us, no lock |
 | ring stopped (fb absent) | cal_fail within 50 us, no lock |
 | ring at 4 times its table (fb four times too fast) | cal_fail within 50 us, no lock |
@@ -120,6 +130,37 @@ check on stderr as `FAIL ...` and the count as `failures`. Its checks are:
 | hop to a carrier 1.2 times lower with spread and DSSC on | lock again within 60 us of the write, and swallows again after it |
 
 The spread cases run at the fractional carrier (1.035 times `--carrier`).
+
+## Measures
+The measures (`model/measure.cpp`) take edge times in seconds and refuse empty, too short,
+unsorted or non-finite input with an exception.
+
+- **TIE and MTIE.** TIE of edge k is its time less t0 + k / f_c. MTIE is the largest
+  peak-to-peak TIE over any window of consecutive edges, found with monotone queues.
+- **Spectrum.** The fundamental is taken from the rising edges themselves,
+  X(f) = sum of w(t_k) exp(-j 2 pi f t_k), as the fundamental of a pulse train, so a missing edge
+  costs its line 1/m of a train of m. Power is |X|^2 / (f W)^2, with W the integral of the
+  window, so a clean carrier reads 1. The window is a Gaussian of -3 dB width equal to the RBW,
+  truncated at +-4 sigma, and it steps along the record a 32nd of its length at a time. The
+  average detector averages power over window positions and the peak detector keeps the
+  largest. The sum runs exactly: each edge's offset from a uniform grid enters as 16 terms of a
+  Taylor series, each summed onto the grid and transformed, so no frequency aliases.
+- **Peak drop.** The spread and unspread records are searched over f_c (1 - d) to f_c (1 + 2d),
+  because a DSSC output carries its energy at the ring's instantaneous frequency, up to
+  f_c (1 + d). The row is judged on the average detector, which 10 log(df/F) describes. The peak
+  detector reads about 17 dB for any triangle at 7 %, 50 kHz and 100 kHz RBW, because the two
+  sweeps at each turn add, and it is printed beside the row's figure.
+- **Integrated jitter, frequency error and settling** as described under the figures.
+
+`make unit` builds and runs `model/tests/test_measure.cpp`, which ends with `N passed, M failed`.
+Its known answers: a centre-spread triangle gives MTIE = A/(8F) = 175 ns and, with RBW below F,
+lines at the Fourier series of one period (mean 10 log(df/F) = 29.2 dB down at 600 MHz); a train
+at f_r missing every m-th edge has its f_r line at (m - 1)/m in amplitude; a record whose highest
+line lies at the top of the spread (the ring at 15/14 f_c, every 15th edge swallowed) is found
+there; a linear chirp read by the peak detector gives 10 log(2 pi sigma^2 k), 22.7 dB at 4.2 MHz/us;
+the ideal 7 % up-spread at 100 kHz RBW reads 22.9 dB (average) and about 17 dB (peak). A factor
+of 2 in carrier or sweep rate, swapped edges or arguments, a spread of the other sign, a depth
+given in percent, and missing, non-finite or garbled input must each show or fail.
 
 ## Linear loop and jitter
 The open-loop gain at the operating point is

@@ -45,10 +45,24 @@ unity-gain buffer holds `vbuf` at `vctrl`, so both sources see the same drain vo
 steered in or out, and no charge is shared at the switching instant. Transmission gates (nfet
 plus pfet_lvt) are used because a lone pfet does not turn on at 0.4 V nor a lone nfet at 1.2 V.
 
-Matching comes from a half-size replica that meets at node `rep`. A second amplifier sets the
-pfet gate so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the same current
-at the same drain voltage over the compliance range. `rrep` sets the replica node's impedance,
-which moves the replica loop's second pole far above its unity gain.
+Matching comes from a half-size replica that meets at node `rep`. A second amplifier (a2) sets
+the pfet gate `vgp` so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the
+same current at the same drain voltage over the compliance range. `rrep` sets the replica node's
+impedance, which moves the replica loop's second pole far above its unity gain.
+
+a2 is a folded cascode: a pfet_lvt pair (2 uA tail) into nfet folding sinks of 3 uA, nfet
+cascodes and a pfet mirror load. Its output reaches within about 0.3 V of vdd at any input level.
+The first a2 was a pfet pair into an nfet mirror, whose output could not rise above its tail,
+about `vctrl` + 0.45 V. At fast-hot `vgp` must sit near 0.8 to 0.86 V, so below about 0.5 V of
+`vctrl` the replica lost control and the up source ran high (9.4 % of mismatch at 0.35 V, trim 5).
+Smaller sources lower `vgp` instead, but then `vgp` moves with the trim over more than a2 can
+follow. With the first a2 and sources at a total W/L of 3, fast-hot left 0.19 V of headroom at
+0.35 V and trim 0, and at trim 15 `vgp` sat on a2's floor (0.19 V) with 30 % of mismatch at 1.2 V.
+The cascode gate `vbc` is a copy of the cascode over 125 kOhm of res_high_po at 2 uA, which puts
+the folding nodes near 0.2 V at every corner. The folding poles cost phase, so the pole capacitor
+on `vgp` was doubled to 1.6 pF and the mirror load narrowed. A 0.5 uA step into `rep` then
+overshoots by 10 to 32 % at trim 5 and 0.8 V over tt, slow, fast and fast-hot, where the
+first a2 overshot by 20 to 41 % (a transient of the pump with bias and lf, vctrl forced).
 
 The current is set by ib sinking into a 10-unit nfet diode (1 uA a unit, w = 1, l = 2). The sink
 is 10 units plus 2, 4, 8 and 16 units switched by trim0 to trim3 through source switches, so
@@ -66,13 +80,21 @@ comparing `vctrl` with the ladder tap `vcl`. Below `vcl` the shunt is off. A 0.5
 the shunt gate still through each up pulse, so the shunt answers a pulse's R1 drop at once while
 the amplifier sets its bias from the average.
 
-| figure (pump_dev_dc, pump_dev_pulse, pump_dev_hold, pump_dev_clamp, with bias and lf) | tt | slow | fast |
-|---|---|---|---|
-| up / down at trim 5, 0.8 V | 20.06 / 20.03 uA | 16.06 / 15.99 uA | 25.01 / 25.05 uA |
-| up/down mismatch over 0.4 to 1.2 V, trim 5 | 0.23 % | 1.05 % | 0.16 % |
-| up/down mismatch, trim 15 (one sweep) | | 3.0 % | 5.3 % (at 1.2 V, not met there) |
-| supply power, trim 5 | 0.16 mW | 0.12 mW | 0.21 mW |
-| clamp level, settled / peak | 1.27 / 1.28 V | 1.21 / 1.22 V | 1.33 / 1.35 V |
+| figure (pump fit deck, `benches/fit/cp.sp`, with bias and lf) | tt | slow | fast | fast-hot |
+|---|---|---|---|---|
+| up / down at trim 5, 0.8 V | 20.04 / 20.03 uA | 16.00 / 15.99 uA | 25.02 / 25.05 uA | 20.90 / 20.90 uA |
+| up/down mismatch over 0.35 to 1.2 V, trim 0 / 5 | 0.15 / 0.18 % | 0.19 / 0.16 % | 0.14 / 0.13 % | 0.08 / 0.03 % |
+| up/down mismatch over 0.35 to 1.2 V, trim 15 | 4.35 % | 3.37 % | 5.18 % | 3.46 % |
+| a2 output headroom at 0.35 V, trim 0 | 0.81 V | 0.63 V | 0.94 V | 0.60 V |
+| supply power, trim 5 / 15 | 0.172 / 0.226 mW | 0.131 / 0.172 mW | 0.225 / 0.296 mW | 0.172 / 0.226 mW |
+| clamp level, settled | 1.27 V | 1.21 V | 1.33 V | 1.21 V |
+
+Fast-hot is ff, 125 C, 1.71 V with res and cap low (the corner crossings). The headroom is
+vdd - `vgp` - Vsd(sat) of a2's output pfet, and trim 0 is the least. At trim 15 the mismatch
+rises above 0.8 V because a1's 40 uA pull-up cannot carry the whole steered sink current, so
+`vbuf` falls below `vctrl` (0.70 V against 1.2 V at fast). Below 0.8 V every corner and trim is
+within 1.1 %. The clamp's peak through single pulses (1.28, 1.22 and 1.35 V at tt, slow and fast)
+comes from the first loop's pulse deck and was not rerun.
 
 The charge per cycle is about 0.9 Icp dt for pulses of 0.2 to 1 ns. Hold brings `vctrl` within
 5 mV of the tap in 30 to 52 ns, and C1 follows through R1 in 0.37 to 0.5 us. In the first 100 ns
@@ -125,6 +147,18 @@ buffer into `ck`.
 
 The operating point is the ring's symmetric, metastable point, so a simulation must start stage 1
 apart, for example `.ic v(x.ra1)=0 v(x.rb1)={vdd}` for an instance x.
+
+### Reworked ring, not yet the product's
+A reworked ring (spice/ring.sp of commit 30b5b6c) was sized for the jitter budget and the drawn
+stage's loads: stages four times wider at minimum length, the nfet starvers and their reference
+at l 1.5 with 2.2 times a stage's current in the reference, a cascoded mirror, the fixed share
+from ib through a 250 kOhm, 10 pF filter, and the bank refitted on the loaded nodes. In a
+fresh-clone CI run it gave 7.8 / 12.0 / 7.9 ps of integrated jitter at tt / slow / fast (model
+estimate, worst of 400, 600 and 700 MHz), bands from 240.9 / 189.3 / 316.6 to 1044.0 / 825.6 /
+1366.3 MHz with at least 16.5 % overlap, 3.52 mW at 704 MHz at tt, a supply push of 261 to
+281 MHz/V and a control-path pole of 30.7 MHz at slow (vco bench). Its transistor loop settled
+more slowly than the model at fast (agree_freq_step 31.7 %, see the design failures), so the
+product keeps the first ring for now.
 
 ## Divide-by-2
 A TSPC toggle: a three-stage true single-phase flop whose inverting stage-3 output is fed back to
@@ -243,7 +277,15 @@ Requests now arrive retimed onto REF, at least one REF period (7.6 ck periods or
 slot comes every second ck period, so the synchroniser itself is the one-deep pending flag. A toggle
 that arrives while oen is low is dropped, since out stays low whatever x does. The five TSPC
 flip-flops are clocked every second ck period, so no node holds for longer than 1.5 ck periods.
-While ck is stopped (en = 0) their nodes are not held, and out may then rest at either level.
+A TSPC output is driven only while g is high, so the two output selects (o2 and x) each carry a
+weak latch, an inverter with a long feedback inverter (four MOSFETs). The NAND3s' inner nodes swing
+with ckd and ck2 next to o2 and x, and a held select must not drift or be kicked there. r1, r2 and
+o1 stay dynamic, since only the next flop samples them. At the rising edge of g, while both clocks
+are low, a TSPC output that stays high dips briefly before its precharged node falls. On o2 the dip
+reached 1.175 V at slow-cold and 749 MHz without the latch and 1.335 V with it, at 1.71 V, far
+above the NAND3's threshold, and o2 is back above 1.7 V about 0.1 ck period before ckd and ck2
+rise. While ck is stopped (en = 0) the
+other nodes are not held, and out may then rest at either level. The selector has 108 MOSFETs.
 
 | port | direction | description |
 |---|---|---|
@@ -256,20 +298,33 @@ While ck is stopped (en = 0) their nodes are not held, and out may then rest at 
 
 ### Results
 
-The output-stage deck (div2, sel and spine into 1 pF, ck through a kit inverter) sends six pairs of
-toggles 5.07 ck periods apart and six oen falls and rises at stepped phases.
+The output-stage deck (`benches/out_dev.sp`: div2, sel and spine into 1 pF, ck through a kit
+inverter) sends six pairs of toggles 5.07 ck periods apart and six oen falls and rises at stepped
+phases. The corner's header and the leaf cells are written into the run folder as the block fits
+write them, and fck and duty are set on the deck's parameter lines. The least pulse is the least
+high or low time at `out` from cycle 12 on, over the 749 MHz period.
 
-| run | swallows / toggles | least pulse (% of the 749 MHz period) |
-|---|---|---|
-| tt, ck high 50 %, 10 mismatch samples | 12 / 12 | 48.2 |
-| slow (ss, 125 C, 1.71 V), ck high 46 % | 12 / 12 | 47.0 |
-| slow, ck high 54 % | 12 / 12 | 44.7 |
-| ss, -40 C, 1.71 V, res and cap high, 46 % / 54 % | 12 / 12 | 46.4 / 45.2 |
-| ff, 125 C, 1.71 V, res and cap low, 46 % / 54 % | 12 / 12 | 46.4 / 45.0 |
+| corner | ck | duty of ck | swallows / toggles | least high / low | least pulse (% of 1.335 ns) |
+|---|---|---|---|---|---|
+| fast-hot (ff, 125 C, 1.71 V, res and cap low) | 380 MHz | 46 % | 12 / 12 | 1193 / 1406 ps | 89.4 |
+| fast-hot | 380 MHz | 54 % | 12 / 12 | 1404 / 1189 ps | 89.0 |
+| fast-hot | 749 MHz | 46 % | 12 / 12 | 619 / 710 ps | 46.4 |
+| fast-hot | 749 MHz | 54 % | 12 / 12 | 728 / 602 ps | 45.1 |
+| slow-cold (ss, -40 C, 1.71 V, res and cap high) | 380 MHz | 46 % | 12 / 12 | 1208 / 1394 ps | 90.4 |
+| slow-cold | 380 MHz | 54 % | 12 / 12 | 1418 / 1185 ps | 88.8 |
+| slow-cold | 749 MHz | 46 % | 12 / 12 | 618 / 700 ps | 46.3 |
+| slow-cold | 749 MHz | 54 % | 12 / 12 | 722 / 605 ps | 45.3 |
+| tt | 380 MHz | 50 % | 12 / 12 | 1308 / 1279 ps | 95.8 |
+| tt | 749 MHz | 50 % | 12 / 12 | 675 / 656 ps | 49.1 |
+| slow | 380 MHz | 50 % | 12 / 12 | 1320 / 1286 ps | 96.3 |
+| slow | 749 MHz | 50 % | 12 / 12 | 679 / 651 ps | 48.7 |
+| fast | 380 MHz | 50 % | 12 / 12 | 1303 / 1296 ps | 97.1 |
+| fast | 749 MHz | 50 % | 12 / 12 | 674 / 654 ps | 49.0 |
 
-All runs are of the schematic with estimated wire loads, at 749 MHz. The 405 MHz case and mismatch
-away from tt were not run. The selector draws 0.17 mW with div2 (slow, no swallow) and loads ck
-with 5.8 fF.
+All runs are of the schematic with estimated wire loads and without mismatch, each 15 to 33 s.
+The same fourteen runs without the weak latches gave the same counts and least pulses within
+1.2 points. The selector draws 0.155 to 0.194 mW with div2 at 749 MHz (no swallow) and loads ck
+with 5.2 to 6.4 fF.
 
 ## vco bench
 
@@ -319,7 +374,7 @@ KLayout deck (front end, back end and off-grid) found none either. netgen matche
 to the schematic stage and bank share, sizes included. `make layout` draws the cell, counts
 Magic's DRC errors and extracts it (capacitance only, `ext2spice cthresh 0`) into `build/layout`.
 DRC and LVS sign-off come with the whole ring's own configuration.
-`python3 layout/stage_factor.py --stage layout/ring_stage.sp --ring RING` then matches the extraction against its
+`python3 layout/stage_factor.py --stage FILE` then matches the extraction against FILE's
 `ring_stage` and `bank_share`, writes the node loads and runs the factor deck.
 
 | node | wiring (fF) | largest parts (fF) |
@@ -381,16 +436,3 @@ same ring-node loads, tp 81.0 fF and factors 0.734 and 0.609.
 
 Only one stage is drawn so far. The whole ring, its wires between stages, the bias and the decode
 come later.
-
-## Reworked ring (not the product's)
-A reworked ring (spice/ring.sp of commit 30b5b6c) was sized for the jitter budget and the drawn
-stage's loads: stages four times wider at minimum length, the nfet starvers and their reference
-at l 1.5 with 2.2 times a stage's current in the reference, a cascoded mirror, the fixed share
-from ib through a 250 kOhm, 10 pF filter, and the bank refitted on the loaded nodes. In a
-fresh-clone CI run it gave 7.8 / 12.0 / 7.9 ps of integrated jitter at tt / slow / fast (model
-estimate, worst of 400, 600 and 700 MHz), bands from 240.9 / 189.3 / 316.6 to 1044.0 / 825.6 /
-1366.3 MHz with at least 16.5 % overlap, 3.52 mW at 704 MHz at tt, a supply push of 261 to
-281 MHz/V and a control-path pole of 30.7 MHz at slow (vco bench). Its transistor loop settled
-more slowly than the model at fast (agree_freq_step 31.7 %, see the design failures), so the
-product keeps the first ring for now. The pump, selector, logic and CI changes that went with it
-are held back with it (see the design failures).

@@ -32,6 +32,17 @@ no output is unknown after reset even while fb is still.
 | cal_fail | out | 1 | calibration failed; cleared at the next start or hop |
 | cfg_err | out | 1 | the last write to CTRL, CARRIER or SPREAD was refused |
 
+## Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| P | 2 | the mmd's word-to-count latency, fb edges |
+| BIAS_CYCLES | 800 | bias settle after start, REF cycles (16 us) |
+
+The bias settle must cover at least five time constants of the ring's bias filter. With today's
+filter (250 kOhm, 10 pF, 2.5 us) that is 12.5 us, and the default leaves 3.5 us of margin. A
+reworked filter sets the parameter again.
+
 ## Register map
 
 | addr | name | access | bits | reset | meaning |
@@ -80,12 +91,17 @@ runs, new values are handed over by stopping the spread, waiting until `tri_min`
 for 4 REF cycles, changing the words, and starting the spread again 8 cycles later. A change of
 depth therefore pauses the spread for up to one triangle period.
 
+A hop or a loss of lock is different. The sequencer puts the fb domain in mode 0 at once, and
+leaving MASH mode returns the triangle to its minimum within 5 fb edges (the mode passes its
+input flops first). An old step therefore never acts on a new carrier, and the triangle starts again
+from its minimum once the new lock is flagged.
+
 ## Start-up sequence
 
 | state | STATUS[15:12] | outputs | leaves when |
 |---|---|---|---|
 | IDLE | 0 | en = 0, hold at VMID | run = 1 |
-| HOLD | 1 | en = 1, hold at VMID | 100 REF cycles (2 us) of bias settle at start-up, 50 after a loss of lock |
+| HOLD | 1 | en = 1, hold at VMID | BIAS_CYCLES (800, 16 us) of bias settle at start-up, 50 after a loss of lock |
 | SCAN | 2 | band b at VHI, upward from band 0, ndiv = N_s | count reaches the top of the spread |
 | LOW | 3 | candidate b at VLO | count below the carrier, or cal_fail |
 | NEXT_LO | 4 | band b + 1 at VLO | see band choice |
@@ -97,10 +113,15 @@ depth therefore pauses the spread for up to one triangle period.
 | LOCK | 10 | lock, oen, spread and dssc as CTRL asks | loss of lock, hop, run = 0 |
 | FAIL | 11 | cal_fail, hold at VMID | hop or run = 0 |
 
-A hop goes straight to SCAN. Every band or tap change is followed by a hold settle of 50 REF
-cycles (1 us), then a count window of 128 REF cycles. The fb domain runs in mode 0 with
-ndiv = N_s = N_int + 1 throughout the search. At N_s the carrier counts under 128, so fb stays
-under 1.5 f_ref at VHI, also on the band above the candidate, for bands up to 1.5 wide. Integer
+A hop goes straight to SCAN, so the bias settle acts after start alone and the hop budget is
+unchanged. Every band or tap change is followed by a hold settle of 50 REF cycles (1 us), then a
+count window of 128 REF cycles. The fb domain runs in mode 0 with ndiv = N_s = N_int + 1
+throughout the search. At N_s the carrier counts under 128, so fb stays under 1.5 f_ref at VHI,
+also on the band above the candidate, for bands up to 1.5 wide. N_s reaches 15 at 700 MHz. The
+fb domain clamps integer words to 7..15 and fractional words to 7..14, and the sequencer and the
+fb domain take the upper integer limit from one constant (`NS_MAX` in `urbel_ctrl`), so every
+count is taken at the ratio the divider runs. N_s goes to the fb domain 8 REF cycles into the
+search, once mode 0 has reached it, so a triangle that was running never acts on the new ratio. Integer
 mode is taken at the start of each search from CTRL[3] alone. A carrier with a zero fraction
 runs the modulator like any other, because the triangle must be able to spread it.
 
@@ -174,8 +195,9 @@ settle ends.
 ## Request retiming
 
 The fb domain's request toggle is captured on REF's falling edge and then on the rising edge,
-which drives `req`. In lock fb rises with REF, so the falling edge samples the toggle far from
-its changes and every request crosses with the same latency. Out of lock the capture may go
+which drives `req`. In lock fb rises with REF, and the MASH moves it by a few ring cycles either
+way, so the falling edge samples the toggle about 4.5 ns or more from its changes and every
+request crosses with the same latency. Out of lock the capture may go
 metastable, but oen is then low and the output stage drops requests.
 
 ## Tests
@@ -184,9 +206,10 @@ The Icarus testbenches in `tests/rtl/` check themselves and end with `N passed, 
 
 | bench | what it checks |
 |---|---|
+| tb_fbdom | `urbel_fbdom` alone: reset with fb still and release through two fb flops, integer-mode clamps (7 and 15), first-order and MASH means, integer mode after a fraction and from a triangle peak (ndiv integer from the fourth fb edge, the triangle stopped within 5), the MASH state after integer mode (the seed 1 reloaded, the later stages cleared, and the same ratios as after reset), sum of ndiv - FCW within +-2 over 20 triangle periods at 600 MHz, triangle stops and changes at a minimum, requests against the TIE definition, and ndiv records for the noise-shaping and idle-tone checks (fractions 0.25, 0.125 and 2^-10) |
 | tb_ctrl_count | `urbel_fbcount` alone: fb from 0.5 to 2 f_ref at 8 phases with +-0.3 ns edge jitter, counts within +-1 of 128 f_fb/f_ref (and 32); fb locked to REF within +-2 ns counts exactly 32; a restarted window; fb still sets fb_quiet and stalls the window |
 | tb_ctrl_regs | reset values; refused carrier, depth, tri_half and integer-mode writes keep the old value and set cfg_err; tri_step and lag against their definitions, in both write orders and after a write during the calculation; hand-over to the fb domain |
-| tb_ctrl_seq | whole `urbel_ctrl` around a behavioural ring (bands 1.18 apart, 1.4 across the taps) and a phase loop: start-up order and fb-domain modes, band margins and trim against the ring model for carriers 380 to 700 MHz, hops, a depth change in lock (hand-over at a stopped minimum), requests crossing one for one with fb 0 and +-6 ns from REF, loss of lock with vctrl at the rail and relock, integer mode, a ring that starts late, cal_fail with fb absent, with no band fitting either way, and with a dead pump (acquisition watchdog) |
+| tb_ctrl_seq | whole `urbel_ctrl` around a behavioural ring (bands 1.18 apart, 1.4 across the taps) and a phase loop: start-up order and fb-domain modes, a bias settle of at least 12.5 us at start and none on a hop, band margins and trim against the ring model for carriers 380 to 700 MHz, ndiv equal to the sequencer's N_s in every search count (N_s = 15 at 700 MHz), hops, a hop from 700 to 380 MHz 2 us into the rise of a 20 kHz triangle (the modulator's word never more than 7 % above the new carrier, and the new triangle reaching at least 6.5 %) and one near its peak (the word never more than 7 % above the new ratio), the triangle at its minimum within 6 fb edges of a loss of lock, a depth change in lock (hand-over at a stopped minimum), requests crossing one for one with fb 0 and +-6 ns from REF, loss of lock with vctrl at the rail and relock, integer mode, a ring that starts late, cal_fail with fb absent, with no band fitting either way, and with a dead pump (acquisition watchdog) |
 | tb_reset | fb held still: output bits that are x or z in reset and 200 REF cycles after it (printed as `reset_unknown_outputs`), then cal_fail |
 
 The behavioural ring in `tb_ctrl_seq` is the testbench's own and is not fitted to the
