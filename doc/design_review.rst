@@ -4,10 +4,7 @@ Design review
 This is the project's one review table. It holds the findings of the plan's review (R1 to R14),
 the two cases of the second reading of the plan (S1, S2), the review of the first transistor
 loop (V1 to V13), the review of the plan's changes after it (P1 to P5), the review of the model
-and corners (M1 to M13) and the review of those changes (Q1 to Q4). The fixes of M1 to M13 and
-Q1 to Q4 are built in commit 0a24bf9 and the reworked ring in commit 30b5b6c, but both are held
-back (pending ``review-repairs`` and ``urbel:spec:jitter_int``), so the tests and runs named in
-those rows ran on that tree, and only the drawn stage (M2) is in this one. Each row gives the
+and corners (M1 to M13) and the review of those changes (Q1 to Q4). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A row whose test or run is not built says so, and the item stands on the pending list.
 
@@ -241,13 +238,12 @@ meaning, *low* is a matter of record or style.
    * - M1
      - the ring's stages, not only its starving reference, miss the jitter (40.3 ps at tt)
      - high
-     - a reworked ring (commit 30b5b6c): stages 4x wider at minimum L, starvers and reference at
-       l 1.5 with 2.2 times a stage's current in the reference, cascoded mirror, fixed share from
-       the V/R bias, filtered shifter and cascode bias; not yet the product's ring, since its
-       transistor loop settles more slowly than the model at fast
-     - noise fits and the model's jitter by source in a fresh-clone CI run of the reworked ring:
-       7.8 / 12.0 / 7.9 ps at tt / slow / fast (estimate, worst carrier); its agree run at fast
-       read 31.7 % (pending ``ring-rework``); the product ring's ``jitter_int`` stays pending
+     - the reworked ring: stages 4x wider at minimum L, starvers and reference at l 1.5 with 2.2
+       times a stage's current in the reference, cascoded mirror, fixed share from the V/R bias,
+       filtered shifter and cascode bias
+     - noise fits and the model's jitter by source (model bench, row ``jitter_int``, estimate,
+       worst of 400, 600 and 700 MHz); the budget's parts stand over their shares at slow and
+       fast (pending ``jitter-budget``)
    * - M2
      - the ring's nodes carry no wire load, and 3 fF already breaks the slow top band
      - high
@@ -255,21 +251,24 @@ meaning, *low* is a matter of record or style.
        (``layout/ring.tcl``); the reworked ring carries its node loads and the inter-stage wire
        estimates, with the bank refitted on the loaded nodes
      - ``make layout`` and ``layout/stage_factor.py`` (factor 0.73 in band 4, 0.61 in band 7 at
-       tt); the reworked ring's vco bench met the band rows at three corners, but with the loads
-       15 % higher its slow top band read 786 MHz against 824; the product ring carries no drawn
-       load yet (pending ``ring-margin``, ``ring-rework``)
+       tt); the vco bench meets the band rows at three corners, but with the loads 15 % higher
+       the slow top band read 786 MHz against 824 (pending ``ring-margin``)
    * - M3
      - the ring follows its supply (481 MHz/V static)
      - high
      - in the reworked ring: fixed share from the V/R bias, cascoded mirror, local decoupling
-     - vco bench ``push_mhz_per_v`` at three corners; the reworked ring read 261 to 281 MHz/V
-       against the 100 aim (pending ``ring-push``, ``ring-rework``)
+     - vco bench ``push_mhz_per_v`` at three corners: 261 to 281 MHz/V against the 100 aim
+       (pending ``ring-push``)
    * - M4
      - the pump's replica amplifier runs out of output range at low vctrl (9.4 % at 0.35 V)
      - high
-     - folded-cascode replica amplifier, sources unchanged
-     - ``make crossings``: fast_hot mismatch 0.03 % over 0.35 to 1.2 V; ``benches/fit/cp.sp``
-       runs at trims 0, 5 and 15 (trim 15 at fast reads 5.18 % at 1.2 V, pending ``cp-trim15``)
+     - not fixed: smaller sources left the amplifier 0.19 V of headroom at trim 0 and 30 % of
+       mismatch at trim 15; a folded-cascode amplifier gave 0.03 % at fast_hot, but in the closed
+       loop at fast it left the phase error wandering after a frequency step (agree 31.7 %
+       against 7.3 % with the first amplifier), so the pump keeps its first amplifier
+     - ``make crossings`` of commit 0a24bf9 (folded cascode, 0.03 %) and the earlier runs with
+       the first amplifier (9.37 % at 0.35 V, 5.96 % at 0.40 V at fast_hot); the agree bench at
+       fast with each amplifier (pending ``crossings``)
    * - M5
      - the selector's output selects o2 and x are dynamic
      - medium

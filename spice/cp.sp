@@ -25,20 +25,15 @@ XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cp_nor2
 
-.subckt cp_fold inp inn out vbp vbn vbc vdd vss
-* a2: folded cascode, so out reaches vdd - 0.3 V whatever the input level (a pfet pair into a
-* mirror load cannot lift out above its tail, vctrl + 0.45 V, at fast-hot). pfet_lvt pair, nfet
-* folding sinks and cascodes, pfet mirror load; out rises with inp.
+.subckt cp_ota1 inp inn out vbp vdd vss
+* a2: one stage, pfet_lvt pair (it still balances the replica at 1.2 V at the slow corner), nfet
+* mirror load; out rises with inp. Tail 2 uA.
 XMT s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2         $ 2 uA; wide for a low Vsd(sat) at high input
-XM1 f1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ weak inversion, Vsg about 0.4 V
-XM2 f2 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ pair matched to M1
-XMS1 f1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3         $ 3 uA: more than the whole tail
-XMS2 f2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-XMC1 d1 vbc f1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 2 uA at balance; holds f1 near 0.2 V
-XMC2 out vbc f2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ mirror load, long for gain; narrow so its pole sits well above the loop's
-XML2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends cp_fold
+XM1 d1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ weak inversion, Vsg about 0.4 V
+XM2 out inn s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ pair matched to M1
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ mirror load, 1 uA, long for gain
+XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ out swings about 0.1-0.8 V, vgp needs 0.5-0.8 V
+.ends cp_ota1
 
 .subckt cp_buf inp inn out vbp vdd vss
 * a1: two stages. pfet_lvt pair (tail 4 uA), nfet mirror; nfet common source with a 40 uA pfet
@@ -73,12 +68,6 @@ XCIB ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                
 XMB1 vbp ib sb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2         $ 2 uA
 XSB1 sb1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ always-on source switch, 1 um a unit
 XMB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2       $ pfet unit: 1 uA per w=8 l=2
-* a2's cascode bias vbc: 2 uA into a copy of its cascode over 0.25 V of res_high_po, so the
-* folding nodes sit near 0.2 V. ib is V/R of the same resistor kind, so the 0.25 V holds over
-* process and temperature.
-XMB4 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2       $ 2 uA
-XRBC vbc cb vss sky130_fd_pr__res_high_po w=0.35 l=125                                        $ about 125 kOhm
-XMBC cb cb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of a2's cascode at its current
 * clamp amplifier tail: 8 units
 XMB3 ctail ib sb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8       $ 8 uA: the clamp engages within about 100 ns
 XSB3 sb3 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ always-on source switch
@@ -109,7 +98,7 @@ XSR4 sr4 trim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * ---- pfet sources, gate vgp set by a2
 XMP pd vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8        $ up to 40 uA; Vsd(sat) about 0.2 V leaves 1.2 V compliance at 1.71 V
 XMPR pr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4       $ half-size replica
-XCGP vgp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                             $ 1.6 pF to vdd: a2's dominant pole, doubled for the folding poles; supply steps move gate with source
+XCGP vgp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                             $ 0.8 pF to vdd: a2's dominant pole; supply steps move gate with source
 
 * ---- steering gates
 XTUP pd vctrl upe upeb vdd vss cp_tg                                $ up: source into vctrl
@@ -124,7 +113,7 @@ XRREP rep vbuf vss sky130_fd_pr__res_high_po w=0.35 l=100                       
 * ---- amplifiers
 XA1 vin vbuf vbuf vbp vdd vss cp_buf                                $ unity gain: vbuf follows vin
 XCBUF vbuf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                           $ 0.8 pF reservoir for the off-branch current
-XA2 rep vbuf vgp vbp ib vbc vdd vss cp_fold                         $ vgp rises with rep: negative feedback through mpr
+XA2 rep vbuf vgp vbp vdd vss cp_ota1                                $ vgp rises with rep: negative feedback through mpr
 
 * ---- a1 input: vctrl in normal operation, the hold tap in hold
 XTIN1 vctrl vin holdb hold vdd vss cp_tg                            $ a1 input: gates only, no current

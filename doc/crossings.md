@@ -60,6 +60,12 @@ read.
 
 ## Results
 
+This record is of the tree of commit 0a24bf9: the first ring and the pump's folded-cascode
+replica amplifier. The product now has the reworked ring and the pump's first, one-stage
+amplifier, and `make crossings` was not rerun on it. With that amplifier the earlier runs gave an
+up/down mismatch of 9.37 % at 0.35 V and 5.96 % at 0.40 V at fast_hot (trim 5), which misses the
+5 % bound (block notes, charge pump). The reworked ring's bands at these corners are not known.
+
 One run of `make crossings` (`python3 benches/crossings.py`) at all four corners, schematic,
 60 minutes with two ngspice at once on a machine shared with other runs (the previous record
 took 26 minutes), exit

@@ -45,24 +45,18 @@ unity-gain buffer holds `vbuf` at `vctrl`, so both sources see the same drain vo
 steered in or out, and no charge is shared at the switching instant. Transmission gates (nfet
 plus pfet_lvt) are used because a lone pfet does not turn on at 0.4 V nor a lone nfet at 1.2 V.
 
-Matching comes from a half-size replica that meets at node `rep`. A second amplifier (a2) sets
-the pfet gate `vgp` so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the
-same current at the same drain voltage over the compliance range. `rrep` sets the replica node's
-impedance, which moves the replica loop's second pole far above its unity gain.
+Matching comes from a half-size replica that meets at node `rep`. A second amplifier sets the
+pfet gate so that `rep` sits at `vbuf`, that is at `vctrl`, so both halves carry the same current
+at the same drain voltage over the compliance range. `rrep` sets the replica node's impedance,
+which moves the replica loop's second pole far above its unity gain.
 
-a2 is a folded cascode: a pfet_lvt pair (2 uA tail) into nfet folding sinks of 3 uA, nfet
-cascodes and a pfet mirror load. Its output reaches within about 0.3 V of vdd at any input level.
-The first a2 was a pfet pair into an nfet mirror, whose output could not rise above its tail,
-about `vctrl` + 0.45 V. At fast-hot `vgp` must sit near 0.8 to 0.86 V, so below about 0.5 V of
-`vctrl` the replica lost control and the up source ran high (9.4 % of mismatch at 0.35 V, trim 5).
-Smaller sources lower `vgp` instead, but then `vgp` moves with the trim over more than a2 can
-follow. With the first a2 and sources at a total W/L of 3, fast-hot left 0.19 V of headroom at
-0.35 V and trim 0, and at trim 15 `vgp` sat on a2's floor (0.19 V) with 30 % of mismatch at 1.2 V.
-The cascode gate `vbc` is a copy of the cascode over 125 kOhm of res_high_po at 2 uA, which puts
-the folding nodes near 0.2 V at every corner. The folding poles cost phase, so the pole capacitor
-on `vgp` was doubled to 1.6 pF and the mirror load narrowed. A 0.5 uA step into `rep` then
-overshoots by 10 to 32 % at trim 5 and 0.8 V over tt, slow, fast and fast-hot, where the
-first a2 overshot by 20 to 41 % (a transient of the pump with bias and lf, vctrl forced).
+The second amplifier is one stage, a pfet_lvt pair into an nfet mirror, so its output cannot rise
+above its tail, about `vctrl` + 0.45 V. At fast-hot (ff, 125 C, 1.71 V) the gate needs 0.80 to
+0.86 V, so below about 0.5 V of `vctrl` the replica loses control and the up source runs high:
+5.96 % of mismatch at 0.40 V (corner crossings). A folded cascode (output to vdd - 0.3 V) cut
+that to 0.03 %, but in the closed loop at fast it left the phase error wandering by up to 12 ps
+after a frequency step, where this amplifier stays within 2.5 ps (design failures), so the pump
+keeps this one for now.
 
 The current is set by ib sinking into a 10-unit nfet diode (1 uA a unit, w = 1, l = 2). The sink
 is 10 units plus 2, 4, 8 and 16 units switched by trim0 to trim3 through source switches, so
@@ -80,21 +74,13 @@ comparing `vctrl` with the ladder tap `vcl`. Below `vcl` the shunt is off. A 0.5
 the shunt gate still through each up pulse, so the shunt answers a pulse's R1 drop at once while
 the amplifier sets its bias from the average.
 
-| figure (pump fit deck, `benches/fit/cp.sp`, with bias and lf) | tt | slow | fast | fast-hot |
-|---|---|---|---|---|
-| up / down at trim 5, 0.8 V | 20.04 / 20.03 uA | 16.00 / 15.99 uA | 25.02 / 25.05 uA | 20.90 / 20.90 uA |
-| up/down mismatch over 0.35 to 1.2 V, trim 0 / 5 | 0.15 / 0.18 % | 0.19 / 0.16 % | 0.14 / 0.13 % | 0.08 / 0.03 % |
-| up/down mismatch over 0.35 to 1.2 V, trim 15 | 4.35 % | 3.37 % | 5.18 % | 3.46 % |
-| a2 output headroom at 0.35 V, trim 0 | 0.81 V | 0.63 V | 0.94 V | 0.60 V |
-| supply power, trim 5 / 15 | 0.172 / 0.226 mW | 0.131 / 0.172 mW | 0.225 / 0.296 mW | 0.172 / 0.226 mW |
-| clamp level, settled | 1.27 V | 1.21 V | 1.33 V | 1.21 V |
-
-Fast-hot is ff, 125 C, 1.71 V with res and cap low (the corner crossings). The headroom is
-vdd - `vgp` - Vsd(sat) of a2's output pfet, and trim 0 is the least. At trim 15 the mismatch
-rises above 0.8 V because a1's 40 uA pull-up cannot carry the whole steered sink current, so
-`vbuf` falls below `vctrl` (0.70 V against 1.2 V at fast). Below 0.8 V every corner and trim is
-within 1.1 %. The clamp's peak through single pulses (1.28, 1.22 and 1.35 V at tt, slow and fast)
-comes from the first loop's pulse deck and was not rerun.
+| figure (pump_dev_dc, pump_dev_pulse, pump_dev_hold, pump_dev_clamp, with bias and lf) | tt | slow | fast |
+|---|---|---|---|
+| up / down at trim 5, 0.8 V | 20.06 / 20.03 uA | 16.06 / 15.99 uA | 25.01 / 25.05 uA |
+| up/down mismatch over 0.4 to 1.2 V, trim 5 | 0.23 % | 1.05 % | 0.16 % |
+| up/down mismatch, trim 15 (one sweep) | | 3.0 % | 5.3 % (at 1.2 V, not met there) |
+| supply power, trim 5 | 0.16 mW | 0.12 mW | 0.21 mW |
+| clamp level, settled / peak | 1.27 / 1.28 V | 1.21 / 1.22 V | 1.33 / 1.35 V |
 
 The charge per cycle is about 0.9 Icp dt for pulses of 0.2 to 1 ns. Hold brings `vctrl` within
 5 mV of the tap in 30 to 52 ns, and C1 follows through R1 in 0.37 to 0.5 us. In the first 100 ns
@@ -122,43 +108,53 @@ the delay, at 10 to 20 % more C1).
 
 ## Ring oscillator
 Four pseudo-differential current-starved stages with a 3-bit band bank. Every stage has a pfet
-and an nfet starving device, mirrored from one current Itot = Iv + Ifix. The nfet ones (2 Itot)
-set the current and the pfet ones (3 Itot) only bound it. The schematic follows
-1/f = a/Itot + T0 closely (T0 about 0.4 ns in the top band, a about Csum vdd), so the tuning gain
-falls by about 1.5 times from 0.45 to 1.15 V in the top band and less in the lower ones.
+and an nfet starving device, mirrored from one current Itot = Iv + Ifix. The nfet starvers carry
+about 2.2 Itot each and set the current; the pfet starvers bound the rising edge at about 1.2
+times that. The stages are four times the first ring's widths and currents at minimum length,
+so the wire load of a drawn stage slows them less, and the schematic carries that load: the
+node capacitances that Magic extracted from one drawn stage with its share of the bank, plus
+about 4 fF for each wire between stages and to the output stage.
 
 - Iv: `vctrl` is shifted up by one lvt-pfet Vsg (a source follower biased from ib) and drives a
-  follower degenerated by Rv (res_high_po), so Iv = (vctrl + Vsgp - Vgsn) / Rv. The two Vgs
-  terms nearly cancel, so Iv is linear over 0.45 to 1.15 V.
-- Ifix: the same shifter and follower driven from a res_high_po ladder tap (about 0.80 V),
-  degenerated by Rf of the same resistor type. Its follower gate is filtered (250 kOhm, 10 pF,
-  about 64 kHz) to keep the ladder, shifter and ib noise out of the ring.
+  follower degenerated by Rv (res_high_po, about 4.1 kOhm), so Iv = (vctrl + Vsgp - Vgsn) / Rv.
+- Ifix: a mirror of ib (7.25 ib). ib is V/R from the bias block, so Itot is a sum of two
+  currents of the form V/R of the same resistor type, and the tuning ratio is a resistor ratio.
+  The ib gate line is filtered (250 kOhm, 10 pF, about 64 kHz), which keeps the bias block's
+  noise out of the ring; the fixed share makes df/f about 0.3 times dib/ib.
+- The summing diode XMPD is a wide lvt pfet at Vov <= 0.15 V at slow, so the follower below it
+  stays saturated at 1.71 V. Its copy into the nfet reference is 2.2 times as wide and cascoded,
+  the cascode gate biased from ib through its own RC filter, so the copy does not move with the
+  reference's drain voltage.
+- The nfet reference and the starvers are at l 1.5 with Vdsat <= 0.25 V at slow and 1.15 V. At
+  l 0.25 the reference carried most of the ring's phase noise; at l 2 the starvers' own share
+  grew again (the kit's flicker and the stage's sensitivity at tn), so l 1.5 was kept.
 
-The tuning ratio f(1.15)/f(0.45), about 1.6, is set by Rv/Rf and the ladder ratio rather than by
-mobility or sheet resistance, and f at fixed `vctrl` moves little with temperature. ib only biases
-the two level shifters, so f depends on it through their Vsg alone: df/f is about 0.07 to 0.09
-times dib/ib (vco bench, `dfdib_pct_per_pct`).
+The cross-coupled pair in each stage is at half strength. The single-ended loop has eight
+inverters, so the ring also has a still state with a = b in every stage; with the pair at 1/3
+strength or less, the ring stayed there from a common-mode start at some bands and vctrl, and
+in the vco bench it stopped at three of its forty points. The pair's nfet is at minimum length,
+which gave back most of the speed that the stronger pair costs.
+
+The control path has three poles (gp, gn and the shifter's source p1), each at 68 MHz or
+more at slow (estimated from the operating point's gm and gate capacitance). One pole with the
+same first moment lies at 31 MHz at slow, 39 MHz at tt and 58 MHz at fast (vco bench,
+`pole_mhz`), and the loop's phase budget takes that one. The ring still follows its supply at
+about 280 MHz/V at 50 MHz (`push_mhz_per_v`): the swing between tn and tp moves with vdd, and gn
+couples to vdd through the starvers' gate-drain overlap to tn and the cascode's drain junction.
 
 The band code b2 b1 b0 is decoded by static gates to seven thermometer switches. Unit k is on
 while the code is at most 7 - k, so code 0 has all seven on (lowest band) and code 7 none. The
-unit areas grow 1.16 times a step so that each band step is about the same ratio (about 1.15).
+unit areas grow 1.16 times a step. With the wire load the bank's span compresses, so the units
+were refitted on the loaded nodes, at 2.7 times the first ring's side (4.56 to 7.10 um).
+An off unit's lower plate floats. The ring's swing pulls it below ground each cycle, where the
+off switch conducts backwards, so it pumps itself up over microseconds and the ring creeps up by
+up to 630 ppm in 2 us at tt after a band change (design failures); the loop tracks it, and a
+bias for the off plates that adds little capacitance is still to come.
 Stage 4 drives two inverters with a weak cross-coupled pair (differential to CMOS), then a
 buffer into `ck`.
 
 The operating point is the ring's symmetric, metastable point, so a simulation must start stage 1
 apart, for example `.ic v(x.ra1)=0 v(x.rb1)={vdd}` for an instance x.
-
-### Reworked ring, not yet the product's
-A reworked ring (spice/ring.sp of commit 30b5b6c) was sized for the jitter budget and the drawn
-stage's loads: stages four times wider at minimum length, the nfet starvers and their reference
-at l 1.5 with 2.2 times a stage's current in the reference, a cascoded mirror, the fixed share
-from ib through a 250 kOhm, 10 pF filter, and the bank refitted on the loaded nodes. In a
-fresh-clone CI run it gave 7.8 / 12.0 / 7.9 ps of integrated jitter at tt / slow / fast (model
-estimate, worst of 400, 600 and 700 MHz), bands from 240.9 / 189.3 / 316.6 to 1044.0 / 825.6 /
-1366.3 MHz with at least 16.5 % overlap, 3.52 mW at 704 MHz at tt, a supply push of 261 to
-281 MHz/V and a control-path pole of 30.7 MHz at slow (vco bench). Its transistor loop settled
-more slowly than the model at fast (agree_freq_step 31.7 %, see the design failures), so the
-product keeps the first ring for now.
 
 ## Divide-by-2
 A TSPC toggle: a three-stage true single-phase flop whose inverting stage-3 output is fed back to
@@ -336,18 +332,21 @@ bias block's own ib_ring through a current source.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| fmin_mhz (band 0, 0.45 V) | 257.7 | 180.5 | 362.2 |
-| fmax_mhz (band 7, 1.15 V) | 1164.7 | 956.4 | 1400.4 |
-| overlap_min_pct | 30.3 | 27.2 | 34.2 |
-| gain_ratio_max | 1.36 | 1.47 | 1.30 |
-| duty_err_pct | 2.70 | 1.91 | 3.01 |
-| ib_ring_ua (bias block) | 9.94 | 7.92 | 12.45 |
-| p_700_mw (f_700_mhz) | 0.81 (691) | 0.68 (687) | 0.96 (709) |
-| dfdib_pct_per_pct | 0.062 | 0.072 | 0.056 |
+| fmin_mhz (band 0, 0.45 V) | 240.9 | 189.3 | 316.6 |
+| fmax_mhz (band 7, 1.15 V) | 1044.0 | 825.6 | 1366.3 |
+| overlap_min_pct | 24.9 | 16.5 | 40.7 |
+| gain_ratio_max | 2.66 | 2.76 | 2.04 |
+| duty_err_pct | 2.08 | 1.16 | 2.83 |
+| ib_ring_ua (bias block) | 9.92 | 7.90 | 12.43 |
+| p_700_mw (f_700_mhz) | 3.52 (704) | 2.43 (701) | 4.72 (699) |
+| dfdib_pct_per_pct | 0.316 | 0.273 | 0.382 |
+| push_mhz_per_v (10 mV, 50 MHz on vdd) | 279.9 | 280.9 | 261.0 |
+| pole_mhz (10 mV step on vctrl) | 38.4 | 30.7 | 55.9 |
 
 Schematic with estimated wire loads, `signoff sim signoff/urbel.toml vco --corner C`. The rows
-band_low, band_high and band_overlap are met at all three corners. At fast, band 0 at 0.45 V sits
-5 % below the 380 MHz limit.
+band_low, band_high and band_overlap are met at all three corners (fresh-clone CI run of commit
+30b5b6c, the same ring). At fast, band 0 at 0.45 V sits 17 % below the 380 MHz limit. The ring
+alone takes 4.72 mW at 699 MHz at fast, above the 3.8 mW it was given at 700 MHz.
 
 ## Ring stage layout
 One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
@@ -374,7 +373,7 @@ KLayout deck (front end, back end and off-grid) found none either. netgen matche
 to the schematic stage and bank share, sizes included. `make layout` draws the cell, counts
 Magic's DRC errors and extracts it (capacitance only, `ext2spice cthresh 0`) into `build/layout`.
 DRC and LVS sign-off come with the whole ring's own configuration.
-`python3 layout/stage_factor.py --stage FILE` then matches the extraction against FILE's
+`python3 layout/stage_factor.py --stage layout/ring_stage.sp --ring RING` then matches the extraction against its
 `ring_stage` and `bank_share`, writes the node loads and runs the factor deck.
 
 | node | wiring (fF) | largest parts (fF) |
@@ -406,11 +405,12 @@ larger MIM, so xa is 0.7 fF above xb.
 Factor deck: four schematic stages of the drawn sizes with every extracted capacitor of the
 stage between its own nets, against four bare stages, both in one ngspice transient at tt, each
 ring with its own bias block. Around the stages sit the bias, V-to-I, decode, bank and output
-stage of `spice/ring.sp` as it stands (`--ring`, the default), or of the reworked ring at these
-stage sizes with its own refitted bank (last column). The ring's estimated wire loads are left out
-of both rings. Today's ring has an nfet reference of l 0.25 against the reworked starver's l 1.5,
-so its frequencies are not the reworked ring's; its bank is replaced by the share's two units and
-units between them that grow geometrically. Both give the same factor within 0.01.
+stage of a `spice/ring.sp` (`--ring`, the default being the one in the tree). The ring's estimated
+wire loads are left out of both rings. The middle columns were run around the first ring, whose
+nfet reference is at l 0.25 against the drawn starver's l 1.5, with its bank replaced by the
+share's two units and units between them that grow geometrically; the last column around the
+reworked ring, which is now the product's, with its own refitted bank. Both give the same factor
+within 0.01.
 
 The slowdown comes from the ring nodes; on the first cut their capacitors alone gave 0.693 and
 0.624 against 0.712 and 0.637 with all of them, as the tp and tn wiring, mostly to the rails,
@@ -436,3 +436,4 @@ same ring-node loads, tp 81.0 fF and factors 0.734 and 0.609.
 
 Only one stage is drawn so far. The whole ring, its wires between stages, the bias and the decode
 come later.
+
