@@ -218,6 +218,17 @@ module tb_ctrl_seq;
     modes.delete();
   endtask
 
+  // M9: through the triangle's next minimum, settle_cycles on, then the watch on the spread's
+  // excursion starts and the carrier hops to n_c
+  task automatic hop_after_minimum(input int settle_cycles, input real n_c, inout int cycles);
+    while (dut.tri_min !== 1'b1 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    while (dut.tri_min !== 1'b0 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
+    repeat (settle_cycles) @(negedge clk_ref);
+    excursion_max = 0.0;
+    excursion_on = 1'b1;
+    write(A_CARRIER, carrier_word(n_c));
+  endtask
+
   // BAND AND TRIM AGAINST THE RING MODEL
   // The band must hold the spread with 2 counts each side, and its worse margin must be within
   // 2 counts of the best band's.
@@ -450,12 +461,7 @@ module tb_ctrl_seq;
       cycles++;
     end
     check(dut.spread_fb === 1'b1 && dut.tri_half_fb == 12'd1250, "20 kHz triangle not running at 700 MHz");
-    while (dut.tri_min !== 1'b1 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
-    while (dut.tri_min !== 1'b0 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
-    repeat (100) @(negedge clk_ref);
-    excursion_max = 0.0;
-    excursion_on = 1'b1;
-    write(A_CARRIER, carrier_word(7.6));
+    hop_after_minimum(100, 7.6, cycles);
     wait_for("lock", 5000, cycles);
     $display("hop 700 to 380 MHz under a 20 kHz triangle: lock after %.2f us", cycles * TREF / 1000.0);
     check(lock && cycles * TREF <= 60000.0, $sformatf("hop 700 to 380 MHz: lock after %0d cycles", cycles));
@@ -475,12 +481,7 @@ module tb_ctrl_seq;
       @(negedge clk_ref);
       cycles++;
     end
-    while (dut.tri_min !== 1'b1 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
-    while (dut.tri_min !== 1'b0 && cycles < 8000) begin @(negedge clk_ref); cycles++; end
-    repeat (1200) @(negedge clk_ref);
-    excursion_max = 0.0;
-    excursion_on = 1'b1;
-    write(A_CARRIER, carrier_word(7.6));
+    hop_after_minimum(1200, 7.6, cycles);
     repeat (400) @(negedge clk_ref);
     excursion_on = 1'b0;
     $display("hop 700 to 380 MHz at the peak: highest word %.3f %% above the new ratio in 8 us",
