@@ -44,7 +44,8 @@ devices are silent in transient.
 The jitter row is met at every corner, but its parts stand over their shares of the budget
 (pending `jitter-budget`). The phase-noise plot by source is `doc/plots/phase_noise_tt.png`
 (estimate, tt, on the model's loop with its sampling delay). `make sweep` records MTIE, peak drop
-and jitter against carrier at tt in `doc/sweep.md`.
+and jitter against carrier at tt in `doc/sweep.md`; at 380 MHz MTIE reads 4.26 ns, above the
+4.2 ns that the row sets at 600 MHz.
 
 The pump keeps its first, one-stage replica amplifier. A folded cascode cut its up/down mismatch at
 fast-hot and 0.35 V from 9.4 to 0.03 %, but in the closed loop at fast it left the phase error
