@@ -39,7 +39,32 @@ loads. Jitter is an estimate from the ring's impulse sensitivity (charge kicks i
 and `.noise` at the cycle's bias points, passed through the model's closed loop; ngspice's
 devices are silent in transient.
 
-@TABLE@
+| figure | tt | slow | fast | limit | view and run |
+|---|---|---|---|---|---|
+| worst hop, to 10 ppm | 42.2 us | 49.2 us | 33.7 us | 60 us | model, model bench in the fresh-clone run of `.ci/run` of commit 4fcffa7 (`signoff run`) |
+| worst hop, to the lock flag | 44.4 us | 48.3 us | 32.9 us | 60 us | same |
+| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.40 ns | 3.47 ns | 3.35 ns | 4.2 ns | same |
+| MTIE with the divider's latency p - 1 / p + 1 | 3.58 / 4.69 ns | 3.51 / 4.76 ns | 3.71 / 4.64 ns | (R4) | same |
+| MTIE without the lag term / without dither | 3.46 / 3.25 ns | 3.50 / 3.36 ns | 3.41 / 3.19 ns | (R5) | same |
+| peak drop at 100 kHz RBW, average detector | 23.5 dB | 23.4 dB | 23.5 dB | 20 dB | same |
+| peak drop, peak detector (printed, not judged) | 16.5 dB | 16.4 dB | 16.7 dB |  | same |
+| integrated jitter, integer mode, 10 kHz to 25 MHz, worst of 400, 600 and 700 MHz | 7.82 ps (400 MHz) | 11.95 ps (400 MHz) | 7.86 ps (700 MHz) | 12 ps | model, estimate |
+| of which the ring's starving reference / stages / mirrors / V-to-I | 4.4 / 2.8 / 4.2 / 2.9 ps | 5.3 / 8.0 / 5.3 / 4.0 ps | 5.2 / 2.0 / 4.3 / 2.9 ps |  | same |
+| of which the pump / R1 / bias block | 1.4 / 2.3 / 0.4 ps | 1.4 / 2.2 / 0.5 ps | 1.1 / 1.7 / 0.5 ps |  | same |
+| integrated jitter, fractional mode | 93.1 ps | 64.8 ps | 103.1 ps | 40 ps (stretch) | same |
+| loop bandwidth, least / greatest band after trim | 2.02 / 2.50 MHz | 2.03 / 2.77 MHz | 2.07 / 2.39 MHz | 1.5 to 2.5 MHz (stretch) | same |
+| phase margin (worst band after trim, ring pole counted) | 52.6 deg | 46.3 deg | 54.2 deg | 55 deg (stretch) | same |
+| losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
+| lowest band at 0.45 V / highest band at 1.15 V | 240.9 / 1044.0 MHz | 189.3 / 825.6 MHz | 316.6 / 1366.3 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
+| least overlap of adjacent bands | 24.9 % | 16.5 % | 40.7 % | 8 % | same |
+| gain max/min within a band | 2.66 | 2.76 | 2.04 | 1.5 (plan) | same |
+| supply push at 50 MHz / vctrl-to-frequency pole | 280 MHz/V / 38.4 MHz | 281 MHz/V / 30.7 MHz | 261 MHz/V / 55.9 MHz | 100 MHz/V / 50 MHz at slow (plan) | same |
+| ring power near 700 MHz | 3.52 mW (704 MHz) | 2.43 mW (701 MHz) | 4.72 mW (699 MHz) | 3.8 mW (plan) | same |
+| loop: frequency error, least squares over the last 2 us | 9.6 ppm | | | 100 ppm | schematic, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
+| loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.63 / 2.33 ns | | | 5 / 4.2 ns | same |
+| loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
+| integer-mode lock: frequency error / phase window, last 1 us | 69.2 ppm / 0.074 ns | 73.6 ppm / 0.063 ns | 64.5 ppm / 0.085 ns | 100 ppm / 1 ns | schematic, agree bench, same run (2.4 us, N = 12, phase step at 0.6 us, +0.1 % reference step at 1.2 us, started from the analog blocks' operating point on preset codes) |
+| model against transistors: phase step / frequency step | 1.9 / 11.3 % | 7.6 / 8.2 % | 4.8 / 7.3 % | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
 
 The jitter row is met at every corner, but its parts stand over their shares of the budget
 (pending `jitter-budget`). The phase-noise plot by source is `doc/plots/phase_noise_tt.png`
@@ -66,7 +91,10 @@ rising edge, so it reads a band about 0.5 % above the settled fits that the mode
 rows keep wide margins, and the bench is left as it is.
 
 Simulation cost: the core has 655 MOSFET instances (691 with the logic's six output buffers); the
-mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. @CITIME@ The
+mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. In the fresh-clone CI run of commit 4fcffa7 (8 cores) `.ci/run` took 71.8 min: signoff's
+benches 54.5 min (agree 1980 / 1439 / 2367 s at tt / slow / fast, loop 2185 s, model 1247 / 1097 /
+1451 s, vco 900 / 893 / 1319 s, logic 149 s), then the two faults 15.1 min, over the 30 min aim
+(pending `ci-time`). The
 fits run two ngspice at a time inside a bench, no bench runs at a lower priority than another,
 and CI prints each run's wall and CPU time (`tools/bench_times.py`).
 

@@ -526,3 +526,9 @@ deck with its loads, 2 us, scratch run). The loop tracks it, but the model does 
 attempt: a pfet w 0.42 l 8 from each off node to vdd settled the node in 0.2 us, but its channel
 loaded the off unit and band 4 fell 5.4 % (568.1 MHz). Next: a pull-up with little gate area, with
 the whole ring drawn.
+
+## CI: two time-outs under 2.5 times this run's wall time
+The fresh-clone CI run of commit 4fcffa7 passed in 71.8 min, but with eleven runs at once its vco
+bench at fast took 1319 s and its model bench at fast 1451 s, so their 45 and 60 min time-outs
+were under 2.5 times those walls. Fix: vco 60 and model 65 min (loop 100 and agree 135 min
+already cover 2185 and 2367 s). Only the time-outs changed after that run.
