@@ -32,7 +32,7 @@ XMT s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 XM1 d1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ weak inversion, Vsg about 0.4 V
 XM2 out inn s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ pair matched to M1
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ mirror load, 1 uA, long for gain
-XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ out swings about 0.1-0.8 V, vgp needs 0.5-0.8 V
+XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ out reaches only about vctrl + 0.45 V; vgp needs 0.5-0.86 V (0.86 at fast-hot, so below vctrl 0.5 V there the replica loses control)
 .ends cp_ota1
 
 .subckt cp_buf inp inn out vbp vdd vss
