@@ -263,9 +263,11 @@ meaning, *low* is a matter of record or style.
      - the pump's replica amplifier runs out of output range at low vctrl (9.4 % at 0.35 V)
      - high
      - not fixed: smaller sources left the amplifier 0.19 V of headroom at trim 0 and 30 % of
-       mismatch at trim 15; a folded-cascode amplifier gave 0.03 % at fast_hot, but in the closed
-       loop at fast it left the phase error wandering after a frequency step (agree 31.7 %
-       against 7.3 % with the first amplifier), so the pump keeps its first amplifier
+       mismatch at trim 15; a folded-cascode amplifier gave 0.03 % at fast_hot, but the agree
+       bench at fast read 31.7 % against 7.3 % with the first amplifier; a third run of both with
+       the pump's nodes saved found vgp equal within 0.1 mV and the miss in a 10 ps bump of the
+       locked tail against a 9.6 ps settling band, so the pump keeps its first amplifier until
+       the agree bench resolves it
      - ``make crossings`` of commit 0a24bf9 (folded cascode, 0.03 %) and the earlier runs with
        the first amplifier (9.37 % at 0.35 V, 5.96 % at 0.40 V at fast_hot); the agree bench at
        fast with each amplifier (pending ``crossings``)
@@ -321,7 +323,8 @@ meaning, *low* is a matter of record or style.
      - high
      - no bench niced below another; pools of two ngspice a bench; the agree bench fits one band's
        table on preset codes; df/dib left to the vco bench; time-outs at least 2.5 times the
-       measured wall time
+       measured wall time; the agree bench first in the configuration, so its longest run starts
+       at once
      - CI prints each run's wall and CPU time and their sums (``tools/bench_times.py``); the
        fresh-clone CI run's wall time stays above the 30 min aim (pending ``ci-time``)
    * - Q1

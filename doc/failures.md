@@ -532,3 +532,29 @@ The fresh-clone CI run of commit 4fcffa7 passed in 71.8 min, but with eleven run
 bench at fast took 1319 s and its model bench at fast 1451 s, so their 45 and 60 min time-outs
 were under 2.5 times those walls. Fix: vco 60 and model 65 min (loop 100 and agree 135 min
 already cover 2185 and 2367 s). Only the time-outs changed after that run.
+
+## Pump: the folded cascode's miss at fast lies in the transistor run's wander
+Third attempt at M4. The agree bench at fast (signoff sim, reworked ring) was run with each replica
+amplifier, saving the pump's vgp, rep and vbuf: the folded cascode read 31.7 % on the frequency
+step again (peak 95.97 ps, time to peak 110.7 ns, settling 868.4 ns; model 85.39 ps, 101.1 ns,
+593.1 ns), the one-stage amplifier 7.3 % (92.15 ps, 103.4 ns, 585.3 ns). Averaged over each REF
+cycle, vgp was 0.7216 V in both runs from 0.2 to 2.4 us, within 0.1 mV, and rep - vbuf within
+0.5 mV, through both steps. Driven alone at fast (pfd, pump, R1, C2, vctrl held at 0.8155 V
+through R1), both amplifiers recovered from a 10 fC kick on vgp within about 80 ns and from a
+20 mV vctrl step within about 60 ns, with the same charge each cycle to 0.003 fC. So the replica
+loop does not move the up current in the closed loop. What differs is the locked tail: the error
+of either run wanders by 3 to 6 ps from cycle to cycle (one-stage 4.1 to 14.8 ps over 1.8 to
+2.4 us), and the folded cascode's run had a five-cycle bump to 17-19 ps at 2.02 to 2.06 us. The
+settling band is 10 % of a 96 ps peak, 9.6 ps about the static offset, so that bump alone moved
+the settling time from about 590 to 868 ns. The 0.1 % reference step cannot resolve the pump
+at fast: a larger step would lift the band above the wander but would leave more of its settling
+in the lock rows' last 1 us (64.5 ppm of 100 at fast with 0.1 %), and a finer time step would
+lengthen the longest CI run. The product keeps the one-stage amplifier; M4 stays open after three
+attempts, with the agree bench's resolution at fast as the reason the folded cascode cannot land.
+
+## CI: the longest run started late
+In the fresh-clone run of commit 91122bb signoff started eight runs at a time in the order of
+signoff/urbel.toml (loop, vco, model, agree, logic), and the agree run at fast, the longest
+(2237 s), started only when the vco run at tt ended, 763 s in; the spec check took 3001 s where its
+longest run took 2237 s. Fourth attempt at the 30 min aim: the agree bench comes first, then the
+loop, model, vco and logic, so the longest runs start at once and the vco runs fill in.
