@@ -91,10 +91,10 @@ rising edge, so it reads a band about 0.5 % above the settled fits that the mode
 rows keep wide margins, and the bench is left as it is.
 
 Simulation cost: the core has 655 MOSFET instances (691 with the logic's six output buffers); the
-mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. In the fresh-clone CI run of commit 4fcffa7 (8 cores) `.ci/run` took 71.8 min: signoff's
-benches 54.5 min (agree 1980 / 1439 / 2367 s at tt / slow / fast, loop 2185 s, model 1247 / 1097 /
-1451 s, vco 900 / 893 / 1319 s, logic 149 s), then the two faults 15.1 min, over the 30 min aim
-(pending `ci-time`). The
+mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. In the fresh-clone CI run of commit bcd3831 (8 cores) `.ci/run` took 55.5 min: signoff's
+benches 42.3 min (agree 1478 / 1102 / 1789 s at tt / slow / fast, loop 1685 s, model 934 / 861 /
+1134 s, vco 749 / 624 / 982 s, logic 102 s), then the two faults 11.4 min, over the 30 min aim
+(pending `ci-time`); the agree run at fast started 749 s in. The
 fits run two ngspice at a time inside a bench, no bench runs at a lower priority than another,
 and CI prints each run's wall and CPU time (`tools/bench_times.py`).
 
