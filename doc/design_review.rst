@@ -323,8 +323,7 @@ meaning, *low* is a matter of record or style.
      - high
      - no bench niced below another; pools of two ngspice a bench; the agree bench fits one band's
        table on preset codes; df/dib left to the vco bench; time-outs at least 2.5 times the
-       measured wall time; the agree bench first in the configuration, so its longest run starts
-       at once
+       measured wall time
      - CI prints each run's wall and CPU time and their sums (``tools/bench_times.py``); the
        fresh-clone CI run's wall time stays above the 30 min aim (pending ``ci-time``)
    * - Q1

@@ -553,11 +553,10 @@ lengthen the longest CI run. The product keeps the one-stage amplifier; M4 stays
 attempts, with the agree bench's resolution at fast as the reason the folded cascode cannot land.
 
 ## CI: the longest run started late
-In the fresh-clone run of commit 91122bb signoff started eight runs at a time in the order of
-signoff/urbel.toml (loop, vco, model, agree, logic), and the agree run at fast, the longest
-(2237 s), started only when the vco run at tt ended, 763 s in; the spec check took 3001 s where its
-longest run took 2237 s. Fourth attempt at the 30 min aim: the agree bench comes first, then the
-loop, model, vco and logic. It did not help: in the fresh-clone run of commit bcd3831 the agree run
-at fast again started 749 s in, after the vco run at tt, so the file's order does not set
-signoff's. That run took 55.5 min (spec 2539 s, faults 681 s) on a machine that ran the agree
-bench at fast 1.8 times slower alone the same day; the 30 min aim stays unmet.
+In the fresh-clone run of commit 91122bb signoff started eight runs at a time, and the agree run
+at fast, the longest (2237 s), started only when the vco run at tt ended, 763 s in; the spec check
+took 3001 s where its longest run took 2237 s. Fourth attempt at the 30 min aim: the agree bench
+first in signoff/urbel.toml. It did not help: in the fresh-clone run of commit bcd3831 the same
+runs started first and the agree run at fast again started 749 s in, after the vco run at tt, so
+the file's order does not set signoff's. That run took 55.5 min (spec 2539 s, faults 681 s). Fix:
+none; the configuration's order is put back, and the 30 min aim stays unmet.
