@@ -2,7 +2,8 @@
 #   make loop CORNER=tt      whole transistor loop at one corner, lock transient plot in doc/plots/
 #   make model ARGS='...'    block fits at tt, then the loop model (ARGS as the model takes them)
 #   make logic               the logic mapped as the flow maps it, timed at ss_100C_1v60
-#   make test                what CI runs: build from source, own tests, signoff run, pending list
+#   make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
+#   make test                what CI runs: build from source, own tests, speed deck, signoff run, pending list
 SHELL   := /bin/bash
 CORNER  ?= tt
 PYTHON  ?= python3
@@ -10,11 +11,19 @@ BUILD   := build
 LOGIC   := $(BUILD)/logic
 export TMPDIR := /tmp
 
+# CI's wall is counted from .ci/run's start where it exports one, else from this make's start
+MAKE_START := $(shell date +%s)
+ifdef URBEL_CI_START
+WALL_START := --start $(URBEL_CI_START) --since "CI's start (URBEL_CI_START)"
+else
+WALL_START := --start $(MAKE_START) --since "make's start"
+endif
+
 RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.sv
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
 
-.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout signoff pending test clean
+.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout speed signoff pending test clean
 
 all: rtl model-build
 
@@ -99,17 +108,29 @@ layout:
 	grep -E '^(DRC:|drc_errors|area_um2)' $(BUILD)/layout/magic.log; \
 	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && test -s $(BUILD)/layout/ring_stage.spice
 
+# The speed deck runs with nothing else on the machine, since r is its CPU time.
+speed:
+	@mkdir -p $(BUILD)/speed
+	@cd $(BUILD)/speed && ngspice -b $(CURDIR)/benches/speed.sp > speed.log 2>&1; rc=$$?; \
+	r=$$(sed -n 's/^Total analysis time (seconds) = *\([0-9.eE+-]*\) *$$/\1/p' speed.log); \
+	if [ $$rc -ne 0 ] || [ -z "$$r" ]; then \
+	  echo "speed deck: ngspice exit $$rc, analysis time '$$r' (see $(BUILD)/speed/speed.log)"; exit 1; fi; \
+	echo "r = $$r s (speed deck)"
+
 signoff: rtl
 	@start=$$(date +%s); \
 	signoff run signoff/urbel.toml; rc=$$?; \
 	echo "wall time signoff run: $$(( $$(date +%s) - start )) s"; \
-	$(PYTHON) tools/bench_times.py $(BUILD)/signoff/urbel; \
-	exit $$rc
+	$(PYTHON) tools/bench_times.py $(BUILD)/signoff/urbel --speed-log $(BUILD)/speed/speed.log \
+	  --config signoff/urbel.toml $(WALL_START); times=$$?; \
+	[ $$rc -eq 0 ] || exit $$rc; exit $$times
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built yet"; cat signoff/pending
 
-test: rtl model-build unit logic signoff pending
+# in this order, one at a time
+.NOTPARALLEL: test
+test: rtl model-build unit logic speed signoff pending
 
 clean:
 	rm -rf $(BUILD)
