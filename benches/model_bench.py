@@ -381,6 +381,29 @@ def agree(out, params, header, netlist, vdd, codes):
         print(f"{name} = {value:.6g}")
 
 
+def bench_setup(folder, corner):
+    """Run folder, header, netlist and the fits' corner arguments, in signoff or outside it."""
+    folder = os.environ.get("SIGNOFF_DIR") or folder
+    if not folder:
+        raise BenchError("give --out outside signoff")
+    out = Path(folder).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        corner_args = ["--header", header, "--netlist", netlist]
+    elif corner:
+        sys.path.insert(0, str(ROOT / "benches"))
+        from fit_blocks import write_header_netlist
+        header, netlist, _ = write_header_netlist(corner, out)
+        corner_args = ["--header", str(header), "--netlist", str(netlist), "--corner", corner]
+    else:
+        raise BenchError("no $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and no --corner")
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is not built (make -C model)")
+    return out, header, netlist, corner_args
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--agree", action="store_true", help="also the transistor loop and the comparison")
@@ -388,27 +411,11 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR") or args.out
-    if not folder:
-        say("model bench: give --out outside signoff")
+    try:
+        out, header, netlist, corner_args = bench_setup(args.out, args.corner)
+    except BenchError as error:
+        say(f"model bench: {error}")
         return 2
-    out = Path(folder).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        corner_args = ["--header", header, "--netlist", netlist]
-    elif args.corner:
-        sys.path.insert(0, str(ROOT / "benches"))
-        from fit_blocks import write_header_netlist
-        header, netlist, _ = write_header_netlist(args.corner, out)
-        corner_args = ["--header", str(header), "--netlist", str(netlist), "--corner", args.corner]
-    else:
-        say("model bench: no $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and no --corner")
-        return 2
-    if not MODEL.is_file():
-        say(f"model bench: {MODEL} is not built (make -C model)")
-        return 1
 
     start = time.time()
     try:
@@ -432,7 +439,7 @@ def main(argv=None):
                         re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M).group(1))
             agree(out, params, header, netlist, vdd, codes)
         else:
-            params = fit(out, corner_args)
+            params = fit(out, corner_args, noise=False)
             model_figures(out, params)
     except (BenchError, MeasError, OSError) as error:
         say(f"model bench: {error}")

@@ -334,6 +334,7 @@ void Loop::segment(double dt) {
                     swallow_at_.pop_front();
                     ++swallow_count_;
                 } else if (out_.oen) {
+                    if (!p_.has_out) throw std::runtime_error("OUT edges asked for, but the parameter file has no out.delay_s");
                     on_out_edge(tc + p_.out_delay_s);
                 }
                 next_ring_edge_ = target + 1;

@@ -34,6 +34,11 @@ constexpr long kLockWaitCycles = 5000; // spread runs: start-up bound
 constexpr long kSpreadSettleCycles = 1500;
 constexpr int kRingDecimation = 1;     // hop settling reads every ring edge
 
+struct PresetCodes {
+    double carrier;
+    int band, trim;
+};
+
 struct Options {
     std::vector<std::string> params;
     double carrier = 600e6;
@@ -48,14 +53,15 @@ struct Options {
     // their times, and the end of the run (s)
     double phase_at = 0, phase_step = 0, freq_at = 0, freq_step = 0, end = 0;
     int band = -1, trim = -1;  // agree: preset codes in place of the logic's calibration
+    std::vector<PresetCodes> codes;  // jitter: the same, one a carrier
 };
 
 [[noreturn]] void usage(const std::string& why) {
     std::cerr << "urbel_model: " << why << "\n"
               << "usage: urbel_model --params FILE [--params FILE] --carrier HZ --spread PCT --fmod HZ"
-                 " --dssc on|off [--scenario figures|mtie|sweep|agree|logic] [--out DIR] [--p-offset K]"
+                 " --dssc on|off [--scenario figures|jitter|mtie|sweep|agree|logic] [--out DIR] [--p-offset K]"
                  " [--ref-start S] [--phase-at S --phase-step S --freq-at S --freq-step REL --end S]"
-                 " [--band B --trim T]\n";
+                 " [--band B --trim T] [--codes HZ:BAND:TRIM ...]\n";
     std::exit(2);
 }
 
@@ -64,6 +70,23 @@ double number_arg(const std::string& flag, const char* text) {
     double v = std::strtod(text, &end);
     if (end == text || *end != '\0' || !std::isfinite(v)) usage("bad number for " + flag + ": " + text);
     return v;
+}
+
+PresetCodes codes_arg(const char* text) {
+    std::string s = text;
+    size_t first = s.find(':'), second = first == std::string::npos ? first : s.find(':', first + 1);
+    if (second == std::string::npos || s.find(':', second + 1) != std::string::npos)
+        usage(std::string("--codes takes HZ:BAND:TRIM, not ") + text);
+    PresetCodes c;
+    c.carrier = number_arg("--codes", s.substr(0, first).c_str());
+    double band = number_arg("--codes", s.substr(first + 1, second - first - 1).c_str());
+    double trim = number_arg("--codes", s.substr(second + 1).c_str());
+    if (band != std::floor(band) || band < 0 || band > kBands - 1 || trim != std::floor(trim) || trim < 0 ||
+        trim > kTrims - 1)
+        usage(std::string("--codes: band or trim out of range in ") + text);
+    c.band = static_cast<int>(band);
+    c.trim = static_cast<int>(trim);
+    return c;
 }
 
 Options parse_args(int argc, char** argv) {
@@ -101,6 +124,7 @@ Options parse_args(int argc, char** argv) {
             if (k != std::floor(k) || k < 0 || k > (a == "--band" ? kBands - 1 : kTrims - 1)) usage(a + " out of range");
             (a == "--band" ? o.band : o.trim) = static_cast<int>(k);
         }
+        else if (a == "--codes") o.codes.push_back(codes_arg(v));
         else usage("unknown option " + a);
     }
     if (o.scenario == "agree" &&
@@ -318,11 +342,50 @@ void loop_figures(const Params& p, const std::vector<LockedPoint>& points) {
 
 // JITTER
 
-bool jitter_figures(const Params& p, const Options& o, const std::vector<LockedPoint>& points) {
-    if (!p.has_noise) {
-        std::cerr << "jitter: the parameter file has no noise.* keys; jitter figures not made\n";
-        return false;
+std::vector<double> jitter_carriers(const Options& o) {
+    std::vector<double> carriers(std::begin(kIntegerCarriers), std::end(kIntegerCarriers));
+    carriers.push_back(fractional_carrier(o));
+    return carriers;
+}
+
+// A fractional carrier settles at the integer ratio below it, from a reference scaled so that
+// the ring runs at the carrier. The C1 voltage follows the ring's frequency, and the MASH's
+// dither moves it by less than the jitter figures can show.
+LockedPoint lock_on_codes(const Params& p, const PresetCodes& c, const LoopOptions& lo) {
+    int n = static_cast<int>(std::floor(c.carrier / p.fref + 1e-9));
+    Params scaled = p;
+    scaled.fref = c.carrier / n;
+    FixedLock lock = settle_on_codes(scaled, c.band, c.trim, n, kLockWaitCycles, lo);
+    return {c.carrier, lock.codes, lock.vctrl, lock.vc1};
+}
+
+// Calibration and lock by the logic from reset, as the hop run reaches each carrier.
+LockedPoint lock_by_logic(const Params& p, const Options& o, const LoopOptions& lo, double carrier) {
+    Session s(p, lo);
+    s.configure(carrier, p.fref, 0, o.fmod, kRun);
+    s.loop->run_ref_cycles(kStartCycles);
+    if (!s.loop->out().lock) throw std::runtime_error("jitter: no lock at " + mhz(carrier));
+    return {carrier, s.loop->out(), s.loop->vctrl(), s.loop->vc1()};
+}
+
+std::vector<LockedPoint> jitter_locks(const Params& p, const Options& o, const LoopOptions& lo) {
+    std::vector<LockedPoint> points;
+    for (double carrier : jitter_carriers(o)) {
+        const PresetCodes* c = nullptr;
+        for (const auto& q : o.codes)
+            if (std::fabs(q.carrier - carrier) < 1.0) c = &q;
+        if (!o.codes.empty() && !c) throw std::runtime_error("jitter: no --codes for " + mhz(carrier));
+        points.push_back(c ? lock_on_codes(p, *c, lo) : lock_by_logic(p, o, lo, carrier));
+        const LockedPoint& pt = points.back();
+        std::cerr << "jitter lock at " << carrier / 1e6 << " MHz (" << (c ? "preset codes" : "calibrated")
+                  << "): band " << pt.codes.band << " trim " << pt.codes.trim << " vctrl " << pt.vctrl
+                  << " V, vc1 " << pt.vc1 << " V\n";
     }
+    return points;
+}
+
+void jitter_figures(const Params& p, const Options& o, const std::vector<LockedPoint>& points) {
+    if (!p.has_noise) throw std::runtime_error("jitter: the parameter file has no noise.* keys");
     RingTable ring(p);
     struct Result {
         double total = 0;
@@ -363,7 +426,6 @@ bool jitter_figures(const Params& p, const Options& o, const std::vector<LockedP
     figure("jitter_int_carrier_mhz", worst_carrier / 1e6);
     report("jitter_int", worst);
     report("jitter_frac", estimate("jitter_frac", fractional_carrier(o), true));
-    return true;
 }
 
 // MTIE AND SPECTRUM
@@ -853,13 +915,14 @@ int main(int argc, char** argv) {
             };
             part("hops", [&] { hop_figures(p, o, lo, points); return true; });
             part("loop", [&] { loop_figures(p, points); return true; });
-            part("jitter", [&] { return jitter_figures(p, o, points); });
             part("mtie", [&] { mtie_figures(p, o, lo, true); return true; });
             part("drift", [&] { return drift_figure(p, o, lo); });
             if (!complete) {
                 std::cerr << "urbel_model: some figures could not be made (see above)\n";
                 return 3;
             }
+        } else if (o.scenario == "jitter") {
+            jitter_figures(p, o, jitter_locks(p, o, lo));
         } else if (o.scenario == "mtie") {
             mtie_figures(p, o, lo, false);
         } else if (o.scenario == "sweep") {

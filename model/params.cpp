@@ -194,7 +194,10 @@ Params params_from_keys(const std::map<std::string, std::vector<std::string>>& r
     if (mmd_p != std::floor(mmd_p) || mmd_p < 1 || mmd_p > 8)
         throw ParamError("key mmd.p: must be an integer from 1 to 8");
     p.mmd_p = static_cast<int>(mmd_p);
-    p.out_delay_s = k.one("out.delay_s");
+    if (k.has("out.delay_s")) {
+        p.has_out = true;
+        p.out_delay_s = k.one("out.delay_s");
+    }
     if (p.pfd_reset_s < 0 || p.pfd_delay_s < 0 || p.mmd_delay_s < 0 || p.out_delay_s < 0)
         throw ParamError("negative delay");
 

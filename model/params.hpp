@@ -38,6 +38,7 @@ struct Params {
     double pfd_reset_s = 0, pfd_delay_s = 0;
     double mmd_delay_s = 0;
     int mmd_p = 0;
+    bool has_out = false;  // optional: only a run with OUT edges needs it
     double out_delay_s = 0;
 
     // NOISE (optional as a group)

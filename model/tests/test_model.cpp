@@ -382,6 +382,28 @@ void test_swallow() {
     loop2.preset(0.8, 0.8);
     loop2.run_ref_cycles(20);
     check(loop2.swallows() == 0, "toggle dropped while oen is low");
+
+    // without out.delay_s a run parses, and fails once it asks for OUT edges
+    Params q = params_from_keys(parse_param_text(replace_line(read_text(cases_dir + "/model_params.txt"),
+                                                              "out.delay_s", ""), "case"));
+    check(!q.has_out && p.has_out, "params without out.delay_s parse");
+    o.oen = true;
+    ReqToggle plain(o, 10);
+    Loop loop3(q, plain, Reference(q.fref, 1e-9));
+    loop3.preset(0.8, 0.8);
+    loop3.run_ref_cycles(20);
+    ReqToggle edges(o, 10);
+    Loop loop4(q, edges, Reference(q.fref, 1e-9));
+    loop4.preset(0.8, 0.8);
+    loop4.on_out_edge = [](double) {};
+    bool threw = false;
+    try {
+        loop4.run_ref_cycles(20);
+    } catch (const std::runtime_error&) {
+        threw = true;
+    }
+    check(threw, "OUT edges without out.delay_s fail");
+    check(loop3.swallows() == 1, "a run without OUT edges needs no out.delay_s", std::to_string(loop3.swallows()));
 }
 
 // REFERENCE
