@@ -349,8 +349,8 @@ std::vector<double> jitter_carriers(const Options& o) {
 }
 
 // A fractional carrier settles at the integer ratio below it, from a reference scaled so that
-// the ring runs at the carrier. The C1 voltage follows the ring's frequency, and the MASH's
-// dither moves it by less than the jitter figures can show.
+// the ring runs at the carrier. The C1 voltage follows the ring's frequency; the MASH's dither
+// would move it by under 0.5 mV.
 LockedPoint lock_on_codes(const Params& p, const PresetCodes& c, const LoopOptions& lo) {
     int n = static_cast<int>(std::floor(c.carrier / p.fref + 1e-9));
     Params scaled = p;

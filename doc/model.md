@@ -66,12 +66,13 @@ files share must have the same value in both.
 | keys | use |
 |---|---|
 | `fref`, `vdd`, `temp`, `corner` | reference frequency, and the corner the fits were made at |
-| `ring.vctrl`, `ring.f.b0` .. `ring.f.b7` | tuning tables (a band without a table fails where it is used, so the agree bench fits only its preset band) |
+| `ring.vctrl`, `ring.f.b0` .. `ring.f.b7` | tuning tables (a band without a table fails where it is used, so the agree and jitter benches fit only their preset bands) |
 | `ring.pole_hz` | control-path pole, fitted from a 10 mV vctrl step in band 4 near 0.8 V and applied to every band |
 | `ring.tc` (optional) | relative frequency change per kelvin at fixed vctrl, for the drift run |
 | `cp.iup`, `cp.idn`, `cp.vgrid`, `cp.iup_v`, `cp.idn_v`, `cp.leak`, `cp.hold_v`, `cp.clamp_v` | pump |
 | `lf.r1`, `lf.c1`, `lf.c2` | filter |
-| `pfd.reset_s`, `pfd.delay_s`, `mmd.delay_s`, `mmd.p`, `out.delay_s` | delays and divider latency |
+| `pfd.reset_s`, `pfd.delay_s`, `mmd.delay_s`, `mmd.p` | delays and divider latency |
+| `out.delay_s` (optional) | output stage delay; a run that asks for OUT edges without it fails |
 | `noise.f`, `noise.op`, `noise.ring.<source>`, `noise.cp`, `noise.r1` | jitter estimate |
 
 The ring's df/dib is printed by the vco bench and not fitted here, because the noise fits
@@ -85,8 +86,6 @@ Every run is bounded by a count of REF cycles. The `figures` scenario makes thes
 | `hop_settle_us` | hop set with spread and DSSC off: 380 to 700 MHz and back, a ladder of 8 % steps from 380 to 700 MHz, the integer carriers 400, 600 and 700 MHz, the carrier itself and the fractional carrier of the jitter figure, 4000 REF cycles a hop. Time from the CARRIER write until a sliding 5 us least-squares window over every ring edge is within 10 ppm of the new carrier and stays there to the end of the hop. Worst hop. The run fails if fewer than 3 hops change band. |
 | `hop_lock_us` | same hops, time from the write until lock rises for the last time and stays high |
 | `bandwidth_mhz`, `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | linear loop at the end of every hop, with the band and trim the logic chose and Kvco at the C1 voltage. The bandwidth figure is the one farther from 2 MHz, and the margin is the least. |
-| `jitter_int_ps` and its parts | linear loop at each integer carrier 400, 600 and 700 MHz, spread off, at the end of its hop. Each is printed as `jitter_int_400mhz_ps` and so on, the figure is the worst of the three, `jitter_int_carrier_mhz` names it, and the parts are that carrier's. |
-| `jitter_frac_ps` and its parts | linear loop at 1.035 times the carrier (N = 12.42 at 600 MHz), MASH noise included |
 | `mtie_ns` | spread and DSSC on at `--carrier`, `--spread` and `--fmod`. After lock and oen and 1500 more REF cycles, the TIE of every OUT edge against the ideal carrier is taken over five triangle periods, and MTIE is its peak-to-peak value. |
 | `mtie_nolag_ns` | the same with LAGK written to 0 |
 | `mtie_nodither_ns` | the same with the divider counting the modulator's exact input word instead of its integer output (the MASH wander removed from the ring) |
@@ -95,9 +94,25 @@ Every run is bounded by a count of REF cycles. The `figures` scenario makes thes
 | `drift_unlocks` | spread on, locked with the ring tables scaled to -40 C by `ring.tc`, then the scale ramped to 125 C over 1 ms. The figure counts the falls of the lock flag. |
 
 A part of the run that cannot finish gives no figure. The spread runs stop when no swallow is
-seen in the record, the jitter figures need the noise keys, and the drift figure needs `ring.tc`.
+seen in the record, and the drift figure needs `ring.tc`.
 The model then says why on stderr, makes the other figures and exits with code 3, so the row
 fails rather than reading 0.
+
+The scenario `jitter` makes the jitter figures from the noise keys. It locks at each carrier
+below with spread off and reads the linear loop there, with the band and trim of that lock and
+Kvco at the C1 voltage. Without `--codes` the logic calibrates and locks from reset, 4000 REF
+cycles, as the hop run reaches the same carriers. With `--codes HZ:BAND:TRIM`, given once for
+every carrier, the loop settles on those fixed codes for 5000 REF cycles from the voltage at which
+the band's table gives the carrier. The fractional carrier then settles at the integer ratio below it
+(N = 12 at 621 MHz), from a reference of carrier / N, since the C1 voltage follows the ring's
+frequency. It lands within 0.5 mV of the
+dithered lock's C1 voltage, which itself wanders by about as much, and `jitter_frac_ps` moves by
+less than 0.1 %. The run fails without the noise keys or without codes for a carrier.
+
+| figure | run |
+|---|---|
+| `jitter_int_ps` and its parts | each integer carrier 400, 600 and 700 MHz. Each is printed as `jitter_int_400mhz_ps` and so on, the figure is the worst of the three, `jitter_int_carrier_mhz` names it, and the parts are that carrier's. |
+| `jitter_frac_ps` and its parts | 1.035 times the carrier (N = 12.42 at 600 MHz), MASH noise included |
 
 The scenario `mtie` makes the three MTIE figures alone, for the R4 run with `--p-offset -1`,
 `0` and `1`. The scenario `agree` writes the agree stimulus (integer mode, N = 12, 600 MHz): it

@@ -348,6 +348,39 @@ band_low, band_high and band_overlap are met at all three corners (fresh-clone C
 30b5b6c, the same ring). At fast, band 0 at 0.45 V sits 17 % below the 380 MHz limit. The ring
 alone takes 4.72 mW at 699 MHz at fast, above the 3.8 mW it was given at 700 MHz.
 
+## Jitter bench
+
+The jitter rows have a bench of their own (`benches/jitter_bench.py`), so the model bench fits no
+noise. It fits the tables of the bands that its carriers lock on, the ring's control-path pole,
+the pump, the filter, the pfd and the mmd, then runs the noise fits and the model's `jitter`
+scenario. The model locks on preset band and trim codes at each carrier (400, 600 and 700 MHz,
+and 621 MHz for the fractional figure). These are the codes that the logic's calibration chose in
+the model bench's hop run of commit 2a212dd with every band fitted.
+
+The noise fits take the band that reaches 600 MHz nearest 0.8 V among the tables they find.
+Because the bank's frequency rises with the band code at every vctrl, only the noise band's
+neighbour across 0.8 V can compete, so that neighbour is fitted as well. This gives the same
+operating point as with every band (`noise.op = 4 0.75656` at tt, as in the model bench).
+
+| | tt | slow | fast |
+|---|---|---|---|
+| bands fitted | 2 to 6 | 3, 5, 6, 7 | 0, 2, 3 |
+| codes at 400 / 600 / 700 / 621 MHz (band, trim) | 2,3 / 4,5 / 6,4 / 5,4 | 3,6 / 6,6 / 7,8 / 6,6 | 0,2 / 2,3 / 3,3 / 3,2 |
+| noise band and its neighbour | 4, 3 | 6, 5 | 2, 3 |
+| jitter_int_ps (worst carrier) | 7.82 (400 MHz) | 11.95 (400 MHz) | 7.86 (700 MHz) |
+| jitter_frac_ps | 93.2 | 64.8 | 103.1 |
+
+Figures are model estimates from `signoff sim signoff/urbel.toml jitter --corner C`. At tt the
+block and noise fits equal the model bench's of commit 2a212dd to every printed digit, and so do
+the integer figures and their parts. jitter_frac moves from 93.12 to 93.16 ps, because the
+fractional carrier settles on fixed codes without the MASH's dither (Loop model, Runs and
+figures). At slow and fast every figure and part matches the last CI run's figures in the README's
+Results table to their printed digits.
+
+Where a preset band no longer reaches its carrier between the hold taps, or the noise band's
+check fails, the bench says so, fits every band and lets the logic calibrate. The codes are then
+taken from a new model bench run and entered again.
+
 ## Ring stage layout
 One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
 `layout/ring.tcl`. Every device kind and size is drawn once by the kit's Magic generator in a
