@@ -143,6 +143,7 @@ def jitter(out, corner_args, corner):
         say(f"jitter bench: no preset codes for corner {corner!r}; every band is fitted and the "
             "logic calibrates")
     if codes is None:
+        # the noise fits run again, since the band they take may change with every band fitted
         params = fit(out, corner_args, parts=JITTER_PARTS)
 
     rc, text = model(params, ["--scenario", "jitter"] + (codes_args(codes) if codes else []),

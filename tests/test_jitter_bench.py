@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from fit_noise import FitError, read_params  # noqa: E402
+import jitter_bench  # noqa: E402
 from jitter_bench import (  # noqa: E402
     JITTER_CODES, BenchError, check_codes, check_noise_band, codes_args, noise_band,
 )
@@ -140,6 +141,65 @@ def test_every_corner_has_codes_at_every_carrier():
 
 def test_codes_arguments():
     assert codes_args({600e6: (4, 5), 400e6: (2, 3)}) == ["--codes", "4e+08:2:3", "--codes", "6e+08:4:5"]
+
+
+# THE BENCH'S CHOICE
+
+def fake_bench(monkeypatch, tmp_path, tables, op_band):
+    """jitter() with fits that write the given tables and a model that records its arguments."""
+    calls = {"fit": [], "model": []}
+
+    def fit(out, corner_args, parts, bands=None):
+        calls["fit"].append(bands)
+        (out / "params_blocks.txt").write_text(
+            "corner = tt\nring.vctrl = " + GRID + "\ncp.hold_v = 0.45 0.8 1.15\n" +
+            "".join(f"ring.f.b{b} = {t}\n" for b, t in tables.items()
+                    if bands is None or str(b) in bands.split(",")))
+        (out / "params_noise.txt").write_text(f"noise.op = {op_band} 0.8 6e8\n")
+        return ["--params", "blocks", "--params", "noise"]
+
+    def model(params, args, log):
+        calls["model"].append(args)
+        return 0, "jitter_int_ps = 7.5\n"
+
+    monkeypatch.setattr(jitter_bench, "fit", fit)
+    monkeypatch.setattr(jitter_bench, "model", model)
+    monkeypatch.setitem(JITTER_CODES, "tt", {"codes": {600e6: (4, 5), 450e6: (3, 6)}, "noise": (4, 5)})
+    return calls
+
+
+def test_bench_runs_on_its_codes_when_they_hold(monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, tmp_path, {3: SLOW, 4: MIDDLE, 5: FAST}, 4)
+    jitter_bench.jitter(tmp_path, [], "tt")
+    assert calls["fit"] == ["3,4,5"]
+    assert calls["model"] == [["--scenario", "jitter", "--codes", "4.5e+08:3:6", "--codes", "6e+08:4:5"]]
+    assert capsys.readouterr().out == "jitter_int_ps = 7.5\n"
+
+
+@pytest.mark.parametrize("tables, op_band", [
+    ({3: SLOW, 4: "400e6 500e6 590e6 599e6 800e6", 5: FAST}, 4),   # band 4 misses 600 MHz
+    ({3: SLOW, 4: MIDDLE, 5: "500e6 560e6 590e6 720e6 900e6"}, 4),  # band 5 nearer 0.8 V
+    ({3: SLOW, 4: MIDDLE, 5: FAST}, 5),                              # the noise fits took band 5
+])
+def test_bench_fits_every_band_when_its_codes_fail(monkeypatch, tmp_path, tables, op_band):
+    calls = fake_bench(monkeypatch, tmp_path, tables, op_band)
+    jitter_bench.jitter(tmp_path, [], "tt")
+    assert calls["fit"] == ["3,4,5", None]
+    assert calls["model"] == [["--scenario", "jitter"]]
+
+
+def test_bench_without_codes_for_its_corner_fits_every_band(monkeypatch, tmp_path):
+    calls = fake_bench(monkeypatch, tmp_path, {3: SLOW, 4: MIDDLE, 5: FAST}, 4)
+    jitter_bench.jitter(tmp_path, [], "no_such_corner")
+    assert calls["fit"] == [None]
+    assert calls["model"] == [["--scenario", "jitter"]]
+
+
+def test_bench_fails_when_the_model_fails(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, {3: SLOW, 4: MIDDLE, 5: FAST}, 4)
+    monkeypatch.setattr(jitter_bench, "model", lambda params, args, log: (1, "urbel_model: no lock\n"))
+    with pytest.raises(BenchError):
+        jitter_bench.jitter(tmp_path, [], "tt")
 
 
 def jitter_run(*args):
