@@ -210,6 +210,132 @@ def test_ring_span_from_pilots():
         fb.ring_span(223e6, 0.0)
 
 
+
+# RING RAMP
+
+def ramp_curve(x):
+    """A tuning curve that bends as the ring's does (Hz)."""
+    return 300e6 * (1 + 0.9 * x - 0.35 * x * x)
+
+
+def ramp_case(path, wide, tau=5 * NS, curve=ramp_curve, vdd=1.8, band=0, dt=10e-12):
+    """wrdata file of a ramped run: vctrl through 1 ns of RC, then a first-order lag of tau
+    to the frequency; ck a sine, so its crossings are exact; supply current in step with f."""
+    pwl, windows, ramps, tstop = fb.ring_ramp(band, vdd, wide)
+    values = [float(v) for v in pwl.split()]
+    t = np.arange(0, tstop, dt)
+    source = np.interp(t, values[0::2], values[1::2])
+    node = fb.lagged_vctrl(t, source, 1 * NS)
+    f = curve(fb.lagged_vctrl(t, node, tau))
+    ck = vdd / 2 * (1 + np.sin(2 * np.pi * np.cumsum(f) * dt))
+    with open(path, "w") as out:
+        out.write(" time v(ck) v(vctrl) i(vsib) i(vdd)\n")
+        np.savetxt(out, np.column_stack([t, ck, node, np.full_like(t, 9.9e-6), -f * 1e-12]),
+                   fmt="%.10e")
+    return windows, ramps
+
+
+@pytest.mark.parametrize("wide", [False, True])
+def test_ramp_reads_the_static_curve_through_the_lag(tmp_path, wide):
+    windows, ramps = ramp_case(tmp_path / "ramp.txt", wide)
+    levels = fb.ring_grid(1.8) if wide else fb.VCO_GRID
+    got = fb.ramp_read(fb.read_wrdata(tmp_path / "ramp.txt"), windows, ramps, 1.8, levels)
+    for v in levels:
+        # the outside points settle as the staircase's did, 20 ns after their step
+        within = 3e-4 if fb.RAMP_LOW <= v <= fb.RAMP_HIGH else 2e-3
+        assert got["f"][v] == pytest.approx(ramp_curve(v), rel=within)
+        assert got["current"][v] == pytest.approx(ramp_curve(v) * 1e-12, rel=within)
+        assert got["duty"][v] == pytest.approx(0.5, abs=1e-3)
+    assert got["tau"] == pytest.approx(5 * NS, rel=0.02)
+    assert got["misfit"] < 1e-3
+    assert got["ib"] == pytest.approx(9.9e-6)
+
+
+def test_ramp_one_direction_alone_reads_the_lag(tmp_path):
+    windows, ramps = ramp_case(tmp_path / "ramp.txt", False)
+    wave = fb.read_wrdata(tmp_path / "ramp.txt")
+    periods = fb.ramp_periods(wave, 1.8)
+    mid = 0.5 * (periods["start"] + periods["end"])
+    x = np.interp(mid, wave.time, wave["v(vctrl)"])
+    for (t0, t1, v0, v1) in ramps:
+        inside = (mid >= t0) & (mid <= t1)
+        alone = fb.pass_value(x[inside], periods["f"][inside], 0.8, "f")
+        error = alone / ramp_curve(0.8) - 1
+        assert abs(error) > 0.005 and np.sign(error) == -np.sign(v1 - v0)
+
+
+def test_ramp_pole_tells_a_factor_of_two(tmp_path):
+    taus = []
+    for tau in (2.5 * NS, 5 * NS):
+        windows, ramps = ramp_case(tmp_path / "ramp.txt", False, tau=tau)
+        wave = fb.read_wrdata(tmp_path / "ramp.txt")
+        taus.append(fb.ramp_read(wave, windows, ramps, 1.8, fb.VCO_GRID)["tau"])
+    assert taus[1] / taus[0] == pytest.approx(2, rel=0.03)
+
+
+def test_ramp_frequency_ahead_of_vctrl_fails(tmp_path):
+    """A frequency that leads vctrl (the two directions swapped) has no lag to fit."""
+    path = tmp_path / "ramp.txt"
+    windows, ramps = ramp_case(path, False, tau=4 * NS)
+    wave = fb.read_wrdata(path)
+    node = wave["v(vctrl)"]
+    lead = 2 * node - fb.lagged_vctrl(wave.time, node, 4 * NS)
+    f = ramp_curve(fb.lagged_vctrl(wave.time, lead, 0.5 * NS))
+    ck = 0.9 * (1 + np.sin(2 * np.pi * np.cumsum(f) * 10e-12))
+    with open(path, "w") as out:
+        out.write(" time v(ck) v(vctrl) i(vsib) i(vdd)\n")
+        np.savetxt(out, np.column_stack([wave.time, ck, node, np.full_like(ck, 9.9e-6),
+                                         -f * 1e-12]), fmt="%.10e")
+    with pytest.raises(MeasError):
+        fb.ramp_read(fb.read_wrdata(path), windows, ramps, 1.8, fb.VCO_GRID)
+
+
+def test_ramp_dwell_shorter_than_five_lags_fails(tmp_path):
+    windows, ramps = ramp_case(tmp_path / "ramp.txt", False, tau=7 * NS)
+    with pytest.raises(MeasError, match="lag time constants"):
+        fb.ramp_read(fb.read_wrdata(tmp_path / "ramp.txt"), windows, ramps, 1.8, fb.VCO_GRID)
+
+
+def test_ramp_too_few_edges_fails(tmp_path):
+    windows, ramps = ramp_case(tmp_path / "ramp.txt", False, curve=lambda x: 40e6 + 0 * x)
+    with pytest.raises(MeasError):
+        fb.ramp_read(fb.read_wrdata(tmp_path / "ramp.txt"), windows, ramps, 1.8, fb.VCO_GRID)
+
+
+def test_ramp_missing_or_garbled_wave_fails(tmp_path):
+    windows, ramps = ramp_case(tmp_path / "ramp.txt", False)
+    with pytest.raises(MeasError):
+        fb.ramp_read(fb.read_wrdata(tmp_path / "missing.txt"), windows, ramps, 1.8,
+                     fb.VCO_GRID)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines()
+    lines[2000] = lines[2000].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasError):
+        fb.read_wrdata(tmp_path / "garbled.txt")
+    (tmp_path / "short.txt").write_text("\n".join(lines[:4000]) + "\n")
+    with pytest.raises(MeasError):
+        fb.ramp_read(fb.read_wrdata(tmp_path / "short.txt"), windows, ramps, 1.8, fb.VCO_GRID)
+
+
+def test_ramp_profile_dwells_and_ramps():
+    pwl, windows, ramps, tstop = fb.ring_ramp(3, 1.71, True)
+    values = [float(x) for x in pwl.split()]
+    times, volts = values[0::2], values[1::2]
+    assert times == sorted(times) and volts[0] == fb.RAMP_HIGH
+    assert tstop == pytest.approx(times[-1], abs=1e-15)
+    assert [v for v, _, _ in windows] == [1.15, 1.71, 1.4, 0.45, 0.3, 0.0]
+    for v, t0, t1 in windows:
+        assert np.interp(t0 - fb.RING_SETTLE, times, volts) == pytest.approx(v)
+        assert np.interp(t1, times, volts) == pytest.approx(v)
+    for v in (fb.RAMP_LOW, fb.RAMP_HIGH):
+        t0 = [w[1] for w in windows if w[0] == v][0]
+        assert np.interp(t0 - fb.RAMP_SETTLE, times, volts) == pytest.approx(v)
+    assert [(v0, v1) for _, _, v0, v1 in ramps] == [(1.4, 0.45), (0.45, 1.15)]
+    _, windows, ramps, _ = fb.ring_ramp(3, 1.71, False)
+    assert [v for v, _, _ in windows] == [1.15, 0.45]
+    assert [(v0, v1) for _, _, v0, v1 in ramps] == [(1.15, 0.45), (0.45, 1.15)]
+
+
 # CP
 
 def test_cp_params_from_log():
