@@ -44,6 +44,8 @@ RING_STEPS = 50             # time steps a period at the band's highest frequenc
 RAMP_LOW = 0.45             # the control window, whose ends the ramp dwells at
 RAMP_HIGH = 1.15
 RAMP_PERIOD_V = 0.06        # vctrl moved in one period of the band's lowest expected frequency
+# Keep the ramps at 12 mV/ns or below. At 20 mV/ns band 7 at slow read 0.4 % low at 0.625 V,
+# just after the up ramp leaves its dwell, where the lag is not yet first-order.
 RAMP_RATE = 12e6            # at most (V/s)
 RAMP_SETTLE = 30e-9         # from a ramp's end to its dwell's window
 RAMP_TAIL = 10e-9           # held after the last ramp, so that the lagged vctrl reaches its end
@@ -1037,8 +1039,8 @@ def fit(ctx, blocks, workers=None, bands=range(RING_BANDS)):
     The ring's parts are its tuning tables (of `bands`), its temperature coefficient (tc),
     its control-path pole and df/dib; "ring" stands for the tables, df/dib and tc. Two
     short pilot runs of the ring come first; they bound the corner's frequencies, so the
-    tuning runs (queued once the pilots are in) get windows and step ceilings that fit the
-    corner. The tables, the longest runs, are queued first, then the rest from the longest.
+    ramped tuning runs (queued once the pilots are in) get windows, ramp rates and step
+    ceilings that fit the corner. The tables, the longest runs, are queued first, then the rest from the longest.
     The first failure cancels the runs not yet started.
     """
     blocks = set(blocks)

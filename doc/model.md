@@ -74,7 +74,7 @@ files share must have the same value in both.
 | `pfd.reset_s`, `pfd.delay_s`, `mmd.delay_s`, `mmd.p`, `out.delay_s` | delays and divider latency |
 | `noise.f`, `noise.op`, `noise.ring.<source>`, `noise.cp`, `noise.r1` | jitter estimate |
 
-The ring's df/dib is printed by the vco bench and not fitted here, because the noise fits
+The ring's df/dib is printed by `make vco-push` and not fitted here, because the noise fits
 already give the bias block's share as a ring source.
 
 ## Runs and figures
