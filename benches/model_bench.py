@@ -289,6 +289,9 @@ def run_side_by_side(runs):
     An operating point that needs ngspice's transient fallback is taken as a failure: that
     fallback integrates the running ring for most of an hour before the run starts.
     """
+    if len({folder / name for folder, _, name in runs}) != len(runs):
+        raise BenchError("two runs side by side share a log: " +
+                         " ".join(str(folder / name) for folder, _, name in runs))
     start = time.time()
     procs = {}
     try:
@@ -296,26 +299,27 @@ def run_side_by_side(runs):
             (folder / f"{name}.sp").write_text(deck)
             log = folder / f"{name}.log"
             with open(log, "w") as f:
-                procs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                                stdout=f, stderr=subprocess.STDOUT), log)
+                procs[log] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                              stdout=f, stderr=subprocess.STDOUT)
         running = set(procs)
         while running:
             time.sleep(2)
-            for name in sorted(running):
-                proc, log = procs[name]
+            for log in sorted(running):
+                proc = procs[log]
+                name = log.relative_to(log.parent.parent).with_suffix("")
                 if "Transient op started" in log.read_text(errors="replace"):
                     raise BenchError(f"{name}: the operating point failed gmin and source "
                                      f"stepping at this corner, see {log}")
                 if proc.poll() is None:
                     continue
-                running.discard(name)
+                running.discard(log)
                 say(f"model bench: ngspice {name} took {time.time() - start:.0f} s "
                     f"(exit {proc.returncode}){run_points(log)}")
                 if proc.returncode:
                     say(log.read_text(errors="replace")[-3000:])
                     raise BenchError(f"the transistor run {name} failed, see {log}")
     finally:
-        for proc, _ in procs.values():
+        for proc in procs.values():
             if proc.poll() is None:
                 proc.kill()
                 proc.wait()
