@@ -131,3 +131,31 @@ def test_every_corner_has_preset_codes():
         corners = [c["name"] for c in tomllib.load(f)["corner"]]
     assert sorted(AGREE_CODES) == sorted(corners)
     assert all(0 <= band < 8 and 0 <= trim < 16 for band, trim in AGREE_CODES.values())
+
+
+# RUNS SIDE BY SIDE
+
+RC_DECK = "rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p {stop}\nrusage all\nquit\n.endc\n.end\n"
+
+
+def test_runs_side_by_side(tmp_path):
+    from model_bench import run_side_by_side
+    runs = []
+    for name, stop in (("phase", "2n"), ("freq", "4n")):
+        (tmp_path / name).mkdir()
+        runs.append((tmp_path / name, RC_DECK.format(stop=stop), "agree"))
+    run_side_by_side(runs)
+    for name in ("phase", "freq"):
+        assert "Transient timepoints" in (tmp_path / name / "agree.log").read_text()
+
+
+def test_a_failed_or_doubled_run_fails(tmp_path):
+    from model_bench import run_side_by_side
+    for name in ("phase", "freq"):
+        (tmp_path / name).mkdir()
+    broken = RC_DECK.format(stop="2n").replace("r1 a b 1k", "r1 a b q 1k")
+    with pytest.raises(BenchError, match="phase/agree failed"):
+        run_side_by_side([(tmp_path / "phase", broken, "agree"),
+                          (tmp_path / "freq", RC_DECK.format(stop="4n"), "agree")])
+    with pytest.raises(BenchError, match="share a log"):
+        run_side_by_side([(tmp_path / "phase", RC_DECK.format(stop="2n"), "agree")] * 2)
