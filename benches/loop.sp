@@ -89,7 +89,7 @@ cwr req   0 20f
 .option method=trap klu xtrtol=7
 .control
 set num_threads=1
-tran 20p 2.6u 0 30p
+tran 20p 3u 0 30p
 rusage all
 set wr_singlescale
 set wr_vecnames
