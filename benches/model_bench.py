@@ -326,7 +326,7 @@ def run_side_by_side(runs):
 
 
 def run_points(log):
-    """', N time points, C s CPU' from an ngspice log's rusage lines, where it has them."""
+    """', N time points, T s analysis' from an ngspice log's rusage lines, where it has them."""
     text = log.read_text(errors="replace")
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
     cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", text, re.M)
