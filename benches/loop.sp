@@ -15,7 +15,8 @@ urbel loop: whole transistor loop, 600 MHz carrier at +3.5 %, swallows on
 * pulse. These edges move with the preset and with the REF edges themselves, so they are read
 * from a run of this deck as it stands. The logic holds integer mode for its first fb cycles
 * after reset and takes up FCW 12.42 about 0.26 us in, so fb runs 3.5 % fast until then and
-* leads by up to 2.2 ns, and the loop settles from there.
+* leads by up to 2.2 ns. The loop settles from there by about 1.3 us at tt, so the run ends at
+* 3 us (a 2.6 us run read 242 ppm over its last 2 us).
 .param trst=5n tfirst=5.97n tref0=12.49n
 
 Vdd vdd 0 {vdd}
