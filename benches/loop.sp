@@ -15,8 +15,9 @@ urbel loop: whole transistor loop, 600 MHz carrier at +3.5 %, swallows on
 * pulse. These edges move with the preset and with the REF edges themselves, so they are read
 * from a run of this deck as it stands. The logic holds integer mode for its first fb cycles
 * after reset and takes up FCW 12.42 about 0.26 us in, so fb runs 3.5 % fast until then and
-* leads by up to 2.2 ns. The loop settles from there by about 1.3 us at tt, so the run ends at
-* 3 us (a 2.6 us run read 242 ppm over its last 2 us).
+* leads by up to 2.2 ns. The loop settles from there by about 1.3 us at tt, and its tail still
+* reads in a window that opens before 1.2 us (242 ppm over the last 2 us of a 2.6 us run, 56 ppm
+* of a 3 us run), so the run ends at 3.2 us.
 .param trst=5n tfirst=5.97n tref0=12.49n
 
 Vdd vdd 0 {vdd}
@@ -90,7 +91,7 @@ cwr req   0 20f
 .option method=trap klu xtrtol=7
 .control
 set num_threads=1
-tran 20p 3u 0 30p
+tran 20p 3.2u 0 30p
 rusage all
 set wr_singlescale
 set wr_vecnames

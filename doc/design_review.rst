@@ -2,9 +2,10 @@ Design review
 =============
 
 This is the project's one review table. It holds the findings of the plan's review (R1 to R14),
-the two cases of the second reading of the plan (S1, S2), the review of the first transistor
+the two cases of the second reading of the plan (SR1, SR2), the review of the first transistor
 loop (V1 to V13), the review of the plan's changes after it (P1 to P5), the review of the model
-and corners (M1 to M13) and the review of those changes (Q1 to Q4). Each row gives the
+and corners (M1 to M13), the review of those changes (Q1 to Q4), the review of the ring rework
+(N1 to N5) and the review of the sign-off cost plan (S1 to S5). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A row whose test or run is not built says so, and the item stands on the pending list.
 
@@ -93,8 +94,8 @@ meaning, *low* is a matter of record or style.
      - the ring's fixed share carries bias noise; the sampling delay costs 7 degrees
      - medium
      - bias gate filter, V/R pump current, filter sized with the delay
-     - model bench: bandwidth and phase margin with the delay, jitter by source including the
-       bias block
+     - model bench: bandwidth and phase margin with the delay; jitter bench: jitter by source
+       including the bias block
    * - R11
      - first-to-last frequency error over 1 us reads about 96 ppm rms on a perfect lock
      - high
@@ -119,13 +120,13 @@ meaning, *low* is a matter of record or style.
      - medium
      - ms per step measured first; corners in parallel; each run's wall time printed
      - ``tools/bench_times.py`` prints every bench's wall time in CI
-   * - S1
+   * - SR1
      - a fractional carrier acquired at the integer ratio locks 5 % off, or below the band
      - high
      - from release the first-order accumulator runs, then the MASH, and lock and oen rise only
        after the counts agree with the MASH acting
      - ``tb_ctrl_seq`` checks the state order and the fb-domain modes 1 then 2
-   * - S2
+   * - SR2
      - a swallow-pulse bench driven at 50 % duty misses the ring's duty error
      - medium
      - the output-stage bench drives ck at both duty extremes and keeps the worst pulse
@@ -134,8 +135,9 @@ meaning, *low* is a matter of record or style.
      - the starving reference's flicker puts about 47 ps rms on the loop against 12
      - high
      - rework of the ring's bias chain at L of 1 um or more (the ring's next revision)
-     - model bench ``jitter_int_ps`` by source at every corner; not met (pending
-       ``jitter_int``)
+     - jitter bench ``jitter_int_ps`` by source at every corner; met since the ring rework
+       (7.82 / 11.95 / 7.86 ps at tt / slow / fast), its parts over their shares (pending
+       ``jitter-budget``)
    * - V2
      - no band margin for extraction; the vco bench used an ideal ib and a light ck load
      - high
@@ -241,7 +243,7 @@ meaning, *low* is a matter of record or style.
      - the reworked ring: stages 4x wider at minimum L, starvers and reference at l 1.5 with 2.2
        times a stage's current in the reference, cascoded mirror, fixed share from the V/R bias,
        filtered shifter and cascode bias
-     - noise fits and the model's jitter by source (model bench, row ``jitter_int``, estimate,
+     - noise fits and the model's jitter by source (jitter bench, row ``jitter_int``, estimate,
        worst of 400, 600 and 700 MHz); the budget's parts stand over their shares at slow and
        fast (pending ``jitter-budget``)
    * - M2
@@ -351,3 +353,70 @@ meaning, *low* is a matter of record or style.
        slow and 1.15 V
      - operating point of the reworked ring at slow, 1.15 V: met; at slow-cold its shifter's
        source falls into triode (pending ``ring-rework``)
+   * - N1
+     - CI fits 120 min only on a fast machine, with five benches and two faults still to come
+     - high
+     - budgets in r, the CPU time of a fixed speed deck; the jitter rows in a bench of their own,
+       so the model fault reruns no noise fits; tuning tables from one ramped run a band; the
+       agree bench's two steps in two runs side by side
+     - ``make speed`` and ``tools/bench_times.py``: CI prints r, each run's wall and CPU in r and
+       the totals against the budgets; the budgets are not met yet (pending ``ci-time``)
+   * - N2
+     - the jitter row holds at slow by 0.05 ps before any layout
+     - high
+     - the mirrors and stages brought to their shares on the drawn ring, aiming at 10 % margin at
+       every corner on the extracted ring
+     - jitter bench by source at three corners (11.95 ps at slow on the schematic); the extracted
+       ring is not drawn yet (pending ``layout`` and ``jitter-budget``)
+   * - N3
+     - the agree lock figures read the frequency step's tail, so an earlier window fails the row
+       with no change to the design
+     - medium
+     - the lock window stays 1 us long and opens at least 0.2 us after the frequency step
+     - agree bench's frequency run; ``meas/step.py`` refuses a window that opens earlier
+       (``tests/test_step.py``)
+   * - N4
+     - an off bank unit's lower plate floats, so the ring creeps 630 ppm in 2 us after a band
+       change
+     - medium
+     - a pull-up with little gate area, drawn with the ring
+     - not built yet: the vco bench after a band change on the extracted ring (pending
+       ``ring-bank-float``)
+   * - N5
+     - supply ripple is in no bench
+     - medium
+     - the power bench prints the 50 MHz ripple on vdd through a stated supply impedance and the
+       spur it makes through the measured push
+     - not built yet: the power bench (pending ``power``)
+   * - S1
+     - the listed levers could not reach the first budget
+     - medium
+     - budgets set from the levers' own arithmetic (CPU at most 300 r, wall at most 55 r); each
+       bench trims its own fits, since benches share no results
+     - CI's printed totals; not met, since the ramped tables cost as much as the stepped ones
+       and the jitter bench refits the blocks its loop needs (pending ``ci-time``)
+   * - S2
+     - a near-lock agree run would change the meaning of the lock rows
+     - medium
+     - both agree runs start from preset codes with a phase error, and each prints its frequency
+       error before its step
+     - agree bench: ``phase_run_pre_step_ppm`` and ``freq_run_pre_step_ppm`` at every corner
+   * - S3
+     - a ramped table reads its ends short of the window
+     - medium
+     - vctrl dwells at least five control-path time constants at each end and fmin and fmax are
+       read there; the pole stays among the model bench's fits
+     - vco and model benches fail a run whose dwell is shorter than five fitted lag time
+       constants; ramped tables against stepped points at tt, slow and fast, within 0.13 %
+       (block notes)
+   * - S4
+     - a unit taken from the loop bench moves with its netlist
+     - medium
+     - r from a fixed speed deck of kit cells alone, run alone before ``signoff run``
+     - ``make speed`` (``benches/speed.sp``); CI prints r first
+   * - S5
+     - time-outs at 2.5 to 3 times a fast machine's wall repeat M13
+     - medium
+     - every time-out at least 2 min for each r of its bench's wall
+     - ``tools/bench_times.py`` prints every bench whose time-out in ``signoff/urbel.toml`` is
+       below that

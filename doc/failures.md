@@ -560,3 +560,44 @@ first in signoff/urbel.toml. It did not help: in the fresh-clone run of commit b
 runs started first and the agree run at fast again started 749 s in, after the vco run at tt, so
 the file's order does not set signoff's. That run took 55.5 min (spec 2539 s, faults 681 s). Fix:
 none; the configuration's order is put back, and the 30 min aim stays unmet.
+
+## Tables: a ramp from 0 V to vdd lagged far into the window
+The first ramped tuning run swept vctrl from 0 V to vdd and back. Coming up from 0 V the ring
+stayed well behind vctrl far into the window, so the two directions differed by 7 % in band 7 at
+slow and a first-order lag left 2.8 % of misfit. Fix: the points outside the window (0, 0.3, 1.4 V
+and vdd) are dwells, and the up ramp starts from the dwell at 0.45 V.
+
+## Tables: a ramp at 20 mV/ns read band 7 at slow 0.39 % low
+At 20 mV/ns band 7 at slow read 0.39 % low at 0.625 V, just after the ramp leaves its dwell, where
+the ring's lag is not yet first-order. Fix: 12 mV/ns at most, which reads -0.10 % there.
+
+## CI: ramped tables did not cut the fits' CPU time
+The sign-off cost plan counted on one ramped run a band being much cheaper than the stepped
+points. It is not: the model's fits already ran one staircase a band, and a ramp with dwells of
+five control-path time constants at both ends and 12 mV/ns between them lasts as long (310 to
+500 ns a band at slow against 280 to 410 ns). The vco bench's eight bands cost 367 / 366 / 541
+CPU-s at tt / slow / fast against 358 / 332 / 512 s of the stepped bench, and the tables of the
+model's fits about the same as before. The ring's own devices are about a quarter of the
+MOSFETs in these runs (the mmd, div2, selector and spine that load ck are the rest), so the
+run's cost is set by its length. Fix: none yet; the ramp stays for its accuracy at the window's
+ends (S3), and the vco bench runs two bands at a time for its wall time.
+
+## Agree: a frequency step at 0.6 us landed on the start's tail
+With the agree bench split into a phase run and a frequency run, each from preset codes with
+1 ns of phase error, a frequency step at 0.6 us in a 1.8 us run read 19.6 % at fast (time to
+peak 125 ns against the model's 101 ns) and 14.9 % at tt. The transistor start carries the
+preset's table error as well as the 1 ns, and at slow it settles within about 0.6 us while the
+model's tail is still 34 ps at 0.76 us. Fix: the step at 0.8 us and a 2.0 us run (19.2 % at fast,
+18.7 % at slow), which lengthens the run that sets the bench's wall time.
+
+## Agree: the side-by-side runner lost one of its two runs
+Both transistor runs were named `agree`, and the runner keyed its processes by name, so the
+phase run was neither waited for nor counted (CPU under-reported at 801 and 1223 s at tt and
+fast). Fix: the runner is keyed by each run's log path.
+
+## Loop: a shorter run read its window on the fractional step's tail
+With the filter preset at the 621 MHz lock and REF on the divider's first edges (0.15 ns from
+lock at start), a 2.6 us run read 241.8 ppm over its last 2 us. The logic holds integer mode for
+its first fb cycles and takes up FCW 12.42 about 0.26 us in, so fb leads by up to 2.2 ns and the
+filter zero's slow tail lasts until about 1.3 us. The logic has no way to take up the FCW from
+the start, so the closer preset does not shorten the settling. Fix: a 3.0 us run (55.9 ppm).
