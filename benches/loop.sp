@@ -7,18 +7,14 @@ urbel loop: whole transistor loop, 600 MHz carrier at +3.5 %, swallows on
 .param fref=50e6 ratio=12.42 carrier=600e6
 
 * PRESET
-* The filter starts where the loop settles for 621 MHz in band 4 at tt (this deck).
-.param band=4 trim=5 vpre=0.812 vc1=0.812
-* The divider's first cycle from its power-up state is partial (fb edges at 6.21 and 12.67 ns
-* at tt on this deck). A lone REF edge at tfirst and the regular train from tref0 cross half
-* supply 0.19 and 0.13 ns ahead of them, so the loop starts close in phase with no extra pump
-* pulse. These edges move with the preset and with the REF edges themselves, so they are read
-* from a run of this deck as it stands. The logic holds integer mode for its first fb cycles
-* after reset and takes up FCW 12.42 about 0.26 us in, so fb runs 3.5 % fast until then and
-* leads by up to 2.2 ns. The loop settles from there by about 1.3 us at tt, and its tail still
-* reads in a window that opens before 1.2 us (242 ppm over the last 2 us of a 2.6 us run, 56 ppm
-* of a 3 us run), so the run ends at 3.2 us.
-.param trst=5n tfirst=5.97n tref0=12.49n
+* The loop settles at vctrl = 0.80 V in band 4 at tt (this deck).
+.param band=4 trim=5 vpre=0.80
+* The divider's first cycle from its power-up state is partial (fb edges at 5.09 and 16.55 ns
+* at tt on this deck). A lone REF edge at tfirst and the regular train from tref0 put a REF
+* crossing 1 ns after each, so the loop starts with 1 ns of phase error and no extra pump
+* pulse. The logic takes up FCW 12.42 about 0.27 us after its reset, and the loop settles from
+* that step by about 1.2 us at tt, so the run ends 2 us after that.
+.param trst=5n tfirst=6.04n tref0=17.50n
 
 Vdd vdd 0 {vdd}
 
@@ -84,7 +80,7 @@ cw1 ndiv1 0 20f
 cw0 ndiv0 0 20f
 cwr req   0 20f
 
-.ic v(xcore.vctrl)={vpre} v(xcore.xlf.n1)={vc1}
+.ic v(xcore.vctrl)={vpre} v(xcore.xlf.n1)={vpre}
 .save v(ref) v(fb) v(ck) v(out) v(req) v(xcore.vctrl)
 * ngspice drops trtol to 1 when XSPICE devices are present, and xtrtol restores the analog
 * blocks' own timestep control.

@@ -600,4 +600,6 @@ With the filter preset at the 621 MHz lock and REF on the divider's first edges 
 lock at start), a 2.6 us run read 241.8 ppm over its last 2 us. The logic holds integer mode for
 its first fb cycles and takes up FCW 12.42 about 0.26 us in, so fb leads by up to 2.2 ns and the
 filter zero's slow tail lasts until about 1.3 us. The logic has no way to take up the FCW from
-the start, so the closer preset does not shorten the settling. Fix: a 3.0 us run (55.9 ppm).
+the start, so the closer preset does not shorten the settling (31.2 ppm over the last 2 us of a
+3.2 us run, 55.9 of a 3.0 us run). Fix: none; the deck keeps its earlier preset and 3.2 us
+(9.58 ppm).

@@ -483,26 +483,26 @@ fits and 80 ns first-edges run about 190 s of wall before it.
 
 ## Loop bench
 
-The loop bench starts its filter at the 621 MHz fractional lock (vctrl and the C1 node at
-0.812 V in band 4, where the run settles at 0.816 V mean) and places REF on the divider's first
-edges as this deck gives them, so the run starts 0.15 ns from lock. The logic still holds integer
-mode for its first fb cycles and takes up FCW 12.42 about 0.26 us in, so fb leads by up to 2.2 ns
-and vctrl falls to 0.73 V before the loop turns. The filter zero's slow tail then sets the
-settling, which reaches the frequency window's noise only near 1.3 us.
+The loop bench keeps its 3.2 us run. It starts with the filter at 0.80 V in band 4 and REF
+placed 1 ns after each of the divider's first edges, and the logic takes up FCW 12.42 about
+0.26 us after its reset, so the loop settles from a 3.5 % step. We tried a closer preset: the
+filter at the 621 MHz lock (0.812 V on vctrl and the C1 node) with REF 0.15 ns from the
+divider's first edges. It did not shorten the settling, because the logic holds integer mode
+for its first fb cycles, so fb runs 3.5 % fast until the FCW is taken up, leads by up to 2.2 ns
+and pulls vctrl down to 0.73 V before the loop turns. The filter zero's slow tail then reaches
+the frequency window's noise only near 1.3 us.
 
-| figure | 3.2 us run, earlier start | 3.0 us run, this deck | limit |
-|---|---|---|---|
-| freq_error_ppm (last 2 us) | 9.6 | 55.9 | 100 |
-| phase_window_ns (last 1 us) | 2.63 | 2.63 | 5 |
-| tie_pp_ns (last 2 us) | 2.33 | 2.33 | 4.2 |
-| swallows / swallow_miscount | 42 / 0 | 42 / 0 | at least 10 / 0 |
-| vctrl range | up to 1.23 V | 0.73 to 0.88 V | |
+| figure | 3.2 us, filter at 0.80 V | 3.2 us, at 0.812 V | 3.0 us, at 0.812 V | 2.6 us, at 0.812 V | limit |
+|---|---|---|---|---|---|
+| freq_error_ppm (last 2 us) | 9.58 | 31.2 | 55.9 | 241.8 | 100 |
+| phase_window_ns (last 1 us) | 2.63 | 2.63 | 2.63 | | 5 |
+| tie_pp_ns (last 2 us) | 2.33 | 2.30 | 2.33 | | 4.2 |
+| swallows / swallow_miscount | 42 / 0 | 42 / 0 | 42 / 0 | | at least 10 / 0 |
 
-Schematic at tt, `make loop CORNER=tt` on this tree (116,970 time points, 835 s of CPU). A
-2.6 us run of the same deck read 241.8 ppm over its last 2 us (0.6 to 2.6 us), since the window
-then held the tail. The 3.0 us run's window opens at 1.0 us, where the tail still moves the
-least-squares frequency by some tens of ppm, and that is the rise from 9.6 ppm. The plot
-`doc/plots/lock_transient_tt.png` is of this run.
+Schematic at tt, `make loop CORNER=tt` on the integrated tree for the first two columns (the
+first is this deck, 1,030 s of wall on a loaded machine), `signoff sim` of the same deck at
+3.0 and 2.6 us for the others. The plot `doc/plots/lock_transient_tt.png` is of the first
+column's run. A shorter run needs the logic to take up the FCW from its reset.
 
 ## Ring stage layout
 One ring stage with its share of the band bank is drawn as the cell `ring_stage` in
