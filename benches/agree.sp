@@ -41,13 +41,12 @@ urbel agree: whole transistor loop in integer mode, N = 12, a reference phase or
 * 0.1 % faster from tfreq to the end of the transient, with the lock figures read over its last
 * 1 us. The bench also runs it as the phase run, with REF 1 ns late from tphase to phase_stop:
 * the step line then reads tstep={tphase} dstep={dphase} rstep=1. The phase step comes 0.6 us
-* in, where the start's 1 ns has decayed to about 60 ps. The frequency step comes 1.2 us in,
-* because the transistor start carries the preset's table error (0.1 to 0.17 %, more than the
-* step), whose tail decays with the filter zero: at 0.8 us it moved the step's peak 25 to 33 %
-* from the model's at slow and fast. The lock window opens 0.2 us after the step, since the
-* step's own tail sets the frequency error there.
+* in, where the start's 1 ns has decayed to about 60 ps. The frequency step comes 0.8 us in,
+* because at 0.6 us the transistor loop's start still carried the preset's table error and moved
+* its time to peak 20 % from the model's at fast. The lock window opens 0.2 us after it, since
+* the step's own tail sets the frequency error there.
 .param tphase=0.6u dphase=1n phase_stop=1.2u
-.param tfreq=1.2u fstep=1.001
+.param tfreq=0.8u fstep=1.001
 .param tstep={tfreq} dstep=0 rstep={fstep}
 .param nref1={floor((tstep - tref0)/tref) + 1}
 .param tref1={tstep + (tref0 + nref1*tref - tstep)/rstep + dstep}
@@ -136,7 +135,7 @@ cwr req   0 20f
 
 .control
 set num_threads=1
-tran 20p 2.4u 0 30p uic
+tran 20p 2u 0 30p uic
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -28,9 +28,9 @@ def test_stimulus_of_the_agree_deck():
     assert runs["phase"]["at"] == pytest.approx(0.6e-6)
     assert runs["phase"]["step"] == pytest.approx(1e-9)
     assert runs["phase"]["end"] == pytest.approx(1.2e-6)
-    assert runs["freq"]["at"] == pytest.approx(1.2e-6)
+    assert runs["freq"]["at"] == pytest.approx(0.8e-6)
     assert runs["freq"]["step"] == pytest.approx(1e-3)
-    assert runs["freq"]["end"] == pytest.approx(2.4e-6)
+    assert runs["freq"]["end"] == pytest.approx(2.0e-6)
     assert period == pytest.approx(20e-9)
     # the lock window, the frequency run's last 1 us, opens 0.2 us or more after its step
     assert runs["freq"]["end"] - 1e-6 >= runs["freq"]["at"] + 0.2e-6 - 1e-15
@@ -49,7 +49,7 @@ def test_suffixes_and_names(tmp_path):
 
 def test_missing_doubled_or_garbled_value_fails(tmp_path):
     with pytest.raises(BenchError, match="tfreq"):
-        deck_stimulus(variant(tmp_path, "tfreq=1.2u ", ""))
+        deck_stimulus(variant(tmp_path, "tfreq=0.8u ", ""))
     with pytest.raises(BenchError, match="phase_stop"):
         deck_stimulus(variant(tmp_path, " phase_stop=1.2u", ""))
     with pytest.raises(MeasError, match="fstep set twice"):
@@ -94,7 +94,7 @@ def test_model_arguments_name_one_step():
     assert model_stimulus_args("phase", runs["phase"]) == [
         "--phase-at", "6e-07", "--phase-step", "1e-09", "--end", "1.2e-06"]
     args = model_stimulus_args("freq", runs["freq"])
-    assert args[:2] == ["--freq-at", "1.2e-06"] and args[4:] == ["--end", "2.4e-06"]
+    assert args[:2] == ["--freq-at", "8e-07"] and args[4:] == ["--end", "2e-06"]
     assert float(args[3]) == pytest.approx(1e-3, rel=1e-9)
 
 
