@@ -1,4 +1,4 @@
-urbel agree: whole transistor loop in integer mode, N = 12, a reference phase or frequency step
+urbel agree: whole transistor loop in integer mode, N = 12, reference phase and frequency steps
 * A plain run replaces $ROOT with the project's root and runs in its own folder. A command
 * bench also replaces the MODELS AND CELLS lines with its corner's header and netlist, fills
 * the PRESET lines from the model's prediction, and writes start.ic (see START).
@@ -32,33 +32,26 @@ urbel agree: whole transistor loop in integer mode, N = 12, a reference phase or
 * 16.61 ns, then every 20 ns, at tt on this deck). A lone REF edge after each partial cycle
 * (Vref0) and the regular train from tref0 put a REF crossing 1 ns after each fb edge, so the
 * loop starts with 1 ns of phase error and no extra pump pulse. The bench finds the edges at
-* the corner in a run of the first 80 ns and rewrites Vref0 and tref0.
+* the corner in a run of the first 80 ns and rewrites Vref0 and tref0. The model runs the
+* steps and the end of the transient as this deck sets them, and the lock figures are read
+* over the last 1 us.
 .param trst=5n
-.param tref=20n
-
-* RUNS
-* Two runs from the same start, side by side. The deck as written is the frequency run: REF
-* 0.1 % faster from tfreq to the end of the transient, with the lock figures read over its last
-* 1 us. The bench also runs it as the phase run, with REF 1 ns late from tphase to phase_stop:
-* the step line then reads tstep={tphase} dstep={dphase} rstep=1. The phase step comes 0.6 us
-* in, where the start's 1 ns has decayed to about 60 ps. The frequency step comes 0.8 us in,
-* because at 0.6 us the transistor loop's start still carried the preset's table error and moved
-* its time to peak 20 % from the model's at fast. The lock window opens 0.2 us after it, since
-* the step's own tail sets the frequency error there.
-.param tphase=0.6u dphase=1n phase_stop=1.2u
-.param tfreq=0.8u fstep=1.001
-.param tstep={tfreq} dstep=0 rstep={fstep}
-.param nref1={floor((tstep - tref0)/tref) + 1}
-.param tref1={tstep + (tref0 + nref1*tref - tstep)/rstep + dstep}
+.param tref=20n tphase=0.6u tfreq=1.2u dphase=1n fstep=1.001
+.param nref1={floor((tphase - tref0)/tref) + 1}
+.param tref1={tref0 + dphase + nref1*tref}
+.param nref2={floor((tfreq - tref1)/tref) + 1}
+.param tref2={tfreq + (tref1 + nref2*tref - tfreq)/fstep}
 
 Vdd vdd 0 {vdd}
 
 * REFERENCE
-* Three sources in series, one active at a time: the lone early edges, 50 MHz until the step,
-* then the stepped train from the phase the reference had reached at the step.
+* Four sources in series, one active at a time: the lone early edges, 50 MHz until the
+* phase step, the same 1 ns late until the frequency step, then 50.05 MHz from the phase the
+* reference had reached at that step.
 Vref0 refz 0    pwl(0 0 1.07n 0 1.17n {vdd} 4.97n {vdd} 5.07n 0 10.78n 0 10.88n {vdd} 14.1n {vdd} 14.2n 0)
 Vref1 refa refz pulse(0 {vdd} {tref0} 100p 100p {tref/2 - 100p} {tref} {nref1})
-Vref2 refs refa pulse(0 {vdd} {tref1} 100p 100p {tref/2/rstep - 100p} {tref/rstep})
+Vref2 refb refa pulse(0 {vdd} {tref1} 100p 100p {tref/2 - 100p} {tref} {nref2})
+Vref3 refs refb pulse(0 {vdd} {tref2} 100p 100p {tref/2/fstep - 100p} {tref/fstep})
 Rref refs ref 200
 
 * STATIC CONTROLS
@@ -135,7 +128,7 @@ cwr req   0 20f
 
 .control
 set num_threads=1
-tran 20p 2u 0 30p uic
+tran 20p 2.4u 0 30p uic
 rusage all
 set wr_singlescale
 set wr_vecnames

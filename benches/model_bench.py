@@ -135,46 +135,20 @@ def edges_file(wave, column, threshold, path):
     path.write_text("".join(f"{t:.15e}\n" for t in edges))
 
 
-LOCK_WINDOW = 1e-6          # the lock figures are read over the frequency run's last microsecond
+LOCK_WINDOW = 1e-6          # the lock figures are read over the run's last microsecond
 AGREE_DECK = ROOT / "benches" / "agree.sp"
-STIMULUS_PARAMS = ("tref", "tphase", "dphase", "phase_stop", "tfreq", "fstep")
-RUNS = ("phase", "freq")
-STEP_LINE = re.compile(r"^\.param tstep=\{tfreq\} dstep=0 rstep=\{fstep\}$", re.M)
+STIMULUS_PARAMS = ("tref", "tphase", "dphase", "tfreq", "fstep")
 
 
 def deck_stimulus(path=AGREE_DECK):
-    """The agree runs the deck sets: each run's step time, size and end, and the REF period."""
+    """The agree stimulus the deck runs: REF period, step times and sizes, and its tstop."""
     found = deck_arguments(path, STIMULUS_PARAMS)
     missing = [name for name in STIMULUS_PARAMS + ("tstop",) if name not in found]
     if missing:
         raise BenchError(f"{path}: no {' '.join(missing)}")
-    runs = {"phase": {"at": found["tphase"], "step": found["dphase"], "end": found["phase_stop"]},
-            "freq": {"at": found["tfreq"], "step": found["fstep"] - 1.0, "end": found["tstop"]}}
-    for name, run in runs.items():
-        if not 0 < run["at"] < run["end"] or run["step"] == 0:
-            raise BenchError(f"{path}: the {name} run's step at {run['at']:g} s, size "
-                             f"{run['step']:g}, end {run['end']:g} s")
-    return runs, found["tref"]
-
-
-def run_deck(deck, run, stimulus):
-    """The deck of one run: the frequency run as written, the phase run with its step and end."""
-    if len(STEP_LINE.findall(deck)) != 1:
-        raise BenchError("benches/agree.sp: no single '.param tstep={tfreq} dstep=0 "
-                         "rstep={fstep}' line")
-    if run == "freq":
-        return deck
-    deck = STEP_LINE.sub(".param tstep={tphase} dstep={dphase} rstep=1", deck)
-    stop = re.search(r"^tran 20p (\S+) 0 30p uic$", deck, flags=re.M)
-    if not stop:
-        raise BenchError("benches/agree.sp: no 'tran 20p T 0 30p uic' line")
-    return deck.replace(stop.group(0), f"tran 20p {stimulus['end'] * 1e6:.6g}u 0 30p uic")
-
-
-def model_stimulus_args(run, stimulus):
-    key = "phase" if run == "phase" else "freq"
-    return [f"--{key}-at", f"{stimulus['at']:.9g}", f"--{key}-step", f"{stimulus['step']:.9g}",
-            "--end", f"{stimulus['end']:.9g}"]
+    return {"phase_at": found["tphase"], "phase_step": found["dphase"],
+            "freq_at": found["tfreq"], "freq_step": found["fstep"] - 1.0,
+            "end": found["tstop"]}, found["tref"]
 
 
 def regular_start(fb, period):
@@ -280,59 +254,25 @@ def start_state(folder, deck):
 
 
 def run_ngspice(folder, deck, name):
-    run_side_by_side([(folder, deck, name)])
-
-
-def run_side_by_side(runs):
-    """ngspice on every (folder, deck, name) at once; the first failure ends the others.
-
-    An operating point that needs ngspice's transient fallback is taken as a failure: that
-    fallback integrates the running ring for most of an hour before the run starts.
-    """
-    if len({folder / name for folder, _, name in runs}) != len(runs):
-        raise BenchError("two runs side by side share a log: " +
-                         " ".join(str(folder / name) for folder, _, name in runs))
+    # An operating point that needs ngspice's transient fallback is taken as a failure: that
+    # fallback integrates the running ring for most of an hour before the run starts.
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
     start = time.time()
-    procs = {}
-    try:
-        for folder, deck, name in runs:
-            (folder / f"{name}.sp").write_text(deck)
-            log = folder / f"{name}.log"
-            with open(log, "w") as f:
-                procs[log] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                              stdout=f, stderr=subprocess.STDOUT)
-        running = set(procs)
-        while running:
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=f,
+                                stderr=subprocess.STDOUT)
+        while proc.poll() is None:
             time.sleep(2)
-            for log in sorted(running):
-                proc = procs[log]
-                name = log.relative_to(log.parent.parent).with_suffix("")
-                if "Transient op started" in log.read_text(errors="replace"):
-                    raise BenchError(f"{name}: the operating point failed gmin and source "
-                                     f"stepping at this corner, see {log}")
-                if proc.poll() is None:
-                    continue
-                running.discard(log)
-                say(f"model bench: ngspice {name} took {time.time() - start:.0f} s "
-                    f"(exit {proc.returncode}){run_points(log)}")
-                if proc.returncode:
-                    say(log.read_text(errors="replace")[-3000:])
-                    raise BenchError(f"the transistor run {name} failed, see {log}")
-    finally:
-        for proc in procs.values():
-            if proc.poll() is None:
+            if "Transient op started" in log.read_text(errors="replace"):
                 proc.kill()
                 proc.wait()
-
-
-def run_points(log):
-    """', N time points, T s analysis' from an ngspice log's rusage lines, where it has them."""
-    text = log.read_text(errors="replace")
-    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
-    cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", text, re.M)
-    return "".join(part for part in (
-        f", {points.group(1)} time points" if points else "",
-        f", {cpu.group(1)} s analysis" if cpu else ""))
+                raise BenchError(f"{name}: the operating point failed gmin and source stepping "
+                                 f"at this corner, see {log}")
+    say(f"model bench: ngspice {name} took {time.time() - start:.0f} s (exit {proc.returncode})")
+    if proc.returncode:
+        say(log.read_text()[-3000:])
+        raise BenchError(f"the transistor run {name} failed, see {log}")
 
 
 def spice_run(folder, deck, name):
@@ -369,13 +309,14 @@ def check_codes(path, band, carrier=600e6):
 
 def agree(out, params, header, netlist, vdd, codes):
     deck = AGREE_DECK.read_text()
-    runs, period = deck_stimulus()
+    stimulus, period = deck_stimulus()
     agree_args = ["--scenario", "agree"]
     if codes:
         agree_args += ["--band", str(codes[0]), "--trim", str(codes[1])]
+    for key, value in stimulus.items():
+        agree_args += ["--" + key.replace("_", "-"), f"{value:.9g}"]
     model_dir = out / "model_agree"
-    rc, text = model(params, agree_args + model_stimulus_args("freq", runs["freq"]) +
-                     ["--out", str(model_dir)], out / "model_agree.log")
+    rc, text = model(params, agree_args + ["--out", str(model_dir)], out / "model_agree.log")
     if rc:
         say(text[-3000:])
         raise BenchError(f"the model's agree run failed (exit {rc})")
@@ -388,7 +329,7 @@ def agree(out, params, header, netlist, vdd, codes):
     if not cells:
         raise BenchError("benches/agree.sp: no MODELS AND CELLS block")
     deck = deck.replace(cells.group(1), f".include {header}\n.include {netlist}", 1)
-    # ngspice lowercases the d_cosim path, so the logic is copied into each run folder
+    # ngspice lowercases the d_cosim path, so the logic is copied into the run folder
     logic = ROOT / "build" / "logic" / "loop_logic.vvp"
     if not logic.is_file():
         raise BenchError(f"{logic} is not built (make rtl)")
@@ -405,7 +346,7 @@ def agree(out, params, header, netlist, vdd, codes):
     # The dividers start from zero, and their first cycles are partial, by a number and length
     # that move with the corner. An 80 ns run finds fb's edges. Each partial cycle's end gets a
     # lone REF edge and the first full cycle's the regular train, each starting 0.95 ns after
-    # the fb edge so that it crosses half supply 1 ns after it. Both runs share this start.
+    # the fb edge so that it crosses half supply 1 ns after it.
     start_state(spice_dir, deck)
     stop = re.search(r"^tran 20p (\S+) 0 30p uic$", deck, flags=re.M)
     if not stop:
@@ -418,32 +359,22 @@ def agree(out, params, header, netlist, vdd, codes):
     say("model bench: fb's first edges " + " ".join(f"{t * 1e9:.3f}" for t in fb) +
         f" ns; the regular train starts at edge {first + 1}")
 
-    # each run in the model on the transistor runs' REF grid, then both on transistors at once
-    spice_runs, model_runs, side_by_side = {}, {}, []
-    for run in RUNS:
-        model_runs[run] = model_dir / run
-        rc, text = model(params, agree_args + model_stimulus_args(run, runs[run]) +
-                         ["--out", str(model_runs[run]), "--ref-start", f"{fb[first] + 1e-9:.6e}"],
-                         out / f"model_agree_{run}.log")
-        if rc:
-            say(text[-3000:])
-            raise BenchError(f"the model's {run} run on the REF grid failed (exit {rc})")
-        spice_runs[run] = spice_dir / run
-        spice_runs[run].mkdir(exist_ok=True)
-        for name in ("loop_logic.vvp", "start.ic"):
-            shutil.copyfile(spice_dir / name, spice_runs[run] / name)
-        side_by_side.append((spice_runs[run], run_deck(deck, run, runs[run]), "agree"))
-    run_side_by_side(side_by_side)
-    for run in RUNS:
-        wave = read_wrdata(spice_runs[run] / "agree_wave.txt")
-        edges_file(wave, "v(ref)", vdd / 2, spice_runs[run] / "ref_edges.txt")
-        edges_file(wave, "v(fb)", vdd / 2, spice_runs[run] / "fb_edges.txt")
+    # the model again, on the transistor run's REF grid
+    rc, text = model(params, agree_args + ["--out", str(model_dir),
+                                           "--ref-start", f"{fb[first] + 1e-9:.6e}"],
+                     out / "model_agree.log")
+    if rc:
+        say(text[-3000:])
+        raise BenchError(f"the model's agree run on the REF grid failed (exit {rc})")
 
-    phase, freq = runs["phase"], runs["freq"]
-    figures, metrics = agree_figures(spice_runs, model_runs, Stimulus(
-        phase["at"], phase["end"], freq["at"], freq["end"], freq["end"] - LOCK_WINDOW))
+    wave = spice_run(spice_dir, deck, "agree")
+    edges_file(wave, "v(ref)", vdd / 2, spice_dir / "ref_edges.txt")
+    edges_file(wave, "v(fb)", vdd / 2, spice_dir / "fb_edges.txt")
+    end = stimulus["end"]
+    figures, metrics = agree_figures(spice_dir, model_dir, Stimulus(
+        stimulus["phase_at"], stimulus["freq_at"], end, end - LOCK_WINDOW))
     for side, steps in metrics.items():
-        for step, m in zip(RUNS, steps):
+        for step, m in zip(("phase", "freq"), steps):
             say(f"agree {side} {step} step: peak {m.peak * 1e12:.2f} ps, time to peak "
                 f"{m.time_to_peak * 1e9:.2f} ns, settling {m.settling * 1e9:.2f} ns")
     for name, value in figures.items():

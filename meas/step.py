@@ -133,16 +133,25 @@ def compare(a, b):
     return worst
 
 
-Stimulus = namedtuple("Stimulus", "phase_step phase_end freq_step freq_end lock_start")
-
-PRE_STEP_WINDOW = 0.2e-6
-LOCK_GAP = 0.2e-6
+Stimulus = namedtuple("Stimulus", "phase_step freq_step end lock_start")
 
 
 def read_run(folder):
     """REF and fb edges of one agree run: ref_edges.txt and fb_edges.txt in folder."""
     return (read_edges(os.path.join(folder, "ref_edges.txt")),
             read_edges(os.path.join(folder, "fb_edges.txt")))
+
+
+def run_metrics(ref, fb, stimulus):
+    """Phase-step and frequency-step StepMetrics of one run.
+
+    Both are read against the static offset over the last 0.2 us of the run.
+    """
+    s = stimulus
+    stop = read_stop(ref, fb, s.end)
+    offset = static_offset(ref, fb, stop - OFFSET_WINDOW, stop)
+    return (step_metrics(ref, fb, s.phase_step, s.freq_step, offset),
+            step_metrics(ref, fb, s.freq_step, stop, offset))
 
 
 def read_stop(ref, fb, end):
@@ -165,61 +174,19 @@ def read_stop(ref, fb, end):
     return min(end, fb[-1] + period) - 0.5 * period
 
 
-def end_offset(ref, fb, end):
-    """Static offset (s) over the last OFFSET_WINDOW of a run that ends at `end`."""
-    stop = read_stop(ref, fb, end)
-    return static_offset(ref, fb, stop - OFFSET_WINDOW, stop)
-
-
-def pre_step_ppm(ref_edges, fb_edges, ts):
-    """Least-squares frequency error (ppm) over the PRE_STEP_WINDOW just before the step at ts.
-
-    Edges at ts and after are left out, so the step itself is not in the figure.
-    """
-    ts = finite_value(ts, "step time")
-    return lock_freq_error_ppm(ref_edges, fb_edges, ts - PRE_STEP_WINDOW, np.nextafter(ts, -np.inf))
-
-
-def run_metrics(phase_run, freq_run, stimulus):
-    """Phase-step and frequency-step StepMetrics of one side (transistors or model).
-
-    phase_run and freq_run are (ref, fb) edge pairs. Both steps are read against the static
-    offset over the last 0.2 us of the frequency run, the more settled of the two.
-    """
+def agree_figures(spice_folder, model_folder, stimulus):
+    """The agree figures, in print order: the transistor run's lock, then the comparison."""
     s = stimulus
-    for name, at, end in (("phase", s.phase_step, s.phase_end), ("frequency", s.freq_step, s.freq_end)):
-        if not finite_value(end, f"{name} run end") > finite_value(at, f"{name} step time"):
-            raise MeasError(f"{name} run: end {end:.6e} s is not after its step at {at:.6e} s")
-    offset = end_offset(*freq_run, s.freq_end)
-    return (step_metrics(*phase_run, s.phase_step, read_stop(*phase_run, s.phase_end), offset),
-            step_metrics(*freq_run, s.freq_step, read_stop(*freq_run, s.freq_end), offset))
-
-
-def agree_figures(spice_folders, model_folders, stimulus):
-    """The agree figures, in print order: the transistor runs' lock and pre-step errors, then the
-    comparison. Each folders argument maps "phase" and "freq" to a run's folder.
-    """
-    s = stimulus
-    lock_start = finite_value(s.lock_start, "lock window start")
-    if lock_start < finite_value(s.freq_step, "frequency step time") + LOCK_GAP - 1e-15:
-        raise MeasError(f"lock window opens at {lock_start:.6e} s, less than "
-                        f"{LOCK_GAP * 1e6:g} us after the frequency step at {s.freq_step:.6e} s")
-    spice = {run: read_run(spice_folders[run]) for run in ("phase", "freq")}
-    model = {run: read_run(model_folders[run]) for run in ("phase", "freq")}
-    spice_phase, spice_freq = run_metrics(spice["phase"], spice["freq"], s)
-    model_phase, model_freq = run_metrics(model["phase"], model["freq"], s)
-    ref, fb = spice["freq"]
-    stop = read_stop(ref, fb, s.freq_end)
-    if not stop > lock_start:
-        raise MeasError(f"lock window: the frequency run is read to {stop:.6e} s, not after "
-                        f"{lock_start:.6e} s")
-    ppm = lock_freq_error_ppm(ref, fb, lock_start, stop)
+    ref, fb = read_run(spice_folder)
+    model_ref, model_fb = read_run(model_folder)
+    spice_phase, spice_freq = run_metrics(ref, fb, s)
+    model_phase, model_freq = run_metrics(model_ref, model_fb, s)
+    stop = read_stop(ref, fb, s.end)
+    ppm = lock_freq_error_ppm(ref, fb, s.lock_start, stop)
     return {
         "lock_freq_error_ppm": abs(ppm),
         "lock_freq_error_signed_ppm": ppm,
-        "lock_phase_window_ns": lock_phase_window_ns(ref, fb, lock_start, stop),
-        "phase_run_pre_step_ppm": pre_step_ppm(*spice["phase"], s.phase_step),
-        "freq_run_pre_step_ppm": pre_step_ppm(*spice["freq"], s.freq_step),
+        "lock_phase_window_ns": lock_phase_window_ns(ref, fb, s.lock_start, stop),
         "phase_step_err_pct": compare(model_phase, spice_phase),
         "freq_step_err_pct": compare(model_freq, spice_freq),
     }, {"spice": (spice_phase, spice_freq), "model": (model_phase, model_freq)}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Agree figures of the transistor runs and the model runs of the agree stimulus."""
+"""Agree figures of a transistor run and a model run of the agree stimulus."""
 
 import argparse
 import os
@@ -14,24 +14,20 @@ from meas.step import Stimulus, agree_figures  # noqa: E402
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("--spice", required=True,
-                   help="folder of the transistor runs, with phase/ and freq/ each holding "
-                        "ref_edges.txt and fb_edges.txt; the lock figures are its own")
-    p.add_argument("--model", required=True, help="folder of the model runs, laid out the same")
+                   help="folder of the transistor run (ref_edges.txt, fb_edges.txt); "
+                        "the lock figures are its own")
+    p.add_argument("--model", required=True, help="folder of the model run")
     p.add_argument("--phase-step", type=float, required=True, help="s")
-    p.add_argument("--phase-end", type=float, required=True, help="s")
     p.add_argument("--freq-step", type=float, required=True, help="s")
-    p.add_argument("--freq-end", type=float, required=True, help="s")
+    p.add_argument("--end", type=float, required=True, help="s")
     p.add_argument("--lock-start", type=float, required=True, help="s")
     p.add_argument("--steps-only", action="store_true",
                    help="print the two comparison figures only, for a bench that prints its "
                         "own lock figures")
     args = p.parse_args(argv)
-    stimulus = Stimulus(args.phase_step, args.phase_end, args.freq_step, args.freq_end,
-                        args.lock_start)
-    folders = {side: {run: os.path.join(top, run) for run in ("phase", "freq")}
-               for side, top in (("spice", args.spice), ("model", args.model))}
+    stimulus = Stimulus(args.phase_step, args.freq_step, args.end, args.lock_start)
     try:
-        figures, metrics = agree_figures(folders["spice"], folders["model"], stimulus)
+        figures, metrics = agree_figures(args.spice, args.model, stimulus)
     except MeasError as e:
         print(f"step_cli: {e}", file=sys.stderr)
         return 1

@@ -49,8 +49,8 @@ struct Options {
     std::string out_dir = ".";
     int p_offset = 0;
     double ref_start = 11e-9;  // agree: the first regular REF edge, 1 ns after an fb edge
-    // agree stimulus as one run of the agree deck sets it: phase step (s) or frequency step
-    // (relative), each with its time, and the end of the run (s)
+    // agree stimulus as the agree deck sets it: phase step (s) and frequency step (relative) with
+    // their times, and the end of the run (s)
     double phase_at = 0, phase_step = 0, freq_at = 0, freq_step = 0, end = 0;
     int band = -1, trim = -1;  // agree: preset codes in place of the logic's calibration
     std::vector<PresetCodes> codes;  // jitter: the same, one a carrier
@@ -127,14 +127,12 @@ Options parse_args(int argc, char** argv) {
         else if (a == "--codes") o.codes.push_back(codes_arg(v));
         else usage("unknown option " + a);
     }
-    if (o.scenario == "agree") {
-        bool phase = o.phase_step != 0, freq = o.freq_step != 0;
-        bool phase_ok = !phase || (o.phase_at > 0 && o.phase_at < o.end && std::fabs(o.phase_step) < 10e-9);
-        bool freq_ok = !freq || (o.freq_at > 0 && o.freq_at < o.end && std::fabs(o.freq_step) < 0.01);
-        if (!(phase || freq) || !phase_ok || !freq_ok || o.end > 10e-6)
-            usage("agree takes a phase step (--phase-at, --phase-step under 10 ns), a frequency "
-                  "step (--freq-at, --freq-step under 1 %) or both, each before --end (at most 10 us)");
-    }
+    if (o.scenario == "agree" &&
+        !(o.phase_at > 0 && o.freq_at > o.phase_at && o.end > o.freq_at && o.end <= 10e-6 &&
+          o.phase_step != 0 && std::fabs(o.phase_step) < 10e-9 && o.freq_step != 0 &&
+          std::fabs(o.freq_step) < 0.01))
+        usage("agree takes --phase-at < --freq-at < --end (at most 10 us), a phase step under "
+              "10 ns and a frequency step under 1 %");
     if ((o.band < 0) != (o.trim < 0)) usage("--band and --trim go together");
     if (o.params.empty()) usage("--params is required");
     if (o.carrier < 380e6 || o.carrier > 700e6) usage("carrier outside 380-700 MHz");
@@ -865,8 +863,8 @@ void agree(const Params& p, const Options& o, const LoopOptions& lo) {
     // the transistor run's REF grid, so that both sample the phase steps at the same edges
     const double first_fb = o.ref_start - 1.0e-9;
     Reference stepped(p.fref, o.ref_start);
-    if (o.phase_step != 0) stepped.phase_step(o.phase_at, o.phase_step);
-    if (o.freq_step != 0) stepped.frequency_step(o.freq_at, o.freq_step);
+    stepped.phase_step(o.phase_at, o.phase_step);
+    stepped.frequency_step(o.freq_at, o.freq_step);
     Loop loop(p, fixed, stepped, lo);
     loop.preset(vc1, vctrl);
     RingTable ring(p);

@@ -443,44 +443,6 @@ Where a preset band no longer reaches its carrier between the hold taps, or the 
 check fails, the bench says so, fits every band and lets the logic calibrate. The codes are then
 taken from a new model bench run and entered again.
 
-## Agree bench
-
-The agree bench runs the whole transistor loop in integer mode (N = 12) twice, side by side, from
-the same start: preset band, trim and filter voltages from the model, and 1 ns of phase error at
-the first REF edges. The phase run steps REF 1 ns late at 0.6 us and stops at 1.2 us. The
-frequency run steps REF up by 0.1 % at 0.8 us and stops at 2.0 us, and the lock figures are read
-over its last 1 us, which opens 0.2 us after the step. Both step responses are read against the
-static offset over the last 0.2 us of the frequency run, the more settled of the two, and the
-model runs each run's stimulus on that run's REF grid. Each run prints its least-squares
-frequency error over the 0.2 us before its step.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| lock_freq_error_ppm | 63.3 | 48.0 | 51.8 |
-| lock_phase_window_ns | 0.061 | 0.035 | 0.066 |
-| phase_run_pre_step_ppm | 391.5 | 241.4 | 506.8 |
-| freq_run_pre_step_ppm | 136.7 | 105.7 | 200.3 |
-| phase_step_err_pct | 7.7 | 8.5 | 4.6 |
-| freq_step_err_pct | 11.3 | 18.7 | 19.2 |
-| time points, phase / frequency run | 46,755 / 78,048 | 44,306 / 73,963 | 56,712 / 95,287 |
-
-Schematic and model, `signoff sim signoff/urbel.toml agree --corner C` on this tree, with two
-corners running at a time. A single 2.4 us run with both steps read 69.2 / 73.6 / 64.5 ppm,
-0.074 / 0.063 / 0.085 ns, 1.9 / 7.6 / 4.8 % and 11.3 / 8.2 / 7.3 % at tt / slow / fast.
-
-The frequency step now lands on the start's own tail, where the single run had it 0.6 us after
-the phase step and 1.2 us after the start. The transistor start carries the preset's table error
-as well as the 1 ns, and at slow the transistor loop settles from it within about 0.6 us while
-the model's tail is still 34 ps at 0.76 us. The frequency step's figure therefore rose at slow and
-fast, where it is set by the peak and settling (slow) and by the time to peak of a flat maximum
-(fast). With the step at 0.6 us and a 1.8 us run, fast read 19.6 % (time to peak 125 ns against
-the model's 101 ns) and tt 14.9 %, so the step was moved to 0.8 us. An earlier step would need a
-model whose start follows the transistors', and a later one lengthens the frequency run, which
-sets the bench's wall time.
-
-The frequency run at fast takes about 1,040 s of CPU (10.9 ms a time point), and the bench's
-fits and 80 ns first-edges run about 190 s of wall before it.
-
 ## Loop bench
 
 The loop bench keeps its 3.2 us run. It starts with the filter at 0.80 V in band 4 and REF
