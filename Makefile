@@ -1,7 +1,6 @@
 # urbel: build, benches and the project's check.
 #   make loop CORNER=tt      whole transistor loop at one corner, lock transient plot in doc/plots/
 #   make model ARGS='...'    block fits at tt, then the loop model (ARGS as the model takes them)
-#   make vco-push CORNER=tt  the ring's supply push and df/dib
 #   make logic               the logic mapped as the flow maps it, timed at ss_100C_1v60
 #   make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
 #   make test                what CI runs: build from source, own tests, speed deck, signoff run, pending list
@@ -24,7 +23,7 @@ RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
 
-.PHONY: all rtl model-build model model-params sweep vco-push loop loop-behav unit logic-bench logic crossings layout speed signoff pending test clean
+.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout speed signoff pending test clean
 
 all: rtl model-build
 
@@ -60,10 +59,6 @@ model-params: model
 sweep: model-build
 	$(BUILD)/model/urbel_model --params model/params_tt.txt --scenario sweep > $(BUILD)/sweep.md
 	mv $(BUILD)/sweep.md doc/sweep.md
-
-# the ring's supply push and df/dib (band 4 at 0.8 V) at one corner, outside signoff
-vco-push:
-	$(PYTHON) benches/vco_bench.py --corner $(CORNER) --push --out $(BUILD)/vco_push/$(CORNER)
 
 # whole transistor loop at one corner; the plot is made from that run's waveform
 loop: rtl

@@ -3,6 +3,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import re
 import sys
 import threading
 import time
@@ -13,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import fit_blocks as fb  # noqa: E402
-import vco_bench  # noqa: E402
 from meas.edges import MeasError  # noqa: E402
 
+VCO_DECK = ROOT / "benches" / "vco.sp"
 OUT = ROOT / "build" / "crossings"
 JOBS = 2
 
@@ -48,7 +49,8 @@ LF_SPREAD = 0.2
 MMD_P = 2
 DELAY_MAX = 0.8 / 749e6
 VCO_FIGURES = ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "gain_ratio_max", "duty_err_pct",
-               "ib_ring_ua", "kvco_b0_mhz_v", "kvco_b4_mhz_v", "kvco_b7_mhz_v")
+               "ib_ring_ua", "dfdib_pct_per_pct", "kvco_b0_mhz_v", "kvco_b4_mhz_v",
+               "kvco_b7_mhz_v")
 
 
 class CrossingError(RuntimeError):
@@ -199,6 +201,28 @@ def out_rows(params):
     ]
 
 
+def read_figures(log, names):
+    """`name = number` lines of a log; every name present once and finite."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CrossingError(f"{log}: garbled figure {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{log}: non-finite figure {line.strip()!r}")
+        if match.group(1) in found:
+            raise CrossingError(f"{log}: {match.group(1)} printed twice")
+        found[match.group(1)] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise CrossingError(f"{log}: no {' '.join(missing)}")
+    return found
+
+
 def vco_rows(figures, limits):
     fmin_max, fmax_min, overlap_min = limits
     return [
@@ -213,6 +237,7 @@ def vco_rows(figures, limits):
         ("vco", "gain ratio, worst band", f"{figures['gain_ratio_max']:.2f}", "", "info"),
         ("vco", "duty error", f"{figures['duty_err_pct']:.2f} %", "", "info"),
         ("vco", "ib_ring from the bias block", f"{figures['ib_ring_ua']:.2f} uA", "", "info"),
+        ("vco", "df/dib (band 4, 0.8 V)", f"{figures['dfdib_pct_per_pct']:.3f}", "", "info"),
     ]
 
 
@@ -222,17 +247,21 @@ def where(path):
     return os.path.relpath(path, ROOT)
 
 
+def vco_deck(header, netlist):
+    """The vco bench with the corner's header and cells after its title line."""
+    lines = VCO_DECK.read_text().splitlines()
+    body = "\n".join(lines[1:])
+    if body.count(".endc") != 1:
+        raise CrossingError(f"{VCO_DECK}: expected one .endc")
+    body = body.replace(".endc", "echo fit_done\n.endc")
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
 def run_vco(name, folder, header, netlist, limits):
-    """The vco bench's ramped runs at the corner, one ngspice at a time."""
     run = folder / "vco"
-    vdd, _ = fb.read_header(header)
-    ctx = {"header": header, "netlist": netlist, "vdd": vdd, "out": run}
-    start = time.time()
-    figures = dict(vco_bench.band_figures(vco_bench.ramp_bands(ctx, 1), vdd))
-    missing = [key for key in VCO_FIGURES if not math.isfinite(figures.get(key, math.nan))]
-    if missing:
-        raise CrossingError(f"vco: no finite {' '.join(missing)}")
-    return [row + (where(run),) for row in vco_rows(figures, limits)], time.time() - start
+    seconds = fb.run_deck(run, vco_deck(header, netlist), "vco")
+    figures = read_figures(run / "vco.log", VCO_FIGURES)
+    return [row + (where(run),) for row in vco_rows(figures, limits)], seconds
 
 
 def run_blocks(name, folder, header, netlist, limits):

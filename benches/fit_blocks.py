@@ -25,7 +25,6 @@ JOBS = 2                    # ngspice runs at a time, one thread each
 
 # vctrl grid of the tuning curves (V), closed by the corner's vdd
 RING_GRID = [0.0, 0.3, 0.45, 0.625, 0.8, 0.975, 1.15, 1.4]
-VCO_GRID = [0.45, 0.625, 0.8, 0.975, 1.15]   # the vco bench's points
 RING_BANDS = 8
 RING_EDGES = 4              # rising ck edges a window holds at its lowest expected frequency
 RING_LEAST = 3              # fewer edges than this in a swinging window is an error
@@ -41,22 +40,6 @@ RING_PILOT_LOW = 0.85       # margins on the pilots' frequencies
 RING_PILOT_HIGH = 1.1
 RING_BAND_RATIO = 1.16      # frequency step from one band to the next
 RING_STEPS = 50             # time steps a period at the band's highest frequency
-RAMP_LOW = 0.45             # the control window, whose ends the ramp dwells at
-RAMP_HIGH = 1.15
-RAMP_PERIOD_V = 0.06        # vctrl moved in one period of the band's lowest expected frequency
-# Keep the ramps at 12 mV/ns or below. At 20 mV/ns band 7 at slow read 0.4 % low at 0.625 V,
-# just after the up ramp leaves its dwell, where the lag is not yet first-order.
-RAMP_RATE = 12e6            # at most (V/s)
-RAMP_SETTLE = 30e-9         # from a ramp's end to its dwell's window
-RAMP_TAIL = 10e-9           # held after the last ramp, so that the lagged vctrl reaches its end
-RAMP_STEP = 0.2e-9          # edge of a step to a dwell outside the window
-RAMP_DROP = 40e-9           # settling after the step from the window's top to the first point below it
-RAMP_LAGS = 5               # time constants of the control path that RAMP_SETTLE must hold
-RAMP_SPAN = 0.15            # farthest period from a point that its fit on a pass may use
-RAMP_LEAST = 5              # periods that fit uses
-RAMP_MARGIN = 0.12          # least distance of a level of the lag fit from a pass's ends
-RAMP_TAU = (2e-11, 3e-8)    # search range of the lag's time constant
-RAMP_MISFIT = 0.015         # largest rms mismatch of the two directions, over frequency
 RING_DFDIB_BAND = 4         # df/dib and ring.tc: band 4 at 0.8 V
 RING_DFDIB_VCTRL = 0.8
 RING_DFDIB_IADD = 1e-6      # test current added to ib (about 10 %)
@@ -373,7 +356,7 @@ def ring_job(ctx, band, grid, iadd, name, span=(RING_F_LOW, RING_F_HIGH), temp=N
     _, f_high = ring_band_span(band, span)
     b = bits_volts(band, ctx["vdd"], 3)
     values = {"HEADER": ctx["header"], "NETLIST": ctx["netlist"], "BAND": band,
-              "IADD": f"{iadd:.6e}", "DRIVE": pwl, "B0": b[0], "B1": b[1], "B2": b[2],
+              "IADD": f"{iadd:.6e}", "STAIRS": pwl, "B0": b[0], "B1": b[1], "B2": b[2],
               "TEMP": "" if temp is None else f".temp {temp:g}",
               "TSTEP": "5p", "TSTOP": f"{tstop:.4e}",
               "TMAX": f"{1.0 / (RING_STEPS * f_high):.3e}", "WAVE": f"{name}.txt"}
@@ -381,224 +364,6 @@ def ring_job(ctx, band, grid, iadd, name, span=(RING_F_LOW, RING_F_HIGH), temp=N
     seconds = run_deck(folder, fill("ring.sp", values), name)
     curve, ib = ring_curve(read_wrdata(folder / f"{name}.txt"), windows, ctx["vdd"])
     return {"curve": curve, "ib": ib}, seconds
-
-
-# RING RAMP
-
-def ring_ramp(band, vdd, wide, span=(RING_F_LOW, RING_F_HIGH)):
-    """PWL points of a band's ramped run, its dwells' windows and its two ramps.
-
-    The run starts at RAMP_HIGH, where the ring's operating point converges at every corner,
-    ramps down to RAMP_LOW, dwells, ramps back up to RAMP_HIGH and holds there RAMP_TAIL.
-    Both window ends dwell RAMP_SETTLE before their windows. A wide run also covers the grid
-    outside the window, by dwells as the staircase has them: vdd and 1.4 V before the down
-    ramp, which starts at 1.4 V, and 0.3 V and 0 V after the tail. Each window holds
-    RING_EDGES periods of the band's lowest expected frequency there. The ramps move
-    RAMP_PERIOD_V in one period of the band's lowest expected frequency at RAMP_LOW, and
-    RAMP_RATE at most.
-    Returns the PWL text, the windows (v, t0, t1), the ramps (t0, t1, v0, v1), where t1
-    closes the ramp's data (the end of the settling that follows it), and tstop.
-    """
-    f_low, _ = ring_band_span(band, span)
-    rate = min(RAMP_PERIOD_V * f_low * (1.0 + 0.8 * RAMP_LOW), RAMP_RATE)
-    points, windows, ramps = [(0.0, RAMP_HIGH)], [], []
-    t = 0.0
-
-    def dwell(v, settle):
-        nonlocal t
-        if v != points[-1][1]:
-            t += RAMP_STEP
-            points.append((t, v))
-        t0 = t + settle
-        t1 = t0 + RING_EDGES / (f_low * (1.0 + 0.8 * min(v, 1.5)))
-        windows.append((v, t0, t1))
-        t = t1
-        points.append((t, v))
-
-    def ramp(v, settle):
-        nonlocal t
-        v0 = points[-1][1]
-        t_end = t + abs(v - v0) / rate
-        ramps.append((t, t_end + settle, v0, v))
-        t = t_end
-        points.append((t, v))
-
-    dwell(RAMP_HIGH, RAMP_SETTLE)
-    outside = [v for v in ring_grid(vdd) if not RAMP_LOW <= v <= RAMP_HIGH]
-    if wide:
-        for v in sorted((v for v in outside if v > RAMP_HIGH), reverse=True):
-            dwell(v, RING_SETTLE)
-    ramp(RAMP_LOW, RAMP_SETTLE)
-    dwell(RAMP_LOW, RAMP_SETTLE)
-    ramp(RAMP_HIGH, RAMP_TAIL)
-    t += RAMP_TAIL
-    points.append((t, RAMP_HIGH))
-    if wide:
-        for k, v in enumerate(sorted((v for v in outside if v < RAMP_LOW), reverse=True)):
-            dwell(v, RAMP_DROP if k == 0 else RING_SETTLE_LOW)
-    pwl = " ".join(f"{tp:.9e} {vp:.4f}" for tp, vp in points)
-    return pwl, windows, ramps, t
-
-
-def ramp_periods(wave, vdd):
-    """Each ck period's start, end, frequency, duty and mean ring supply current (A, drawn)."""
-    t = wave.time
-    rise = crossings(t, wave["v(ck)"], vdd / 2, "rise", f"{wave.path}: ck")
-    fall = crossings(t, wave["v(ck)"], vdd / 2, "fall", f"{wave.path}: ck")
-    if rise.size < 2:
-        raise MeasError(f"{wave.path}: {rise.size} rising ck edges")
-    start, end = rise[:-1], rise[1:]
-    k = np.searchsorted(fall, start, "right")
-    inside = k < fall.size
-    first_fall = np.where(inside, fall[np.minimum(k, fall.size - 1)], np.inf)
-    duty = np.where(first_fall < end, (first_fall - start) / (end - start), np.nan)
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (wave["i(vdd)"][1:] + wave["i(vdd)"][:-1])
-                                              * np.diff(t))])
-    current = -(np.interp(end, t, charge) - np.interp(start, t, charge)) / (end - start)
-    return {"start": start, "end": end, "f": 1.0 / (end - start), "duty": duty,
-            "current": current}
-
-
-def lagged_vctrl(time, vctrl, tau):
-    """v(vctrl) through a first-order lag of time constant tau, from rest at its first value."""
-    return vctrl[0] + lag_response(time, vctrl - vctrl[0], tau)
-
-
-def pass_value(x, y, level, what):
-    """y at x = level on one pass, from a quadratic through the RAMP_LEAST nearest periods.
-
-    They must lie within RAMP_SPAN of the level and on both sides of it.
-    """
-    near = np.argsort(np.abs(x - level))[:RAMP_LEAST]
-    if (near.size < RAMP_LEAST or np.abs(x[near] - level).max() > RAMP_SPAN
-            or x[near].min() > level or x[near].max() < level):
-        raise MeasError(f"{what}: fewer than {RAMP_LEAST} periods within {RAMP_SPAN:g} V of "
-                        f"{level:g} V on a pass, or all on one side of it")
-    if not np.all(np.isfinite(y[near])):
-        raise MeasError(f"{what}: a period near {level:g} V has no falling edge")
-    coeff = np.polyfit(x[near] - level, y[near], 2)
-    return float(coeff[-1])
-
-
-def ramp_read(wave, windows, ramps, vdd, levels):
-    """A band's values at `levels` (V) from its ramped run.
-
-    Dwell levels are read in their windows. Every other level is read on the ramps that
-    cross it, one up and one down: frequency, duty and supply current are fitted against
-    vctrl put through a first-order lag, whose time constant makes the two directions agree
-    best over the ramps, and the two directions are averaged. The lag gives the pole of the
-    path from the vctrl pin to the frequency; the dwells must settle over RAMP_LAGS of it.
-    Returns {"f", "duty", "current": {level: value}, "tau", "misfit", "ib"}.
-    """
-    time, keep = np.unique(wave.time, return_index=True)
-    vctrl = wave["v(vctrl)"][keep]
-    periods = ramp_periods(wave, vdd)
-    mid = 0.5 * (periods["start"] + periods["end"])
-    legs = []
-    for t0, t1, v0, v1 in ramps:
-        inside = (mid >= t0) & (mid <= t1)
-        legs.append((np.sign(v1 - v0), inside, min(v0, v1), max(v0, v1)))
-    dwell = {v for v, _, _ in windows}
-    crossing = {}
-    for level in levels:
-        if level in dwell:
-            continue
-        up = [k for k, leg in enumerate(legs) if leg[0] > 0 and leg[2] < level < leg[3]]
-        down = [k for k, leg in enumerate(legs) if leg[0] < 0 and leg[2] < level < leg[3]]
-        if len(up) != 1 or len(down) != 1:
-            raise MeasError(f"{wave.path}: {len(up)} up and {len(down)} down ramps cross "
-                            f"{level:g} V, need one of each")
-        crossing[level] = (up[0], down[0])
-    pairs, fit_levels = sorted(set(crossing.values())), []
-    for up, down in pairs:
-        low = max(legs[up][2], legs[down][2]) + RAMP_MARGIN
-        high = min(legs[up][3], legs[down][3]) - RAMP_MARGIN
-        fit_levels += [(up, down, v) for v in np.arange(low, high + 1e-9, 0.025)]
-    if crossing and not fit_levels:
-        raise MeasError(f"{wave.path}: the ramps overlap too little to fit the lag")
-
-    def leg_value(tau, k, level, key):
-        x = np.interp(mid, time, lagged_vctrl(time, vctrl, tau))
-        inside = legs[k][1]
-        return pass_value(x[inside], periods[key][inside], level, f"{wave.path}: {key}")
-
-    def mismatch(log_tau):
-        x = np.interp(mid, time, lagged_vctrl(time, vctrl, math.exp(log_tau)))
-        errors = []
-        for up, down, v in fit_levels:
-            try:
-                a = pass_value(x[legs[up][1]], periods["f"][legs[up][1]], v, "f")
-                b = pass_value(x[legs[down][1]], periods["f"][legs[down][1]], v, "f")
-            except MeasError:
-                return math.inf
-            errors.append((a - b) / (a + b) * 2)
-        return float(np.sqrt(np.mean(np.square(errors))))
-
-    tau, misfit = 0.0, 0.0
-    if crossing:
-        logs = np.linspace(math.log(RAMP_TAU[0]), math.log(RAMP_TAU[1]), 41)
-        errors = [mismatch(x) for x in logs]
-        best = int(np.argmin(errors))
-        if best in (0, len(logs) - 1):
-            raise MeasError(f"{wave.path}: the lag's time constant is outside "
-                            f"{RAMP_TAU[0]:g}..{RAMP_TAU[1]:g} s")
-        low, high = logs[best - 1], logs[best + 1]
-        golden = (math.sqrt(5) - 1) / 2
-        for _ in range(30):
-            a, b = high - golden * (high - low), low + golden * (high - low)
-            if mismatch(a) < mismatch(b):
-                high = b
-            else:
-                low = a
-        tau = math.exp(0.5 * (low + high))
-        misfit = mismatch(math.log(tau))
-        if misfit > RAMP_MISFIT:
-            raise MeasError(f"{wave.path}: the two directions differ by {misfit:.2%} rms after "
-                            f"a lag of {tau:.3g} s; the lag is not first-order")
-        if RAMP_SETTLE < RAMP_LAGS * tau:
-            raise MeasError(f"{wave.path}: the dwells settle {RAMP_SETTLE:.3g} s, under "
-                            f"{RAMP_LAGS} lag time constants of {tau:.3g} s")
-
-    values = {"f": {}, "duty": {}, "current": {}}
-    rise, end = periods["start"], periods["end"]
-    for level in levels:
-        if level in crossing:
-            for key in values:
-                up, down = crossing[level]
-                values[key][level] = 0.5 * (leg_value(tau, up, level, key)
-                                            + leg_value(tau, down, level, key))
-            continue
-        for v, t0, t1 in windows:
-            if v != level:
-                continue
-            values["f"][level] = window_frequency(wave.time, wave["v(ck)"], vdd / 2, t0, t1)
-            inside = (rise >= t0) & (end <= t1)
-            if values["f"][level] > 0 and np.count_nonzero(inside):
-                values["duty"][level] = float(np.mean(periods["duty"][inside]))
-                values["current"][level] = float(np.mean(periods["current"][inside]))
-            else:
-                values["duty"][level] = values["current"][level] = math.nan
-    _, t0, t1 = windows[0]
-    inside = (wave.time >= t0) & (wave.time <= t1)
-    values.update(tau=tau, misfit=misfit, ib=float(np.mean(wave["i(vsib)"][inside])))
-    return values
-
-
-def ramp_job(ctx, band, wide, name, span=(RING_F_LOW, RING_F_HIGH)):
-    """One band's ramped run, read at the grid (wide) or at the window's five points."""
-    levels = ring_grid(ctx["vdd"]) if wide else list(VCO_GRID)
-    pwl, windows, ramps, tstop = ring_ramp(band, ctx["vdd"], wide, span)
-    _, f_high = ring_band_span(band, span)
-    b = bits_volts(band, ctx["vdd"], 3)
-    values = {"HEADER": ctx["header"], "NETLIST": ctx["netlist"], "BAND": band,
-              "IADD": "0", "DRIVE": pwl, "B0": b[0], "B1": b[1], "B2": b[2], "TEMP": "",
-              "TSTEP": "5p", "TSTOP": f"{tstop:.4e}",
-              "TMAX": f"{1.0 / (RING_STEPS * f_high):.3e}", "WAVE": f"{name}.txt"}
-    folder = ctx["out"] / name
-    seconds = run_deck(folder, fill("ring.sp", values), name)
-    result = ramp_read(read_wrdata(folder / f"{name}.txt"), windows, ramps, ctx["vdd"], levels)
-    result["curve"] = result["f"]
-    return result, seconds
 
 
 def ring_tc(f_nominal, f_cold, f_hot, t_cold, t_hot):
@@ -635,8 +400,8 @@ def excess_cycles(ref_edges, step_edges, t_step):
     return t, later - np.interp(t, ref, np.arange(ref.size))
 
 
-def lag_response(time, dv, tau):
-    """dv through a first-order lag of time constant tau, from rest at the first sample.
+def lag_integral(time, dv, tau):
+    """Running integral of dv through a first-order lag of time constant tau (V s).
 
     dv is taken as linear between samples, for which the lag's update y = a y + u is exact.
     The recursion is summed in closed form over stretches of at most 500 tau, so that the
@@ -654,13 +419,7 @@ def lag_response(time, dv, tau):
         weight = np.exp((time[first:last] - time[first - 1]) / tau)
         lagged[first:last] = (lagged[first - 1] + np.cumsum(kick[first - 1:last - 1] * weight)) / weight
         first = last
-    return lagged
-
-
-def lag_integral(time, dv, tau):
-    """Running integral of dv through a first-order lag of time constant tau (V s)."""
-    lagged = lag_response(time, dv, tau)
-    return np.concatenate([[0.0], np.cumsum(0.5 * (lagged[1:] + lagged[:-1]) * np.diff(time))])
+    return np.concatenate([[0.0], np.cumsum(0.5 * (lagged[1:] + lagged[:-1]) * h)])
 
 
 def ring_pole(time, dv, ref_edges, step_edges, t_step, taus=RING_POLE_TAU):
@@ -1039,8 +798,8 @@ def fit(ctx, blocks, workers=None, bands=range(RING_BANDS)):
     The ring's parts are its tuning tables (of `bands`), its temperature coefficient (tc),
     its control-path pole and df/dib; "ring" stands for the tables, df/dib and tc. Two
     short pilot runs of the ring come first; they bound the corner's frequencies, so the
-    ramped tuning runs (queued once the pilots are in) get windows, ramp rates and step
-    ceilings that fit the corner. The tables, the longest runs, are queued first, then the rest from the longest.
+    tuning runs (queued once the pilots are in) get windows and step ceilings that fit the
+    corner. The tables, the longest runs, are queued first, then the rest from the longest.
     The first failure cancels the runs not yet started.
     """
     blocks = set(blocks)
@@ -1109,7 +868,7 @@ def fit(ctx, blocks, workers=None, bands=range(RING_BANDS)):
                     span = None
                 for b in reversed(bands) if span else ():
                     name = f"ring_b{b}"
-                    futures[pool.submit(ramp_job, ctx, b, True, name, span)] = name
+                    futures[pool.submit(ring_job, ctx, b, grid, 0.0, name, span)] = name
         if not failures:
             submit([name for name in jobs if name not in early])
         for future in concurrent.futures.as_completed(list(futures)):

@@ -55,6 +55,24 @@ def test_band_figures_rejects_bad_input():
         cx.band_figures(c, GRID)
 
 
+def test_read_figures(tmp_path):
+    log = tmp_path / "vco.log"
+    log.write_text("t1 = 1e-9\nfmin_mhz = 2.577e+02\nfmax_mhz = 1164.7\n")
+    assert cx.read_figures(log, ("fmin_mhz", "fmax_mhz")) == {"fmin_mhz": 257.7,
+                                                               "fmax_mhz": 1164.7}
+    with pytest.raises(cx.CrossingError):
+        cx.read_figures(log, ("fmin_mhz", "overlap_min_pct"))
+    log.write_text("fmin_mhz = nan\n")
+    with pytest.raises(cx.CrossingError):
+        cx.read_figures(log, ("fmin_mhz",))
+    log.write_text("fmin_mhz = 1.0\nfmin_mhz = 2.0\n")
+    with pytest.raises(cx.CrossingError):
+        cx.read_figures(log, ("fmin_mhz",))
+    log.write_text("fmin_mhz = abc\n")
+    with pytest.raises(cx.CrossingError):
+        cx.read_figures(log, ("fmin_mhz",))
+
+
 def test_check():
     assert cx.check(5.0, 1.0, 10.0) == "met"
     assert cx.check(0.5, 1.0, 10.0) == "MISS"

@@ -1,31 +1,30 @@
-fit ring: tuning of band @BAND@, vctrl driven by a piecewise-linear source
+fit ring: tuning of band @BAND@, vctrl stepped down a staircase
 .include @HEADER@
 .include @NETLIST@
 @TEMP@
 
 * The ring as the loop has it: ib from the bias block, ck loaded by the mmd, div2 and sel,
 * vctrl through 5 kOhm (the loop filter's impedance order), band bits through 1 kOhm.
-* The driver either ramps vctrl with dwells at the window's ends or holds it at one point.
+* The run starts at 0.8 V, steps to vdd and then down the grid; at each step the driver
+* counts ck edges in a window after the settling time.
 * The ck loads are supplied from vdl, which rises in 0.5 ns from zero: with them powered,
 * their dynamic nodes gave the operating point no unique answer (it did not converge at the
 * fast corner). Every window opens more than 10 ns later.
-* The ring alone is on vdd, so i(vdd) is its supply current.
 Vdd vdd 0 {vdd}
-Vdb vdb 0 {vdd}
 Vdl vdl 0 pwl(0 0 0.5n {vdd})
 
 * BIAS
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xbias vdb 0 en ib_cp ibb bias
+Xbias vdd 0 en ib_cp ibb bias
 XMCP ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10   $ the pump's 10-unit diode
 cw_ibcp ib_cp 0 20f
 cw_ibring ibb 0 20f
-Iadd vdb ibb @IADD@                 $ test current added to ib, 0 for the tuning curve
+Iadd vdd ibb @IADD@                 $ test current added to ib, 0 for the tuning curve
 Vsib ibb ib 0
 
 * RING
-Vctl vcs 0 pwl(@DRIVE@)
+Vctl vcs 0 pwl(@STAIRS@)
 Rctl vcs vctrl 5k
 cw_vctrl vctrl 0 6f
 Vb0 b0s 0 @B0@
@@ -60,14 +59,14 @@ cw_fb fb 0 10f
 cw_selout sel_out 0 2f
 
 .ic v(xring.ra1)=0 v(xring.rb1)={vdd}
-.save v(ck) v(vctrl) i(vsib) i(vdd)
+.save v(ck) v(vctrl) i(vsib)
 .option method=trap klu
 .control
 set num_threads=1
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(ck) v(vctrl) i(vsib) i(vdd)
+wrdata @WAVE@ v(ck) v(vctrl) i(vsib)
 echo fit_done
 .endc
 .end

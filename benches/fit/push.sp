@@ -1,65 +1,0 @@
-fit ring: supply push of band @BAND@ at @VCTRL@ V, @AMPLITUDE@ V of @FREQUENCY@ Hz on vdd
-.include @HEADER@
-.include @NETLIST@
-
-* The ring and its loads as in the tuning deck, the ring alone on the rippled supply, so that
-* the ripple reaches the ring only.
-Vdd vdd 0 dc {vdd} sin({vdd} @AMPLITUDE@ @FREQUENCY@)
-Vdb vdb 0 {vdd}
-Vdl vdl 0 pwl(0 0 0.5n {vdd})
-
-* BIAS
-Ven ens 0 {vdd}
-Ren ens en 1k
-Xbias vdb 0 en ib_cp ib bias
-XMCP ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10   $ the pump's 10-unit diode
-cw_ibcp ib_cp 0 20f
-cw_ibring ib 0 20f
-
-* RING
-Vctl vcs 0 @VCTRL@
-Rctl vcs vctrl 5k
-cw_vctrl vctrl 0 6f
-Vb0 b0s 0 @B0@
-Rb0 b0s b0 1k
-Vb1 b1s 0 @B1@
-Rb1 b1s b1 1k
-Vb2 b2s 0 @B2@
-Rb2 b2s b2 1k
-Xring vdd 0 vctrl b0 b1 b2 ib ck ring
-
-* CK LOADS
-* mmd at N = 12, div2, sel with oen high and no request, spine into 1 pF
-Vp2 p2s 0 {vdd}
-Rp2 p2s p2 1k
-Vp3 p3s 0 {vdd}
-Rp3 p3s p3 1k
-Rp0 p0 0 1k
-Rp1 p1 0 1k
-Rp4 p4 0 1k
-Xmmd vdl 0 ck p0 p1 p2 p3 p4 fb mmd
-Cfb fb 0 15f                        $ pfd input and the logic's flop
-Xdiv2 vdl 0 ck ck2 div2
-Voen oens 0 {vdd}
-Roen oens oen 1k
-Rreq req 0 1k
-Xsel vdl 0 ck ck2 req oen sel_out sel
-Xspn vdl 0 sel_out out spine
-Cout out 0 1p
-cw_ck ck 0 20f
-cw_ck2 ck2 0 4f
-cw_fb fb 0 10f
-cw_selout sel_out 0 2f
-
-.ic v(xring.ra1)=0 v(xring.rb1)={vdd}
-.save v(ck)
-.option method=trap klu
-.control
-set num_threads=1
-tran 10p @TSTOP@ 0 @TMAX@
-set wr_singlescale
-set wr_vecnames
-wrdata @WAVE@ v(ck)
-echo fit_done
-.endc
-.end

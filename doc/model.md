@@ -75,7 +75,7 @@ files share must have the same value in both.
 | `out.delay_s` (optional) | output stage delay; a run that asks for OUT edges without it fails |
 | `noise.f`, `noise.op`, `noise.ring.<source>`, `noise.cp`, `noise.r1` | jitter estimate |
 
-The ring's df/dib is printed by `make vco-push` and not fitted here, because the noise fits
+The ring's df/dib is printed by the vco bench and not fitted here, because the noise fits
 already give the bias block's share as a ring source.
 
 ## Runs and figures

@@ -137,10 +137,9 @@ which gave back most of the speed that the stronger pair costs.
 
 The control path has three poles (gp, gn and the shifter's source p1), each at 68 MHz or
 more at slow (estimated from the operating point's gm and gate capacitance). One pole with the
-same first moment lies at 31 MHz at slow, 39 MHz at tt and 58 MHz at fast (the former vco
-bench's 10 mV step; the ramped bench reads 29, 39 and 50 MHz), and the loop's phase budget takes
-that one. The ring still follows its supply at
-about 280 MHz/V at 50 MHz (`push_mhz_per_v`, `make vco-push`): the swing between tn and tp moves with vdd, and gn
+same first moment lies at 31 MHz at slow, 39 MHz at tt and 58 MHz at fast (vco bench,
+`pole_mhz`), and the loop's phase budget takes that one. The ring still follows its supply at
+about 280 MHz/V at 50 MHz (`push_mhz_per_v`): the swing between tn and tp moves with vdd, and gn
 couples to vdd through the starvers' gate-drain overlap to tn and the cascode's drain junction.
 
 The band code b2 b1 b0 is decoded by static gates to seven thermometer switches. Unit k is on
@@ -325,90 +324,29 @@ with 5.2 to 6.4 fF.
 
 ## vco bench
 
-The vco bench (`benches/vco_bench.py`, a command bench) reads each band from one ramped run of the
-ring's tuning deck `benches/fit/ring.sp`, the deck whose wide runs give the model's tables. The
-ring takes ib_ring from the bias block (ib_cp goes into a copy of the pump's 10-unit input diode),
-vctrl comes through 5 kOhm, and ck carries the real mmd (N = 12), div2, the selector (oen high, no
-request) and the spine into 1 pF, with the core's 20 fF of ck wire. The dividers run on their own
-supply, which rises at the start of the run, and the bias block on its own, so p_700_mw is the
-ring's power alone. Two short pilot runs (band 0 at 0.3 V, band 7 at vdd) bound the corner's
-frequencies, then the eight bands run two at a time.
-
-Each run starts at 1.15 V from the operating point, ramps down to 0.45 V, dwells and ramps back
-up to 1.15 V. Both ends dwell 30 ns before their windows, so fmin and fmax are read in the dwells
-(four periods or more of rising ck edges). The ramps move about 0.06 V a period in the low bands
-and 12 mV/ns at most. The frequency of each period is taken from its rising ck edges and set
-against v(vctrl) put through a first-order lag. The lag's time constant is the one that makes the
-down and up ramps agree best, and each point inside the window is the average of the two
-directions at that lagged vctrl, so the control path's lag cancels. Duty and supply current are
-read in the same way. The lag is the path from the vctrl pin to the frequency, so `pole_mhz`
-(band 4) is comparable to the model's `ring.pole_hz`. A run fails where its dwells are shorter
-than five of its lag time constants, or where the two directions still differ by more than 1.5 %
-rms after the lag.
+The ring now takes ib_ring from the bias block (ib_cp goes into a copy of the pump's 10-unit input
+diode), and ck carries the real mmd (N = 12), div2 and the selector (oen high, no request) with the
+core's 20 fF of ck wire. The dividers run on their own supply, which rises at the start of each
+transient, and the bias on its own, so p_700_mw is the ring's power alone. df/dib adds 10 % of the
+bias block's own ib_ring through a current source.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| fmin_mhz (band 0, 0.45 V) | 241.0 | 189.4 | 317.1 |
-| fmax_mhz (band 7, 1.15 V) | 1043.3 | 825.1 | 1362.3 |
-| overlap_min_pct | 25.4 | 17.3 | 40.9 |
-| gain_ratio_max | 2.62 | 2.81 | 1.94 |
-| duty_err_pct | 1.39 | 0.83 | 1.97 |
+| fmin_mhz (band 0, 0.45 V) | 240.9 | 189.3 | 316.6 |
+| fmax_mhz (band 7, 1.15 V) | 1044.0 | 825.6 | 1366.3 |
+| overlap_min_pct | 24.9 | 16.5 | 40.7 |
+| gain_ratio_max | 2.66 | 2.76 | 2.04 |
+| duty_err_pct | 2.08 | 1.16 | 2.83 |
 | ib_ring_ua (bias block) | 9.92 | 7.90 | 12.43 |
-| p_700_mw (f_700_mhz) | 3.52 (703) | 2.42 (696) | 4.72 (699) |
-| pole_mhz (band 4) / pole_min_mhz (all bands) | 39.4 / 37.6 | 29.4 / 28.0 | 50.1 / 49.0 |
-| lag_misfit_max_pct | 0.40 | 0.59 | 0.31 |
+| p_700_mw (f_700_mhz) | 3.52 (704) | 2.43 (701) | 4.72 (699) |
+| dfdib_pct_per_pct | 0.316 | 0.273 | 0.382 |
+| push_mhz_per_v (10 mV, 50 MHz on vdd) | 279.9 | 280.9 | 261.0 |
+| pole_mhz (10 mV step on vctrl) | 38.4 | 30.7 | 55.9 |
 
-Schematic with estimated wire loads, `signoff sim signoff/urbel.toml vco --corner C` on this tree.
-The rows band_low, band_high and band_overlap are met at all three corners. At slow the slowest lag
-(28.0 MHz, 5.7 ns) leaves the 30 ns dwell 1.06 times the five time constants it needs. At fast,
-band 0 at 0.45 V sits 17 % below the 380 MHz limit. The ring alone takes 4.72 mW at 699 MHz at
-fast, above the 3.8 mW it was given at 700 MHz.
-
-The bench before this one started every point from its own operating point and counted ck from its
-4th to its 12th rising edge, before the ring had settled, so it read up to 0.54 % (tt), 0.89 %
-(slow) and 0.90 % (fast) above the settled staircase fits. Its band figures moved accordingly
-(fmax 1044.0, 825.6 and 1366.3 MHz then). Its `pole_mhz` (38.4, 30.7 and 55.9 MHz) came from a 10 mV
-step read by the first moment.
-
-Supply push and df/dib of band 4 at 0.8 V left the bench for `make vco-push CORNER=C`: the push deck
-`benches/fit/push.sp` (the tuning deck's ring and loads, 10 mV of 50 MHz on the ring's supply) and
-the model fits' two df/dib runs. At tt it reads 290.7 MHz/V and 0.317 (`make vco-push CORNER=tt`
-on this tree). The push read 279.9 MHz/V in the former vco bench, whose deck held the band bits
-through 2 kOhm, no spine and a 8 ps step ceiling against 4.3 ps here. Slow and fast were not rerun
-(281 and 261 MHz/V, 0.273 and 0.382 in the former bench).
-
-### Ramped tables against stepped points
-
-The model's tables come from the same deck in a wide run: the ramp over the window as above, plus
-dwells at vdd and 1.4 V before the down ramp, which starts at 1.4 V, and at 0.3 V and 0 V after it
-(20 ns of settling at the top, 40 and 26 ns at the bottom, as the staircase had). We compared
-them once with the staircase fits of the tree before this change, which read each grid point in
-the same deck 20 ns after its step (26 ns below 0.5 V). Those are the settled points the model
-used. The former vco bench is not the reference because it read high, as above.
-
-| corner | ramped run | stepped points | worst difference, all 72 points | worst inside the window |
-|---|---|---|---|---|
-| tt | `fit_blocks.py --corner tt --only tables --jobs 2` | the model bench's fits at tt | -0.10 % (band 0, 1.4 V) | +0.08 % (band 0, 0.45 V) |
-| slow | `fit_blocks.py --corner slow --only tables --jobs 2` | `fit_blocks.py --corner slow --only tables` | -0.12 % (band 3, 0.625 V) | the same |
-| fast | `fit_blocks.py --corner fast --only tables --jobs 2` | `fit_blocks.py --corner fast --only tables` | +0.09 % (band 7, 0.3 V) | +0.08 % (band 0, 0.45 V) |
-
-Every point is within 0.5 %. A separate run held band 7 at slow 60 ns at 0.625 V and 0.8 V
-and read 697.0 and 756.1 MHz, against 696.8 and 755.9 MHz ramped and 697.5 and 756.0 MHz stepped;
-the staircase's 20 ns after a 0.175 V step leaves about 0.07 % of its lag where the curve is steep.
-The vco bench's window-only runs agree with the wide runs within 0.09 % at slow and 0.16 % at tt.
-At fast the bench under signoff reads 0.23 to 0.37 % above the settled points, in every band and
-at both dwells, where the same script run outside signoff (`vco_bench.py --corner fast`) stays within
-0.07 %; two signoff runs gave the same figures. The two differ only in the cells their netlists carry
-(the vco bench's leaves out the pump, filter and pfd, which its runs do not use) and, through the
-pilots, by 0.3 % in the step ceiling. We take it as the numerical spread of the 50-steps-a-period
-ceiling at fast; it is not resolved.
-
-The ramp saves no simulated time against the steps. A wide run lasts 310 to 500 ns at slow (band
-7 to band 0) against 280 to 410 ns for the staircase, because the two window ends need their 30 ns
-dwells and the ramps cannot be faster. At 20 mV/ns band 7 at slow read 0.39 % low at 0.625 V,
-which is 0.175 V after the ramp leaves the 0.45 V dwell, where the lag is not yet first-order. The
-window-only runs of the vco bench last 160 to 270 ns at slow, against about 120 to 390 ns for the
-former bench's five points a band, and run two at a time.
+Schematic with estimated wire loads, `signoff sim signoff/urbel.toml vco --corner C`. The rows
+band_low, band_high and band_overlap are met at all three corners (fresh-clone CI run of commit
+30b5b6c, the same ring). At fast, band 0 at 0.45 V sits 17 % below the 380 MHz limit. The ring
+alone takes 4.72 mW at 699 MHz at fast, above the 3.8 mW it was given at 700 MHz.
 
 ## Jitter bench
 
