@@ -357,8 +357,8 @@ meaning, *low* is a matter of record or style.
      - CI fits 120 min only on a fast machine, with five benches and two faults still to come
      - high
      - budgets in r, the CPU time of a fixed speed deck; the jitter rows in a bench of their own,
-       so the model fault reruns no noise fits; tuning tables from one ramped run a band; the
-       agree bench's two steps in two runs side by side
+       so the model fault reruns no noise fits; tuning tables from one ramped run a band and the
+       agree bench's two steps in two runs side by side were built and not kept (design failures)
      - ``make speed`` and ``tools/bench_times.py``: CI prints r, each run's wall and CPU in r and
        the totals against the budgets; the budgets are not met yet (pending ``ci-time``)
    * - N2
@@ -373,8 +373,8 @@ meaning, *low* is a matter of record or style.
        with no change to the design
      - medium
      - the lock window stays 1 us long and opens at least 0.2 us after the frequency step
-     - agree bench's frequency run; ``meas/step.py`` refuses a window that opens earlier
-       (``tests/test_step.py``)
+     - agree bench: its one run keeps the frequency step at 1.2 us and reads the lock rows over
+       1.4 to 2.4 us
    * - N4
      - an off bank unit's lower plate floats, so the ring creeps 630 ppm in 2 us after a band
        change
@@ -393,22 +393,25 @@ meaning, *low* is a matter of record or style.
      - medium
      - budgets set from the levers' own arithmetic (CPU at most 300 r, wall at most 55 r); each
        bench trims its own fits, since benches share no results
-     - CI's printed totals; not met, since the ramped tables cost as much as the stepped ones
-       and the jitter bench refits the blocks its loop needs (pending ``ci-time``)
+     - CI's printed totals; not met, since the ramped tables cost as much as the stepped ones,
+       the two-run agree bench costs more CPU than one run, and the jitter bench refits the blocks
+       its loop needs (pending ``ci-time``)
    * - S2
      - a near-lock agree run would change the meaning of the lock rows
      - medium
      - both agree runs start from preset codes with a phase error, and each prints its frequency
        error before its step
-     - agree bench: ``phase_run_pre_step_ppm`` and ``freq_run_pre_step_ppm`` at every corner
+     - not built: the two-run agree bench missed agree_freq_step at slow and fast with the ramped
+       tables and is not kept, so the agree bench keeps its one run from preset codes with 1 ns of
+       phase error (design failures)
    * - S3
      - a ramped table reads its ends short of the window
      - medium
      - vctrl dwells at least five control-path time constants at each end and fmin and fmax are
        read there; the pole stays among the model bench's fits
-     - vco and model benches fail a run whose dwell is shorter than five fitted lag time
-       constants; ramped tables against stepped points at tt, slow and fast, within 0.13 %
-       (block notes)
+     - not built: the ramped tables (within 0.13 % of stepped points at tt, slow and fast, with
+       a dwell check of five fitted lag time constants) are not kept, since they cost as much CPU
+       as the stepped points and moved the agree bench's preset (design failures)
    * - S4
      - a unit taken from the loop bench moves with its netlist
      - medium

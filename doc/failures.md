@@ -579,8 +579,8 @@ five control-path time constants at both ends and 12 mV/ns between them lasts as
 CPU-s at tt / slow / fast against 358 / 332 / 512 s of the stepped bench, and the tables of the
 model's fits about the same as before. The ring's own devices are about a quarter of the
 MOSFETs in these runs (the mmd, div2, selector and spine that load ck are the rest), so the
-run's cost is set by its length. Fix: none yet; the ramp stays for its accuracy at the window's
-ends (S3), and the vco bench runs two bands at a time for its wall time.
+run's cost is set by its length. Fix: none; the ramped tables are not kept (see the agree
+bench's miss below), and the stepped points stay.
 
 ## Agree: a frequency step at 0.6 us landed on the start's tail
 With the agree bench split into a phase run and a frequency run, each from preset codes with
@@ -603,3 +603,27 @@ filter zero's slow tail lasts until about 1.3 us. The logic has no way to take u
 the start, so the closer preset does not shorten the settling (31.2 ppm over the last 2 us of a
 3.2 us run, 55.9 of a 3.0 us run). Fix: none; the deck keeps its earlier preset and 3.2 us
 (9.58 ppm).
+
+## Agree: the two-run bench missed the frequency step at slow and fast with the ramped tables
+The agree bench's two runs side by side met every row with the stepped tables (frequency step
+11.3 / 18.7 / 19.2 % at tt / slow / fast with the step at 0.8 us). With the ramped tables the
+same bench read 32.9 % at slow and 24.5 % at fast (signoff sim of the integrated tree), and with
+the step at 1.2 us and a 2.4 us frequency run 28.6 % at slow (transistor peak 51.6 ps against the
+model's 66.4 ps) and 14.8 % at fast. The frequency step's peak is only 50 to 80 ps and its
+settling band 10 % of that, so both comparisons are read on the tails of the start. The
+transistor start carries the preset's table error (0.10 to 0.17 %, more than the 0.1 % step),
+and a ramped table moves the preset. Fix: none that lands; the agree bench keeps its one 2.4 us
+run with both steps, and the fits keep their stepped tables, as in the tree that last passed CI.
+
+## Agree: a preset confirmed by the transistor ring made the step comparisons worse
+Fourth attempt at the agree bench's cost. The 80 ns first-edges run also wrote ck, and the
+filter preset was moved until the transistor ring ran at the lock frequency there (offsets of
+-1288 / -1668 / -1021 ppm at tt / slow / fast corrected to 49 / 64 / 9 ppm in two rounds), with
+the lone early REF edges placed on their fb edges so that the transistor start has no pump pulse
+that the model lacks. Both sides then started at lock with the same 1 ns, and the model's own
+dynamics showed: after the start's 1 ns the model overshoots to 130 ps at tt and 142 ps at slow
+0.2 us in where the transistors reach 46 and 26 ps, and the static offset at slow is -17.5 ps in
+the transistors against +7.9 ps in the model. With the steps at 0.6 and 0.8 us the frequency
+step read 32.7 / 90.8 / 29.9 % and the phase step 32.9 % at slow; with the steps at 0.4 and
+0.5 us 30.9 % and 125.2 % at tt and slow. Fix: none; an earlier step needs the model's step
+response to follow the transistors' at every corner, and the correction is not kept.
