@@ -41,20 +41,20 @@ devices are silent in transient.
 
 | figure | tt | slow | fast | limit | view and run |
 |---|---|---|---|---|---|
-| worst hop, to 10 ppm | 42.2 us | 49.2 us | 33.7 us | 60 us | model, model bench in the fresh-clone run of `.ci/run` of commit 4fcffa7 (`signoff run`) |
+| worst hop, to 10 ppm | 42.2 us | 49.2 us | 33.7 us | 60 us | model, model bench in the fresh-clone run of `.ci/run` of commit 75b5e35 (`signoff run`) |
 | worst hop, to the lock flag | 44.4 us | 48.3 us | 32.9 us | 60 us | same |
 | MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.40 ns | 3.47 ns | 3.35 ns | 4.2 ns | same |
 | MTIE with the divider's latency p - 1 / p + 1 | 3.58 / 4.69 ns | 3.51 / 4.76 ns | 3.71 / 4.64 ns | (R4) | same |
 | MTIE without the lag term / without dither | 3.46 / 3.25 ns | 3.50 / 3.36 ns | 3.41 / 3.19 ns | (R5) | same |
 | peak drop at 100 kHz RBW, average detector | 23.5 dB | 23.4 dB | 23.5 dB | 20 dB | same |
 | peak drop, peak detector (printed, not judged) | 16.5 dB | 16.4 dB | 16.7 dB |  | same |
-| integrated jitter, integer mode, 10 kHz to 25 MHz, worst of 400, 600 and 700 MHz | 7.82 ps (400 MHz) | 11.95 ps (400 MHz) | 7.86 ps (700 MHz) | 12 ps | model, estimate |
-| of which the ring's starving reference / stages / mirrors / V-to-I | 4.4 / 2.8 / 4.2 / 2.9 ps | 5.3 / 8.0 / 5.3 / 4.0 ps | 5.2 / 2.0 / 4.3 / 2.9 ps |  | same |
-| of which the pump / R1 / bias block | 1.4 / 2.3 / 0.4 ps | 1.4 / 2.2 / 0.5 ps | 1.1 / 1.7 / 0.5 ps |  | same |
-| integrated jitter, fractional mode | 93.1 ps | 64.8 ps | 103.1 ps | 40 ps (stretch) | same |
 | loop bandwidth, least / greatest band after trim | 2.02 / 2.50 MHz | 2.03 / 2.77 MHz | 2.07 / 2.39 MHz | 1.5 to 2.5 MHz (stretch) | same |
 | phase margin (worst band after trim, ring pole counted) | 52.6 deg | 46.3 deg | 54.2 deg | 55 deg (stretch) | same |
 | losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
+| integrated jitter, integer mode, 10 kHz to 25 MHz, worst of 400, 600 and 700 MHz | 7.82 ps (400 MHz) | 11.95 ps (400 MHz) | 7.86 ps (700 MHz) | 12 ps | model, estimate, jitter bench, same run |
+| of which the ring's starving reference / stages / mirrors / V-to-I | 4.4 / 2.8 / 4.2 / 2.9 ps | 5.3 / 8.0 / 5.3 / 4.0 ps | 5.2 / 2.0 / 4.3 / 2.9 ps |  | same |
+| of which the pump / R1 / bias block | 1.4 / 2.3 / 0.4 ps | 1.4 / 2.2 / 0.5 ps | 1.1 / 1.7 / 0.5 ps |  | same |
+| integrated jitter, fractional mode | 93.2 ps | 64.8 ps | 103.1 ps | 40 ps (stretch) | same |
 | lowest band at 0.45 V / highest band at 1.15 V | 240.9 / 1044.0 MHz | 189.3 / 825.6 MHz | 316.6 / 1366.3 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
 | least overlap of adjacent bands | 24.9 % | 16.5 % | 40.7 % | 8 % | same |
 | gain max/min within a band | 2.66 | 2.76 | 2.04 | 1.5 (plan) | same |
@@ -71,6 +71,12 @@ The jitter row is met at every corner, but its parts stand over their shares of 
 (estimate, tt, on the model's loop with its sampling delay). `make sweep` records MTIE, peak drop
 and jitter against carrier at tt in `doc/sweep.md`; at 380 MHz MTIE reads 4.26 ns, above the
 4.2 ns that the row sets at 600 MHz.
+
+The lock transient `doc/plots/lock_transient_tt.png` is of a `make loop CORNER=tt` run of the
+loop bench's deck as it stands (schematic, 9.58 ppm, 2.63 ns, TIE 2.33 ns, 42 swallows, none
+miscounted). The run starts 18.0 ns from lock and vctrl overshoots to 1.23 V. The phase error
+settles within about 0.5 us, and the filter zero's slow tail reaches the frequency window's noise
+near 1.3 us (block notes, loop bench).
 
 The pump keeps its first, one-stage replica amplifier. A folded cascode cut its up/down mismatch at
 fast-hot and 0.35 V from 9.4 to 0.03 %, but in the closed loop at fast it left the phase error
@@ -90,13 +96,25 @@ The vco bench starts each point from the operating point and counts ck from its 
 rising edge, so it reads a band about 0.5 % above the settled fits that the model uses. Its band
 rows keep wide margins, and the bench is left as it is.
 
+The jitter rows have a bench of their own (`benches/jitter_bench.py`). It fits the tuning tables
+of its carriers' bands on preset codes (the codes that the logic's calibration chose in the model
+bench at that corner, checked against the fitted table, with a fallback to every band and the
+logic's own calibration), the pole, pump, filter, pfd and divider, then the noise fits, then the
+model's jitter scenario, which locks at 400, 600 and 700 MHz and at the fractional carrier without
+the hops. The model bench no longer runs the noise fits, so the model fault's rerun is shorter.
+
 Simulation cost: the core has 655 MOSFET instances (691 with the logic's six output buffers); the
-mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. In the fresh-clone CI run of commit bcd3831 (8 cores) `.ci/run` took 55.5 min: signoff's
-benches 42.3 min (agree 1478 / 1102 / 1789 s at tt / slow / fast, loop 1685 s, model 934 / 861 /
-1134 s, vco 749 / 624 / 982 s, logic 102 s), then the two faults 11.4 min, over the 30 min aim
-(pending `ci-time`); the agree run at fast started 749 s in. The
-fits run two ngspice at a time inside a bench, no bench runs at a lower priority than another,
-and CI prints each run's wall and CPU time (`tools/bench_times.py`).
+mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. CI's cost is
+counted in r, the CPU time that ngspice reports for the fixed speed deck `benches/speed.sp`
+(`make speed`, run alone before `signoff run`). CI prints r, each run's wall and CPU time in
+seconds and in r, the totals against the budgets, and every time-out under 2 min for each r of its
+bench's wall (`tools/bench_times.py`). In the fresh-clone run of `.ci/run` of commit 75b5e35 on
+this 8-core machine r was 23.5 s and CI took 42.8 min: 548 r of CPU over 18 bench runs against
+300, 109 r of wall against 55, and the longest run, agree at fast, 57.9 r of wall against 40
+(signoff run 2,445 s, faults 465 s of it). The budgets are not met (pending
+`ci-time`): ramped tuning tables and the agree bench's two steps in two runs side by side were
+built and not kept (design failures). The fits run two ngspice at a time inside a bench, and no
+bench runs at a lower priority than another.
 
 `make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
 fast-hot, and passives against transistors); its last record, `doc/crossings.md`, is of the first
@@ -111,8 +129,9 @@ instead of 10 (the model bench's mtie must fail).
 
 ## Set-up
 
-Tests, as CI runs them (build from source, the project's own tests, `make logic`, `signoff run`
-on each configuration in `signoff/`, and the list of what is not met or not built yet):
+Tests, as CI runs them (build from source, the project's own tests, `make logic`, the speed deck,
+`signoff run` on each configuration in `signoff/` with the bench times in r, and the list of what
+is not met or not built yet):
 
     make test
 
@@ -127,6 +146,7 @@ Other targets:
     make crossings           block benches at four corners beyond sign-off (60 min)
     make sweep               MTIE, peak drop and jitter against carrier at tt (model), into doc/sweep.md
     make layout              the drawn ring stage in Magic, its DRC count and its extraction (C only)
+    make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice,
 Icarus Verilog, Verilator, Yosys, OpenSTA, g++ (C++17), and Python 3 with numpy, matplotlib and
@@ -142,8 +162,8 @@ that all that failed is on the pending list `signoff/pending`, which CI prints.
 | `model/` | the loop model (C++17 around the Verilated `urbel_ctrl`), its measures and tests, `params_tt.txt` (generated) |
 | `logic/` | the mapping and timing scripts of `make logic` |
 | `layout/` | the Magic Tcl of the drawn ring stage (`ring.tcl`) and its factor script |
-| `tools/` | `bench_times.py`, which prints each bench run's wall and CPU time in CI |
-| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `mmd`, `fit/`, `noise/`), the model, agree and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
+| `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI |
+| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
 | `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response) |
 | `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
 | `signoff/` | `urbel.toml` (the configuration), the locked limits, `pending` |

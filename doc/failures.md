@@ -627,3 +627,15 @@ the transistors against +7.9 ps in the model. With the steps at 0.6 and 0.8 us t
 step read 32.7 / 90.8 / 29.9 % and the phase step 32.9 % at slow; with the steps at 0.4 and
 0.5 us 30.9 % and 125.2 % at tt and slow. Fix: none; an earlier step needs the model's step
 response to follow the transistors' at every corner, and the correction is not kept.
+
+## CI: the budgets in r are not met
+The fresh-clone run of commit 75b5e35 (r = 23.5 s on this 8-core machine) took 548 r of CPU
+against 300, 109 r of wall against 55 and 57.9 r for the agree run at fast against 40. The
+jitter bench took the noise fits out of the model bench and its fault, but it refits the tables
+of its carriers' bands, the pole, pump, filter, pfd and divider, so the CPU saved in the model
+bench and the fault (about 200 CPU-s a corner each) is spent again there. The levers that were
+to cut the rest (ramped tables, the agree bench's two runs, the loop's closer preset) are above.
+signoff starts its runs in the order of the limits' rows, eight at a time, so the agree run at
+fast starts 13th, once the vco run at fast ends (805 s in). The vco bench's wall at fast
+(34.2 r) also put its 60 min time-out under 2 min for each r. Fix: the vco time-out is 80 min;
+the budgets stay pending.
