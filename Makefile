@@ -23,7 +23,7 @@ RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
 
-.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout speed signoff pending test clean
+.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout layout-plot speed signoff pending test clean
 
 all: rtl model-build
 
@@ -108,6 +108,10 @@ layout:
 	grep -E '^(DRC:|drc_errors|area_um2)' $(BUILD)/layout/magic.log; \
 	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && test -s $(BUILD)/layout/ring_stage.spice
 
+# the drawn ring as a PNG, by KLayout's Python with the kit's layer colours
+layout-plot: layout
+	$$PYTHON_EXE tools/plot_layout.py $(BUILD)/layout/ring.gds doc/plots/ring_layout.png --cell ring
+
 # The speed deck runs with nothing else on the machine, since r is its CPU time.
 speed:
 	@mkdir -p $(BUILD)/speed
@@ -117,10 +121,15 @@ speed:
 	  echo "speed deck: ngspice exit $$rc, analysis time '$$r' (see $(BUILD)/speed/speed.log)"; exit 1; fi; \
 	echo "r = $$r s (speed deck)"
 
-signoff: rtl
+# the drawn ring alone (DRC, LVS, extraction), then the whole design on the extracted ring
+signoff: rtl layout
 	@start=$$(date +%s); \
+	signoff run signoff/ring.toml; ring=$$?; \
+	echo "wall time signoff run ring: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
 	signoff run signoff/urbel.toml; rc=$$?; \
 	echo "wall time signoff run: $$(( $$(date +%s) - start )) s"; \
+	[ $$ring -eq 0 ] || rc=$$ring; \
 	$(PYTHON) tools/bench_times.py $(BUILD)/signoff/urbel --speed-log $(BUILD)/speed/speed.log \
 	  --config signoff/urbel.toml $(WALL_START); times=$$?; \
 	[ $$rc -eq 0 ] || exit $$rc; exit $$times
@@ -130,7 +139,7 @@ pending:
 
 # in this order, one at a time
 .NOTPARALLEL: test
-test: rtl model-build unit logic speed signoff pending
+test: rtl model-build unit logic layout speed signoff pending
 
 clean:
 	rm -rf $(BUILD)

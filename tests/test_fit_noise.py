@@ -292,3 +292,37 @@ def test_kick_response_refuses_an_overlapping_next_kick():
     with pytest.raises(fn.FitError):
         fn.kick_response(ck, ck, 10.3 * period, 1e-15, after=4, t_next=15.5 * period)
     fn.kick_response(ck, ck, 10.3 * period, 1e-15, after=4, t_next=16.5 * period)
+
+
+# EXTRACTED RING
+
+FLAT = """.subckt bias vdd vss en ibcp ib
+M1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt ring vdd vss vctrl b0 b1 b2 ib ck
+X0 x1_tn gn vss vss sky130_fd_pr__nfet_01v8 w=119 l=1.5
+C1 x1_tn vss 3.1f
+.ends
+.subckt mmd vdd vss ck p0 p1 p2 p3 p4 fb
+.ends mmd
+"""
+
+
+def test_without_subcircuit_takes_out_only_the_ring():
+    text = fn.without_subcircuit(FLAT, "ring")
+    assert "x1_tn" not in text
+    assert ".subckt bias" in text and ".subckt mmd" in text
+    assert text.count(".ends") == 2
+
+
+def test_without_subcircuit_fails_where_the_ring_is_missing_or_twice():
+    with pytest.raises(fn.FitError):
+        fn.without_subcircuit(FLAT.replace(".subckt ring", ".subckt rung"), "ring")
+    with pytest.raises(fn.FitError):
+        fn.without_subcircuit(FLAT + FLAT, "ring")
+
+
+def test_schematic_ring_holds_the_stage():
+    ports, elements = fn.subcircuit(fn.schematic_ring(), "ring_stage")
+    assert ports[:2] == ["vdd", "vss"]
+    assert any(e[0].lower() == "xsn" for e in elements)
