@@ -30,16 +30,17 @@ Rb2 b2s b2 1k
 Xring vdd 0 vctrl b0 b1 b2 ib ck ring
 
 * CK LOADS
-* mmd at N = 12, div2, sel with oen high and no request, spine into 1 pF
-Vp2 p2s 0 {vdd}
-Rp2 p2s p2 1k
-Vp3 p3s 0 {vdd}
-Rp3 p3s p3 1k
+* The mmd's first 2/3 cell is the part of the mmd that ck drives. It stands in for the whole
+* mmd, with its output loaded as by the second cell's clock (the cell's own 25 fF) and its
+* modulus input held low, as at N = 12: band 4's table at tt moved by at most 0.04 % against the
+* whole mmd, at 0.4 of its CPU time. div2, and sel with oen high and no request, into the spine
+* and 1 pF.
 Rp0 p0 0 1k
-Rp1 p1 0 1k
-Rp4 p4 0 1k
-Xmmd vdl 0 ck p0 p1 p2 p3 p4 fb mmd
-Cfb fb 0 15f                        $ pfd input and the logic's flop
+Xmmd0 vdl 0 ck mi0 p0 fo0 mn0 mmd_c23f
+Rmi0 mi0 0 1k
+Cfo0 fo0 0 25f                      $ second cell's clock
+Cmn0 mn0 0 3f                       $ the fb inverter's gate
+Cw1 ck 0 4f                         $ ck across the first cell
 Xdiv2 vdl 0 ck ck2 div2
 Voen oens 0 {vdd}
 Roen oens oen 1k
@@ -49,7 +50,6 @@ Xspn vdl 0 sel_out out spine
 Cout out 0 1p
 cw_ck ck 0 20f
 cw_ck2 ck2 0 4f
-cw_fb fb 0 10f
 cw_selout sel_out 0 2f
 
 .ic v(xring.ra1)=0 v(xring.rb1)={vdd}
