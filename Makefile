@@ -99,14 +99,15 @@ logic:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# one ring stage with its bank share, drawn in Magic, checked against Magic's rules and
-# extracted (capacitance only) under build/layout
+# the whole ring drawn in Magic (build/layout/ring.mag with its subcells, ring.gds), checked
+# against Magic's rules and extracted (capacitance only) into build/layout/ring.spice
 layout:
-	@mkdir -p $(BUILD)/layout; rm -f $(BUILD)/layout/ring_stage.spice
+	@mkdir -p $(BUILD)/layout; rm -f $(BUILD)/layout/ring.mag $(BUILD)/layout/ring.gds $(BUILD)/layout/ring.spice
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl \
 	  < /dev/null > $(BUILD)/layout/magic.log 2>&1; rc=$$?; \
-	grep -E '^(DRC:|drc_errors|area_um2)' $(BUILD)/layout/magic.log; \
-	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && test -s $(BUILD)/layout/ring_stage.spice
+	grep -E '^(DRC:|drc_errors|area_um2|links_um)' $(BUILD)/layout/magic.log; \
+	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && \
+	test -s $(BUILD)/layout/ring.mag && test -s $(BUILD)/layout/ring.gds && test -s $(BUILD)/layout/ring.spice
 
 # The speed deck runs with nothing else on the machine, since r is its CPU time.
 speed:

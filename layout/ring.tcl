@@ -5,21 +5,42 @@ snap internal
 drc off
 file mkdir build/layout
 cd build/layout
-foreach f [glob -nocomplain *.mag *.ext ring_stage.spice ring_stage.gds] {file delete $f}
+foreach f [glob -nocomplain *.mag *.ext *.spice *.gds] {file delete $f}
 
 # SIZES
-# name  kind                          w (total)  l     nf
+# stage, bank switches, decode, output stage
+# name     kind                         w      l     nf
 set devices {
-    sp    sky130_fd_pr__pfet_01v8_lvt  286   0.35  44
-    sn    sky130_fd_pr__nfet_01v8      119   1.5   14
-    pinv  sky130_fd_pr__pfet_01v8      8     0.15  2
-    ninv  sky130_fd_pr__nfet_01v8      4     0.15  2
-    px    sky130_fd_pr__pfet_01v8_lvt  4     0.35  1
-    nx    sky130_fd_pr__nfet_01v8      1     0.15  1
-    s1    sky130_fd_pr__nfet_01v8      3     0.15  2
-    s2    sky130_fd_pr__nfet_01v8      7.32  0.15  2
+    sp     sky130_fd_pr__pfet_01v8_lvt  286    0.35  44
+    sn     sky130_fd_pr__nfet_01v8      119    1.5   14
+    pinv   sky130_fd_pr__pfet_01v8      8      0.15  2
+    ninv   sky130_fd_pr__nfet_01v8      4      0.15  2
+    px     sky130_fd_pr__pfet_01v8_lvt  4      0.35  1
+    nx     sky130_fd_pr__nfet_01v8      1      0.15  1
+    s1     sky130_fd_pr__nfet_01v8      3      0.15  2
+    s2     sky130_fd_pr__nfet_01v8      3.48   0.15  2
+    s3     sky130_fd_pr__nfet_01v8      4.02   0.15  2
+    s4     sky130_fd_pr__nfet_01v8      4.68   0.15  2
+    s5     sky130_fd_pr__nfet_01v8      5.46   0.15  2
+    s6     sky130_fd_pr__nfet_01v8      6.3    0.15  2
+    s7     sky130_fd_pr__nfet_01v8      7.32   0.15  2
+    pdec   sky130_fd_pr__pfet_01v8      1      0.15  1
+    ndec   sky130_fd_pr__nfet_01v8      0.42   0.15  1
+    pin    sky130_fd_pr__pfet_01v8      1      0.15  1
+    nin    sky130_fd_pr__nfet_01v8      0.5    0.15  1
+    pcross sky130_fd_pr__pfet_01v8      0.5    0.15  1
+    ncross sky130_fd_pr__nfet_01v8      0.42   0.15  1
+    pbuf   sky130_fd_pr__pfet_01v8      2      0.15  1
+    nbuf   sky130_fd_pr__nfet_01v8      1      0.15  1
+    pdrive sky130_fd_pr__pfet_01v8      6      0.15  1
+    ndrive sky130_fd_pr__nfet_01v8      3      0.15  1
 }
-set caps {c1 4.56 c2 7.1}
+# bank MIM sides, unit 1 to 7
+set caps {c1 4.56 c2 4.9 c3 5.28 c4 5.68 c5 6.14 c6 6.59 c7 7.1}
+# unit plate pull-up, sky130_fd_pr__res_xhigh_po_0p35, drawn as two equal legs in series
+set pullup_l 40
+# bank units of each stage, the larger one in the upper slot
+set stage_units {1 {7 1} 2 {6 2} 3 {5 3} 4 {4}}
 
 # HELPERS
 proc u {x} {expr {round($x*200)}}
@@ -218,23 +239,83 @@ proc tap {type x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# vias whose metal pads are only 0.26 um across, for lines 0.44 um apart
+proc via1_narrow {x y} {
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    sq via1 $x $y 0.26
+}
+proc via2_narrow {x y} {
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    sq metal3 $x $y 0.34
+    sq via2 $x $y 0.28
+}
+
+# via stack from metal1 (1) up to metal4 (4) or metal5 (5); metal3 and metal4 pads grown to
+# their least area
+proc stack {x y from to} {
+    for {set k $from} {$k < $to} {incr k} {
+        switch $k {
+            1 {via1 $x $y}
+            2 {via2 $x $y}
+            3 {via3 $x $y}
+            4 {sq metal4 $x $y 1.2; sq metal5 $x $y 1.6; sq via4 $x $y 1.18}
+        }
+    }
+    if {$from < 3 && $to > 3} {sq metal3 $x $y 0.5}
+    if {$to == 4} {sq metal4 $x $y 0.5}
+}
+proc metal {k} {lindex {- metal1 metal2 metal3 metal4 metal5} $k}
+
+# one leg of a pull-up, its two contact pads (metal1, bottom first) and extent read back
+proc resistor {cell l} {
+    global dev
+    load stage_$cell -force
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults]
+    dict set p l $l
+    dict set p guard 0
+    sky130::sky130_fd_pr__res_xhigh_po_0p35_draw $p
+    save stage_$cell
+    set s [shapes stage_$cell]
+    foreach r [dict get $s metal1] {
+        lassign $r a b c d
+        if {$d > 0} {set k 1} else {set k 0}
+        lappend pads$k $r
+    }
+    set dev($cell,pads) [list [span $pads0] [span $pads1]]
+    set dev($cell,core) [span [concat [dict get $s xpolycontact] [dict get $s xpolyres]]]
+}
+
 # DRAW THE DEVICES
 foreach {cell kind w l nf} $devices {
     switch -glob $cell {
-        p* - sp - s1 - s2 {device $cell $kind $w $l $nf topc 0}
+        p* - sp - s[1-7] {device $cell $kind $w $l $nf topc 0}
         default {device $cell $kind $w $l $nf botc 0}
     }
 }
 foreach {cell side} $caps {cap $cell $side}
+resistor ru [expr {$pullup_l/2.0}]
 
-# STAGE FLOORPLAN
+# BIAS CELL
+# Stand-in for the bias part: the cell ring_bias with its ports on metal2 at its top edge,
+# where the bias part's own section sets bias_port(NAME) = {layer x y}.
+load ring_bias -force
+box values 0 0 0 0
+foreach {name x} {vss 10 vdd 30 vctrl 60 ib 75 gp 100 gn 110} {
+    set bias_port($name) [list metal2 $x 120.0]
+    rect metal2 [expr {$x - 0.3}] 119.0 [expr {$x + 0.3}] 120.0
+    label_on $name metal2 $x 119.5
+}
+save ring_bias
+
+# STAGE CELLS
 # Side a left, side b right, mirrored about x = 0. From the top: vdd rail and n-well ties, the
 # pfet starver, the pfet row, the four signal tracks, the nfet row, the nfet starver, vss rail
-# and substrate ties, the switch gate lines. Each side's two bank units stand in a column beside
-# the rows, each MIM over its switch; beyond them run the switches' vss and gate risers.
-load ring_stage -force
-box values 0 0 0 0
-
+# and substrate ties, the switch gate lines. Each side's bank units stand in a column beside
+# the rows, each MIM over its switch; beyond them run the switches' vss and gate risers, then
+# the units' pull-ups. Every stage has the same outline and tracks (stage_geo), whatever its
+# units, so the four abut.
 set cw [expr {max([width px],[width nx])}]
 set iw [expr {max([width pinv],[width ninv])}]
 set a2 [expr {$cw/2.0 + 0.9}]
@@ -243,245 +324,661 @@ set xo [expr {($a1 + $a2)/2.0}]
 set core [expr {$a1 + $iw/2.0 + 0.8}]
 
 # bank column: plates' inner edges at the column's inner edge, top contacts on one line
-lassign [span $dev(c1,m3)] c1x1 c1y1 c1x2 c1y2
-lassign [span $dev(c2,m3)] c2x1 c2y1 c2x2 c2y2
-set tc1 [expr {([lindex $dev(c1,top) 0]+[lindex $dev(c1,top) 2])/2.0}]
-set tc2 [expr {([lindex $dev(c2,top) 0]+[lindex $dev(c2,top) 2])/2.0}]
-set xc2 [expr {$core + 0.6 - $c2x1}]
-set xmim [expr {$xc2 + $tc2}]
-set xc1 [expr {$xmim - $tc1}]
-set outer [expr {max($xc2 + $c2x2, $xc1 + $c1x2)}]
+proc column {units} {
+    global dev core
+    set result {}
+    set xmim ""
+    foreach c $units {
+        lassign [span $dev(c$c,m3)] x1 y1 x2 y2
+        set tc [expr {([lindex $dev(c$c,top) 0]+[lindex $dev(c$c,top) 2])/2.0}]
+        if {$xmim eq ""} {
+            set xc [expr {$core + 0.6 - $x1}]
+            set xmim [expr {$xc + $tc}]
+        } else {
+            set xc [expr {$xmim - $tc}]
+        }
+        lappend result $xc [expr {$xc + $x2}]
+    }
+    list $xmim $result
+}
+set outer 0
+foreach {k units} $stage_units {
+    foreach {xc x2} [lindex [column $units] 1] {set outer [expr {max($outer, $x2)}]}
+}
 set x_vss [expr {$outer + 0.8}]
 set x_on1 [expr {$x_vss + 0.8}]
 set x_on2 [expr {$x_on1 + 0.8}]
 set half [expr {max(max([width sp],[width sn])/2.0 + 1.0, $x_on2 + 0.6)}]
-set west [expr {-$half}]
-set east $half
 
-# vdd rail with n-well ties
-set y_vdd -0.3
-tap n $west -0.6 $east 0.0
+# pull-up columns beyond the n-well's edge, two legs a unit, and the cell's edge
+set res_pitch 1.0
+set x_res [expr {$half + 1.4}]
+set edge [expr {$x_res + 3*$res_pitch + 0.8}]
 
-# pfet starver: vdd strap high, tp strap low, gp bar below
-set y [expr {-0.6 - 1.2 - [top sp]}]
-place xsp sp 0 $y
-lassign [stripe_y xsp] sy1 sy2
-set y_sp_vdd [expr {$sy2 - 0.4}]
-set y_sp_tp [expr {$sy1 + 0.4}]
-foreach x [strap xsp 0 $y_sp_vdd] {vwire metal2 $x $y_sp_vdd $y_vdd 0.32; via1 $x $y_vdd}
-strap xsp 1 $y_sp_tp
-set y_gp [gate_bar xsp bottom]
-hwire metal1 $y_gp $west $east 0.23
+proc stage_cell {cell units} {
+    global dev inst stage_geo
+    global a1 a2 xo core x_vss x_on1 x_on2 half x_res res_pitch edge
+    load $cell -force
+    box values 0 0 0 0
+    set west [expr {-$half}]
+    set east $half
 
-# pfet row: stripes level at the bottom, over the gate row; the cross pair is mirrored on side a
-# so that each side's drains face each other, and each source has its own tp drop
-set ylim [expr {[dev_bottom xsp] - 1.3}]
-set sb 1e9
-foreach cell {pinv px} {
-    lassign [lindex $dev($cell,stripes) 0] a b c d
-    set sb [expr {min($sb, $ylim - [top $cell] + $b)}]
-}
-foreach {name cell x flip} [list xpa pinv [expr {-$a1}] 1 xpb pinv $a1 1 \
-                                 xpxa px [expr {-$a2}] -1 xpxb px $a2 1] {
-    lassign [lindex $dev($cell,stripes) 0] a b c d
-    place $name $cell $x [expr {$sb - $b}] $flip
-}
-set y_p_d [expr {$sb + 0.2}]
-strap xpa 1 $y_p_d "" [stripe_x xpxa 1]
-strap xpxa 1 $y_p_d
-strap xpb 1 $y_p_d [stripe_x xpxb 1] ""
-strap xpxb 1 $y_p_d
-foreach name {xpa xpxa xpxb xpb} {
-    lassign [stripe_y $name] sy1 sy2
-    set ys [expr {$sy2 - ([nstripes $name] > 2 ? 0.35 : 0.2)}]
-    set x [lindex [strap $name 0 $ys] 0]
-    vwire metal2 $x $ys $y_sp_tp 0.32
-}
-set g_pa [gate_bar xpa bottom]
-set g_pxa [gate_bar xpxa bottom]
-set g_pxb [gate_bar xpxb bottom]
-set g_pb [gate_bar xpb bottom]
-foreach name {xpa xpxa xpxb xpb} {gate_bar $name top}
-set pgate [expr {min($g_pa,$g_pxa) - 0.2}]
+    # vdd rail with n-well ties, its metal1 over the pull-ups
+    set y_vdd -0.3
+    tap n $west -0.6 $east 0.0
+    hwire metal1 $y_vdd [expr {-$edge}] $edge 0.6
 
-# signal tracks: inputs leave west, outputs east; a wide pitch keeps oa and ob apart
-set pitch 1.2
-set y_xa [expr {$pgate - 0.8}]
-set y_xb [expr {$y_xa - $pitch}]
-set y_oa [expr {$y_xb - $pitch}]
-set y_ob [expr {$y_oa - $pitch}]
-hwire metal2 $y_xa $west $a1
-hwire metal2 $y_xb $west $a1
-hwire metal2 $y_oa [expr {-$xo}] $east
-hwire metal2 $y_ob [expr {-$xo}] $east
+    # pfet starver: vdd strap high, tp strap low, gp bar below
+    set y [expr {-0.6 - 1.2 - [top sp]}]
+    place xsp sp 0 $y
+    lassign [stripe_y xsp] sy1 sy2
+    set y_sp_vdd [expr {$sy2 - 0.4}]
+    set y_sp_tp [expr {$sy1 + 0.4}]
+    foreach x [strap xsp 0 $y_sp_vdd] {vwire metal2 $x $y_sp_vdd $y_vdd 0.32; via1 $x $y_vdd}
+    strap xsp 1 $y_sp_tp
+    set y_gp [gate_bar xsp bottom]
+    hwire metal1 $y_gp [expr {-$edge}] $edge 0.23
 
-# nfet row, gates on top: stripes level at the top, mirrored as the pfet row
-set ylim [expr {$y_ob - 0.8}]
-set st 1e9
-foreach cell {ninv nx} {
-    lassign [lindex $dev($cell,stripes) 0] a b c d
-    set st [expr {min($st, $ylim - [top $cell] + $d)}]
-}
-foreach {name cell x flip} [list xna ninv [expr {-$a1}] 1 xnb ninv $a1 1 \
-                                 xnxa nx [expr {-$a2}] -1 xnxb nx $a2 1] {
-    lassign [lindex $dev($cell,stripes) 0] a b c d
-    place $name $cell $x [expr {$st - $d}] $flip
-}
-set g_na [gate_bar xna top]
-set g_nxa [gate_bar xnxa top]
-set g_nxb [gate_bar xnxb top]
-set g_nb [gate_bar xnb top]
-foreach name {xna xnxa xnxb xnb} {gate_bar $name bottom}
-set y_n_d [expr {$st - 0.2}]
-strap xna 1 $y_n_d "" [stripe_x xnxa 1]
-strap xnxa 1 $y_n_d
-strap xnb 1 $y_n_d [stripe_x xnxb 1] ""
-strap xnxb 1 $y_n_d
-set tn_drops {}
-foreach name {xna xnxa xnxb xnb} {
-    lassign [stripe_y $name] sy1 sy2
-    set ys [expr {$sy1 + ([nstripes $name] > 2 ? 0.35 : 0.2)}]
-    lappend tn_drops [lindex [strap $name 0 $ys] 0] $ys
-}
-
-# gate links across the tracks, each tied to its own track
-foreach {x gp gn track} [list [expr {-$a1}] $g_pa $g_na $y_xa  $a1 $g_pb $g_nb $y_xb \
-                             [expr {-$a2}] $g_pxa $g_nxa $y_ob  $a2 $g_pxb $g_nxb $y_oa] {
-    vwire metal1 $x $gn $gp 0.3
-    via1 $x $track
-}
-
-# n-well: the starver's full width, then only the pfet row, its edge midway to the nfet row
-rect nwell [expr {$west - 0.2}] 0.2 [expr {$east + 0.2}] [expr {$y_gp - 0.3}]
-rect nwell [expr {-$core}] [expr {$y_gp - 0.3}] $core [expr {$y_xb - 0.3}]
-
-# outputs: drains joined through metal3 and the output track
-foreach {x track} [list [expr {-$xo}] $y_oa $xo $y_ob] {
-    via2 $x $y_p_d
-    via2 $x $y_n_d
-    via2 $x $track
-    vwire metal3 $x $y_n_d $y_p_d 0.4
-}
-
-# nfet starver: tn strap high, vss strap low, gn bar above
-set y [expr {min([dev_bottom xna],[dev_bottom xnxa]) - 1.4 - [top sn]}]
-place xsn sn 0 $y
-lassign [stripe_y xsn] sy1 sy2
-set y_sn_tn [expr {$sy2 - 0.3}]
-set y_sn_vss [expr {$sy1 + 0.3}]
-strap xsn 1 $y_sn_tn [expr {-$a1 - 1.0}] [expr {$a1 + 1.0}]
-set y_gn [gate_bar xsn top]
-gate_bar xsn bottom
-hwire metal1 $y_gn $west $east 0.23
-foreach {x ys} $tn_drops {vwire metal2 $x $ys $y_sn_tn 0.32}
-
-# vss rail with substrate ties
-set y_vss [expr {[dev_bottom xsn] - 1.0}]
-tap p $west [expr {$y_vss - 0.3}] $east [expr {$y_vss + 0.3}]
-foreach x [strap xsn 0 $y_sn_vss] {vwire metal2 $x $y_sn_vss $y_vss 0.32; via1 $x $y_vss}
-
-# switch gate lines under the vss rail
-set y_on1 [expr {$y_vss - 1.0}]
-set y_on2 [expr {$y_on1 - 0.8}]
-hwire metal2 $y_on1 $west $east
-hwire metal2 $y_on2 $west $east
-
-# BANK
-# Unit 1 (c1, s1) beside the nfet row, unit 2 (c2, s2) beside the pfet row, below the starver's
-# n-well. Each switch sits under its MIM with the bottom plate dropped onto its drain; its
-# source goes out to the vss riser beside a substrate tie, its gate out to its gate riser.
-# The MIMs of side a are mirrored so that their bottom-plate contacts face outwards.
-set y_s2top [expr {$y_gp - 0.3 - 1.0}]
-set y_s1top [expr {$y_ob - 1.2}]
-set y_c2 [expr {$y_gp - 0.8 - $c2y2}]
-set y_c1 [expr {min($y_c2 + $c2y1 - 1.0 - $c1y2, $y_ob - 0.9 - $c1y2)}]
-
-foreach {side sign} {a -1 b 1} {
-    foreach {k ytop xon} [list 2 $y_s2top $x_on2 1 $y_s1top $x_on1] {
-        set name xs$k$side
-        set cell s$k
-        set xmid [expr {$sign*([set xc$k] + ([set c${k}x1] + [set c${k}x2])/2.0)}]
-        place $name $cell $xmid [expr {$ytop - [top $cell]}]
-        place c$k$side c$k [expr {$sign*[set xc$k]}] [set y_c$k] $sign
-        set n [nstripes $name]
-        if {$sign*[stripe_x $name 0] > $sign*[stripe_x $name [expr {$n-1}]]} {
-            set sp 0
-        } else {
-            set sp [expr {($n-1) % 2}]
-        }
-        lassign [stripe_y $name] sy1 sy2
-        set ys [expr {($sy1+$sy2)/2.0 - 0.3}]
-        set yd [expr {($sy1+$sy2)/2.0 + 0.3}]
-
-        # drain up to the bottom plate, whose via keeps clear of the MIM above
-        set xds [strap $name [expr {1 - $sp}] $yd]
-        set xd [lindex $xds [expr {$sign < 0 ? "end" : 0}]]
-        set yv [expr {[set y_c$k] + [set c${k}y2] + 0.1}]
-        vwire metal2 $xd $yd $yv 0.32
-        via2 $xd $yv
-        lappend inner u$k$side metal2 $xd $yd
-
-        # source out to the vss riser, with a substrate tie on the way
-        if {$sign < 0} {
-            set xss [strap $name $sp $ys [expr {-$x_vss}] ""]
-        } else {
-            set xss [strap $name $sp $ys "" $x_vss]
-        }
-        set xs [lindex $xss [expr {$sign < 0 ? 0 : "end"}]]
-        set xtap [expr {$xs + $sign*1.0}]
-        tap p [expr {$xtap - 0.3}] [expr {$ys - 0.3}] [expr {$xtap + 0.3}] [expr {$ys + 0.3}]
-        via1 $xtap $ys
-        via2 [expr {$sign*$x_vss}] $ys
-
-        # gate out to its riser
-        gate_bar $name top
-        set g [expr {[gate_bar $name bottom] - 0.3}]
-        vwire metal1 $xmid $g [expr {$g + 0.3}] 0.32
-        via1 $xmid $g
-        hwire metal2 $g $xmid [expr {$sign*$xon}] 0.32
-        via2 [expr {$sign*$xon}] $g
-        vwire metal3 [expr {$sign*$xon}] [set y_on$k] $g 0.4
-        via2 [expr {$sign*$xon}] [set y_on$k]
+    # pfet row: stripes level at the bottom, over the gate row; the cross pair is mirrored on
+    # side a so that each side's drains face each other, and each source has its own tp drop
+    set ylim [expr {[dev_bottom xsp] - 1.3}]
+    set sb 1e9
+    foreach c {pinv px} {
+        lassign [lindex $dev($c,stripes) 0] a b c2 d
+        set sb [expr {min($sb, $ylim - [top $c] + $b)}]
     }
-    vwire metal3 [expr {$sign*$x_vss}] $y_vss $y_s2top 0.4
-    via2 [expr {$sign*$x_vss}] $y_vss
-    via1 [expr {$sign*$x_vss}] $y_vss
+    foreach {name c x flip} [list xpa pinv [expr {-$a1}] 1 xpb pinv $a1 1 \
+                                  xpxa px [expr {-$a2}] -1 xpxb px $a2 1] {
+        lassign [lindex $dev($c,stripes) 0] a b c2 d
+        place $name $c $x [expr {$sb - $b}] $flip
+    }
+    set y_p_d [expr {$sb + 0.2}]
+    strap xpa 1 $y_p_d "" [stripe_x xpxa 1]
+    strap xpxa 1 $y_p_d
+    strap xpb 1 $y_p_d [stripe_x xpxb 1] ""
+    strap xpxb 1 $y_p_d
+    foreach name {xpa xpxa xpxb xpb} {
+        lassign [stripe_y $name] sy1 sy2
+        set ys [expr {$sy2 - ([nstripes $name] > 2 ? 0.35 : 0.2)}]
+        set x [lindex [strap $name 0 $ys] 0]
+        vwire metal2 $x $ys $y_sp_tp 0.32
+    }
+    set g_pa [gate_bar xpa bottom]
+    set g_pxa [gate_bar xpxa bottom]
+    set g_pxb [gate_bar xpxb bottom]
+    set g_pb [gate_bar xpb bottom]
+    foreach name {xpa xpxa xpxb xpb} {gate_bar $name top}
+    set pgate [expr {min($g_pa,$g_pxa) - 0.2}]
 
-    # top plates: metal4 from the output's metal3 straight into the larger unit's top contact,
-    # then down to the smaller one's
-    set xt [expr {$sign*$xo}]
-    set t2 [expr {$y_c2 + ([lindex $dev(c2,top) 1]+[lindex $dev(c2,top) 3])/2.0}]
-    set t1 [expr {$y_c1 + ([lindex $dev(c1,top) 1]+[lindex $dev(c1,top) 3])/2.0}]
-    vwire metal3 $xt [expr {min($t2,$y_n_d)}] [expr {max($t2,$y_p_d)}] 0.4
-    via3 $xt $t2
-    set xm [expr {$sign*$xmim}]
-    hwire metal4 $t2 $xt $xm 0.6
-    vwire metal4 $xm $t1 $t2 0.6
+    # signal tracks: inputs leave west, outputs east; a wide pitch keeps oa and ob apart
+    set pitch 1.2
+    set y_xa [expr {$pgate - 0.8}]
+    set y_xb [expr {$y_xa - $pitch}]
+    set y_oa [expr {$y_xb - $pitch}]
+    set y_ob [expr {$y_oa - $pitch}]
+    hwire metal2 $y_xa [expr {-$edge}] $a1
+    hwire metal2 $y_xb [expr {-$edge}] $a1
+    hwire metal2 $y_oa [expr {-$xo}] $edge
+    hwire metal2 $y_ob [expr {-$xo}] $edge
+
+    # nfet row, gates on top: stripes level at the top, mirrored as the pfet row
+    set ylim [expr {$y_ob - 0.8}]
+    set st 1e9
+    foreach c {ninv nx} {
+        lassign [lindex $dev($c,stripes) 0] a b c2 d
+        set st [expr {min($st, $ylim - [top $c] + $d)}]
+    }
+    foreach {name c x flip} [list xna ninv [expr {-$a1}] 1 xnb ninv $a1 1 \
+                                  xnxa nx [expr {-$a2}] -1 xnxb nx $a2 1] {
+        lassign [lindex $dev($c,stripes) 0] a b c2 d
+        place $name $c $x [expr {$st - $d}] $flip
+    }
+    set g_na [gate_bar xna top]
+    set g_nxa [gate_bar xnxa top]
+    set g_nxb [gate_bar xnxb top]
+    set g_nb [gate_bar xnb top]
+    foreach name {xna xnxa xnxb xnb} {gate_bar $name bottom}
+    set y_n_d [expr {$st - 0.2}]
+    strap xna 1 $y_n_d "" [stripe_x xnxa 1]
+    strap xnxa 1 $y_n_d
+    strap xnb 1 $y_n_d [stripe_x xnxb 1] ""
+    strap xnxb 1 $y_n_d
+    set tn_drops {}
+    foreach name {xna xnxa xnxb xnb} {
+        lassign [stripe_y $name] sy1 sy2
+        set ys [expr {$sy1 + ([nstripes $name] > 2 ? 0.35 : 0.2)}]
+        lappend tn_drops [lindex [strap $name 0 $ys] 0] $ys
+    }
+
+    # gate links across the tracks, each tied to its own track
+    foreach {x gp gn track} [list [expr {-$a1}] $g_pa $g_na $y_xa  $a1 $g_pb $g_nb $y_xb \
+                                 [expr {-$a2}] $g_pxa $g_nxa $y_ob  $a2 $g_pxb $g_nxb $y_oa] {
+        vwire metal1 $x $gn $gp 0.3
+        via1 $x $track
+    }
+
+    # n-well: the starver's full width, then only the pfet row, its edge midway to the nfet row
+    rect nwell [expr {$west - 0.2}] 0.2 [expr {$east + 0.2}] [expr {$y_gp - 0.3}]
+    rect nwell [expr {-$core}] [expr {$y_gp - 0.3}] $core [expr {$y_xb - 0.3}]
+
+    # outputs: drains joined through metal3 and the output track
+    foreach {x track} [list [expr {-$xo}] $y_oa $xo $y_ob] {
+        via2 $x $y_p_d
+        via2 $x $y_n_d
+        via2 $x $track
+        vwire metal3 $x $y_n_d $y_p_d 0.4
+    }
+
+    # nfet starver: tn strap high, vss strap low, gn bar above
+    set y [expr {min([dev_bottom xna],[dev_bottom xnxa]) - 1.4 - [top sn]}]
+    place xsn sn 0 $y
+    lassign [stripe_y xsn] sy1 sy2
+    set y_sn_tn [expr {$sy2 - 0.3}]
+    set y_sn_vss [expr {$sy1 + 0.3}]
+    strap xsn 1 $y_sn_tn [expr {-$a1 - 1.0}] [expr {$a1 + 1.0}]
+    set y_gn [gate_bar xsn top]
+    gate_bar xsn bottom
+    hwire metal1 $y_gn [expr {-$half - 0.3}] [expr {$half + 0.3}] 0.23
+
+    # gn crosses the pull-ups on metal2, over the legs' lower pads
+    foreach sign {-1 1} {
+        via1 [expr {$sign*($half + 0.3)}] $y_gn
+        hwire metal2 $y_gn [expr {$sign*($half + 0.3)}] [expr {$sign*$edge}] 0.23
+    }
+    foreach {x ys} $tn_drops {vwire metal2 $x $ys $y_sn_tn 0.32}
+
+    # vss rail with substrate ties, across the pull-ups too
+    set y_vss [expr {[dev_bottom xsn] - 1.0}]
+    tap p [expr {-$edge}] [expr {$y_vss - 0.3}] $edge [expr {$y_vss + 0.3}]
+    foreach x [strap xsn 0 $y_sn_vss] {vwire metal2 $x $y_sn_vss $y_vss 0.32; via1 $x $y_vss}
+
+    # switch gate lines under the vss rail, each between its own risers
+    set y_on1 [expr {$y_vss - 1.0}]
+    set y_on2 [expr {$y_on1 - 0.8}]
+
+    # BANK
+    # The larger unit (slot 2) beside the pfet row, below the starver's n-well, the smaller
+    # (slot 1) beside the nfet row. Each switch sits under its MIM with the bottom plate dropped
+    # onto its drain; its source goes out to the vss riser beside a substrate tie, its gate out
+    # to its gate riser, its drain on out to its pull-up. The MIMs of side a are mirrored so
+    # that their bottom-plate contacts face outwards.
+    lassign [column $units] xmim xcs
+    set slots [lrange {2 1} 0 [expr {[llength $units] - 1}]]
+    foreach k $slots c $units {xc x2} $xcs {
+        set unit($k) $c
+        set xc_($k) $xc
+        lassign [span $dev(c$c,m3)] cx1($k) cy1($k) cx2($k) cy2($k)
+        set tcy($k) [expr {([lindex $dev(c$c,top) 1]+[lindex $dev(c$c,top) 3])/2.0}]
+    }
+    set ytop(2) [expr {$y_gp - 0.3 - 1.0}]
+    set ytop(1) [expr {$y_ob - 1.2}]
+    set y_c(2) [expr {$y_gp - 0.8 - $cy2(2)}]
+    if {[info exists unit(1)]} {
+        set y_c(1) [expr {min($y_c(2) + $cy1(2) - 1.0 - $cy2(1), $y_ob - 0.9 - $cy2(1))}]
+    }
+    set xon(2) $x_on2
+    set xon(1) $x_on1
+    set y_on(2) $y_on2
+    set y_on(1) $y_on1
+
+    # pull-up legs: slot 2's unit in the inner two columns, slot 1's in the outer two; each
+    # pair has its vdd end and its plate end at the top and is joined at the bottom
+    lassign $dev(ru,pads) padb padt
+    set y_leg [expr {-0.9 - [lindex $padt 3]}]
+    set y_padt [expr {$y_leg + ([lindex $padt 1] + [lindex $padt 3])/2.0}]
+    set y_padb1 [expr {$y_leg + [lindex $padb 1]}]
+
+    set inner {}
+    foreach {side sign} {a -1 b 1} {
+        foreach k $slots {
+            set c $unit($k)
+            set name xs$k$side
+            set xmid [expr {$sign*($xc_($k) + ($cx1($k) + $cx2($k))/2.0)}]
+            place $name s$c $xmid [expr {$ytop($k) - [top s$c]}]
+            place c$k$side c$c [expr {$sign*$xc_($k)}] $y_c($k) $sign
+            set n [nstripes $name]
+            if {$sign*[stripe_x $name 0] > $sign*[stripe_x $name [expr {$n-1}]]} {
+                set sp 0
+            } else {
+                set sp [expr {($n-1) % 2}]
+            }
+            lassign [stripe_y $name] sy1 sy2
+            set ys [expr {($sy1+$sy2)/2.0 - 0.3}]
+            set yd [expr {($sy1+$sy2)/2.0 + 0.3}]
+
+            # drain up to the bottom plate, whose via keeps clear of the MIM above
+            set xds [strap $name [expr {1 - $sp}] $yd]
+            set xd [lindex $xds [expr {$sign < 0 ? "end" : 0}]]
+            set yv [expr {$y_c($k) + $cy2($k) + 0.1}]
+            vwire metal2 $xd $yd $yv 0.32
+            via2 $xd $yv
+            lappend inner u$c$side metal2 $xd $yd
+
+            # source out to the vss riser, with a substrate tie on the way
+            if {$sign < 0} {
+                set xss [strap $name $sp $ys [expr {-$x_vss}] ""]
+            } else {
+                set xss [strap $name $sp $ys "" $x_vss]
+            }
+            set xs [lindex $xss [expr {$sign < 0 ? 0 : "end"}]]
+            set xtap [expr {$xs + $sign*1.0}]
+            tap p [expr {$xtap - 0.3}] [expr {$ys - 0.3}] [expr {$xtap + 0.3}] [expr {$ys + 0.3}]
+            via1 $xtap $ys
+            via2 [expr {$sign*$x_vss}] $ys
+
+            # gate out to its riser, down to its gate line
+            gate_bar $name top
+            set g [expr {[gate_bar $name bottom] - 0.3}]
+            vwire metal1 $xmid $g [expr {$g + 0.3}] 0.32
+            via1 $xmid $g
+            hwire metal2 $g $xmid [expr {$sign*$xon($k)}] 0.32
+            via2 [expr {$sign*$xon($k)}] $g
+            vwire metal3 [expr {$sign*$xon($k)}] $y_on($k) $g 0.4
+            via2 [expr {$sign*$xon($k)}] $y_on($k)
+
+            # drain on out to the plate end of its pull-up, up on metal3 to the leg's top pad
+            set j [expr {$k == 2 ? 0 : 2}]
+            set xu [expr {$sign*($x_res + $j*$res_pitch)}]
+            set xv [expr {$sign*($x_res + ($j+1)*$res_pitch)}]
+            set xout [lindex $xds [expr {$sign < 0 ? 0 : "end"}]]
+            hwire metal2 $yd $xout $xu 0.32
+            via2 $xu $yd
+            vwire metal3 $xu $yd [expr {$y_padt - 0.6}] 0.4
+            via2 $xu [expr {$y_padt - 0.6}]
+            vwire metal2 $xu [expr {$y_padt - 0.6}] $y_padt 0.32
+            via1 $xu $y_padt
+            place ru$k$side ru $xu $y_leg
+            place rv$k$side ru $xv $y_leg
+            vwire metal1 $xv $y_padt $y_vdd 0.25
+            rect metal1 [expr {min($xu,$xv) - 0.125}] $y_padb1 [expr {max($xu,$xv) + 0.125}] [expr {$y_padb1 + 0.3}]
+        }
+        vwire metal3 [expr {$sign*$x_vss}] $y_vss $ytop(2) 0.4
+        via2 [expr {$sign*$x_vss}] $y_vss
+        via1 [expr {$sign*$x_vss}] $y_vss
+
+        # top plates: metal4 from the output's metal3 straight into the larger unit's top
+        # contact, then down to the smaller one's
+        set xt [expr {$sign*$xo}]
+        set t2 [expr {$y_c(2) + $tcy(2)}]
+        vwire metal3 $xt [expr {min($t2,$y_n_d)}] [expr {max($t2,$y_p_d)}] 0.4
+        via3 $xt $t2
+        set xm [expr {$sign*$xmim}]
+        hwire metal4 $t2 $xt $xm 0.6
+        if {[info exists unit(1)]} {
+            vwire metal4 $xm [expr {$y_c(1) + $tcy(1)}] $t2 0.6
+        }
+    }
+    foreach k $slots {hwire metal2 $y_on($k) [expr {-$xon($k)}] $xon($k)}
+
+    # PORTS
+    label_on vdd metal1 0 $y_vdd
+    label_on vss metal1 0 $y_vss
+    label_on gp metal1 [expr {-$edge + 0.2}] $y_gp
+    label_on gn metal2 [expr {-$edge + 0.2}] $y_gn
+    label_on xa metal2 [expr {-$edge + 0.2}] $y_xa
+    label_on xb metal2 [expr {-$edge + 0.2}] $y_xb
+    label_on oa metal2 [expr {$edge - 0.2}] $y_oa
+    label_on ob metal2 [expr {$edge - 0.2}] $y_ob
+    foreach k $slots {label_on on$k metal2 [expr {-$xon($k) + 0.3}] $y_on($k)}
+    foreach {name layer x y} [concat $inner [list tp metal2 0 $y_sp_tp tn metal2 0 $y_sn_tn]] {
+        label_on $name $layer $x $y 0
+    }
+    save $cell
+
+    foreach v {y_vdd y_vss y_gp y_gn y_xa y_xb y_oa y_ob y_on1 y_on2} {set stage_geo($v) [set $v]}
+    set stage_geo(bottom) [expr {$y_on2 - 0.3}]
 }
 
-# PORTS
-label_on vdd metal1 0 -0.3
-label_on vss metal1 0 $y_vss
-label_on gp metal1 [expr {$west + 0.2}] $y_gp
-label_on gn metal1 [expr {$west + 0.2}] $y_gn
-label_on xa metal2 [expr {$west + 0.2}] $y_xa
-label_on xb metal2 [expr {$west + 0.2}] $y_xb
-label_on oa metal2 [expr {$east - 0.2}] $y_oa
-label_on ob metal2 [expr {$east - 0.2}] $y_ob
-label_on on1 metal2 [expr {$west + 0.2}] $y_on1
-label_on on2 metal2 [expr {$west + 0.2}] $y_on2
-foreach {name layer x y} [concat $inner [list tp metal2 0 $y_sp_tp tn metal2 0 $y_sn_tn]] {
-    label_on $name $layer $x $y 0
+foreach {k units} $stage_units {stage_cell ring_stage$k $units}
+
+# LOGIC STRIPS
+# A row of pfets over a channel of metal3 tracks over a row of nfets, every device in a column
+# of its own, the nfets half a slot to the right of the pfets. Each terminal drops on metal2 to
+# its net's track; vdd and vss terminals run straight on metal1 to the rails. A device is
+# {slot cell drain gate source}, its source on the left stripe. Track 0 is at y = 0, and nets
+# on one track must not meet. strip_net(CELL,NET) = {y x1 x2} comes back for every track, and
+# strip_rail(CELL,vdd|vss) for the rails.
+set slot_pitch 2.8
+set track_pitch 0.8
+
+proc strip {cell pdevs ndevs tracks west east} {
+    global dev inst slot_pitch track_pitch strip_net strip_rail
+    load $cell -force
+    box values 0 0 0 0
+    set ntracks [expr {[lindex [lsort -integer [dict values $tracks]] end] + 1}]
+    set y_low [expr {-($ntracks - 1)*$track_pitch}]
+    set xs {}
+    set p_top -1e9
+    set p_low 1e9
+    set n_low 1e9
+    set drops {}
+    set rails {}
+
+    # devices, gate pads toward the channel
+    foreach row {p n} devs [list $pdevs $ndevs] {
+        foreach d $devs {
+            lassign $d slot c drain gate source
+            set name x$row$slot
+            set x [expr {$slot*$slot_pitch + ($row eq "n" ? $slot_pitch/2.0 : 0)}]
+            if {$row eq "p"} {
+                set y [expr {0.8 - [bottom $c]}]
+                set p_top [expr {max($p_top, $y + [top $c])}]
+                set p_low [expr {min($p_low, $y + [bottom $c])}]
+            } else {
+                set y [expr {$y_low - 0.8 - [top $c]}]
+                set n_low [expr {min($n_low, $y + [bottom $c])}]
+            }
+            place $name $c $x $y
+            lappend xs [expr {$x - 1.0}] [expr {$x + 0.6}]
+            lassign [stripe_y $name] sy1 sy2
+            foreach net [list $source $drain] k {0 1} {
+                set xk [stripe_x $name $k]
+                if {$net eq "vdd" || $net eq "vss"} {
+                    lappend rails $net $xk [expr {$net eq "vdd" ? $sy2 : $sy1}]
+                } else {
+                    set ym [expr {($sy1 + $sy2)/2.0}]
+                    via1_narrow $xk $ym
+                    lappend drops $net $xk $ym
+                }
+            }
+            lassign [lindex $dev($c,pads) 0] a b c2 d2
+            set xg [expr {$x - 0.75}]
+            set yg [expr {$y + ($b + $d2)/2.0}]
+            rect metal1 [expr {$xg - 0.13}] [expr {$y + $b - 0.03}] [expr {$x + $a}] [expr {$y + $d2 + 0.03}]
+            via1_narrow $xg $yg
+            lappend drops $gate $xg $yg
+        }
+    }
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs], 0) - 0.4}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+
+    # rails: n-well ties over the pfets, substrate ties under the nfets
+    set y_vdd [expr {$p_top + 0.8}]
+    set y_vss [expr {$n_low - 0.8}]
+    tap n $x1 [expr {$y_vdd - 0.3}] $x2 [expr {$y_vdd + 0.3}]
+    tap p $x1 [expr {$y_vss - 0.3}] $x2 [expr {$y_vss + 0.3}]
+    rect nwell [expr {$x1 - 0.3}] [expr {$p_low - 0.3}] [expr {$x2 + 0.3}] [expr {$y_vdd + 0.5}]
+    foreach {net x y} $rails {
+        vwire metal1 $x $y [expr {$net eq "vdd" ? $y_vdd : $y_vss}] 0.23
+    }
+    set strip_rail($cell,vdd) $y_vdd
+    set strip_rail($cell,vss) $y_vss
+
+    # drops and tracks
+    set span [dict create]
+    foreach {net x y} $drops {
+        set yt [expr {-[dict get $tracks $net]*$track_pitch}]
+        vwire metal2 $x $y $yt 0.2
+        via2_narrow $x $yt
+        dict lappend span $net $x
+    }
+    dict for {net xl} $span {
+        set a [expr {[tcl::mathfunc::min {*}$xl] - 0.2}]
+        set b [expr {[tcl::mathfunc::max {*}$xl] + 0.2}]
+        if {$net in $west} {set a $x1}
+        if {$net in $east} {set b $x2}
+        set yt [expr {-[dict get $tracks $net]*$track_pitch}]
+        hwire metal3 $yt $a $b 0.34
+        label_on $net metal3 [expr {($a + $b)/2.0}] $yt 0
+        set strip_net($cell,$net) [list $yt $a $b]
+    }
+    save $cell
 }
-save ring_stage
-gds write ring_stage.gds
+
+# DECODE AND OUTPUT STAGE
+# Decode in two strips, one beside each row of stages, whose on lines leave west on tracks
+# level with that row's gate line channel: on7, on1, on6, on2 for stages 1 and 2, and on5,
+# on3, on4 for stages 3 and 4. b0 to b2 leave both strips east.
+strip ring_decode12 {
+    {0 pdec d7a b0 vdd} {1 pdec d7b b1 d7a} {2 pdec on7 b2 d7b}
+    {3 pdec on1 b0 vdd} {4 pdec on1 b1 vdd} {5 pdec on1 b2 vdd}
+    {6 pdec d6a b1 vdd} {7 pdec on6 b2 d6a}
+    {8 pdec on2 b1 vdd} {9 pdec on2 b2 vdd}
+} {
+    {0 ndec on7 b0 vss} {1 ndec on7 b1 vss} {2 ndec on7 b2 vss}
+    {3 ndec d1a b0 on1} {4 ndec d1b b1 d1a} {5 ndec vss b2 d1b}
+    {6 ndec on6 b1 vss} {7 ndec on6 b2 vss}
+    {8 ndec d2a b1 on2} {9 ndec vss b2 d2a}
+} {on7 0 on1 1 on6 2 on2 3 d7a 4 d7b 5 d1a 4 d1b 5 d6a 4 d2a 5 b0 6 b1 7 b2 8} \
+  {on7 on1 on6 on2} {b0 b1 b2}
+
+strip ring_decode34 {
+    {0 pdec on3 b2 vdd} {1 pdec on3 b1 d3a} {2 pdec d3a b0 vdd}
+    {3 pdec d5a b2 vdd} {4 pdec on5 b1 d5a} {5 pdec on5 b0 d5a}
+    {6 pdec on4 b2 vdd}
+} {
+    {0 ndec on3 b2 d3b} {1 ndec d3b b1 vss} {2 ndec d3b b0 vss}
+    {3 ndec on5 b2 vss} {4 ndec on5 b1 d5b} {5 ndec d5b b0 vss}
+    {6 ndec on4 b2 vss}
+} {on5 0 on3 1 on4 2 d3a 3 d5a 3 d3b 4 d5b 4 b0 5 b1 6 b2 7} \
+  {on5 on3 on4} {b0 b1 b2}
+
+# output stage: ck leaves west, the inputs east, ra4's track under rb4's
+strip ring_out {
+    {0 pdrive ck za vdd} {1 pbuf za ya vdd} {2 pbuf zb yb vdd}
+    {3 pcross ya yb vdd} {4 pcross yb ya vdd} {5 pin ya ra4 vdd} {6 pin yb rb4 vdd}
+} {
+    {0 ndrive ck za vss} {1 nbuf za ya vss} {2 nbuf zb yb vss}
+    {3 ncross ya yb vss} {4 ncross yb ya vss} {5 nin ya ra4 vss} {6 nin yb rb4 vss}
+} {ck 0 za 1 zb 1 ya 2 yb 3 rb4 4 ra4 5} {ck} {ra4 rb4}
+
+# TOP CELL
+# Stages 1 and 2 on top, 4 and 3 below them mirrored, so the links from 1 to 2 and from 3 to 4
+# cross the gap between the columns, and the links from 2 to 3 and from 4 back to 1 run down the
+# block's east and west sides. Beyond the side links stand the vdd and vss straps (metal4),
+# then the decode strips on the east and the output stage on the west. Each row's gate line
+# channel runs under it from the stages' risers to its decode strip. The bias cell sits below,
+# with gp and gn rising through the middle gap and vdd and vss buses (metal5) out to the straps.
+load ring_bias
+select top cell
+set bias_box [lmap v [box values] {um $v}]
+load ring -force
+box values 0 0 0 0
+proc put {cell x y {flip 1}} {
+    global placed
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$flip < 0} {getcell $cell h child 0 0} else {getcell $cell child 0 0}
+    set placed($cell) [list $x $y]
+}
+foreach v {y_vdd y_vss y_gp y_gn y_xa y_xb y_oa y_ob y_on1 y_on2 bottom} {set $v $stage_geo($v)}
+
+set gap 5.0
+set xl 0.0
+set xr [expr {2*$edge + $gap}]
+set y1 0.0
+set ch1 [expr {$y1 + $bottom - 0.8}]
+set y2 [expr {$ch1 - 3*$track_pitch - 1.0}]
+set ch2 [expr {$y2 + $bottom - 0.8}]
+put ring_stage1 $xl $y1
+put ring_stage2 $xr $y1
+put ring_stage4 $xl $y2 -1
+put ring_stage3 $xr $y2 -1
+
+# middle gap: rails and bias lines carried across, each row's link pair jogging up two tracks
+set gw $edge
+set ge [expr {$xr - $edge}]
+set xj1 [expr {$gw + 0.8}]
+set xj2 [expr {$gw + 1.6}]
+set x_gp [expr {$gw + 2.8}]
+set x_gn [expr {$gw + 3.9}]
+foreach y0 [list $y1 $y2] {
+    hwire metal1 [expr {$y0 + $y_vdd}] $gw $ge 0.6
+    hwire metal1 [expr {$y0 + $y_vss}] $gw $ge 0.6
+    hwire metal1 [expr {$y0 + $y_gp}] $gw $ge 0.23
+    hwire metal2 [expr {$y0 + $y_gn}] $gw $ge 0.23
+    foreach {x out in} [list $xj1 $y_oa $y_xa $xj2 $y_ob $y_xb] {
+        if {$y0 == $y1} {
+            hwire metal2 [expr {$y0 + $out}] $gw $x
+            hwire metal2 [expr {$y0 + $in}] $x $ge
+        } else {
+            hwire metal2 [expr {$y0 + $out}] $x $ge
+            hwire metal2 [expr {$y0 + $in}] $gw $x
+        }
+        via2 $x [expr {$y0 + $out}]
+        via2 $x [expr {$y0 + $in}]
+        vwire metal3 $x [expr {$y0 + $out}] [expr {$y0 + $in}] 0.4
+    }
+    stack $x_gp [expr {$y0 + $y_gp}] 1 4
+    stack $x_gn [expr {$y0 + $y_gn}] 2 4
+}
+
+# side links: 4 back to 1 crossed on the west (ra4 inner, rb4 outer, both also down to the
+# output stage's inputs), 2 to 3 on the east
+set xa4 [expr {-$edge - 1.0}]
+set xb4 [expr {-$edge - 2.6}]
+set xa2 [expr {$xr + $edge + 1.0}]
+set xb2 [expr {$xr + $edge + 2.6}]
+set y_rb4 [expr {$y2 + $y_ob - 0.8}]
+set y_ra4 [expr {$y_rb4 - $track_pitch}]
+foreach {x ylow out in} [list $xa4 $y_ra4 $y_oa $y_xb $xb4 $y_rb4 $y_ob $y_xa] {
+    hwire metal2 [expr {$y2 + $out}] $x [expr {-$edge}]
+    via2 $x [expr {$y2 + $out}]
+    vwire metal3 $x [expr {$ylow - 0.17}] [expr {$y1 + $in}] 0.4
+    via2 $x [expr {$y1 + $in}]
+    hwire metal2 [expr {$y1 + $in}] $x [expr {-$edge}]
+}
+foreach {x out in} [list $xa2 $y_oa $y_xa $xb2 $y_ob $y_xb] {
+    hwire metal2 [expr {$y1 + $out}] [expr {$xr + $edge}] $x
+    via2 $x [expr {$y1 + $out}]
+    vwire metal3 $x [expr {$y2 + $in}] [expr {$y1 + $out}] 0.4
+    via2 $x [expr {$y2 + $in}]
+    hwire metal2 [expr {$y2 + $in}] [expr {$xr + $edge}] $x
+}
+
+# straps: vdd inside on the west and vss inside on the east, so that the strips' rails reach
+# their straps clear of the rows' rails
+set xwv [expr {-$edge - 4.2}]
+set xws [expr {-$edge - 6.2}]
+set xes [expr {$xr + $edge + 4.2}]
+set xev [expr {$xr + $edge + 6.2}]
+foreach y0 [list $y1 $y2] {
+    hwire metal1 [expr {$y0 + $y_vdd}] $xwv [expr {-$edge}] 0.6
+    hwire metal1 [expr {$y0 + $y_vss}] $xws [expr {-$edge}] 0.6
+    hwire metal1 [expr {$y0 + $y_vss}] [expr {$xr + $edge}] $xes 0.6
+    hwire metal1 [expr {$y0 + $y_vdd}] [expr {$xr + $edge}] $xev 0.6
+    foreach {x y} [list $xwv $y_vdd $xws $y_vss $xes $y_vss $xev $y_vdd] {
+        stack $x [expr {$y0 + $y}] 1 4
+    }
+}
+
+# gate line channels: each stage's east riser of a slot down to its row's track, east under
+# the row to the decode strip's track
+set strip_x [expr {$xev + 2.0}]
+foreach {y0 ch cell nets} [list $y1 $ch1 ring_decode12 {1 2 on7 1 1 on1 2 2 on6 2 1 on2} \
+                                $y2 $ch2 ring_decode34 {3 2 on5 3 1 on3 4 2 on4}] {
+    put $cell [expr {$strip_x - [lindex $strip_net($cell,[lindex $nets 2]) 1]}] $ch
+    foreach {stage k net} $nets {
+        set xk [expr {($stage == 1 || $stage == 4 ? $xl : $xr) + [set x_on$k]}]
+        set yt [expr {$ch + [lindex $strip_net($cell,$net) 0]}]
+        vwire metal3 $xk [expr {$y0 + [set y_on$k]}] $yt 0.4
+        via2 $xk $yt
+        hwire metal2 $yt $xk $strip_x
+        via2 $strip_x $yt
+    }
+    foreach {net x} [list vdd $xev vss $xes] {
+        set y [expr {$ch + $strip_rail($cell,$net)}]
+        hwire metal1 $y $x $strip_x 0.6
+        stack $x $y 1 4
+    }
+}
+
+# b0 to b2: the two strips' tracks joined east of them on metal2
+set xb [expr {-1e9}]
+foreach cell {ring_decode12 ring_decode34} {
+    set xb [expr {max($xb, [lindex $placed($cell) 0] + [lindex $strip_net($cell,b0) 2])}]
+}
+foreach net {b0 b1 b2} {
+    set xb [expr {$xb + 0.8}]
+    set ys {}
+    foreach cell {ring_decode12 ring_decode34} {
+        lassign $placed($cell) dx dy
+        lassign $strip_net($cell,$net) y a b
+        hwire metal3 [expr {$dy + $y}] [expr {$dx + $b}] $xb
+        via2 $xb [expr {$dy + $y}]
+        lappend ys [expr {$dy + $y}]
+    }
+    vwire metal2 $xb {*}$ys 0.3
+    label_on $net metal2 $xb [lindex $ys 0]
+}
+
+# output stage: its ra4 and rb4 tracks level with the links' lower ends, ck out west
+set x_out [expr {$xws - 2.0}]
+put ring_out [expr {$x_out - [lindex $strip_net(ring_out,rb4) 2]}] [expr {$y_rb4 - [lindex $strip_net(ring_out,rb4) 0]}]
+lassign $placed(ring_out) dx dy
+foreach {net x} [list ra4 $xa4 rb4 $xb4] {
+    hwire metal3 [expr {$dy + [lindex $strip_net(ring_out,$net) 0]}] $x_out [expr {$x + 0.2}] 0.34
+}
+foreach {net x} [list vdd $xwv vss $xws] {
+    set y [expr {$dy + $strip_rail(ring_out,$net)}]
+    hwire metal1 $y $x $x_out 0.6
+    stack $x $y 1 4
+}
+lassign $strip_net(ring_out,ck) y a b
+hwire metal3 [expr {$dy + $y}] [expr {$dx + $a - 1.0}] [expr {$dx + $a}] 0.3
+label_on ck metal3 [expr {$dx + $a - 0.5}] [expr {$dy + $y}]
+
+# bias cell centred under the rest, its top edge 11 um below it
+select top cell
+lassign [lmap v [box values] {um $v}] rx1 ry1 rx2 ry2
+lassign $bias_box bx1 by1 bx2 by2
+set y_bt [expr {$ry1 - 11.0}]
+put ring_bias [expr {($rx1 + $rx2 - $bx1 - $bx2)/2.0}] [expr {$y_bt - [lindex $bias_port(gp) 2]}]
+lassign $placed(ring_bias) bx by
+foreach net {gp gn vdd vss vctrl ib} {
+    lassign $bias_port($net) layer px py
+    set bp($net) [list [expr {$bx + $px}] [expr {$by + $py}] [string index $layer end]]
+}
+
+# from the bias cell up: gp and gn on metal3 to the middle gap's risers (metal4), vdd and vss
+# on metal5 buses out to the straps; vctrl and ib end in labelled stubs
+set y_gph [expr {$y_bt + 2.0}]
+set y_gnh [expr {$y_bt + 3.0}]
+set y_vddb [expr {$y_bt + 5.0}]
+set y_vssb [expr {$y_bt + 8.4}]
+foreach {net yh xr_} [list gp $y_gph $x_gp gn $y_gnh $x_gn] {
+    lassign $bp($net) px py k
+    vwire [metal $k] $px $py $yh 0.3
+    stack $px $yh $k 3
+    hwire metal3 $yh $px $xr_ 0.3
+    via3 $xr_ $yh
+    vwire metal4 $xr_ $yh [expr {$y1 + [set y_$net]}] 0.6
+}
+foreach {net yb x1 x2} [list vdd $y_vddb $xwv $xev vss $y_vssb $xws $xes] {
+    lassign $bp($net) px py k
+    vwire [metal $k] $px $py $yb 0.3
+    stack $px $yb $k 5
+    hwire metal5 $yb [expr {min($x1,$px) - 0.8}] [expr {max($x2,$px) + 0.8}] 1.6
+    foreach x [list $x1 $x2] {
+        vwire metal4 $x $yb [expr {$y1 + $y_vdd}] 1.2
+        stack $x $yb 4 5
+    }
+    label_on $net metal5 [expr {($x1 + $x2)/2.0}] $yb
+}
+foreach net {vctrl ib} {
+    lassign $bp($net) px py k
+    vwire [metal $k] $px $py [expr {$py + 1.0}] 0.3
+    label_on $net [metal $k] $px [expr {$py + 0.5}]
+}
+save ring
+gds write ring.gds
+
+# LINKS
+# metal added between the stages on each link, beyond the cells' own tracks
+puts [format "links_um 1-2 %.1f 3-4 %.1f 2-3 %.1f/%.1f 4-1 %.1f/%.1f" \
+    [expr {$gap + $y_xa - $y_oa}] [expr {$gap + $y_xa - $y_oa}] \
+    [expr {2*($xa2 - $xr - $edge) + $y1 + $y_oa - $y2 - $y_xa}] \
+    [expr {2*($xb2 - $xr - $edge) + $y1 + $y_ob - $y2 - $y_xb}] \
+    [expr {2*(-$edge - $xa4) + $y1 + $y_xb - $y2 - $y_oa}] \
+    [expr {2*(-$edge - $xb4) + $y1 + $y_xa - $y2 - $y_ob}]]
 
 # DRC
+# on a flattened copy, so that errors inside the subcells count too
+flatten ring_flat
+load ring_flat
 drc on
 select top cell
 drc check
 drc catchup
-drc count total
 set errors 0
 foreach {why boxes} [drc listall why] {
     set where {}
@@ -493,14 +990,18 @@ puts "drc_errors $errors"
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "area_um2 %.1f (%.2f x %.2f um)" [expr {[um [expr {$bx2-$bx1}]]*[um [expr {$by2-$by1}]]}] [um [expr {$bx2-$bx1}]] [um [expr {$by2-$by1}]]]
+drc off
 
 # EXTRACTION
 # capacitance only; the flat netlist keeps the port names
+load ring
 extract do local
 extract all
 ext2spice lvs
 ext2spice hierarchy off
+ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o ring_stage.spice
+ext2spice -o ring.spice
+file delete ring_flat.mag
 if {$errors > 0} {exit 1}
 quit -noprompt

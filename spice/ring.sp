@@ -49,18 +49,6 @@ X1 vdd vss gp gn rb4 ra4 ra1 rb1 ring_stage
 X2 vdd vss gp gn ra1 rb1 ra2 rb2 ring_stage
 X3 vdd vss gp gn ra2 rb2 ra3 rb3 ring_stage
 X4 vdd vss gp gn ra3 rb3 ra4 rb4 ring_stage
-* estimated wire load between stages (about 20 um a link, 2 fF per 10 um)
-Cwra1 ra1 vss 4f
-Cwrb1 rb1 vss 4f
-Cwra2 ra2 vss 4f
-Cwrb2 rb2 vss 4f
-Cwra3 ra3 vss 4f
-Cwrb3 rb3 vss 4f
-Cwra4 ra4 vss 4f
-Cwrb4 rb4 vss 4f
-* estimated wire load from stage 4 to the output stage
-Cwoa ra4 vss 4f
-Cwob rb4 vss 4f
 
 
 * ---------------------------------------------------------------- band bank
@@ -111,52 +99,54 @@ XD1N3 d1b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * A unit may sit on any stage (the period follows the sum of the stage loads), so they are
 * spread to keep the stages' loads within about 1.2x of each other. Unit k is a (1.16)^k step
 * in area, fitted on the loaded nodes; switch width grows with the unit (Ron Cu near 25 ps).
+* The pull-ups hold an off unit's plates at vdd, where they cannot pump themselves up; about
+* 230 kOhm, far above a plate's 20 kOhm at the ring's frequency.
 * stage 1: units 1 and 7
 XU1A ra1 u1a sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 XU1B rb1 u1b sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 XS1A u1a on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS1B u1b on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Cwu1a u1a vss 6.5f
-Cwu1b u1b vss 6.5f
+XRU1A u1a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU1B u1b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XU7A ra1 u7a sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XU7B rb1 u7b sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XS7A u7a on7 vss vss sky130_fd_pr__nfet_01v8 w=7.32 l=0.15 ad=2.123 as=2.123 pd=15.22 ps=15.22
 XS7B u7b on7 vss vss sky130_fd_pr__nfet_01v8 w=7.32 l=0.15 ad=2.123 as=2.123 pd=15.22 ps=15.22
-Cwu7a u7a vss 11.4f
-Cwu7b u7b vss 11.4f
+XRU7A u7a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU7B u7b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 * stage 2: units 2 and 6
 XU2A ra2 u2a sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XU2B rb2 u2b sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XS2A u2a on2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54
 XS2B u2b on2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54
-Cwu2a u2a vss 7.1f
-Cwu2b u2b vss 7.1f
+XRU2A u2a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU2B u2b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XU6A ra2 u6a sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
 XU6B rb2 u6b sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
 XS6A u6a on6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 XS6B u6b on6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-Cwu6a u6a vss 10.4f
-Cwu6b u6b vss 10.4f
+XRU6A u6a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU6B u6b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 * stage 3: units 3 and 5
 XU3A ra3 u3a sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
 XU3B rb3 u3b sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
 XS3A u3a on3 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62 ps=8.62
 XS3B u3b on3 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62 ps=8.62
-Cwu3a u3a vss 7.9f
-Cwu3b u3b vss 7.9f
+XRU3A u3a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU3B u3b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XU5A ra3 u5a sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 XU5B rb3 u5b sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 XS5A u5a on5 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.583 as=1.583 pd=11.5 ps=11.5
 XS5B u5b on5 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.583 as=1.583 pd=11.5 ps=11.5
-Cwu5a u5a vss 9.5f
-Cwu5b u5b vss 9.5f
+XRU5A u5a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU5B u5b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 * stage 4: unit 4
 XU4A ra4 u4a sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 XU4B rb4 u4b sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 XS4A u4a on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
 XS4B u4b on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
-Cwu4a u4a vss 8.6f
-Cwu4b u4b vss 8.6f
+XRU4A u4a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU4B u4b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 
 * ---------------------------------------------------------------- differential to CMOS
 * input inverters on a4 / b4 (small: they load the ring); weak cross-coupled pair holds
@@ -198,13 +188,4 @@ XPXA oa ob tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 XNXA oa ob tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPXB ob oa tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNXB ob oa tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load from the drawn stage's extraction
-Cwoa oa vss 15.2f
-Cwob ob vss 14.7f
-Cwxa xa vss 4.9f
-Cwxb xb vss 4.7f
-Cwtp tp vss 40.4f
-Cwtn tn vss 18.9f
-Cwgp gp vss 20.7f
-Cwgn gn vss 25.6f
 .ends ring_stage
