@@ -99,15 +99,19 @@ logic:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# the whole ring drawn in Magic (build/layout/ring.mag with its subcells, ring.gds), checked
-# against Magic's rules and extracted (capacitance only) into build/layout/ring.spice
+# the whole ring drawn in Magic (build/layout/ring.mag with its subcells, ring.gds) and checked
+# against Magic's full rules, then extracted (capacitance only) into build/layout/ring.spice by
+# a second Magic, since the one that drew and checked it extracts the poly resistors as plain poly
+MAGIC   := magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+EXTRACT := load ring; extract do local; extract all; ext2spice lvs; ext2spice hierarchy off; \
+  ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice -o ring.spice; quit -noprompt
 layout:
 	@mkdir -p $(BUILD)/layout; rm -f $(BUILD)/layout/ring.mag $(BUILD)/layout/ring.gds $(BUILD)/layout/ring.spice
-	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl \
-	  < /dev/null > $(BUILD)/layout/magic.log 2>&1; rc=$$?; \
+	$(MAGIC) layout/ring.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1; rc=$$?; \
 	grep -E '^(DRC:|drc_errors|area_um2|links_um)' $(BUILD)/layout/magic.log; \
 	[ $$rc -eq 0 ] && grep -q '^drc_errors 0$$' $(BUILD)/layout/magic.log && \
-	test -s $(BUILD)/layout/ring.mag && test -s $(BUILD)/layout/ring.gds && test -s $(BUILD)/layout/ring.spice
+	test -s $(BUILD)/layout/ring.mag && test -s $(BUILD)/layout/ring.gds
+	cd $(BUILD)/layout && echo '$(EXTRACT)' | $(MAGIC) > extract.log 2>&1 && test -s ring.spice
 
 # The speed deck runs with nothing else on the machine, since r is its CPU time.
 speed:

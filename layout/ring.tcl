@@ -298,15 +298,22 @@ foreach {cell side} $caps {cap $cell $side}
 resistor ru [expr {$pullup_l/2.0}]
 
 # BIAS CELL
-# Stand-in for the bias part: the cell ring_bias with its ports on metal2 at its top edge,
-# where the bias part's own section sets bias_port(NAME) = {layer x y}.
+# Stand-in for the bias part, with its outline and ports only: vdd and vss are metal1 straps
+# across the whole width under the top edge, the others metal2 ends on the top edge, each
+# given as bias_port(NAME) = {layer x y}.
 load ring_bias -force
 box values 0 0 0 0
-foreach {name x} {vss 10 vdd 30 vctrl 60 ib 75 gp 100 gn 110} {
-    set bias_port($name) [list metal2 $x 120.0]
-    rect metal2 [expr {$x - 0.3}] 119.0 [expr {$x + 0.3}] 120.0
-    label_on $name metal2 $x 119.5
+set bias_w 150.6
+set bias_h 76.3
+foreach {name y} [list vdd [expr {$bias_h - 3.0}] vss [expr {$bias_h - 0.8}]] {
+    hwire metal1 $y 0 $bias_w 1.6
+    set bias_port($name) [list metal1 [expr {$bias_w - 1.0}] $y]
 }
+foreach {name x} {ib 7.0 gp 71.1 gn 75.1 vctrl 105.8} {
+    rect metal2 [expr {$x - 0.3}] [expr {$bias_h - 1.0}] [expr {$x + 0.3}] $bias_h
+    set bias_port($name) [list metal2 $x $bias_h]
+}
+foreach name {vdd vss vctrl ib gp gn} {label_on $name {*}$bias_port($name)}
 save ring_bias
 
 # STAGE CELLS
@@ -929,8 +936,9 @@ foreach net {gp gn vdd vss vctrl ib} {
     set bp($net) [list [expr {$bx + $px}] [expr {$by + $py}] [string index $layer end]]
 }
 
-# from the bias cell up: gp and gn on metal3 to the middle gap's risers (metal4), vdd and vss
-# on metal5 buses out to the straps; vctrl and ib end in labelled stubs
+# from the bias cell up: gp and gn on metal3 to the middle gap's risers (metal4); vdd and vss
+# straps out past the bias cell's east edge, up on metal2 and onto metal5 buses out to the
+# straps; vctrl and ib end in labelled stubs
 set y_gph [expr {$y_bt + 2.0}]
 set y_gnh [expr {$y_bt + 3.0}]
 set y_vddb [expr {$y_bt + 5.0}]
@@ -939,15 +947,18 @@ foreach {net yh xr_} [list gp $y_gph $x_gp gn $y_gnh $x_gn] {
     lassign $bp($net) px py k
     vwire [metal $k] $px $py $yh 0.3
     stack $px $yh $k 3
-    hwire metal3 $yh $px $xr_ 0.3
+    hwire metal3 $yh [expr {min($px,$xr_) - 0.25}] [expr {max($px,$xr_) + 0.25}] 0.5
     via3 $xr_ $yh
     vwire metal4 $xr_ $yh [expr {$y1 + [set y_$net]}] 0.6
 }
-foreach {net yb x1 x2} [list vdd $y_vddb $xwv $xev vss $y_vssb $xws $xes] {
+foreach {net yb x1 x2 dx} [list vdd $y_vddb $xwv $xev 2.5 vss $y_vssb $xws $xes 1.0] {
     lassign $bp($net) px py k
-    vwire [metal $k] $px $py $yb 0.3
-    stack $px $yb $k 5
-    hwire metal5 $yb [expr {min($x1,$px) - 0.8}] [expr {max($x2,$px) + 0.8}] 1.6
+    set xs [expr {$bx + [lindex $bias_box 2] + $dx}]
+    hwire metal1 $py $px $xs 0.6
+    via1 $xs $py
+    vwire metal2 $xs $py $yb 0.32
+    stack $xs $yb 2 5
+    hwire metal5 $yb [expr {min($x1,$xs) - 0.8}] [expr {max($x2,$xs) + 0.8}] 1.6
     foreach x [list $x1 $x2] {
         vwire metal4 $x $yb [expr {$y1 + $y_vdd}] 1.2
         stack $x $yb 4 5
@@ -972,10 +983,11 @@ puts [format "links_um 1-2 %.1f 3-4 %.1f 2-3 %.1f/%.1f 4-1 %.1f/%.1f" \
     [expr {2*(-$edge - $xb4) + $y1 + $y_xa - $y2 - $y_ob}]]
 
 # DRC
-# on a flattened copy, so that errors inside the subcells count too
+# in Magic's full rules, on a flattened copy so that errors inside the subcells count too
 flatten ring_flat
 load ring_flat
 drc on
+drc style drc(full)
 select top cell
 drc check
 drc catchup
@@ -990,18 +1002,6 @@ puts "drc_errors $errors"
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "area_um2 %.1f (%.2f x %.2f um)" [expr {[um [expr {$bx2-$bx1}]]*[um [expr {$by2-$by1}]]}] [um [expr {$bx2-$bx1}]] [um [expr {$by2-$by1}]]]
-drc off
-
-# EXTRACTION
-# capacitance only; the flat netlist keeps the port names
-load ring
-extract do local
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o ring.spice
 file delete ring_flat.mag
 if {$errors > 0} {exit 1}
 quit -noprompt
