@@ -534,6 +534,7 @@ proc stage_cell {cell units} {
     set y_leg [expr {-0.9 - [lindex $padt 3]}]
     set y_padt [expr {$y_leg + ([lindex $padt 1] + [lindex $padt 3])/2.0}]
     set y_padb1 [expr {$y_leg + [lindex $padb 1]}]
+    if {$y_padb1 < $y_vss + 0.45} {error "pull-up legs reach the vss rail"}
 
     set inner {}
     foreach {side sign} {a -1 b 1} {
@@ -890,22 +891,22 @@ foreach {y0 ch cell nets} [list $y1 $ch1 ring_decode12 {1 2 on7 1 1 on1 2 2 on6 
 }
 
 # b0 to b2: the two strips' tracks joined east of them on metal2
-set xb [expr {-1e9}]
+set x_join -1e9
 foreach cell {ring_decode12 ring_decode34} {
-    set xb [expr {max($xb, [lindex $placed($cell) 0] + [lindex $strip_net($cell,b0) 2])}]
+    set x_join [expr {max($x_join, [lindex $placed($cell) 0] + [lindex $strip_net($cell,b0) 2])}]
 }
 foreach net {b0 b1 b2} {
-    set xb [expr {$xb + 0.8}]
+    set x_join [expr {$x_join + 0.8}]
     set ys {}
     foreach cell {ring_decode12 ring_decode34} {
         lassign $placed($cell) dx dy
         lassign $strip_net($cell,$net) y a b
-        hwire metal3 [expr {$dy + $y}] [expr {$dx + $b}] $xb
-        via2 $xb [expr {$dy + $y}]
+        hwire metal3 [expr {$dy + $y}] [expr {$dx + $b}] $x_join 0.34
+        via2 $x_join [expr {$dy + $y}]
         lappend ys [expr {$dy + $y}]
     }
-    vwire metal2 $xb {*}$ys 0.3
-    label_on $net metal2 $xb [lindex $ys 0]
+    vwire metal2 $x_join {*}$ys 0.3
+    label_on $net metal2 $x_join [lindex $ys 0]
 }
 
 # output stage: its ra4 and rb4 tracks level with the links' lower ends, ck out west
@@ -921,7 +922,7 @@ foreach {net x} [list vdd $xwv vss $xws] {
     stack $x $y 1 4
 }
 lassign $strip_net(ring_out,ck) y a b
-hwire metal3 [expr {$dy + $y}] [expr {$dx + $a - 1.0}] [expr {$dx + $a}] 0.3
+hwire metal3 [expr {$dy + $y}] [expr {$dx + $a - 1.0}] [expr {$dx + $a}] 0.34
 label_on ck metal3 [expr {$dx + $a - 0.5}] [expr {$dy + $y}]
 
 # bias cell centred under the rest, its top edge 11 um below it
