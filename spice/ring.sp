@@ -4,8 +4,21 @@
 XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gate line filter, about 250 kOhm and 10 pF (64 kHz): the bias block's and XMIB's noise stays
 * out of the fixed share, the shifter bias and the cascode bias
-XRIB ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCIB ibf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* drawn as five straight segments in series, the MIM as nine pieces of equal area
+XRIB1 ib ib1 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB2 ib1 ib2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB3 ib2 ib3 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB4 ib3 ib4 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB5 ib4 ibf vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XCIB1 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB2 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB3 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB4 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB5 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB6 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB7 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB8 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB9 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 
 * ---------------------------------------------------------------- V-to-I
 * fixed share, 7.25 ib into the summing diode (V/R, so the tuning ratio is a resistor
@@ -14,8 +27,15 @@ XMFX gp ibf vss vss sky130_fd_pr__nfet_01v8 w=29 l=8 ad=6.308 as=6.308 pd=44.66 
 * shifter bias, 2 ib into an lvt diode; its gate line filtered again (250 kOhm, 3.5 pF)
 XMNB pb ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRPB pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCPB pbf vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* drawn as five segments and three MIM pieces, as XRIB and XCIB
+XRPB1 pb pb1 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB2 pb1 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB3 pb2 pb3 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB4 pb3 pb4 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB5 pb4 pbf vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XCPB1 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCPB2 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCPB3 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
 XMPS p1 pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * control share: p1 = vctrl + Vsg (lvt, body to source), Iv = (vctrl + Vsg - Vgs) / Rv. At
 * slow and -40 C the shifter's Vsg takes p1 within 20 mV of vdd near 1.15 V, XMPS leaves
@@ -34,14 +54,24 @@ XMPC gn cb mc vdd sky130_fd_pr__pfet_01v8_lvt w=191 l=0.35 ad=30.464 as=30.464 p
 XMNC cbd ibf vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCB1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCB2 cbd cbd c1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRCB cbd cb vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCCB cb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* drawn as five segments and three MIM pieces, as XRIB and XCIB
+XRCB1 cbd cb1 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB2 cb1 cb2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB3 cb2 cb3 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB4 cb3 cb4 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB5 cb4 cb vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XCCB1 cb vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCCB2 cb vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCCB3 cb vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
 * nfet reference at one stage's current; l 1.5 and Vdsat <= 0.25 V at slow for the starvers'
 * headroom
 XMND gn gn vss vss sky130_fd_pr__nfet_01v8 w=119 l=1.5 ad=20.131 as=20.131 pd=139.99 ps=139.99
 
 * ---------------------------------------------------------------- local decoupling
-XCDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* three pieces of equal area, one row height with the filter MIMs
+XCDD1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=12.86 l=23.33
+XCDD2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=12.86 l=23.33
+XCDD3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=12.86 l=23.33
 
 * ---------------------------------------------------------------- ring
 * stage i drives stage i+1 straight; stage 4 drives stage 1 crossed (odd differential inversion)
