@@ -4,8 +4,21 @@
 XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gate line filter, about 250 kOhm and 10 pF (64 kHz): the bias block's and XMIB's noise stays
 * out of the fixed share, the shifter bias and the cascode bias
-XRIB ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCIB ibf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* drawn as five straight segments in series, the MIM as nine pieces of equal area
+XRIB1 ib ib1 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB2 ib1 ib2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB3 ib2 ib3 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB4 ib3 ib4 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRIB5 ib4 ibf vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XCIB1 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB2 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB3 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB4 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB5 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB6 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB7 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB8 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+XCIB9 ibf vss sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 
 * ---------------------------------------------------------------- V-to-I
 * fixed share, 7.25 ib into the summing diode (V/R, so the tuning ratio is a resistor
@@ -14,8 +27,15 @@ XMFX gp ibf vss vss sky130_fd_pr__nfet_01v8 w=29 l=8 ad=6.308 as=6.308 pd=44.66 
 * shifter bias, 2 ib into an lvt diode; its gate line filtered again (250 kOhm, 3.5 pF)
 XMNB pb ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRPB pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCPB pbf vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* drawn as five segments and three MIM pieces, as XRIB and XCIB
+XRPB1 pb pb1 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB2 pb1 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB3 pb2 pb3 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB4 pb3 pb4 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRPB5 pb4 pbf vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XCPB1 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCPB2 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCPB3 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
 XMPS p1 pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * control share: p1 = vctrl + Vsg (lvt, body to source), Iv = (vctrl + Vsg - Vgs) / Rv. At
 * slow and -40 C the shifter's Vsg takes p1 within 20 mV of vdd near 1.15 V, XMPS leaves
@@ -34,14 +54,24 @@ XMPC gn cb mc vdd sky130_fd_pr__pfet_01v8_lvt w=191 l=0.35 ad=30.464 as=30.464 p
 XMNC cbd ibf vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCB1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCB2 cbd cbd c1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRCB cbd cb vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCCB cb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* drawn as five segments and three MIM pieces, as XRIB and XCIB
+XRCB1 cbd cb1 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB2 cb1 cb2 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB3 cb2 cb3 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB4 cb3 cb4 vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XRCB5 cb4 cb vss sky130_fd_pr__res_high_po w=0.35 l=53.6
+XCCB1 cb vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCCB2 cb vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
+XCCB3 cb vdd sky130_fd_pr__cap_mim_m3_1 w=22.86 l=23.33
 * nfet reference at one stage's current; l 1.5 and Vdsat <= 0.25 V at slow for the starvers'
 * headroom
 XMND gn gn vss vss sky130_fd_pr__nfet_01v8 w=119 l=1.5 ad=20.131 as=20.131 pd=139.99 ps=139.99
 
 * ---------------------------------------------------------------- local decoupling
-XCDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* three pieces of equal area, one row height with the filter MIMs
+XCDD1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=12.86 l=23.33
+XCDD2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=12.86 l=23.33
+XCDD3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=12.86 l=23.33
 
 * ---------------------------------------------------------------- ring
 * stage i drives stage i+1 straight; stage 4 drives stage 1 crossed (odd differential inversion)
@@ -49,18 +79,6 @@ X1 vdd vss gp gn rb4 ra4 ra1 rb1 ring_stage
 X2 vdd vss gp gn ra1 rb1 ra2 rb2 ring_stage
 X3 vdd vss gp gn ra2 rb2 ra3 rb3 ring_stage
 X4 vdd vss gp gn ra3 rb3 ra4 rb4 ring_stage
-* estimated wire load between stages (about 20 um a link, 2 fF per 10 um)
-Cwra1 ra1 vss 4f
-Cwrb1 rb1 vss 4f
-Cwra2 ra2 vss 4f
-Cwrb2 rb2 vss 4f
-Cwra3 ra3 vss 4f
-Cwrb3 rb3 vss 4f
-Cwra4 ra4 vss 4f
-Cwrb4 rb4 vss 4f
-* estimated wire load from stage 4 to the output stage
-Cwoa ra4 vss 4f
-Cwob rb4 vss 4f
 
 
 * ---------------------------------------------------------------- band bank
@@ -111,52 +129,54 @@ XD1N3 d1b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * A unit may sit on any stage (the period follows the sum of the stage loads), so they are
 * spread to keep the stages' loads within about 1.2x of each other. Unit k is a (1.16)^k step
 * in area, fitted on the loaded nodes; switch width grows with the unit (Ron Cu near 25 ps).
+* The pull-ups hold an off unit's plates at vdd, where they cannot pump themselves up; about
+* 230 kOhm, far above a plate's 20 kOhm at the ring's frequency.
 * stage 1: units 1 and 7
 XU1A ra1 u1a sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 XU1B rb1 u1b sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 XS1A u1a on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS1B u1b on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Cwu1a u1a vss 6.5f
-Cwu1b u1b vss 6.5f
+XRU1A u1a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU1B u1b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XU7A ra1 u7a sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XU7B rb1 u7b sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XS7A u7a on7 vss vss sky130_fd_pr__nfet_01v8 w=7.32 l=0.15 ad=2.123 as=2.123 pd=15.22 ps=15.22
 XS7B u7b on7 vss vss sky130_fd_pr__nfet_01v8 w=7.32 l=0.15 ad=2.123 as=2.123 pd=15.22 ps=15.22
-Cwu7a u7a vss 11.4f
-Cwu7b u7b vss 11.4f
+XRU7A u7a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU7B u7b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 * stage 2: units 2 and 6
 XU2A ra2 u2a sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XU2B rb2 u2b sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XS2A u2a on2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54
 XS2B u2b on2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.009 as=1.009 pd=7.54 ps=7.54
-Cwu2a u2a vss 7.1f
-Cwu2b u2b vss 7.1f
+XRU2A u2a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU2B u2b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XU6A ra2 u6a sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
 XU6B rb2 u6b sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
 XS6A u6a on6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 XS6B u6b on6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-Cwu6a u6a vss 10.4f
-Cwu6b u6b vss 10.4f
+XRU6A u6a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU6B u6b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 * stage 3: units 3 and 5
 XU3A ra3 u3a sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
 XU3B rb3 u3b sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
 XS3A u3a on3 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62 ps=8.62
 XS3B u3b on3 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62 ps=8.62
-Cwu3a u3a vss 7.9f
-Cwu3b u3b vss 7.9f
+XRU3A u3a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU3B u3b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XU5A ra3 u5a sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 XU5B rb3 u5b sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 XS5A u5a on5 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.583 as=1.583 pd=11.5 ps=11.5
 XS5B u5b on5 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.15 ad=1.583 as=1.583 pd=11.5 ps=11.5
-Cwu5a u5a vss 9.5f
-Cwu5b u5b vss 9.5f
+XRU5A u5a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU5B u5b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 * stage 4: unit 4
 XU4A ra4 u4a sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 XU4B rb4 u4b sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 XS4A u4a on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
 XS4B u4b on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
-Cwu4a u4a vss 8.6f
-Cwu4b u4b vss 8.6f
+XRU4A u4a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU4B u4b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 
 * ---------------------------------------------------------------- differential to CMOS
 * input inverters on a4 / b4 (small: they load the ring); weak cross-coupled pair holds
@@ -198,13 +218,4 @@ XPXA oa ob tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 XNXA oa ob tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPXB ob oa tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNXB ob oa tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load from the drawn stage's extraction
-Cwoa oa vss 15.2f
-Cwob ob vss 14.7f
-Cwxa xa vss 4.9f
-Cwxb xb vss 4.7f
-Cwtp tp vss 40.4f
-Cwtn tn vss 18.9f
-Cwgp gp vss 20.7f
-Cwgn gn vss 25.6f
 .ends ring_stage
