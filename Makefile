@@ -23,7 +23,7 @@ RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
 
-.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout layout-plot speed signoff pending test clean
+.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout ring-netlist layout-plot speed signoff pending test clean
 
 all: rtl model-build
 
@@ -113,6 +113,12 @@ layout:
 	test -s $(BUILD)/layout/ring.mag && test -s $(BUILD)/layout/ring.gds
 	cd $(BUILD)/layout && echo '$(EXTRACT)' | $(MAGIC) > extract.log 2>&1 && test -s ring.spice
 
+# the netlist that every bench simulates: signoff's flat extraction of the drawn ring, matched
+# to the schematic and named as in it, with each device's fingers merged into one instance
+ring-netlist: layout
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/ring.spice $(BUILD)/layout/ring_merged.spice
+
 # the drawn ring as a PNG, by KLayout's Python with the kit's layer colours
 layout-plot: layout
 	$$PYTHON_EXE tools/plot_layout.py $(BUILD)/layout/ring.gds doc/plots/ring_layout.png --cell ring
@@ -127,7 +133,7 @@ speed:
 	echo "r = $$r s (speed deck)"
 
 # the drawn ring alone (DRC, LVS, extraction), then the whole design on the extracted ring
-signoff: rtl layout
+signoff: rtl ring-netlist
 	@start=$$(date +%s); \
 	signoff run signoff/ring.toml; ring=$$?; \
 	echo "wall time signoff run ring: $$(( $$(date +%s) - start )) s"; \
@@ -144,7 +150,7 @@ pending:
 
 # in this order, one at a time
 .NOTPARALLEL: test
-test: rtl model-build unit logic layout speed signoff pending
+test: rtl model-build unit logic ring-netlist speed signoff pending
 
 clean:
 	rm -rf $(BUILD)
