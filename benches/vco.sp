@@ -373,6 +373,60 @@ let pole = 1/(2*3.14159265358979*(tauf - tauv))/1e6
 let dfstep = (f1 - f0)/1e6
 echo "step_df_mhz = $&dfstep"
 echo "pole_mhz = $&pole"
+setplot const
+destroy all
+alter @vstp[pulse] = [ 0 0 1 50p 50p 1 2 ]
+
+* CREEP AFTER A BAND CHANGE
+* code 0 to 7 at 0.80 V, the bits stepped at tc through their 2 kOhm with 100 ps edges. Code 7
+* leaves all 14 lower plates to their pull-ups at once and runs the ring at its fastest, which
+* gave the largest creep (code 4 crept half as much without pull-ups). The early window starts
+* 0.2 us after the change, the settling that a plate is allowed, and the late one 0.5 us later.
+* Each window's period is a least-squares fit to an even number of rising edges, since div2
+* alternates the period by about 2 ps and a two-edge reading wandered by 20 ppm.
+alter vctl dc = 0.8
+let tc = 20e-9
+alter @vb0[pulse] = [ 0 $vddv $&tc 100p 100p 1 2 ]
+alter @vb1[pulse] = [ 0 $vddv $&tc 100p 100p 1 2 ]
+alter @vb2[pulse] = [ 0 $vddv $&tc 100p 100p 1 2 ]
+let wt = vector(2)
+let wt[0] = tc + 0.2e-6
+let wt[1] = tc + 0.7e-6
+let nper = 2*floor(fr[37]*1e6*30e-9)
+let tend = wt[1] + 70e-9
+let tmax = 1/(fr[37]*1e6*50)
+let vh = vddv/2
+tran 20p $&tend 0 $&tmax
+let pls = vector(2)*0
+let nedge = nper + 1
+let te = vector(nedge)*0
+let win = 0
+while win < 2
+  let tw = wt[win]
+  let k = 0
+  while k < nedge
+    let kk = k + 1
+    meas tran tk when v(ck)=$&vh rise=$&kk td=$&tw
+    let te[k] = tk
+    let k = k + 1
+  end
+  let sxy = 0
+  let sxx = 0
+  let k = 0
+  while k < nedge
+    let sxy = sxy + (k - nper/2)*(te[k] - te[0])
+    let sxx = sxx + (k - nper/2)*(k - nper/2)
+    let k = k + 1
+  end
+  let pls[win] = sxy/sxx
+  let win = win + 1
+end
+let creep = (pls[0]/pls[1] - 1)*1e6
+let early = (wt[0] - tc)*1e6
+let late = (wt[1] - tc)*1e6
+echo "creep_ppm = $&creep"
+echo "creep_early_us = $&early"
+echo "creep_late_us = $&late"
 rusage all
 .endc
 .end

@@ -157,6 +157,25 @@ XS4A u4a on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=
 XS4B u4b on4 vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.357 as=1.357 pd=9.94 ps=9.94
 Cwu4a u4a vss 8.6f
 Cwu4b u4b vss 8.6f
+* pull-ups of the lower plates, l 40 (295 kOhm at tt): a floating plate pumps itself up through
+* its switch's drain junction, and the ring crept 700 ppm at tt between 0.2 and 0.7 us after a
+* change to code 7. With l 40 that reads 10 ppm at tt, 2 ppm at fast and 47 ppm at slow. l 80
+* left 250 ppm at tt, and l 20 doubles the 85 uA that the on units' switches sink at code 0.
+* An off plate swings to about vdd + 0.8 V, across its switch's drain and grounded gate.
+XRU1A u1a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU1B u1b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU2A u2a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU2B u2b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU3A u3a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU3B u3b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU4A u4a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU4B u4b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU5A u5a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU5B u5b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU6A u6a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU6B u6b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU7A u7a vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+XRU7B u7b vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 
 * ---------------------------------------------------------------- differential to CMOS
 * input inverters on a4 / b4 (small: they load the ring); weak cross-coupled pair holds
