@@ -129,8 +129,11 @@ XD1N3 d1b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * A unit may sit on any stage (the period follows the sum of the stage loads), so they are
 * spread to keep the stages' loads within about 1.2x of each other. Unit k is a (1.16)^k step
 * in area, fitted on the loaded nodes; switch width grows with the unit (Ron Cu near 25 ps).
-* The pull-ups hold an off unit's plates at vdd, where they cannot pump themselves up; about
-* 230 kOhm, far above a plate's 20 kOhm at the ring's frequency.
+* The pull-ups (l 40, 295 kOhm at tt) hold an off unit's plates at vdd: a floating plate pumps
+* itself up through its switch's drain junction, and the ring crept 700 ppm at tt between 0.2
+* and 0.7 us after a change to code 7 (10 ppm with them). l 80 left 250 ppm, and l 20 doubles
+* the 85 uA that the on units' switches sink at code 0. An off plate swings to about
+* vdd + 0.8 V, across its switch's drain and grounded gate.
 * stage 1: units 1 and 7
 XU1A ra1 u1a sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 XU1B rb1 u1b sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
