@@ -297,37 +297,37 @@ proc resistor {cell l} {
 # XMPB and XMPS share bias_mpb, and XMIB and XMNC share bias_mib. XMND is drawn as the stage's sn.
 # name         kind                          w (total)  l     nf  gate contacts
 set bias_devices {
-    bias_mirror  sky130_fd_pr__pfet_01v8_lvt  556.8     0.5   64  bottom
+    bias_mirror  sky130_fd_pr__pfet_01v8_lvt  922.2     0.5   106 bottom
     bias_dummy   sky130_fd_pr__pfet_01v8_lvt  8.7       0.5   1   bottom
-    bias_mpc     sky130_fd_pr__pfet_01v8_lvt  191       0.35  22  bottom
+    bias_mpc     sky130_fd_pr__pfet_01v8_lvt  286.5     0.35  34  bottom
     bias_mpb     sky130_fd_pr__pfet_01v8_lvt  16        1     2   bottom
     bias_mcb1    sky130_fd_pr__pfet_01v8_lvt  10        0.5   2   bottom
     bias_mcb2    sky130_fd_pr__pfet_01v8_lvt  5         0.35  1   bottom
     bias_msh     sky130_fd_pr__pfet_01v8_lvt  40        0.5   5   top
-    bias_mnd     sky130_fd_pr__nfet_01v8      119       1.5   14  top
-    bias_mf1     sky130_fd_pr__nfet_01v8      40        1     5   top
-    bias_mfx     sky130_fd_pr__nfet_01v8      29        8     4   top
+    bias_mnd     sky130_fd_pr__nfet_01v8      178.5     1.5   21  top
+    bias_mf1     sky130_fd_pr__nfet_01v8      80        1     10  top
+    bias_mfx     sky130_fd_pr__nfet_01v8      58        8     4   top
     bias_mnb     sky130_fd_pr__nfet_01v8      8         8     2   top
     bias_mib     sky130_fd_pr__nfet_01v8      4         8     1   top
 }
 
-# XMPD and XMPM share one row of 64 fingers of 8.7 um (20 and 44 of them, 174 and 382.8 um).
+# XMPD and XMPM share one row of 106 fingers of 8.7 um (40 and 66 of them, 348 and 574.2 um).
 # Each letter is the pair of fingers around one drain, d for XMPD and m for XMPM: a common
 # centroid, XMPD at both ends beside the dummies.
-set bias_pattern dmmdmmdmmdmmdmmmmmmdmmdmmdmmdmmd
+set bias_pattern dmdmmdmdmmdmdmmdmdmmdmdmmmmmmmdmdmmdmdmmdmdmmdmdmmdmd
 
 # MIMs as columns of three equal pieces (XCIB three such columns), one row height for all
 # name      w      l      nx  ny
 set bias_caps {
-    bias_cib  23.33  23.33  3   3
+    bias_cib  20.75  23.33  3   3
     bias_ccb  22.86  23.33  1   3
     bias_cdd  12.86  23.33  1   3
     bias_cpb  22.86  23.33  1   3
 }
 
-# metal1 tracks of the routing field, heights in um
+# metal1 tracks of the routing field, heights in um above the nfet row's top
 array set bias_y {
-    s1 13.2  ibf 14.4  cbd 15.6  pb 16.8  gp 18.0  gn 19.2  p1 20.4  ib 21.6  cb 22.8  pbf 24.0
+    s1 3.2  ibf 4.4  cbd 5.6  pb 6.8  gp 8.0  gn 9.2  p1 10.4  ib 11.6  cb 12.8  pbf 14.0
 }
 
 proc bias_device {cell kind w l nf gates} {
@@ -426,32 +426,28 @@ proc draw_bias {} {
     foreach {cell kind w l nf gates} $bias_devices {bias_device $cell $kind $w $l $nf $gates}
     foreach {cell w l nx ny} $bias_caps {bias_cap $cell $w $l $nx $ny}
     bias_res bias_rseg sky130_fd_pr__res_high_po_0p35 53.6
-    bias_res bias_rv sky130_fd_pr__res_high_po_2p85 34.6
+    bias_res bias_rv sky130_fd_pr__res_high_po_5p73 34.7
     array unset bias_x
 
     load ring_bias -force
     box values 0 0 0 0
 
-    # ROOF
-    # XCIB on the left, then XCCB, XCDD and XCPB. The generator's metal4 reaches 0.6 um past the
-    # bottom plates, so the roof starts 1.6 um up, over the top-plate joins at 0.45 um.
+    # The generator's metal4 reaches 0.6 um past the MIMs' bottom plates, so the roof starts
+    # 1.6 um up, over the top-plate joins at 0.45 um.
     set y_roof 1.6
-    set x 2.6
-    foreach {name cell gap} {XCIB bias_cib 2.1 XCCB bias_ccb 1.2 XCDD bias_cdd 1.2 XCPB bias_cpb 0} {
-        lassign $dev($cell,m3) mx1 my1 mx2 my2
-        bias_place $name $cell [expr {$x - $mx1}] [expr {$y_roof - $my1}]
-        set m3($name) [list $x $y_roof [expr {$x + $mx2 - $mx1}] [expr {$y_roof + $my2 - $my1}]]
-        set x [expr {$x + $mx2 - $mx1 + $gap}]
-    }
-    set x_pbf [expr {$x + 0.75}]
-    set W [expr {$x_pbf + 0.6}]
-    set T [expr {[lindex $m3(XCIB) 3] + 1.1}]
+    lassign $dev(bias_cib,m3) mx1 my1 mx2 my2
+    set T [expr {$y_roof + $my2 - $my1 + 1.1}]
     set y_vss [expr {$T - 0.8}]
     set y_vdd [expr {$T - 3.0}]
 
     # NFET ROW
     # tops level, gates on top; sources down to the ring, XMIB and XMND drains up to their gates
-    set y_ntop [expr {1.5 + [lindex $dev(bias_mnd,diff) 3] - [lindex $dev(bias_mnd,diff) 1]}]
+    set y_ntop 0
+    foreach cell {bias_mib bias_mnb bias_mfx bias_mf1 bias_mnd} {
+        lassign $dev($cell,diff) dx1 dy1 dx2 dy2
+        set y_ntop [expr {max($y_ntop, 1.5 + $dy2 - $dy1)}]
+    }
+    foreach net [array names bias_y] {set bias_y($net) [expr {$bias_y($net) + $y_ntop}]}
     bias_row 19.6 $y_ntop top XMIB bias_mib 0.6 XMNC bias_mib 0.6 XMNB bias_mnb 0.6 \
         XMFX bias_mfx 1.2 XMF1 bias_mf1 1.2 XMND bias_mnd 0
     foreach name {XMIB XMNC XMNB XMFX XMF1 XMND} {set g($name) [gate_bar $name top]}
@@ -461,6 +457,10 @@ proc draw_bias {} {
     }
     bias_extend XMIB 1 $g(XMIB)
     for {set k 1} {$k < [nstripes XMND]} {incr k 2} {bias_extend XMND $k $g(XMND)}
+    # an odd finger count leaves a drain at the right end, past the gate bar: the bar is carried
+    # over it to avoid a notch
+    set k [expr {[nstripes XMND] - 1}]
+    if {$k % 2} {hwire metal1 $g(XMND) [bias_gate_x XMND [expr {$k - 1}]] [expr {[stripe_x XMND $k] + 0.115}] 0.23}
 
     # substrate ring, its bottom side the vss rail
     set xl 18.6
@@ -483,9 +483,9 @@ proc draw_bias {} {
     bias_link ibf [bias_gate_x XMFX 0] $g(XMFX)
     lassign [stripe_y XMF1] sy1 sy2
     strap XMF1 0 [expr {$sy1 + 0.4}]
-    strap XMF1 1 [expr {$sy2 - 0.4}]
+    set xs [strap XMF1 1 [expr {$sy2 - 0.4}]]
     bias_link s1 [stripe_x XMF1 0] [expr {$sy1 + 0.4}] 0
-    bias_link gp [stripe_x XMF1 5] [expr {$sy2 - 0.4}] 0
+    bias_link gp [lindex $xs end] [expr {$sy2 - 0.4}] 0
     bias_link p1 [bias_gate_x XMF1 2] $g(XMF1)
     bias_link gn [bias_gate_x XMND 7] $g(XMND)
 
@@ -522,10 +522,11 @@ proc draw_bias {} {
     }
     set x_mc2 [lindex [strap XMPC 1 $y_mc] end]
     hwire metal2 $y_mc [expr {[lindex $x_mc 0] - 0.16}] [expr {$x_mc2 + 0.16}] 0.32
-    set x_gp [stripe_x MIRROR 63]
+    set n [string length $bias_pattern]
+    set x_gp [stripe_x MIRROR [expr {2*$n - 1}]]
     via1 $x_gp [expr {$sy2 - 0.4}]
     vwire metal2 $x_gp [expr {$sy2 - 0.4}] $T 0.32
-    bias_link gp [bias_gate_x MIRROR 31] $g(MIRROR)
+    bias_link gp [bias_gate_x MIRROR [expr {$n - 1}]] $g(MIRROR)
 
     # cascode: gn strap low, out down at the right end and up at the left end
     lassign [stripe_y XMPC] sy1 sy2
@@ -587,10 +588,6 @@ proc draw_bias {} {
     via1 $x_vctrl $g(XMSH)
     vwire metal2 $x_vctrl $g(XMSH) $T 0.32
 
-    # STRAPS
-    hwire metal1 $y_vss 0 $W 1.6
-    hwire metal1 $y_vdd 0 $W 1.6
-
     # FILTER RESISTORS
     # five segments of 53.6 um in series each, joined on metal1 at alternate ends: XRIB from ibf
     # (bottom) to ib (top), XRPB from pb to pbf, XRCB from cbd to cb
@@ -614,7 +611,7 @@ proc draw_bias {} {
 
     # XRV beside the ring: s1 at the bottom on its track, vss at the top over to the riser
     set x_riser [expr {$xr - 0.3}]
-    set x_rv [expr {$xr + 2.4}]
+    set x_rv [expr {$xr + 3.84}]
     lassign $dev(bias_rv,pads) pad1 pad2
     set yc [expr {$bias_y(s1) - ([lindex $pad1 1] + [lindex $pad1 3])/2.0}]
     bias_place XRV bias_rv $x_rv $yc
@@ -625,6 +622,31 @@ proc draw_bias {} {
     via1 $x_riser 0.6
     vwire metal2 $x_riser 0.6 $y_vss 0.32
     via1 $x_riser $y_vss
+
+    # ROOF
+    # XCIB on the left, then XCCB, XCDD and XCPB, the last two moved right as far as the rows
+    # reach
+    set x_need [expr {max([bias_core XMSH right] + 0.5, $x_rv + [lindex $dev(bias_rv,pads) 0 2]) + 1.0}]
+    set x_end 2.6
+    foreach cell {bias_cib bias_ccb bias_cdd bias_cpb} gap {2.1 1.2 1.2 0} {
+        lassign $dev($cell,m3) mx1 my1 mx2 my2
+        set x_end [expr {$x_end + $mx2 - $mx1 + $gap}]
+    }
+    set stretch [expr {max(0.0, ceil(($x_need - $x_end - 1.35)*100.0/2.0)/100.0)}]
+    set x 2.6
+    foreach {name cell gap} [list XCIB bias_cib 2.1 XCCB bias_ccb [expr {1.2 + $stretch}] \
+            XCDD bias_cdd [expr {1.2 + $stretch}] XCPB bias_cpb 0] {
+        lassign $dev($cell,m3) mx1 my1 mx2 my2
+        bias_place $name $cell [expr {$x - $mx1}] [expr {$y_roof - $my1}]
+        set m3($name) [list $x $y_roof [expr {$x + $mx2 - $mx1}] [expr {$y_roof + $my2 - $my1}]]
+        set x [expr {$x + $mx2 - $mx1 + $gap}]
+    }
+    set x_pbf [expr {$x + 0.75}]
+    set W [expr {$x_pbf + 0.6}]
+
+    # STRAPS
+    hwire metal1 $y_vss 0 $W 1.6
+    hwire metal1 $y_vdd 0 $W 1.6
 
     # MIM TERMINALS
     # XCIB: top plates joined on metal4 under the bottom row, out to ibf on the left edge;
