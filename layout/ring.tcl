@@ -609,16 +609,18 @@ proc draw_bias {} {
     set x_ib 7.0
     vwire metal2 $x_ib $yt $T 0.32
 
-    # XRV beside the ring: s1 at the bottom on its track, vss at the top over to the riser
-    set x_riser [expr {$xr - 0.3}]
-    set x_rv [expr {$xr + 3.84}]
+    # XRV beside the ring, clear of the shifter's links to the right of it: s1 at the bottom on
+    # its track, vss at the top over to the riser, which ties the vss rail to the vss strap
     lassign $dev(bias_rv,pads) pad1 pad2
+    set x_rv [expr {[bias_core XMSH right] + 0.5 - [lindex $pad1 0]}]
+    set x_riser [expr {$x_rv + [lindex $pad1 2] + 0.6}]
     set yc [expr {$bias_y(s1) - ([lindex $pad1 1] + [lindex $pad1 3])/2.0}]
     bias_place XRV bias_rv $x_rv $yc
     lappend bias_x(s1) $x_rv
     set yt [expr {$yc + ([lindex $pad2 1] + [lindex $pad2 3])/2.0}]
     via1 $x_rv $yt
-    hwire metal2 $yt $x_riser $x_rv 0.32
+    hwire metal2 $yt $x_rv $x_riser 0.32
+    hwire metal1 0.6 [expr {$xr - 0.6}] [expr {$x_riser + 0.16}] 0.6
     via1 $x_riser 0.6
     vwire metal2 $x_riser 0.6 $y_vss 0.32
     via1 $x_riser $y_vss
@@ -626,7 +628,7 @@ proc draw_bias {} {
     # ROOF
     # XCIB on the left, then XCCB, XCDD and XCPB, the last two moved right as far as the rows
     # reach
-    set x_need [expr {max([bias_core XMSH right] + 0.5, $x_rv + [lindex $dev(bias_rv,pads) 0 2]) + 1.0}]
+    set x_need [expr {$x_riser + 1.2}]
     set x_end 2.6
     foreach cell {bias_cib bias_ccb bias_cdd bias_cpb} gap {2.1 1.2 1.2 0} {
         lassign $dev($cell,m3) mx1 my1 mx2 my2
