@@ -432,6 +432,7 @@ proc draw_bias {} {
     load ring_bias -force
     box values 0 0 0 0
 
+    # roof and strap heights
     # The generator's metal4 reaches 0.6 um past the MIMs' bottom plates, so the roof starts
     # 1.6 um up, over the top-plate joins at 0.45 um.
     set y_roof 1.6
@@ -609,8 +610,9 @@ proc draw_bias {} {
     set x_ib 7.0
     vwire metal2 $x_ib $yt $T 0.32
 
-    # XRV beside the ring, clear of the shifter's links to the right of it: s1 at the bottom on
-    # its track, vss at the top over to the riser, which ties the vss rail to the vss strap
+    # XRV east of the level shifter, so its vss wire crosses none of the pfet row's links: s1 at
+    # the bottom on its track, vss at the top over to the riser, which ties the vss rail to the
+    # vss strap
     lassign $dev(bias_rv,pads) pad1 pad2
     set x_rv [expr {[bias_core XMSH right] + 0.5 - [lindex $pad1 0]}]
     set x_riser [expr {$x_rv + [lindex $pad1 2] + 0.6}]
