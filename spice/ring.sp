@@ -2,15 +2,16 @@
 
 * ---------------------------------------------------------------- bias from ib
 XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gate line filter, about 250 kOhm and 10 pF (64 kHz): the bias block's and XMIB's noise stays
-* out of the fixed share, the shifter bias and the cascode bias
+* gate line filter, about 250 kOhm and 9 pF: the bias block's and XMIB's noise stays out of the
+* fixed share, the shifter bias and the cascode bias. XCIB and the fixed share's gate together
+* set the time constant that the sequencer's bias settle covers.
 XRIB ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=268
-XCIB ibf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCIB ibf vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 
 * ---------------------------------------------------------------- V-to-I
-* fixed share, 7.25 ib into the summing diode (V/R, so the tuning ratio is a resistor
+* fixed share, 14.5 ib into the summing diode (V/R, so the tuning ratio is a resistor
 * ratio); l 8 for low flicker
-XMFX gp ibf vss vss sky130_fd_pr__nfet_01v8 w=29 l=8 ad=6.308 as=6.308 pd=44.66 ps=44.66
+XMFX gp ibf vss vss sky130_fd_pr__nfet_01v8 w=58 l=8 ad=12.615 as=12.615 pd=88.16 ps=88.16
 * shifter bias, 2 ib into an lvt diode; its gate line filtered again (250 kOhm, 3.5 pF)
 XMNB pb ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -21,24 +22,27 @@ XMPS p1 pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.5
 * slow and -40 C the shifter's Vsg takes p1 within 20 mV of vdd near 1.15 V, XMPS leaves
 * saturation there and the control share stops rising.
 XMSH vss vctrl p1 p1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=8.7 as=8.7 pd=61.16 ps=61.16
-XMF1 gp p1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=8.7 as=8.7 pd=61.16 ps=61.16
-XRV s1 vss vss sky130_fd_pr__res_high_po w=2.85 l=34.6
+* Itot = Iv + Ifix near 0.9 of a stage's current: the V-to-I's and the summing diode's noise is
+* thermal above 1 MHz, so it falls with their current, not with length.
+XMF1 gp p1 s1 vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=17.4 as=17.4 pd=121.16 ps=121.16
+XRV s1 vss vss sky130_fd_pr__res_high_po w=5.73 l=34.7
 
 * ---------------------------------------------------------------- starving mirrors
 * summing diode, Vov <= 0.15 V at slow so the follower below it stays saturated
-XMPD gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=174 l=0.5 ad=28.033 as=28.033 pd=194.49 ps=194.49
-* 2.2x copy into the nfet reference; the cascode holds its drain near gp, so the copy is exact
-XMPM mc gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=383 l=0.5 ad=58.312 as=58.312 pd=403.31 ps=403.31
-XMPC gn cb mc vdd sky130_fd_pr__pfet_01v8_lvt w=191 l=0.35 ad=30.464 as=30.464 pd=211.26 ps=211.26
+XMPD gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=348 l=0.5 ad=56.067 as=56.067 pd=387.83 ps=387.83
+* 1.65x copy into the nfet reference; the cascode holds its drain near gp, so the copy is exact
+XMPM mc gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=574 l=0.5 ad=87.392 as=87.392 pd=603.86 ps=603.86
+* cascode at XMPM's current density
+XMPC gn cb mc vdd sky130_fd_pr__pfet_01v8_lvt w=286.5 l=0.35 ad=45.697 as=45.697 pd=316.31 ps=316.31
 * cascode bias: two lvt diodes on 1 ib, filtered toward the cascode gate
 XMNC cbd ibf vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCB1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCB2 cbd cbd c1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRCB cbd cb vss sky130_fd_pr__res_high_po w=0.35 l=268
 XCCB cb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* nfet reference at one stage's current; l 1.5 and Vdsat <= 0.25 V at slow for the starvers'
-* headroom
-XMND gn gn vss vss sky130_fd_pr__nfet_01v8 w=119 l=1.5 ad=20.131 as=20.131 pd=139.99 ps=139.99
+* nfet reference at 1.5 stage currents, since the starving reference's noise falls with its
+* current and hardly with its length; l 1.5 and Vdsat <= 0.25 V at slow for the starvers' headroom
+XMND gn gn vss vss sky130_fd_pr__nfet_01v8 w=178.5 l=1.5 ad=30.196 as=30.196 pd=209.41 ps=209.41
 
 * ---------------------------------------------------------------- local decoupling
 XCDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
