@@ -43,7 +43,7 @@ model-build:
 	$(MAKE) -s -C model
 
 # fits at tt (outside signoff), then the model with ARGS
-model: model-build
+model: model-build ring-netlist
 	$(PYTHON) benches/fit_blocks.py --corner tt --out $(BUILD)/fit/tt
 	$(PYTHON) benches/fit_noise.py --corner tt --out $(BUILD)/fit/tt
 	$(BUILD)/model/urbel_model --params $(BUILD)/fit/tt/params_blocks.txt \
@@ -96,7 +96,7 @@ logic:
 	logic/timing.sh $(LOGIC)/timing_ctrl urbel_ctrl "clk_ref=20 fb=9.5" $(RTL_FB) $(RTL_CTRL)
 
 # each block's shortest bench once at four corners beyond sign-off (doc/crossings.md); exit 1 on a miss
-crossings:
+crossings: ring-netlist
 	$(PYTHON) benches/crossings.py
 
 # the whole ring drawn in Magic (build/layout/ring.mag with its subcells, ring.gds) and checked

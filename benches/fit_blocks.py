@@ -122,15 +122,18 @@ def header_text(corner, pdk_root):
 
 
 def netlist_text(config=CONFIG):
-    """Every leaf cell of the sign-off configuration's library, from its schematic."""
+    """Every leaf cell of the sign-off configuration's library: a cell with an extracted
+    netlist in its own [[cell]] entry as drawn (make ring-netlist), the others as schematics."""
     with open(config, "rb") as f:
-        library = tomllib.load(f).get("library", {})
+        settings = tomllib.load(f)
+    library = settings.get("library", {})
+    extracted = {c["name"]: c["extracted"] for c in settings.get("cell", []) if "extracted" in c}
     cells, pattern = library.get("cells"), library.get("schematic")
     if not cells or not pattern:
         raise FitError(f"{config}: no [library] cells and schematic")
     parts = []
     for cell in cells:
-        path = ROOT / pattern.replace("{cell}", cell)
+        path = ROOT / (extracted[cell] if cell in extracted else pattern.replace("{cell}", cell))
         if not path.is_file():
             raise FitError(f"cell missing: {path}")
         parts.append(path.read_text())

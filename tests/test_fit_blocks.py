@@ -431,3 +431,19 @@ def test_params_text_layout_and_nonfinite():
     for bad in (math.nan, math.inf, []):
         with pytest.raises(fb.FitError):
             fb.params_text("tt", 1.8, 27, {"lf.r1": bad})
+
+
+def test_netlist_takes_a_cells_extracted_netlist_and_fails_without_it(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "bias.sp").write_text(".subckt bias a b\n.ends\n")
+    (spice / "ring.sp").write_text(".subckt ring a b\n* schematic\n.ends\n")
+    drawn = tmp_path / "ring_drawn.spice"
+    config = tmp_path / "c.toml"
+    config.write_text(f'[library]\ncells = ["bias", "ring"]\nschematic = "{spice}/{{cell}}.sp"\n'
+                      f'[[cell]]\nname = "ring"\nextracted = "{drawn}"\n')
+    with pytest.raises(fb.FitError):
+        fb.netlist_text(config)
+    drawn.write_text(".subckt ring a b\n* drawn\n.ends\n")
+    text = fb.netlist_text(config)
+    assert "* drawn" in text and "* schematic" not in text and ".subckt bias" in text
