@@ -639,3 +639,67 @@ signoff starts its runs in the order of the limits' rows, eight at a time, so th
 fast starts 13th, once the vco run at fast ends (805 s in). The vco bench's wall at fast
 (34.2 r) also put its 60 min time-out under 2 min for each r. Fix: the vco time-out is 80 min;
 the budgets stay pending.
+
+## Bias cell: MIM top plates shorted to their bottom plates
+The first drawing of `ring_bias` extracted XCIB's and XCPB's top plates shorted to their bottom
+plates. The generator's metal4 bottom-plate strips reach 0.6 um beyond the metal3 plate, onto
+the metal4 joins of the top plates. Fix: the roof of MIMs starts 1.6 um up, with the top-plate
+joins at 0.45 um.
+
+## Bias cell: gate bars left short of the gates
+The gate-bar extensions of XMSH, XMPS and XMPC stopped 0.19 um short of the bar, which starts at
+the poly, not the diffusion. Magic's rules passed, and the extraction found the gates open. Fix:
+the extensions overlap the bar.
+
+## Bias cell: a notch beside the reference's gate bar
+At 21 fingers XMND's last stripe is a drain, and carried up to the gate bar it left a metal1
+notch beside the bar's end (met1.2, 10 errors). Fix: the gate bar is carried over that stripe.
+
+## Bias cell: the resistor's vss riser shorted three bias nets
+With the wider pfet row of the jitter rework, XRV's vss riser at the substrate ring's east side
+fell inside the pfet row and crossed its metal2 straps and the level shifter's p1 link, so p1,
+pb and cbd were shorted to vss (LVS). Fix: XRV and its riser stand east of the level shifter,
+with the vss rail extended out to them.
+
+## Ring: the creep read from two edges a window wandered
+The vco bench's first creep figure took each window's period from two edges. At fast it wandered
+by 10 to 25 ppm, since div2 alternates ck's period by about 2 ps and the edge interpolation adds
+its own. Fix: each window's period is a least-squares fit over an even number of rising edges
+(window scatter 0.4 ppm at fast).
+
+## Ring: plate pull-ups of l 80 settle too slowly
+With res_xhigh_po pull-ups of l 80 the creep still read 251 ppm at tt between 0.2 and 0.7 us
+after a change from code 0 to 7, and their own poly capacitance lowered band 7 at 1.15 V by
+0.7 % at slow. Fix: l 40 (295 kOhm at tt), 10 / 47 / 2 ppm at tt / slow / fast on the
+schematic. l 20 doubles the current that the on units' switches sink at code 0.
+
+## Ring: longer starvers do not lower the stages' share of the jitter
+The starvers and the reference at l 2 and w 159 (the same W/L) left the stages at -93.5 dBc/Hz
+at 1 MHz in the noise fit at slow; the reference fell from -97.1 to -98.2 dBc/Hz, but the ring
+ran 5.4 % faster at the same vctrl and the gn pole fell from 30.0 to 22.6 MHz (estimate). At l
+1.75 the tuning moved (fmin +9 %, overlap 14.7 %, push 303 MHz/V) and the jitter bench's preset
+codes no longer held. Cause: above 1 MHz a starver's noise is about half channel thermal noise,
+which length does not touch. Fix: none kept; the stages stay over their share (pending
+`jitter-budget`).
+
+## Ring: the V-to-I at twice the current alone left 6.8 % of jitter margin
+Doubling the fixed share, the V-to-I follower and the summing diode (Rv halved) gave 11.18 ps at
+slow on the schematic, and the control-path pole at fast fell from 55.9 to 55.2 MHz. Fix: the
+copy into the reference at 1.65 Itot and the reference at 1.5 stage currents as well (10.67 ps
+at slow on the schematic), for 17 to 19 % more ring power.
+
+## Ring: the drawn ring with the first bias sizes missed jitter_int at slow
+The first whole extraction, with the bias part at its earlier sizes, read 12.55 ps at slow
+(jitter bench, estimate) against 12, with the stages at 8.67 ps and the mirrors at 5.46 ps. Fix:
+the bias cell redrawn at the jitter rework's sizes, 11.29 ps at slow on the drawn ring; the 10 %
+margin aimed at is not reached (pending `jitter-budget`).
+
+## Ring configuration: an area row alone is not a binding row
+`signoff run signoff/ring.toml` with the ring_area row alone ended in an error (no binding row is
+measured by a bench). Fix: the `ring_osc` bench runs the drawn ring alone at code 7 and 1.15 V,
+with ib from a resistor to vdd, and the ring_top row holds it to 749 MHz.
+
+## vco bench: the mmd's first cell cannot stand in for the mmd in a deck
+A deck bench is given only the cells that it instantiates by name, so the first cell's
+subcircuit `mmd_c23f` was unknown to ngspice and the vco run failed. Fix: the vco bench keeps the
+whole mmd; the fits' decks, which read every cell's netlist, load ck with the first cell.
