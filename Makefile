@@ -3,7 +3,10 @@
 #   make model ARGS='...'    block fits at tt, then the loop model (ARGS as the model takes them)
 #   make logic               the logic mapped as the flow maps it, timed at ss_100C_1v60
 #   make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
-#   make test                what CI runs: build from source, own tests, speed deck, signoff run, pending list
+#   make ring-netlist        the ring drawn (make layout), extracted by signoff, fingers merged
+#   make layout-plot         doc/plots/ring_layout.png from the drawn ring
+#   make test                what CI runs: build from source, own tests, the drawn ring, speed deck,
+#                            signoff run of the ring and of the design, pending list
 SHELL   := /bin/bash
 CORNER  ?= tt
 PYTHON  ?= python3
