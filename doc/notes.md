@@ -485,13 +485,13 @@ plain poly, so `make layout` extracts in a second Magic.
 | plate nodes, units 1 to 7 | 10.4 to 15.4 | vss 4.7 to 5.9, the stage's output 2.3 to 5.3 |
 
 Each figure is the node's total capacitance to all other nets in the extraction of `make layout`
-(Magic, capacitance only). The ring nodes carry 24 to 28 fF of
-drawn wiring, where the schematic had 24 fF a node from one stage's extraction and 4 fF for each
-link. The side links add about 3 fF and their pairs' coupling 1.5 fF over the middle links. The
+(Magic, capacitance only). The ring nodes carry 24 to 28 fF of drawn wiring, where the schematic
+had about 24 fF a node (one stage's extraction and 4 fF for the link). The side links add about
+3 fF and their pairs' coupling 1.5 fF over the middle links. The
 plate nodes carry 10 to 15 fF against the 6.5 to 11.4 fF once estimated, mostly from the wire to
 the pull-up.
 
 The single stage drawn before the whole ring (the cell `ring_stage`, 36.9 x 37.0 um without
 pull-ups) slowed the ring to 0.73 of its bare schematic in band 4 and 0.61 in band 7 at tt, in a
 factor deck of four schematic stages carrying that stage's extracted capacitors against four
-bare stages. The whole ring's extraction has not been simulated yet.
+bare stages. The whole ring's extraction has not been simulated on this tree.
