@@ -465,12 +465,11 @@ straps.
 | b0, b1, b2 | joins east of the decode strips | metal2 |
 | ck | west end of the output stage | metal3 |
 
-Without the bias part, the drawn ring is 168.4 x 102.2 um with its buses. The tree holds a
-stand-in for the bias cell with its ports and straps only. Magic's full rules find no error in the
-ring, and `signoff run signoff/ring.toml` passed DRC with the kit's KLayout deck and Magic's rules.
-netgen matched the extraction (parallel fingers and the pull-ups' legs merged) to the ring's
-schematic without the bias part, with 130 devices and 59 nets on each side and no size error.
-The LVS of the whole ring waits for the bias cell.
+With the bias cell (150.6 x 76.1 um) the ring is 168.4 x 174.5 um, 29,386 um² as `signoff run
+signoff/ring.toml` reads it. That run passed DRC with the kit's KLayout deck and Magic's full
+rules, and LVS with 178 devices and 8 ports matched (parallel fingers, the pull-ups' legs and the
+bias filter's segments merged), and wrote the capacitance-only extraction that the benches are to
+simulate.
 
 In the Magic that drew and checked the ring, the poly resistors came out of the extraction as
 plain poly, so `make layout` extracts in a second Magic.
@@ -478,14 +477,14 @@ plain poly, so `make layout` extracts in a second Magic.
 | node | wiring (fF) | largest parts (fF) |
 |---|---|---|
 | ra1, rb1 | 25.0, 24.3 | u7 5.3, the other side 3.7, vss 3.7 |
-| ra2, rb2 | 27.7, 27.9 | the other side 5.3, u6 4.6, vss 4.4 to 5.7 |
+| ra2, rb2 | 27.4, 27.9 | the other side 5.3, u6 4.6, vss 4.4 to 5.7 |
 | ra3, rb3 | 24.2, 23.6 | u5 4.1, the other side 3.9, vss 3.8 |
-| ra4, rb4 (with the output stage's inputs) | 26.7, 27.2 | the other side 6.4, vss 5.4 to 5.6, u4 3.5 |
+| ra4, rb4 (with the output stage's inputs) | 26.4, 27.2 | the other side 6.4, vss 5.4 to 5.6, u4 3.5 |
 | tp, tn (each stage) | 55.8, 20.4 | vdd 40.2 and gp 10.0; gn 9.7 and vss 7.4 |
 | plate nodes, units 1 to 7 | 10.4 to 15.4 | vss 4.7 to 5.9, the stage's output 2.3 to 5.3 |
 
 Each figure is the node's total capacitance to all other nets in the extraction of `make layout`
-(Magic, capacitance only). The ring nodes carry 24 to 28 fF of drawn wiring, where the schematic
+(Magic, capacitance only), with the bias cell. The ring nodes carry 24 to 28 fF of drawn wiring, where the schematic
 had about 24 fF a node (one stage's extraction and 4 fF for the link). The side links add about
 3 fF and their pairs' coupling 1.5 fF over the middle links. The
 plate nodes carry 10 to 15 fF against the 6.5 to 11.4 fF once estimated, mostly from the wire to
