@@ -80,7 +80,7 @@ loop-behav: rtl
 	rc=$$?; tail -20 loop_behav.log; exit $$rc
 
 # the project's own tests: measurement code, fits' parsing, the model's core and measures
-unit: model-build
+unit: model-build ring-netlist
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s -C model test
 	g++ -std=c++17 -O2 -Wall -Wextra -o $(BUILD)/model/test_measure model/measure.cpp model/tests/test_measure.cpp
@@ -153,7 +153,7 @@ pending:
 
 # in this order, one at a time
 .NOTPARALLEL: test
-test: rtl model-build unit logic ring-netlist speed signoff pending
+test: rtl model-build ring-netlist unit logic speed signoff pending
 
 clean:
 	rm -rf $(BUILD)

@@ -143,8 +143,8 @@ meaning, *low* is a matter of record or style.
      - high
      - vco bench takes ib from the bias block and loads ck with the mmd, div2 and sel inputs;
        the drawn ring comes with its extraction factor
-     - vco bench with the bias block and the real loads at three corners (rows met); the
-       extracted ring is not drawn yet (pending ``layout``)
+     - vco bench with the bias block and the real loads at three corners, on the drawn ring's
+       extraction (``make ring-netlist``) since the whole ring is drawn; band rows met
    * - V3
      - 997 MOSFETs make the whole loop too slow for CI
      - high
@@ -252,9 +252,9 @@ meaning, *low* is a matter of record or style.
      - one stage of the reworked ring with its bank share drawn and extracted first
        (``layout/ring.tcl``); the reworked ring carries its node loads and the inter-stage wire
        estimates, with the bank refitted on the loaded nodes
-     - ``make layout`` and ``layout/stage_factor.py`` (factor 0.73 in band 4, 0.61 in band 7 at
-       tt); the vco bench meets the band rows at three corners, but with the loads 15 % higher
-       the slow top band read 786 MHz against 824 (pending ``ring-margin``)
+     - the whole ring drawn (``layout/ring.tcl``, ``signoff run signoff/ring.toml``: DRC and LVS
+       clean); every bench simulates its extraction, and the vco bench reads the slow top band
+       at 830.5 MHz on it (10.9 % over 749)
    * - M3
      - the ring follows its supply (481 MHz/V static)
      - high
@@ -366,8 +366,9 @@ meaning, *low* is a matter of record or style.
      - high
      - the mirrors and stages brought to their shares on the drawn ring, aiming at 10 % margin at
        every corner on the extracted ring
-     - jitter bench by source at three corners (11.95 ps at slow on the schematic); the extracted
-       ring is not drawn yet (pending ``layout`` and ``jitter-budget``)
+     - jitter bench by source on the drawn ring: 11.29 ps at slow (5.9 % margin), the mirrors,
+       reference and V-to-I within their shares after the bias rework, the stages at 8.67 ps
+       against 7 (pending ``jitter-budget``)
    * - N3
      - the agree lock figures read the frequency step's tail, so an earlier window fails the row
        with no change to the design
@@ -380,8 +381,10 @@ meaning, *low* is a matter of record or style.
        change
      - medium
      - a pull-up with little gate area, drawn with the ring
-     - not built yet: the vco bench after a band change on the extracted ring (pending
-       ``ring-bank-float``)
+     - each plate pulled to vdd by a res_xhigh_po of l 40, drawn with its unit; the vco bench's
+       ``creep_ppm`` from 0.2 to 0.7 us after a change from code 0 to 7 reads 41.6 ppm at slow
+       on the drawn ring (1,104 ppm without pull-ups on the schematic); the plate's swing above
+       vdd is pending ``ring-plate-swing``
    * - N5
      - supply ripple is in no bench
      - medium

@@ -703,3 +703,13 @@ with ib from a resistor to vdd, and the ring_top row holds it to 749 MHz.
 A deck bench is given only the cells that it instantiates by name, so the first cell's
 subcircuit `mmd_c23f` was unknown to ngspice and the vco run failed. Fix: the vco bench keeps the
 whole mmd; the fits' decks, which read every cell's netlist, load ck with the first cell.
+
+## Ring layout: gn shorted every pull-up's link
+The gn line on metal1 crossed the pull-up legs' lower contact pads and joined each leg's link
+node to gn. Magic's rules cannot see it; a netgen comparison of the ring without its bias part
+found it before the layout was kept. Fix: gn crosses the pull-ups on metal2.
+
+## Ring layout: the poly resistors extracted as plain poly
+In the Magic session that drew and checked the ring, the res_xhigh_po legs and the bias cell's
+res_high_po came out of the extraction as plain poly, so netgen found no resistor. Which command
+of the session sets this off was not found. Fix: `make layout` extracts in a second Magic.
