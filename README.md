@@ -31,11 +31,11 @@ Its equations are in `doc/model.md`, the registers in `doc/registers.md`.
 
 ## Results
 
-Figures from the project's own runs. "schematic" means the transistor schematics with estimated
-wire loads, "model" the loop model with its parameters fitted to those schematics at the same
-corner. No figure comes from an extracted layout: one stage of the ring is drawn
-(`layout/ring.tcl`, `make layout`), and the ring's schematic carries that stage's extracted node
-loads. Jitter is an estimate from the ring's impulse sensitivity (charge kicks in one transient)
+Figures from the project's own runs. The ring is drawn (`layout/ring.tcl`, `make layout`, DRC and
+LVS clean in `signoff run signoff/ring.toml`), and every bench simulates its capacitance-only
+extraction with each device's fingers merged (`make ring-netlist`); the other blocks are
+transistor schematics with estimated wire loads. "drawn ring" marks such a figure, and "model"
+the loop model with its parameters fitted to those netlists at the same corner. Jitter is an estimate from the ring's impulse sensitivity (charge kicks in one transient)
 and `.noise` at the cycle's bias points, passed through the model's closed loop; ngspice's
 devices are silent in transient.
 
@@ -121,11 +121,12 @@ fast-hot, and passives against transistors); its last record, `doc/crossings.md`
 ring with the folded-cascode pump and was not rerun on this tree.
 
 Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
-logic's routed rows, the whole drawn ring, the datasheet, and the output-stage and layout faults)
-is not built yet and stands in `signoff/pending` with its reason, as do the plan's figures that
-are not met yet. Two faults run in CI: `fault-logic` drops the MASH's third stage (the logic
-bench must fail) and `fault-circuit-model` draws the pump's reference diode with 40 units
-instead of 10 (the model bench's mtie must fail).
+logic's routed rows, the datasheet, and the output-stage fault) is not built yet and stands in
+`signoff/pending` with its reason, as do the plan's figures that are not met yet. Three faults
+run in CI: `fault-logic` drops the MASH's third stage (the logic bench must fail),
+`fault-circuit-model` draws the pump's reference diode with 40 units instead of 10 (the model
+bench's mtie must fail), and `fault-layout` leaves out the vias of the bank switches' gates in
+the ring's layout (LVS must fail).
 
 ## Set-up
 
@@ -145,11 +146,13 @@ Other targets:
     make logic-bench         the logic bench as signoff runs it
     make crossings           block benches at four corners beyond sign-off (60 min)
     make sweep               MTIE, peak drop and jitter against carrier at tt (model), into doc/sweep.md
-    make layout              the drawn ring stage in Magic, its DRC count and its extraction (C only)
+    make layout              the ring drawn in Magic, its DRC count and Magic's extraction (C only)
+    make ring-netlist        signoff's extraction of the drawn ring with its fingers merged, as benches use it
+    make layout-plot         doc/plots/ring_layout.png, by KLayout's Python
     make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice,
-Icarus Verilog, Verilator, Yosys, OpenSTA, g++ (C++17), and Python 3 with numpy, matplotlib and
+Icarus Verilog, Verilator, Yosys, OpenSTA, Magic, Netgen, KLayout, g++ (C++17), and Python 3 with numpy, matplotlib and
 pytest. Only the last line of `signoff run`, `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means
 that all that failed is on the pending list `signoff/pending`, which CI prints.
 
@@ -161,10 +164,10 @@ that all that failed is on the pending list `signoff/pending`, which CI prints.
 | `rtl/` | the logic: `urbel_ctrl` and its REF-domain blocks, `urbel_fbdom` and its fb-domain blocks |
 | `model/` | the loop model (C++17 around the Verilated `urbel_ctrl`), its measures and tests, `params_tt.txt` (generated) |
 | `logic/` | the mapping and timing scripts of `make logic` |
-| `layout/` | the Magic Tcl of the drawn ring stage (`ring.tcl`) and its factor script |
-| `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI |
-| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
+| `layout/` | the Magic Tcl of the drawn ring (`ring.tcl`) |
+| `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI; `merge_fingers.py`, which merges the extracted ring's fingers; `plot_layout.py` |
+| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
 | `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response) |
 | `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
-| `signoff/` | `urbel.toml` (the configuration), the locked limits, `pending` |
+| `signoff/` | `urbel.toml` (the design) and `ring.toml` (the drawn ring alone), the locked limits, `pending` |
 | `doc/` | review table, block notes, registers, model, design failures, bring-up, plots |

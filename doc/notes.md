@@ -149,9 +149,15 @@ were refitted on the loaded nodes, at 2.7 times the first ring's side (4.56 to 7
 Left floating, an off unit's lower plate is pulled below ground by the ring's swing each cycle,
 where the off switch conducts backwards, so it pumps itself up over microseconds and the ring
 creeps up by up to 630 ppm in 2 us at tt after a band change (design failures). Each plate
-therefore has its own pull-up to vdd, a res_xhigh_po of w 0.35 and l 40 (about 230 kOhm), far
-above the plate's 20 kOhm at the ring's frequency and with no gate area. The creep with the
-pull-ups has not been simulated on this tree.
+therefore has its own pull-up to vdd, a res_xhigh_po of w 0.35 and l 40 (295 kOhm at tt, by the
+kit's model with its narrow-width correction), far above the plate's 20 kOhm at the ring's
+frequency and with no gate area. The vco bench's `creep_ppm` reads the frequency from 0.2 to
+0.7 us after a change from code 0 to code 7 (all fourteen plates left floating, the largest
+creep) at 0.8 V. On the schematic it read 697 / 1,104 / 463 ppm at tt / slow / fast without
+the pull-ups and 10 / 47 / 2 ppm with them (one `signoff sim` run a corner). The pull-ups lift
+band 7 by about 0.6 %, since a plate at vdd leaves its switch's drain junction at its smallest,
+and the on units' switches sink up to 85 uA through them at code 0. An off plate now swings to
+about vdd + 0.8 V across its switch's drain and grounded gate (pending `ring-plate-swing`).
 Stage 4 drives two inverters with a weak cross-coupled pair (differential to CMOS), then a
 buffer into `ck`.
 
@@ -510,3 +516,23 @@ The single stage drawn before the whole ring (the cell `ring_stage`, 36.9 x 37.0
 pull-ups) slowed the ring to 0.73 of its bare schematic in band 4 and 0.61 in band 7 at tt, in a
 factor deck of four schematic stages carrying that stage's extracted capacitors against four
 bare stages. The whole ring's extraction has not been simulated on this tree.
+
+### The drawn ring in the benches
+`make ring-netlist` runs `signoff extract signoff/ring.toml ring`, which matches Magic's flat
+extraction to the schematic and names its nets as the schematic does (a stage's inner net x1/tn
+becomes x1_tn), and `tools/merge_fingers.py` then merges each device's fingers into one instance
+with m=. Magic gives every finger a transistor of its own, 549 in all, where the merged netlist
+holds 117, so without the merge each time step would evaluate about four times the ring's
+devices. `signoff/urbel.toml` names the merged netlist as the ring's extraction, so every bench
+and fault simulates it; the fits outside signoff (`make model`, `make crossings`) read it too.
+
+The noise fits take the ring's devices and their nets from the schematic and run the kicks and
+the DC checks on the drawn ring's nets. The bias chain's `.noise` holds gp and gn at their mean,
+so it runs on the schematic ring: the wiring capacitance that extraction adds does not reach the
+Norton currents into those gates.
+
+The fits' tuning and pole decks load ck with the mmd's first 2/3 cell, whose output carries the
+second cell's clock (25 fF), in place of the whole mmd. At tt band 4's table moved by at most
+0.04 % against the whole mmd, and the run took 0.4 of the CPU time (fits alone, schematic ring
+before the layout). A deck bench is given only the cells that it names, so the vco bench keeps
+the whole mmd.
