@@ -22,11 +22,13 @@ JITTER_PARTS = "tables,pole,cp,lf,pfd,mmd"
 # calibration chose in the model bench's hop run with every band's table fitted, at that
 # corner. 621 MHz is the fractional carrier, 3.5 % above 600 MHz. "noise" is the band that
 # fit_noise.py takes at 600 MHz with every band fitted (nearest 0.8 V), and its neighbour on
-# the other side of 0.8 V.
+# the other side of 0.8 V. At fast the drawn ring's codes are the ones that the calibration
+# chose in this bench's own run with every band fitted (the fresh-clone CI run of commit
+# 4d04a53), where band 3 reached 600 MHz nearer 0.8 V than band 2.
 JITTER_CODES = {
     "tt": {"codes": {400e6: (2, 3), 600e6: (4, 5), 700e6: (6, 4), 621e6: (5, 4)}, "noise": (4, 3)},
     "slow": {"codes": {400e6: (3, 6), 600e6: (6, 6), 700e6: (7, 8), 621e6: (6, 6)}, "noise": (6, 5)},
-    "fast": {"codes": {400e6: (0, 2), 600e6: (2, 3), 700e6: (3, 3), 621e6: (3, 2)}, "noise": (2, 3)},
+    "fast": {"codes": {400e6: (0, 3), 600e6: (3, 3), 700e6: (4, 3), 621e6: (3, 3)}, "noise": (3, 2)},
 }
 NOISE_CARRIER = 600e6
 NOISE_CENTRE = 0.8
