@@ -41,39 +41,45 @@ devices are silent in transient.
 
 | figure | tt | slow | fast | limit | view and run |
 |---|---|---|---|---|---|
-| worst hop, to 10 ppm | 42.2 us | 49.2 us | 33.7 us | 60 us | model, model bench in the fresh-clone run of `.ci/run` of commit 75b5e35 (`signoff run`) |
-| worst hop, to the lock flag | 44.4 us | 48.3 us | 32.9 us | 60 us | same |
-| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.40 ns | 3.47 ns | 3.35 ns | 4.2 ns | same |
-| MTIE with the divider's latency p - 1 / p + 1 | 3.58 / 4.69 ns | 3.51 / 4.76 ns | 3.71 / 4.64 ns | (R4) | same |
-| MTIE without the lag term / without dither | 3.46 / 3.25 ns | 3.50 / 3.36 ns | 3.41 / 3.19 ns | (R5) | same |
+| worst hop, to 10 ppm | 42.3 us | 49.3 us | 33.9 us | 60 us | model on the drawn ring, model bench in the fresh-clone run of `.ci/run` of commit 4d04a53 (`signoff run`) |
+| worst hop, to the lock flag | 44.4 us | 48.4 us | 36.7 us | 60 us | same |
+| MTIE, 600 MHz, 7 %, 50 kHz, DSSC on | 3.38 ns | 3.49 ns | 3.40 ns | 4.2 ns | same |
+| MTIE with the divider's latency p - 1 / p + 1 | 3.70 / 4.71 ns | 3.52 / 4.77 ns | 3.75 / 4.65 ns | (R4) | same |
+| MTIE without the lag term / without dither | 3.46 / 3.19 ns | 3.51 / 3.39 ns | 3.53 / 3.20 ns | (R5) | same |
 | peak drop at 100 kHz RBW, average detector | 23.5 dB | 23.4 dB | 23.5 dB | 20 dB | same |
-| peak drop, peak detector (printed, not judged) | 16.5 dB | 16.4 dB | 16.7 dB |  | same |
-| loop bandwidth, least / greatest band after trim | 2.02 / 2.50 MHz | 2.03 / 2.77 MHz | 2.07 / 2.39 MHz | 1.5 to 2.5 MHz (stretch) | same |
-| phase margin (worst band after trim, ring pole counted) | 52.6 deg | 46.3 deg | 54.2 deg | 55 deg (stretch) | same |
+| peak drop, peak detector (printed, not judged) | 16.5 dB | 16.4 dB | 16.9 dB |  | same |
+| loop bandwidth, least / greatest band after trim | 1.98 / 2.53 MHz | 1.98 / 2.81 MHz | 2.06 / 2.47 MHz | 1.5 to 2.5 MHz (stretch) | same |
+| phase margin (worst band after trim, ring pole counted) | 52.5 deg | 46.0 deg | 54.1 deg | 55 deg (stretch) | same |
 | losses of lock, ring drifting -40 to 125 C in 1 ms | 0 | 0 | 0 | 0 (stretch) | same |
-| integrated jitter, integer mode, 10 kHz to 25 MHz, worst of 400, 600 and 700 MHz | 7.82 ps (400 MHz) | 11.95 ps (400 MHz) | 7.86 ps (700 MHz) | 12 ps | model, estimate, jitter bench, same run |
-| of which the ring's starving reference / stages / mirrors / V-to-I | 4.4 / 2.8 / 4.2 / 2.9 ps | 5.3 / 8.0 / 5.3 / 4.0 ps | 5.2 / 2.0 / 4.3 / 2.9 ps |  | same |
-| of which the pump / R1 / bias block | 1.4 / 2.3 / 0.4 ps | 1.4 / 2.2 / 0.5 ps | 1.1 / 1.7 / 0.5 ps |  | same |
-| integrated jitter, fractional mode | 93.2 ps | 64.8 ps | 103.1 ps | 40 ps (stretch) | same |
-| lowest band at 0.45 V / highest band at 1.15 V | 240.9 / 1044.0 MHz | 189.3 / 825.6 MHz | 316.6 / 1366.3 MHz | 380 / 749 MHz | schematic, vco bench (bias block, real ck loads), same run |
-| least overlap of adjacent bands | 24.9 % | 16.5 % | 40.7 % | 8 % | same |
-| gain max/min within a band | 2.66 | 2.76 | 2.04 | 1.5 (plan) | same |
-| supply push at 50 MHz / vctrl-to-frequency pole | 280 MHz/V / 38.4 MHz | 281 MHz/V / 30.7 MHz | 261 MHz/V / 55.9 MHz | 100 MHz/V / 50 MHz at slow (plan) | same |
-| ring power near 700 MHz | 3.52 mW (704 MHz) | 2.43 mW (701 MHz) | 4.72 mW (699 MHz) | 3.8 mW (plan) | same |
-| loop: frequency error, least squares over the last 2 us | 9.6 ppm | | | 100 ppm | schematic, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
-| loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.63 / 2.33 ns | | | 5 / 4.2 ns | same |
+| integrated jitter, integer mode, 10 kHz to 25 MHz, worst of 400, 600 and 700 MHz | 6.40 ps (400 MHz) | 11.29 ps (400 MHz) | 7.49 ps (400 MHz) | 12 ps | model on the drawn ring, estimate, jitter bench, same run |
+| of which the ring's starving reference / stages / mirrors / V-to-I | 3.6 / 2.7 / 3.0 / 2.2 ps | 4.5 / 8.7 / 4.0 / 3.2 ps | 4.9 / 2.9 / 3.6 / 2.6 ps |  | same |
+| of which the pump / R1 / bias block | 1.4 / 2.2 / 0.4 ps | 1.3 / 2.0 / 0.5 ps | 1.1 / 1.7 / 0.5 ps |  | same |
+| integrated jitter, fractional mode | 91.3 ps | 62.9 ps | 107.6 ps | 40 ps (stretch) | same |
+| lowest band at 0.45 V / highest band at 1.15 V | 223.6 / 1058.1 MHz | 176.4 / 830.5 MHz | 290.5 / 1340.1 MHz | 380 / 749 MHz | drawn ring, vco bench (bias block, real ck loads), same run |
+| least overlap of adjacent bands | 23.8 % | 14.5 % | 37.9 % | 8 % | same |
+| gain max/min within a band | 2.80 | 2.85 | 2.26 | 1.5 (plan) | same |
+| supply push at 50 MHz / vctrl-to-frequency pole | 261 MHz/V / 44.2 MHz | 275 MHz/V / 35.3 MHz | 238 MHz/V / 62.0 MHz | 100 MHz/V / 50 MHz at slow (plan) | same |
+| ring power near 700 MHz | 5.13 mW (697 MHz) | 2.89 mW (708 MHz) | 6.78 mW (671 MHz) | 3.8 mW (plan) | same |
+| ck duty error (worst point) | 5.3 % | 3.5 % | 6.5 % | 4 % (plan) | same |
+| creep from 0.2 to 0.7 us after a change from code 0 to 7 | 10.8 ppm | 41.6 ppm | 1.8 ppm |  | same |
+| drawn ring alone, code 7 at 1.15 V, ib from a resistor | 1023.3 MHz | 807.9 MHz | 1280.4 MHz | 749 MHz | drawn ring, ring_osc bench, `signoff run signoff/ring.toml` in the same CI run (DRC and LVS clean, 29,386 um²) |
+| loop: frequency error, least squares over the last 2 us | 53.6 ppm | | | 100 ppm | drawn ring, loop bench at tt, same run (3.2 us, 600 MHz carrier at +3.5 %, swallows on) |
+| loop: largest REF-to-fb edge error, last 1 us / TIE p-p at OUT, last 2 us | 2.63 / 2.35 ns | | | 5 / 4.2 ns | same |
 | loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
-| integer-mode lock: frequency error / phase window, last 1 us | 69.2 ppm / 0.074 ns | 73.6 ppm / 0.063 ns | 64.5 ppm / 0.085 ns | 100 ppm / 1 ns | schematic, agree bench, same run (2.4 us, N = 12, phase step at 0.6 us, +0.1 % reference step at 1.2 us, started from the analog blocks' operating point on preset codes) |
-| model against transistors: phase step / frequency step | 1.9 / 11.3 % | 7.6 / 8.2 % | 4.8 / 7.3 % | 20 % | model and schematic, same runs (worst of peak, time to peak and settling) |
+| integer-mode lock: frequency error / phase window, last 1 us | 77.9 ppm / 0.090 ns | 88.6 ppm / 0.085 ns | 74.8 ppm / 0.081 ns | 100 ppm / 1 ns | drawn ring, agree bench, same run (2.4 us, N = 12, phase step at 0.6 us, +0.1 % reference step at 1.2 us, started from the analog blocks' operating point on preset codes) |
+| model against transistors: phase step / frequency step | 2.1 / 10.7 % | 12.8 / 7.4 % | 3.9 / 8.9 % | 20 % | model and drawn ring, same runs (worst of peak, time to peak and settling) |
 
-The jitter row is met at every corner, but its parts stand over their shares of the budget
-(pending `jitter-budget`). The phase-noise plot by source is `doc/plots/phase_noise_tt.png`
+The jitter row is met at every corner on the drawn ring, with 5.9 % margin at slow against the
+10 % aimed at, since the stages stand over their share (pending `jitter-budget`). At fast the
+bench's preset codes did not hold on the drawn ring in that run, so it fitted every band and let
+the logic calibrate; its codes at fast are now the ones that calibration chose. The phase-noise
+plot by source is `doc/plots/phase_noise_tt.png`
 (estimate, tt, on the model's loop with its sampling delay). `make sweep` records MTIE, peak drop
 and jitter against carrier at tt in `doc/sweep.md`; at 380 MHz MTIE reads 4.26 ns, above the
 4.2 ns that the row sets at 600 MHz.
 
 The lock transient `doc/plots/lock_transient_tt.png` is of a `make loop CORNER=tt` run of the
-loop bench's deck as it stands (schematic, 9.58 ppm, 2.63 ns, TIE 2.33 ns, 42 swallows, none
+loop bench's deck before the ring was drawn (schematic with estimated loads, 9.58 ppm, 2.63 ns, TIE 2.33 ns, 42 swallows, none
 miscounted). The run starts 18.0 ns from lock and vctrl overshoots to 1.23 V. The phase error
 settles within about 0.5 us, and the filter zero's slow tail reaches the frequency window's noise
 near 1.3 us (block notes, loop bench).
@@ -108,12 +114,15 @@ mmd stays at 248 against its 200, and the whole core at 655 against the plan's 6
 counted in r, the CPU time that ngspice reports for the fixed speed deck `benches/speed.sp`
 (`make speed`, run alone before `signoff run`). CI prints r, each run's wall and CPU time in
 seconds and in r, the totals against the budgets, and every time-out under 2 min for each r of its
-bench's wall (`tools/bench_times.py`). In the fresh-clone run of `.ci/run` of commit 75b5e35 on
-this 8-core machine r was 23.5 s and CI took 42.8 min: 548 r of CPU over 18 bench runs against
-300, 109 r of wall against 55, and the longest run, agree at fast, 57.9 r of wall against 40
-(signoff run 2,445 s, faults 465 s of it). The budgets are not met (pending
-`ci-time`): ramped tuning tables and the agree bench's two steps in two runs side by side were
-built and not kept (design failures). The fits run two ngspice at a time inside a bench, and no
+bench's wall (`tools/bench_times.py`). In the fresh-clone run of `.ci/run` of commit 4d04a53 on
+this 8-core machine r was 27.0 s and CI took 54.3 min: 705 r of CPU over 18 bench runs against
+the 330 r set for this stage, 121 r of wall against 60, and the longest run, jitter at fast,
+61.1 r of wall against 40 (`signoff run` of the design 3,079 s, of the ring 36 s). The drawn
+ring costs more than the schematic did: the plate pull-ups' kit resistor model, the extracted
+capacitors and the vco bench's creep run, and at fast the jitter bench fitted every band and ran
+its noise fits twice, since its preset codes did not hold. The last of those runs shared the
+machine with two schematic vco runs and `make crossings`. The budgets are not met (pending
+`ci-time`). The fits run two ngspice at a time inside a bench, and no
 bench runs at a lower priority than another.
 
 `make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
