@@ -515,7 +515,29 @@ the pull-up.
 The single stage drawn before the whole ring (the cell `ring_stage`, 36.9 x 37.0 um without
 pull-ups) slowed the ring to 0.73 of its bare schematic in band 4 and 0.61 in band 7 at tt, in a
 factor deck of four schematic stages carrying that stage's extracted capacitors against four
-bare stages. The whole ring's extraction has not been simulated on this tree.
+bare stages.
+
+The whole drawn ring runs at 0.47 to 0.81 of its bare schematic (the schematic with no wire
+load at all), its lowest bands slowed least. Frequency of the drawn ring over the bare schematic
+at 0.45 V / 1.15 V, from the vco bench in the fresh-clone CI run of commit 4d04a53 (drawn ring)
+and one `signoff sim ... vco --schematic` run a corner of the same tree:
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.79 / 0.80 | 0.76 / 0.77 | 0.74 / 0.74 | 0.68 / 0.69 | 0.65 / 0.65 | 0.62 / 0.62 | 0.58 / 0.58 | 0.49 / 0.52 |
+| slow | 0.81 / 0.81 | 0.79 / 0.78 | 0.77 / 0.75 | 0.70 / 0.71 | 0.68 / 0.67 | 0.65 / 0.63 | 0.59 / 0.59 | 0.51 / 0.53 |
+| fast | 0.77 / 0.76 | 0.74 / 0.73 | 0.71 / 0.70 | 0.66 / 0.65 | 0.62 / 0.62 | 0.58 / 0.59 | 0.54 / 0.55 | 0.47 / 0.49 |
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fmin_mhz: schematic with estimated loads / drawn ring / bare schematic | 240.9 / 223.6 / 282.5 | 189.3 / 176.4 / 218.6 | 316.6 / 290.5 / 376.3 |
+| fmax_mhz: the same | 1044.0 / 1058.1 / 2019.8 | 825.6 / 830.5 / 1555.9 | 1366.3 / 1340.1 / 2712.4 |
+| overlap_min_pct: the same | 24.9 / 23.8 / 4.1 | 16.5 / 14.5 / -1.2 | 40.7 / 37.9 / 17.6 |
+
+The first column of each cell is the README's earlier CI run (commit 75b5e35, before the
+pull-ups and the bias rework). The bank was fitted on the loaded nodes, so the bare schematic's
+bands no longer overlap at tt and slow. The drawn ring's loads come out close to the estimates
+that the schematic carried, and the top band at slow keeps 10.9 % over 749 MHz.
 
 ### The drawn ring in the benches
 `make ring-netlist` runs `signoff extract signoff/ring.toml ring`, which matches Magic's flat
