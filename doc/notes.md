@@ -384,7 +384,11 @@ operating point as with every band (`noise.op = 4 0.75656` at tt, as in the mode
 | jitter_frac_ps | 94.6 | 66.1 | 104.8 |
 
 Figures are model estimates from one `signoff sim signoff/urbel.toml jitter --corner C` run a
-corner on this ring (schematic, not a CI run), and the preset codes held at every corner.
+corner on this ring (schematic, not a CI run), and the preset codes held at every corner. On the
+drawn ring (fresh-clone CI run of commit 4d04a53) jitter_int reads 6.40 / 11.29 / 7.49 ps, the
+stages 2.7 / 8.7 / 2.9 ps; at fast the preset codes did not hold there and are now the ones that
+the logic's calibration chose in that run. The drawn ring with the bias part at its earlier sizes
+read 12.55 ps at slow (one `signoff sim` run).
 
 Above about 1 MHz, where the loop leaves the ring's noise, the devices that set the starving
 current are dominated by their channel thermal noise. A lone nfet at the reference's 311 uA and
@@ -487,7 +491,7 @@ straps.
 | b0, b1, b2 | joins east of the decode strips | metal2 |
 | ck | west end of the output stage | metal3 |
 
-With the bias cell (150.6 x 76.1 um) the ring is 168.4 x 174.5 um, 29,386 um² as `signoff run
+With the bias cell (159.7 x 76.1 um at the jitter rework's sizes) the ring is 168.4 x 174.5 um, 29,386 um² as `signoff run
 signoff/ring.toml` reads it. That run passed DRC with the kit's KLayout deck and Magic's full
 rules, and LVS with 178 devices and 8 ports matched (parallel fingers, the pull-ups' legs and the
 bias filter's segments merged), and wrote the capacitance-only extraction that the benches are to
