@@ -713,3 +713,14 @@ found it before the layout was kept. Fix: gn crosses the pull-ups on metal2.
 In the Magic session that drew and checked the ring, the res_xhigh_po legs and the bias cell's
 res_high_po came out of the extraction as plain poly, so netgen found no resistor. Which command
 of the session sets this off was not found. Fix: `make layout` extracts in a second Magic.
+
+## CI: the drawn ring's first run cost more than the schematic's
+The first fresh-clone CI run with the drawn ring (commit 4d04a53) took 705 r of CPU, 121 r of
+wall and 61.1 r for the jitter run at fast, against 548 / 109 / 57.9 r on the schematic. At fast
+the jitter bench's preset codes did not hold on the drawn ring (band 3 reached 600 MHz nearer
+0.8 V than band 2), so it fitted every band and ran its noise fits twice (2,793 CPU-s). The vco
+bench doubled its CPU (1,263 against 613 s at tt) with the creep run and the pull-ups' kit
+resistor model, which makes each Newton iteration 12 to 24 % dearer. Three time-outs fell under
+2 min for each r of their walls (jitter, loop, vco). Fix: the jitter bench's codes at fast are
+the ones the calibration chose in that run, and the time-outs are 130 min; the budgets stay
+pending (`ci-time`).
