@@ -126,8 +126,10 @@ machine with two schematic vco runs and `make crossings`. The budgets are not me
 bench runs at a lower priority than another.
 
 `make crossings` runs each block's shortest bench at four corners beyond sign-off (slow-cold,
-fast-hot, and passives against transistors); its last record, `doc/crossings.md`, is of the first
-ring with the folded-cascode pump and was not rerun on this tree.
+fast-hot, and passives against transistors). Its record on the drawn ring (`doc/crossings.md`,
+tree of commit 4d04a53) has five misses: the bands overlap by 5.3 % at slow-cold and 4.3 % with
+slow transistors and low passives (pending `ring-overlap-crossings`), and the pump's M4 mismatch
+at fast-hot (pending `crossings`).
 
 Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
 logic's routed rows, the datasheet, and the output-stage fault) is not built yet and stands in

@@ -58,7 +58,27 @@ a run, and the table goes to `build/crossings/table.md`. Every corner whose fits
 1 when a figure misses (the table is still written) and 2 when a run fails or a figure cannot be
 read.
 
-## Results
+## Results on the drawn ring
+
+One run of `make crossings` on the tree of commit 4d04a53 (the drawn ring's merged extraction,
+the jitter rework's bias and the pump's one-stage amplifier), 65 minutes with two ngspice at once
+on a machine shared with a CI run, exit status 1: five misses, no failed run.
+
+| figure (run) | limit | slow_cold | fast_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| fmin, band 0 at 0.45 V (vco) | at most 380 MHz | 174.8 MHz | 278.3 MHz | 281.9 MHz | 177.8 MHz |
+| fmax, band 7 at 1.15 V (vco) | at least 749 MHz | 848.5 MHz | 1095.8 MHz | 908.1 MHz | 1085.8 MHz |
+| least band overlap (vco) | at least 8 % | 5.3 % (miss) | 32.1 % | 4.3 % (miss) | 49.8 % |
+| least band overlap (ring_b*) | at least 8 % | 5.2 % (miss) | 33.4 % | 4.2 % (miss) | 49.4 % |
+| duty error (vco) | | 5.44 % | 5.64 % | 3.76 % | 6.19 % |
+| cp: up/down mismatch over 0.35 to 1.2 V (cp) | at most 5 % | 0.73 % | 9.37 % (miss) | 0.38 % | 1.42 % |
+
+Every other figure of the table below was met at every corner (build/crossings/table.md of that
+run). The drawn ring's bands overlap by less than 8 % at slow_cold and ss_rc_low, where the
+schematic with estimated loads kept 18.0 and 23.5 % on the first ring; at the sign-off corners
+the least overlap is 14.5 % (slow). The pump's mismatch at fast_hot is the known M4 miss.
+
+## Earlier results
 
 This record is of the tree of commit 0a24bf9: the first ring and the pump's folded-cascode
 replica amplifier. The product now has the reworked ring and the pump's first, one-stage
