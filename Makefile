@@ -144,8 +144,9 @@ signoff: rtl ring-netlist
 	signoff run signoff/urbel.toml; rc=$$?; \
 	echo "wall time signoff run: $$(( $$(date +%s) - start )) s"; \
 	[ $$ring -eq 0 ] || rc=$$ring; \
-	$(PYTHON) tools/bench_times.py $(BUILD)/signoff/urbel --speed-log $(BUILD)/speed/speed.log \
-	  --config signoff/urbel.toml $(WALL_START); times=$$?; \
+	$(PYTHON) tools/bench_times.py $(BUILD)/signoff/urbel $(BUILD)/signoff/ring \
+	  --speed-log $(BUILD)/speed/speed.log --config signoff/urbel.toml --config signoff/ring.toml \
+	  $(WALL_START); times=$$?; \
 	[ $$rc -eq 0 ] || exit $$rc; exit $$times
 
 pending:

@@ -145,23 +145,23 @@ def test_no_runs_fails(tmp_path, capsys):
 
 # BUDGETS
 def test_walls_cpus_and_totals_in_r(out, capsys):
-    assert main(out, start=time.time() - 1500) == 0
+    assert main(out, start=time.time() - 1700) == 0
     text = capsys.readouterr().out
     assert text.splitlines()[0] == "r = 25.00 s (speed deck, 10016 time points)"
     assert "fault-circuit-model: model slow" in text
     loop = next(line for line in text.splitlines() if line.startswith("bench time loop tt"))
     assert "wall    1300 s  52.0 r  cpu    1225 s  49.0 r  (ngspice)" in loop
-    assert "CI's total CPU: 5925 s = 237.0 r over 5 bench runs, within 300 r" in text
-    assert "CI's wall: 1500 s = 60.0 r from the test's start, OVER 55 r" in text
+    assert "CI's total CPU: 5925 s = 237.0 r over 5 bench runs, within 370 r" in text
+    assert "CI's wall: 1700 s = 68.0 r from the test's start, OVER 65 r" in text
     assert "longest bench run: loop tt, wall 1300 s = 52.0 r, OVER 40 r" in text
 
 
 def test_budget_edges(out):
     rows = rows_of(out)
-    within = bt.budget_lines(rows, 5925 / 300, 55 * 5925 / 300, "x")
-    assert within[0].endswith("within 300 r") and within[1].endswith("within 55 r")
-    over = bt.budget_lines(rows, 5925 / 300 / 1.01, 55 * 5925 / 300, "x")
-    assert over[0].endswith("OVER 300 r") and over[1].endswith("OVER 55 r")
+    within = bt.budget_lines(rows, 5925 / 369.9, 64.9 * 5925 / 369.9, "x")
+    assert within[0].endswith("within 370 r") and within[1].endswith("within 65 r")
+    over = bt.budget_lines(rows, 5925 / 370 / 1.01, 65 * 5925 / 370, "x")
+    assert over[0].endswith("OVER 370 r") and over[1].endswith("OVER 65 r")
 
 
 @pytest.mark.parametrize("first, second", [(("agree", 1100), ("loop", 1000)), (("loop", 1100), ("agree", 1000))])
@@ -176,6 +176,32 @@ def test_longest_bench_in_both_orders(tmp_path, first, second):
 # TIME-OUTS
 def test_timeouts_read(out):
     assert bt.timeouts(out / "urbel.toml") == {"loop": 100, "model": 65, "agree": 135, "vco": 60}
+
+
+def test_second_folder_and_config_counted(out, capsys):
+    command_run(out / "ring" / "spec" / "ring_osc" / "slow", 40, 30)
+    (out / "ring.toml").write_text('[[bench]]\nname = "ring_osc"\nminutes = 10\n')
+    args = ["bench_times.py", str(out / "urbel"), str(out / "ring"), "--speed-log", str(out / "speed.log"),
+            "--config", str(out / "urbel.toml"), "--config", str(out / "ring.toml"),
+            "--start", str(time.time()), "--since", "x"]
+    assert bt.main(args) == 0
+    text = capsys.readouterr().out
+    assert "bench time ring_osc slow" in text
+    assert "CI's total CPU: 5955 s = 238.2 r over 6 bench runs" in text
+    assert bt.timeouts([out / "urbel.toml", out / "ring.toml"])["ring_osc"] == 10
+
+
+def test_bench_named_in_two_configs_fails(out):
+    with pytest.raises(bt.TimesError, match="named twice"):
+        bt.timeouts([out / "urbel.toml", out / "urbel.toml"])
+
+
+def test_second_folder_without_runs_fails(out, capsys):
+    (out / "ring" / "spec").mkdir(parents=True)
+    args = ["bench_times.py", str(out / "urbel"), str(out / "ring"), "--speed-log", str(out / "speed.log"),
+            "--config", str(out / "urbel.toml"), "--start", str(time.time()), "--since", "x"]
+    assert bt.main(args) == 1
+    assert "no bench runs under" in capsys.readouterr().out
 
 
 def test_timeout_missing_fails(out, capsys):

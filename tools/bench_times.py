@@ -6,9 +6,9 @@ import sys
 import time
 import tomllib
 
-# BUDGETS, in r (after the sign-off cut)
-TOTAL_CPU_BUDGET = 300
-CI_WALL_BUDGET = 55
+# BUDGETS, in r (with the ring's layout, the flow, the spur and the power benches)
+TOTAL_CPU_BUDGET = 370
+CI_WALL_BUDGET = 65
 BENCH_WALL_BUDGET = 40
 TIMEOUT_MINUTES_PER_R = 2
 
@@ -90,18 +90,21 @@ def label(fault, bench, run):
 
 
 # TIME-OUTS
-def timeouts(config):
-    """{bench: minutes} from the configuration's [[bench]] tables."""
-    try:
-        with open(config, "rb") as f:
-            benches = tomllib.load(f).get("bench", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TimesError(f"{config}: {error}")
+def timeouts(configs):
+    """{bench: minutes} from the configurations' [[bench]] tables."""
     minutes = {}
-    for bench in benches:
-        if "minutes" not in bench:
-            raise TimesError(f"{config}: bench {bench.get('name', '?')} has no minutes")
-        minutes[bench["name"]] = float(bench["minutes"])
+    for config in [configs] if isinstance(configs, (str, os.PathLike)) else configs:
+        try:
+            with open(config, "rb") as f:
+                benches = tomllib.load(f).get("bench", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TimesError(f"{config}: {error}")
+        for bench in benches:
+            if "minutes" not in bench:
+                raise TimesError(f"{config}: bench {bench.get('name', '?')} has no minutes")
+            if bench["name"] in minutes:
+                raise TimesError(f"{config}: bench {bench['name']} is named twice")
+            minutes[bench["name"]] = float(bench["minutes"])
     return minutes
 
 
@@ -143,9 +146,10 @@ def budget_lines(rows, r, ci_wall, since):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="bench_times.py")
-    parser.add_argument("out", help="a sign-off output folder, e.g. build/signoff/urbel")
+    parser.add_argument("out", nargs="+", help="sign-off output folders, e.g. build/signoff/urbel")
     parser.add_argument("--speed-log", required=True, help="the speed deck's ngspice log")
-    parser.add_argument("--config", required=True, help="the configuration that sets minutes")
+    parser.add_argument("--config", required=True, action="append",
+                        help="a configuration that sets minutes (once for each folder)")
     parser.add_argument("--start", required=True, type=float, help="epoch that CI's wall counts from")
     parser.add_argument("--since", required=True, help="what the start epoch is, for the printed line")
     args = parser.parse_args(argv[1:])
@@ -154,11 +158,14 @@ def main(argv):
     try:
         r, points = read_r(args.speed_log)
         print(f"r = {r:.2f} s (speed deck, {points} time points)")
-        if not os.path.isdir(os.path.join(args.out, "spec")):
-            raise TimesError(f"no run folder {os.path.join(args.out, 'spec')}")
-        rows = [(fault, bench, run, *run_times(folder)) for fault, bench, run, folder in runs(args.out)]
-        if not rows:
-            raise TimesError(f"no bench runs under {args.out}")
+        rows = []
+        for out in args.out:
+            if not os.path.isdir(os.path.join(out, "spec")):
+                raise TimesError(f"no run folder {os.path.join(out, 'spec')}")
+            found = [(fault, bench, run, *run_times(folder)) for fault, bench, run, folder in runs(out)]
+            if not found:
+                raise TimesError(f"no bench runs under {out}")
+            rows += found
     except TimesError as error:
         print(f"bench times: {error}")
         return 1
