@@ -164,25 +164,28 @@ def regular_start(fb, period):
                      " ".join(f"{t * 1e9:.3f}" for t in fb) + " ns")
 
 
-def early_edges(deck, fb, vdd):
-    """Vref0 as one lone REF pulse after each of fb's partial cycles (all edges but the last)."""
+def early_edges(deck, fb, vdd, lag=1e-9, source="benches/agree.sp"):
+    """Vref0 as one lone REF pulse after each of fb's partial cycles (all edges but the last).
+
+    Each pulse crosses half supply `lag` after its fb edge.
+    """
     points = ["0 0"]
     for start, end in zip(fb[:-1], fb[1:]):
-        edge = start + 0.95e-9
+        edge = start + lag - 0.05e-9
         width = min(4e-9, (end - start) / 2)
         for t, v in ((edge, 0), (edge + 0.1e-9, vdd), (edge + width, vdd), (edge + width + 0.1e-9, 0)):
             points.append(f"{t * 1e9:.4f}n {v:g}")
     deck, count = re.subn(r"^Vref0 refz 0 +pwl\(.*\)$", "Vref0 refz 0    pwl(" + " ".join(points) + ")",
                           deck, flags=re.M)
     if count != 1:
-        raise BenchError("benches/agree.sp: no single 'Vref0 refz 0 pwl(...)' line")
+        raise BenchError(f"{source}: no single 'Vref0 refz 0 pwl(...)' line")
     return deck
 
 
-def set_param(deck, name, value):
+def set_param(deck, name, value, source="benches/agree.sp"):
     deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
     if count != 1:
-        raise BenchError(f"benches/agree.sp: no single .param {name} line")
+        raise BenchError(f"{source}: no single .param {name} line")
     return deck
 
 
@@ -217,7 +220,8 @@ def start_state(folder, deck):
 
     The deck runs without the dividers, output stage and spine, whose dynamic nodes leave the
     whole loop with no operating point at the fast corner. Nodes that only voltage sources
-    touch are left out, since KLU cannot set them, as are those of the deck's own .ic lines.
+    and inductors touch are left out, since KLU cannot set them, as are those of the deck's
+    own .ic lines.
     """
     core = (ROOT / "spice" / "urbel_core.sp").read_text()
     analog, count = DIVIDERS.subn("* ", core)
@@ -225,11 +229,17 @@ def start_state(folder, deck):
         raise BenchError(f"spice/urbel_core.sp: {count} divider, selector and spine lines, 4 expected")
     (folder / "core_analog.sp").write_text(analog)
     core_line = f".include {ROOT}/spice/urbel_core.sp"
+    if core_line not in deck:
+        raise BenchError("benches/agree.sp: no core include")
+    write_start(folder, deck, deck.replace(core_line, ".include core_analog.sp"))
+
+
+def write_start(folder, deck, op_deck, source="benches/agree.sp"):
+    """start.ic from the operating point of op_deck, a copy of deck without the dividers."""
     control = re.search(r"^\.control\n.*?^\.endc$", deck, flags=re.M | re.S)
     option = re.search(r"^\.option .*$", deck, flags=re.M)
-    if core_line not in deck or not control or not option:
-        raise BenchError("benches/agree.sp: no core include, .control block or .option line")
-    op_deck = deck.replace(core_line, ".include core_analog.sp")
+    if not control or not option:
+        raise BenchError(f"{source}: no .control block or .option line")
     op_deck = re.sub(r"^\.save .*$", "", op_deck, flags=re.M)
     op_deck = op_deck.replace(option.group(0), option.group(0) + " rshunt=1e12")
     op_deck = op_deck.replace(control.group(0), ".control\nset num_threads=1\ntran 1p 1p\n"
@@ -245,8 +255,8 @@ def start_state(folder, deck):
             if line.startswith(".ic"):
                 held.update(re.findall(r"v\(([^)]+)\)", line.lower()))
             continue
-        nets = fields[1:3] if fields[0][0] in "VvRrCc" else fields[1:]
-        (source_only if fields[0][0] in "Vv" else others).update(n.lower() for n in nets)
+        nets = fields[1:3] if fields[0][0] in "VvRrCcLl" else fields[1:]
+        (source_only if fields[0][0] in "VvLl" else others).update(n.lower() for n in nets)
     skip = (source_only - others) | held | {"0"}
     lines = [f".ic v({name})={value:.6g}" for name, value in nodes.items() if name not in skip]
     (folder / "start.ic").write_text("\n".join(lines) + "\n")

@@ -390,7 +390,10 @@ meaning, *low* is a matter of record or style.
      - medium
      - the power bench prints the 50 MHz ripple on vdd through a stated supply impedance and the
        spur it makes through the measured push
-     - not built yet: the power bench (pending ``power``)
+     - power bench at tt (printed, not judged): through 1 nH and 0.5 Ohm with the cell's own
+       4.9 pF, 0.022 mV of 50 MHz on vdd and 326 MHz/V of push on band 6 give -83.0 dBc (drawn
+       ring, one ``signoff sim`` run); vdd swings by 289 mV p-p at ck's harmonics, which no row
+       bounds
    * - S1
      - the listed levers could not reach the first budget
      - medium

@@ -68,6 +68,9 @@ devices are silent in transient.
 | loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
 | integer-mode lock: frequency error / phase window, last 1 us | 77.9 ppm / 0.090 ns | 88.6 ppm / 0.085 ns | 74.8 ppm / 0.081 ns | 100 ppm / 1 ns | drawn ring, agree bench, same run (2.4 us, N = 12, phase step at 0.6 us, +0.1 % reference step at 1.2 us, started from the analog blocks' operating point on preset codes) |
 | model against transistors: phase step / frequency step | 2.1 / 10.7 % | 12.8 / 7.4 % | 3.9 / 8.9 % | 20 % | model and drawn ring, same runs (worst of peak, time to peak and settling) |
+| power, whole loop locked at 700 MHz, spine into 1 pF, into the cell's pin | 7.23 mW | | | 14 mW | drawn ring, power bench at tt, one `signoff sim` run (not CI; band 6, 0.58 V, through 1 nH and 0.5 Ohm) |
+| of which ring / spine / cp / sel / mmd / bias / div2 / pfd | 3.75 / 2.94 / 0.16 / 0.14 / 0.11 / 0.08 / 0.03 / 0.02 mW | | | | same |
+| 50 MHz ripple on vdd at the cell / the supply spur it makes (printed, not judged) | 0.022 mV / -83.0 dBc | | | | same, with the ring's push (326 MHz/V on band 6) from a run beside it |
 
 The jitter row is met at every corner on the drawn ring, with 5.9 % margin at slow against the
 10 % aimed at, since the stages stand over their share (pending `jitter-budget`). At fast the
@@ -109,6 +112,13 @@ logic's own calibration), the pole, pump, filter, pfd and divider, then the nois
 model's jitter scenario, which locks at 400, 600 and 700 MHz and at the fractional carrier without
 the hops. The model bench no longer runs the noise fits, so the model fault's rerun is shorter.
 
+The power row has a bench of its own (`benches/power_bench.py`), at tt alone like its row. It runs
+the whole transistor loop locked at 700 MHz in integer mode, started as the agree bench starts,
+with every block on a sensed supply branch of its own behind the package's 1 nH and 0.5 Ohm.
+Beside it a short run of the ring alone measures the push that turns the 50 MHz ripple into a
+spur. One run took 6.3 r of CPU and 5.7 r of wall on a shared machine (r = 58 s), a second
+7.3 to 8.8 r of CPU while r moved from 45 to 38 s.
+
 Simulation cost: the core has 655 MOSFET instances (691 with the logic's six output buffers); the
 mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. CI's cost is
 counted in r, the CPU time that ngspice reports for the fixed speed deck `benches/speed.sp`
@@ -131,8 +141,8 @@ tree of commit 4d04a53) has five misses: the bands overlap by 5.3 % at slow-cold
 slow transistors and low passives (pending `ring-overlap-crossings`), and the pump's M4 mismatch
 at fast-hot (pending `crossings`).
 
-Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
-logic's routed rows, the datasheet, and the output-stage fault) is not built yet and stands in
+Everything else in the specification (reference spur, swallow pulse with mismatch, the logic's
+routed rows, the datasheet, and the output-stage fault) is not built yet and stands in
 `signoff/pending` with its reason, as do the plan's figures that are not met yet. Three faults
 run in CI: `fault-logic` drops the MASH's third stage (the logic bench must fail),
 `fault-circuit-model` draws the pump's reference diode with 40 units instead of 10 (the model
@@ -177,8 +187,8 @@ that all that failed is on the pending list `signoff/pending`, which CI prints.
 | `logic/` | the mapping and timing scripts of `make logic` |
 | `layout/` | the Magic Tcl of the drawn ring (`ring.tcl`) |
 | `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI; `merge_fingers.py`, which merges the extracted ring's fingers; `plot_layout.py` |
-| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
-| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response) |
+| `benches/` | ngspice decks (`loop`, `agree`, `power`, `push`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter, power and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
+| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response, mean power, supply tone, push and spur) |
 | `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
 | `signoff/` | `urbel.toml` (the design) and `ring.toml` (the drawn ring alone), the locked limits, `pending` |
 | `doc/` | review table, block notes, registers, model, design failures, bring-up, plots |

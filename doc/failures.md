@@ -724,3 +724,35 @@ resistor model, which makes each Newton iteration 12 to 24 % dearer. Three time-
 2 min for each r of their walls (jitter, loop, vco). Fix: the jitter bench's codes at fast are
 the ones the calibration chose in that run, and the time-outs are 130 min; the budgets stay
 pending (`ci-time`).
+
+## Power bench: no start behind the package inductor
+The first start run stopped with "doAnalyses: out of memory" after KLU refused an `.ic`. Cause:
+the cell's vdd now sits behind the package's 1 nH and reaches the blocks through 0 V sense
+sources, so only an inductor and voltage sources touch it and the matrix has no diagonal entry
+to set. Fix: the start state leaves out nodes that only voltage sources and inductors touch, as
+it already did for those of voltage sources alone.
+
+## Power bench: a guessed lock point
+With vctrl and C1 preset at 0.8 V the ring started at 826 MHz, the loop slipped a cycle near
+130 ns and was still 0.8 % slow at 600 ns, with fb 2.7 ns ahead (one 620 ns run at tt). Cause:
+band 6 at tt reaches 700 MHz near 0.58 V, and the filter zero's slow tail takes the last of a
+0.2 V error. Fix: the preset is the lock point that a 300 ns run of the bench settled to
+(0.582 V), which the loop holds within 11 ps of phase from its first REF edge.
+
+## Power bench: the first-edges run pumped down
+The short run that finds fb's first edges kept the deck's placeholder REF (no edge until 20 ns),
+so the pfd held dn from fb's first edge until 20 ns and fb's next cycles read 23.9 ns against
+20. The main run, placed on those edges, then started 1 ns out of phase. Fix: the deck's own REF edges are
+those of the tt run (0.15 and 8.32 ns), so the first run at tt is in phase and finds the main
+run's edges.
+
+## Power bench: the 50 MHz tone read at the window's ends
+A plain projection over five whole REF cycles read 14 uV of 50 MHz on vdd, where the package
+current's 50 MHz part times the package impedance gave 22 uV, and shorter windows disagreed by
+up to 2x. Cause: vdd swings by 290 mV p-p at 700 MHz and 1.4 GHz (about 4 pF in the cell
+against 1 nH), so the few ps by which ck's edges move between cycles leave a step at the window's ends
+that is larger than the tone. Fix: a Hann window, which reads 21.8 uV over two to five cycles
+and agrees with the current within 1 %. The ring's push had the same kind of error from its
+slow drift after start (318 against 324 MHz/V over two and four cycles) and is now a least-squares
+fit of a line and the tone (325 to 328 MHz/V over windows from 10 to 100 ns, at a step ceiling
+of 7 or 14 ps).

@@ -431,6 +431,85 @@ first is this deck, 1,030 s of wall on a loaded machine), `signoff sim` of the s
 3.0 and 2.6 us for the others. The plot `doc/plots/lock_transient_tt.png` is of the first
 column's run. A shorter run needs the logic to take up the FCW from its reset.
 
+## Power bench
+
+The power bench (`benches/power_bench.py`) runs the whole transistor loop locked at 700 MHz in
+integer mode (N = 14), with the spine into 1 pF and OUT following ck. Its deck
+`benches/power.sp` holds urbel_core's instances and wire loads with each block's vdd pin on a
+branch of its own, sensed by a 0 V source, and a test holds that wiring to `urbel_core.sp` apart
+from the supply nets. The filter has no supply pin, so its source sits in its ground return and
+its figure is the power it takes from vctrl, a part of the pump's. The cell's vdd comes from
+1.8 V through the package's 0.5 Ohm and 1 nH, and total_mw is the mean of v(vdd) i into the
+cell's pin.
+
+The ratio word is held at 14 by static levels through the logic's six kit buffers. In integer
+mode the fb-domain logic holds ndiv at N_int and makes no request, so Icarus would add its reset
+and start-up cycles and nothing else. The buffers sit on a supply of their own outside the
+package, and their power is printed apart (buffers_mw) and not counted.
+
+The run starts as the agree bench does: the analog blocks' operating point without the dividers,
+with vctrl and the filter's C1 node at the lock point (0.582 V) on band 6 and trim 4, the codes
+of the jitter bench at 700 MHz. A 60 ns run finds fb's first edges, and REF then crosses half
+supply with each of them, so the loop starts in phase. The window opens on the first REF edge
+after 80 ns and holds five reference cycles. The bench fails unless ck is within 1,000 ppm of
+700 MHz there (least squares over the window's edges) and every fb edge within 1 ns of its REF
+edge.
+
+The cell's own decoupling is what the blocks hold between vdd and vss, 4.9 pF at 50 MHz and
+3.9 pF at 1 GHz (ac analysis of this deck at its operating point at tt, one run). Of this 1.8 pF
+is the ring's MIM decoupling, and the rest is the blocks' junctions and gates.
+
+| block | power (mW) | budget (mW) |
+|---|---|---|
+| bias | 0.077 | 0.6 with pfd and cp |
+| pfd | 0.018 | |
+| cp | 0.162 | |
+| lf (from vctrl) | 0.000 | |
+| ring | 3.746 | 3.8 |
+| mmd | 0.113 | 1.5 |
+| div2 | 0.028 | 0.8 with sel |
+| sel | 0.139 | |
+| spine | 2.944 | 3.3 |
+| total_mw, into the cell's pin | 7.228 | 10.0 (row: at most 14) |
+| the logic's buffers, not counted | 0.000 | |
+
+| figure | tt |
+|---|---|
+| ck_freq_error_ppm / phase_window_ns (window of 100 ns from 88.3 ns) | -84.4 / 0.008 |
+| vctrl_v (window mean) | 0.5814 |
+| vdd_mean_v | 1.798 |
+| vdd_ripple_mv (50 MHz at the cell) | 0.0218 |
+| push_mhz_per_v (band 6 at 0.582 V, 10 mV on vdd) | 326.2 |
+| supply_spur_dbc | -83.0 |
+
+Drawn ring, the other blocks as schematics, one `signoff sim signoff/urbel.toml power --corner tt`
+run (not a CI run). The ring in the locked loop takes 3.75 mW, within its 3.8 mW. The vco
+bench's 5.13 mW at 697 MHz is its sweep point nearest 700 MHz, which lies on another band and
+vctrl than the loop's lock point, since band 6 reaches 700 MHz at 0.58 V, between the sweep's
+0.45 and 0.625 V. The spine's 2.94 mW is mostly the 1 pF load (2.27 mW at 700 MHz and 1.8 V).
+
+The ripple is tabled as the 50 MHz component of vdd at the cell over the five reference cycles,
+read through a Hann window. The spur is 20 log10(push A / (2 fref)), with the push measured
+beside the loop in a 61 ns run of the ring alone on band 6 at the lock point. That run uses the
+fits' ck loads and 10 mV of 50 MHz on the ring's own vdd, and the push is a least-squares fit of
+ck's period-by-period frequency to a line and the tone over 20 to 60 ns. Its 326 MHz/V lies
+above the vco bench's 261 MHz/V, which is read on band 4 at 0.8 V. The 50 MHz component is
+small, since only the pfd, the pump and the mmd's slower cells work at the reference rate
+(37 uA at 50 MHz in the package current).
+
+Most of the supply's swing is at ck's harmonics. vdd at the cell runs from 1.677 to 1.966 V,
+with 11.7, 35.4, 80.1 and 40.4 mV at 0.7, 1.4, 2.1 and 2.8 GHz, because the cell's 4 pF and the
+package's 1 nH resonate near 2.5 GHz (the same run's waveform). Components at ck's own
+harmonics move every ck edge alike. Those at 650 and 750 MHz (0.10 and 0.13 mV) can reach the
+reference offset through the ring's impulse sensitivity, which this bench does not measure. No
+row bounds the swing, and its peak lies above the 1.89 V of the supply's tolerance.
+
+The bench took 363 s of CPU and 332 s of wall on a shared machine, with r at 58 s before and
+after it (6.3 r and 5.7 r). Of the CPU, 88 s went to the 60 ns first-edges run, 234 s to the
+200 ns locked run and 30 s to the push run. A second run gave the same figures in 333 s and
+296 s while r moved from 45 to 38 s (7.3 to 8.8 r of CPU), so the cost in r is known to about
+20 % on this machine. Its 20 min time-out is 2 min for each of 10 r of wall.
+
 ## Ring layout
 The whole ring is drawn by one Magic Tcl script, `layout/ring.tcl`, as the cell `ring` with its
 subcells. Every device kind and size is drawn once by the kit's generator in a cell of its own
