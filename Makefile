@@ -5,6 +5,7 @@
 #   make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
 #   make ring-netlist        the ring drawn (make layout), extracted by signoff, fingers merged
 #   make layout-plot         doc/plots/ring_layout.png from the drawn ring
+#   make pnr                 the logic through the stock OpenROAD flow, routed slack and violations
 #   make test                what CI runs: build from source, own tests, the drawn ring, speed deck,
 #                            signoff run of the ring and of the design, pending list
 SHELL   := /bin/bash
@@ -25,8 +26,9 @@ endif
 RTL_FB   := rtl/urbel_tri.sv rtl/urbel_mash.sv rtl/urbel_tie.sv rtl/urbel_fbdom.sv
 RTL_CTRL := rtl/urbel_fbcount.sv rtl/urbel_regs.sv rtl/urbel_seq.sv rtl/urbel_ctrl.sv
 ARGS    ?= --carrier 600e6 --spread 7 --fmod 50e3 --dssc on
+PNR_DIR ?= $(BUILD)/pnr
 
-.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic crossings layout ring-netlist layout-plot speed signoff pending test clean
+.PHONY: all rtl model-build model model-params sweep loop loop-behav unit logic-bench logic pnr crossings layout ring-netlist layout-plot speed signoff pending test clean
 
 all: rtl model-build
 
@@ -97,6 +99,11 @@ logic:
 	verilator --lint-only -Wall $(RTL_FB) $(RTL_CTRL) --top-module urbel_ctrl
 	logic/timing.sh $(LOGIC)/timing_fb urbel_fbdom "fb=9.5" $(RTL_FB)
 	logic/timing.sh $(LOGIC)/timing_ctrl urbel_ctrl "clk_ref=20 fb=9.5" $(RTL_FB) $(RTL_CTRL)
+
+# the logic placed and routed by the stock OpenROAD flow in PNR_DIR, then timed at the slow and
+# fast corners one at a time on its extracted parasitics
+pnr:
+	logic/pnr.sh $(PNR_DIR) $(RTL_FB) $(RTL_CTRL)
 
 # each block's shortest bench once at four corners beyond sign-off (doc/crossings.md); exit 1 on a miss
 crossings: ring-netlist

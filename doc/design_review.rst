@@ -27,7 +27,7 @@ meaning, *low* is a matter of record or style.
      - fb domain constrained at 9.5 ns; search counts at N_int + 1 so fb stays under 1.5 f_ref;
        ndiv straight from flops
      - ``make logic``: OpenSTA at ss_100C_1v60 with 5 % derate, fb at 9.5 ns (before layout);
-       the routed ``pnr_setup`` row is not built yet (pending)
+       pnr bench: routed fb +1.49 ns at slow (``pnr_setup``)
    * - R2
      - ndiv changes inside the divider's sampling window and a half-changed word miscounts
      - high
@@ -219,7 +219,7 @@ meaning, *low* is a matter of record or style.
      - registering FCW - N_c does not shorten the carry chain
      - high
      - Yosys's own adders (``-noabc``) and registered addends; no segment split was needed
-     - ``make logic`` slack; ``pnr_setup`` not built yet (pending)
+     - ``make logic`` slack; pnr bench (``pnr_setup``, routed)
    * - P3
      - the V-to-I's input cannot keep 0.3 V of overdrive at 1.71 V
      - medium
@@ -311,9 +311,10 @@ meaning, *low* is a matter of record or style.
      - the fb timing margin exists only with the fast adders; reset release without recovery
        slack
      - high
-     - the flow keeps the fast-adder map and the speed script; recovery and removal reported
-     - ``make logic``: fb +2.29 ns, clk_ref +7.27 ns at ss_100C_1v60; the routed rows are not
-       built yet (pending ``pnr_*``)
+     - the flow keeps the fast-adder map and the speed script (``SYNTH_ARGS = -noabc``, its
+       default Kogge-Stone map and adder cells, ``ABC_AREA = 0``); recovery and removal reported
+     - ``make logic``: fb +2.29 ns, clk_ref +7.27 ns at ss_100C_1v60; pnr bench on the routed
+       logic: setup +1.49 ns (fb, slow), recovery +5.80 ns, hold +0.09 ns (removal, fast)
    * - M12
      - MTIE rises to the floor at the low end of the range
      - medium

@@ -68,6 +68,7 @@ devices are silent in transient.
 | loop: edges swallowed / swallows less requests, last 2 us | 42 / 0 | | | at least 10 / 0 | same |
 | integer-mode lock: frequency error / phase window, last 1 us | 77.9 ppm / 0.090 ns | 88.6 ppm / 0.085 ns | 74.8 ppm / 0.081 ns | 100 ppm / 1 ns | drawn ring, agree bench, same run (2.4 us, N = 12, phase step at 0.6 us, +0.1 % reference step at 1.2 us, started from the analog blocks' operating point on preset codes) |
 | model against transistors: phase step / frequency step | 2.1 / 10.7 % | 12.8 / 7.4 % | 3.9 / 8.9 % | 20 % | model and drawn ring, same runs (worst of peak, time to peak and settling) |
+| routed logic: violations / worst setup / worst hold, slow and fast Liberty with 5 % derate, recovery and removal included | 0 / +1.49 / +0.09 ns (one run, no process corner) | | | 0 / 0 / 0 ns | routed and extracted logic, pnr bench by `signoff sim` on the tree that added it |
 
 The jitter row is met at every corner on the drawn ring, with 5.9 % margin at slow against the
 10 % aimed at, since the stages stand over their share (pending `jitter-budget`). At fast the
@@ -131,8 +132,14 @@ tree of commit 4d04a53) has five misses: the bands overlap by 5.3 % at slow-cold
 slow transistors and low passives (pending `ring-overlap-crossings`), and the pump's M4 mismatch
 at fast-hot (pending `crossings`).
 
+The logic is placed and routed by the stock OpenROAD flow (`make pnr`, the pnr bench) and timed
+on its extracted wires at the standard cells' slow and fast corners, one at a time. Its worst
+setup is fb at slow (+1.49 ns, against +2.29 ns mapped without wires), and its worst hold the
+reset release's removal at fast (+0.09 ns). The bench took 823 s of wall and 1,460 CPU-s, 30.5 r
+and 54 r at r = 27.0 s, most of it in detailed routing (block notes, design failures).
+
 Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
-logic's routed rows, the datasheet, and the output-stage fault) is not built yet and stands in
+datasheet, and the output-stage fault) is not built yet and stands in
 `signoff/pending` with its reason, as do the plan's figures that are not met yet. Three faults
 run in CI: `fault-logic` drops the MASH's third stage (the logic bench must fail),
 `fault-circuit-model` draws the pump's reference diode with 40 units instead of 10 (the model
@@ -154,6 +161,7 @@ Other targets:
                              block fits at tt, then the loop model
     make model-params        the fits at tt written to model/params_tt.txt (the logic bench's)
     make logic               the logic mapped as the flow maps it, OpenSTA at ss_100C_1v60
+    make pnr                 the logic through the OpenROAD flow into build/pnr, routed slack and violations (15 min)
     make logic-bench         the logic bench as signoff runs it
     make crossings           block benches at four corners beyond sign-off (60 min)
     make sweep               MTIE, peak drop and jitter against carrier at tt (model), into doc/sweep.md
@@ -163,7 +171,8 @@ Other targets:
     make speed               the fixed speed deck alone; r, the unit of CI's cost, is its CPU time
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice,
-Icarus Verilog, Verilator, Yosys, OpenSTA, Magic, Netgen, KLayout, g++ (C++17), and Python 3 with numpy, matplotlib and
+Icarus Verilog, Verilator, Yosys, OpenSTA, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`,
+Magic, Netgen, KLayout, g++ (C++17), and Python 3 with numpy, matplotlib and
 pytest. Only the last line of `signoff run`, `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means
 that all that failed is on the pending list `signoff/pending`, which CI prints.
 
@@ -174,10 +183,10 @@ that all that failed is on the pending list `signoff/pending`, which CI prints.
 | `spice/` | the nine leaf blocks and `urbel_core.sp` |
 | `rtl/` | the logic: `urbel_ctrl` and its REF-domain blocks, `urbel_fbdom` and its fb-domain blocks |
 | `model/` | the loop model (C++17 around the Verilated `urbel_ctrl`), its measures and tests, `params_tt.txt` (generated) |
-| `logic/` | the mapping and timing scripts of `make logic` |
+| `logic/` | the mapping and timing scripts of `make logic`; the flow's configuration, SDC and scripts of `make pnr` |
 | `layout/` | the Magic Tcl of the drawn ring (`ring.tcl`) |
-| `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI; `merge_fingers.py`, which merges the extracted ring's fingers; `plot_layout.py` |
-| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
+| `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI; `merge_fingers.py`, which merges the extracted ring's fingers; `plot_layout.py`; `pnr_figures.py`, which reads the routed logic's timing reports |
+| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter, logic and pnr bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
 | `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response) |
 | `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
 | `signoff/` | `urbel.toml` (the design) and `ring.toml` (the drawn ring alone), the locked limits, `pending` |

@@ -724,3 +724,22 @@ resistor model, which makes each Newton iteration 12 to 24 % dearer. Three time-
 2 min for each r of their walls (jitter, loop, vco). Fix: the jitter bench's codes at fast are
 the ones the calibration chose in that run, and the time-outs are 130 min; the budgets stay
 pending (`ci-time`).
+
+## Logic flow: 49 CPU-minutes for 8,000 cells
+The first `make pnr` (stock settings, 40 % utilization, density 0.55, two threads) met timing and
+routed clean, but took 27 min of wall and 49 CPU-minutes (60 r and 110 r at r = 27 s). Detailed
+routing took 37 of them. Three passes of pin access took 6 CPU-minutes each (global routing, the
+router, and the second route after antenna repair). The router's violations stuck at 10 on the
+inner pins of a222oi_1 cells until its stubborn-tile pass cleared them in 8 CPU-minutes, and two
+antenna violations after routing cost a second pin access and route. Fix: one site of padding
+each side of every cell, in global and detailed placement, and a222oi_1 on the flow's don't-use
+list. Pin access fell to 2 CPU-minutes, the router's first count from 3,531 to 2,424, and the
+flow to 14.5 min of wall and 25 CPU-minutes.
+
+## Logic flow: two cuts of the router's cost that did not hold
+Two more cuts were tried and not kept.
+- `detailed_route -no_pin_access` on the access points that global routing had stored gave the
+  same counts and saved the router's own pin access (6 CPU-minutes), but the route after antenna
+  repair stopped with DRT-0218, since the new diodes had no access points.
+- A second antenna repair after global routing with a 20 % margin on the ratio placed 2 diodes,
+  and detailed routing still left 3 other nets over the rule, so the second route ran anyway.

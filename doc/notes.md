@@ -562,3 +562,68 @@ second cell's clock (25 fF), in place of the whole mmd. At tt band 4's table mov
 0.04 % against the whole mmd, and the run took 0.4 of the CPU time (fits alone, schematic ring
 before the layout). A deck bench is given only the cells that it names, so the vco bench keeps
 the whole mmd.
+
+## Logic place and route
+The logic (`urbel_ctrl` with the fb domain) is placed and routed by the stock OpenROAD flow
+scripts at `$FLOW_HOME` on sky130hd. `logic/config.mk` and `logic/urbel_ctrl.sdc` are its design
+configuration, and `logic/pnr.sh` runs the flow in a work folder (`build/pnr` for `make pnr`, the
+run folder for the pnr bench) as far as the routed, filled and extracted design (`6_final.odb`
+and `6_final.spef`). The GDS is not streamed. `logic/pnr_sta.tcl` then loads one Liberty corner
+at a time with the SDC and the flow's parasitics, and `tools/pnr_figures.py` reads its reports.
+
+Synthesis is the flow's own. With `SYNTH_ARGS = -noabc` its script keeps Yosys's adders and its
+default Kogge-Stone map, then runs extract_fa with the platform's adder cells (`ADDER_MAP_FILE`)
+and ABC's speed script (`ABC_AREA = 0`), the steps of `make logic`. ABC aims at 9,500 ps through
+`ABC_CLOCK_PERIOD_IN_PS`, since the flow would otherwise take the SDC's first period (20, in ns)
+as picoseconds.
+
+| setting | value | reason |
+|---|---|---|
+| `CORNERS` | slow fast | `ss_100C_1v60` and `ff_n40C_1v95` of the kit's Liberty, repaired together |
+| derate | 5 %, early and late | set in the SDC, so the flow repairs with it |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 40 %, 0.55 | |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `_DETAIL_PLACEMENT` | 1, 1 | pin access and the router's cost |
+| `DONT_USE_CELLS` | the platform's list and `a222oi_1` | stubborn router violations at its inner pins |
+| `NUM_CORES` | 2 | the machine is shared with the simulation benches |
+
+The SDC declares each crossing as the logic builds it. Only a synchroniser's first flop is freed
+from timing; the words that pass one flop keep a bound.
+
+| crossing | path | constraint |
+|---|---|---|
+| reset release | `rst_n` to the three reset synchronisers | false path |
+| mode, spread, dssc | REF to `u_fbdom.control_0` | false path to the first flop |
+| count window, acknowledge | REF to `u_count.win_sync[0]`, `ack_sync[0]` | false path to the first flop |
+| frozen flag, activity, triangle minimum | fb to `u_count.frozen_sync[0]`, `activity_sync[0]`, `u_regs.tri_min_sync[0]` | false path to the first flop |
+| carrier, triangle step and half period, lag | REF to `u_fbdom.carrier`, `step_in`, `half_in`, `lag_in` | 9.5 ns without clock latency, no hold |
+| window count | fb to `u_count.count` | 20 ns without clock latency, no hold |
+| request toggle | fb to `req_fall` (REF's falling edge) | 4 ns without clock latency, no hold |
+
+The register port and the REF-domain outputs have 4 ns of the REF period outside the block (0 ns
+for hold). ndiv must settle between 0.3 ns after fb and 1 ns before its next edge, which covers the
+mmd's counted window (mmd notes, word timing). Inputs are driven by `buf_2`, and every output is
+loaded with 10 fF.
+
+Routed slack (ns) from the pnr bench, `signoff sim signoff/urbel.toml pnr` on the tree that added
+it, routed and extracted logic:
+
+| path group | slow, setup | slow, hold | fast, setup | fast, hold |
+|---|---|---|---|---|
+| fb | +1.493 | +0.639 | +6.982 | +0.192 |
+| clk_ref | +4.701 | +0.680 | +9.542 | +0.208 |
+| reset release (recovery, removal) | +5.798 | +0.217 | +8.065 | +0.090 |
+| bounded crossings | +2.779 | | +3.659 | |
+
+The worst setup is fb at slow, against +2.29 ns mapped without wires or clock tree in
+`make logic`. The reset release nets, at -22.4 ns of recovery before buffering, are buffered by
+the flow's repair and read +5.80 ns. The worst hold is the reset release's removal at fast.
+
+The routed block has no router violations, unrouted nets or antenna violations. It holds 8,098
+logic cells (1,282 flops, 193 hold delay cells) in 87,535 um² of cell area, 46 % of the core, on
+a die of 439 by 439 um. The bench took 823 s of wall and 1,460 CPU-s (30.5 r and 54 r at
+r = 27.0 s), of which detailed routing 1,068 CPU-s: the router leaves about four nets over the
+antenna rule, and the flow's repair then runs pin access and the router again.
+
+The flow extracts its parasitics once with its own rules, so both corners read the same wires;
+the kit's high and low RC corners are not applied.
