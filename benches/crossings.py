@@ -136,9 +136,10 @@ def cp_rows(params):
         return inside
 
     mid = min(range(len(grid)), key=lambda k: abs(grid[k] - fb.CP_VCTRL))
-    worst = max(abs(u - d) / ((u + d) / 2) if u + d > 0 else math.inf
-                for u, d in ((params["cp.iup_v"][k], params["cp.idn_v"][k])
-                             for k in points(*CP_MISMATCH_RANGE)))
+    try:
+        worst = fb.cp_mismatch(grid, params["cp.iup_v"], params["cp.idn_v"], *CP_MISMATCH_RANGE)
+    except MeasError as error:
+        raise CrossingError(str(error)) from None
     low, high = CP_COMPLIANCE
     inside = points(low, high)
     sweep_up = [params["cp.iup_v"][k] for k in inside]

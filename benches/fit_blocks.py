@@ -179,7 +179,7 @@ def fill(template, values, folder=DECKS):
     return text
 
 
-def run_failure(text, rc):
+def run_failure(text, rc, marker="fit_done"):
     """Why an ngspice run failed, from its log and exit code, or None."""
     # the kit's ss models trip BSIM4's parameter check on long pfets ("Fatal: Pclm ... is
     # not positive"); ngspice carries on, as it does in the sign-off benches
@@ -192,12 +192,12 @@ def run_failure(text, rc):
         return bad[0].strip()
     if rc != 0:
         return f"exit {rc}"
-    if "fit_done" not in text:
+    if marker not in text:
         return "no end marker"
     return None
 
 
-def run_deck(folder, deck_text, name):
+def run_deck(folder, deck_text, name, marker="fit_done"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -208,7 +208,8 @@ def run_deck(folder, deck_text, name):
     with open(log, "w") as f, open(err, "w") as e:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=f,
                             stderr=e).returncode
-    why = run_failure(log.read_text(errors="replace") + err.read_text(errors="replace"), rc)
+    why = run_failure(log.read_text(errors="replace") + err.read_text(errors="replace"), rc,
+                      marker)
     if why:
         raise FitError(f"{log}: ngspice run failed ({why})")
     return time.time() - start
@@ -540,6 +541,23 @@ def cp_params(values, log, vdd):
         "cp.hold_v": [v for _, v in taps],
         "cp.clamp_v": [need(values, "cp.clamp_v", 1, log)[0][1]],
     }
+
+
+def cp_mismatch(grid, up, down, low, high):
+    """Worst |up - down| over their mean at the grid's points within [low, high] (V).
+
+    Three points at least must lie in the range, and every current there must be positive.
+    """
+    inside = [k for k, v in enumerate(grid) if low - 1e-6 <= v <= high + 1e-6]
+    if len(inside) < 3:
+        raise MeasError(f"cp: {len(inside)} sweep points in {low:g}..{high:g} V, need 3")
+    worst = 0.0
+    for k in inside:
+        u, d = up[k], down[k]
+        if not (math.isfinite(u) and math.isfinite(d) and u > 0 and d > 0):
+            raise MeasError(f"cp: currents {u:g} and {d:g} A at {grid[k]:g} V")
+        worst = max(worst, abs(u - d) / ((u + d) / 2))
+    return worst
 
 
 def cp_job(ctx):

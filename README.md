@@ -55,6 +55,8 @@ devices are silent in transient.
 | of which the ring's starving reference / stages / mirrors / V-to-I | 3.6 / 2.7 / 3.0 / 2.2 ps | 4.5 / 8.7 / 4.0 / 3.2 ps | 4.9 / 2.9 / 3.6 / 2.6 ps |  | same |
 | of which the pump / R1 / bias block | 1.4 / 2.2 / 0.4 ps | 1.3 / 2.0 / 0.5 ps | 1.1 / 1.7 / 0.5 ps |  | same |
 | integrated jitter, fractional mode | 91.3 ps | 62.9 ps | 107.6 ps | 40 ps (stretch) | same |
+| reference spur, integer mode after trim, worst of 400, 600 and 700 MHz | -66.3 dBc (700 MHz) | -70.2 dBc (700 MHz) | -67.8 dBc (700 MHz) | -35 dBc | drawn ring, pump bench (its own Kvco, pfd, cp and lf locked at zero drift), one `signoff sim` run a corner, not a CI run |
+| pump up/down mismatch over 0.35 to 1.2 V, trims in use | 0.27 % | 1.38 % | 0.10 % | 5 % (plan) | same |
 | lowest band at 0.45 V / highest band at 1.15 V | 223.6 / 1058.1 MHz | 176.4 / 830.5 MHz | 290.5 / 1340.1 MHz | 380 / 749 MHz | drawn ring, vco bench (bias block, real ck loads), same run |
 | least overlap of adjacent bands | 23.8 % | 14.5 % | 37.9 % | 8 % | same |
 | gain max/min within a band | 2.80 | 2.85 | 2.26 | 1.5 (plan) | same |
@@ -109,6 +111,11 @@ logic's own calibration), the pole, pump, filter, pfd and divider, then the nois
 model's jitter scenario, which locks at 400, 600 and 700 MHz and at the fractional carrier without
 the hops. The model bench no longer runs the noise fits, so the model fault's rerun is shorter.
 
+The reference spur has the pump bench (`benches/pump_bench.py`). At each integer carrier on its
+preset codes it measures the drawn ring's Kvco and lock voltage, locks pfd, cp and lf at the
+static phase offset where vctrl does not drift, and reads the 50 MHz component of vctrl's ripple
+(block notes, Pump bench).
+
 Simulation cost: the core has 655 MOSFET instances (691 with the logic's six output buffers); the
 mmd stays at 248 against its 200, and the whole core at 655 against the plan's 650. CI's cost is
 counted in r, the CPU time that ngspice reports for the fixed speed deck `benches/speed.sp`
@@ -131,9 +138,9 @@ tree of commit 4d04a53) has five misses: the bands overlap by 5.3 % at slow-cold
 slow transistors and low passives (pending `ring-overlap-crossings`), and the pump's M4 mismatch
 at fast-hot (pending `crossings`).
 
-Everything else in the specification (reference spur, swallow pulse with mismatch, power, the
-logic's routed rows, the datasheet, and the output-stage fault) is not built yet and stands in
-`signoff/pending` with its reason, as do the plan's figures that are not met yet. Three faults
+Everything else in the specification (swallow pulse with mismatch, power, the logic's routed
+rows, the datasheet, and the output-stage fault) is not built yet and stands in `signoff/pending`
+with its reason, as do the plan's figures that are not met yet. Three faults
 run in CI: `fault-logic` drops the MASH's third stage (the logic bench must fail),
 `fault-circuit-model` draws the pump's reference diode with 40 units instead of 10 (the model
 bench's mtie must fail), and `fault-layout` leaves out the vias of the bank switches' gates in
@@ -177,8 +184,8 @@ that all that failed is on the pending list `signoff/pending`, which CI prints.
 | `logic/` | the mapping and timing scripts of `make logic` |
 | `layout/` | the Magic Tcl of the drawn ring (`ring.tcl`) |
 | `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI; `merge_fingers.py`, which merges the extracted ring's fingers; `plot_layout.py` |
-| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`), the model, agree, jitter and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
-| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response) |
+| `benches/` | ngspice decks (`loop`, `agree`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`, `pump/`), the model, agree, jitter, pump and logic bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
+| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response, the pump's ripple and the spur) |
 | `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
 | `signoff/` | `urbel.toml` (the design) and `ring.toml` (the drawn ring alone), the locked limits, `pending` |
 | `doc/` | review table, block notes, registers, model, design failures, bring-up, plots |

@@ -724,3 +724,37 @@ resistor model, which makes each Newton iteration 12 to 24 % dearer. Three time-
 2 min for each r of their walls (jitter, loop, vco). Fix: the jitter bench's codes at fast are
 the ones the calibration chose in that run, and the time-outs are 130 min; the budgets stay
 pending (`ci-time`).
+
+## Pump bench: the ring in the lock runs cost 52 s for 160 ns
+With the drawn ring and its ck loads on vctrl, one 160 ns lock run of pfd, cp and lf took 52 s at
+tt, and the search needs two or three such runs at each carrier. Fix: the kvco runs measure the
+ring's control input at 50 MHz at each level (an ac point from the level's operating point), and
+the lock runs carry a capacitor of its imaginary part. Its real part, about 4 uS against the
+node's 240 uS, is printed as the share left out. A transient with 20 mV at 50 MHz on the
+oscillating ring read the same admittance within 0.5 % at 0.8 V in band 4 (tt).
+
+## Pump bench: a plain step ceiling misplaced the pulses' charge
+With a 100 ps ceiling the pulses came out up to 30 ps wide of a 5 ps run, and at 10 ps of fb delay
+the ripple read 255 uV and the drift 37.6 uV a cycle against 60 uV and 6.7 uV. Tighter tolerances
+(trtol = 1, reltol = 1e-4) still left the drift bent against the offset. Fix: a source that
+drives nothing puts breakpoints every 10 ps from 50 ps before each REF edge to 850 ps after it,
+with 200 ps elsewhere, which reads within 1 % of the 5 ps run at a seventh of its points.
+
+## Pump bench: breakpoints on the sources' corners scattered the drift
+With the grid's breakpoints on the 10 ps lattice of the REF and fb corners, the runs at 0 and
+10 ps of delay scattered by 3 to 10 uV of drift from cycle to cycle at slow and fast, while runs
+at other delays were smooth. Fix: the grid lies half a step off the sources' corners.
+
+## Pump bench: the Kvco levels placed from a fixed relative gain
+The first kvco run placed its levels about a guess from 0.6 per volt of relative gain near
+0.8 V. At slow and 700 MHz the lock lay outside the levels and took a second run, and a parabola
+through three levels that were read with unequal start-up skips gave Kvco 5 to 8 % apart from
+one placement to another. Fix: two levels 40 mV apart about the lock voltage that the bench
+measured before at that corner and carrier, the chord's slope as Kvco (the slope of a parabola at
+the chord's midpoint), each level read over the same edges, and a second run only where the
+carrier falls more than 20 mV outside the levels.
+
+## Pump bench: every DC point of the pump takes a gmin stepping under signoff
+In signoff's ngspice settings (ngbehavior hsa) each point of the pump's DC sweeps starts a gmin
+stepping, and the mismatch sweeps at three trims took 30 s at tt against 5 s outside. Fix: 11
+points over 0.35 to 1.2 V in place of 20.

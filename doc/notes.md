@@ -3,8 +3,8 @@
 These notes hold the design reasoning and the block-level figures of the leaf circuits in
 `spice/`. Every figure below is from a schematic run (junction areas and estimated wire loads, no
 layout) and names the deck that made it. The decks named `pump_dev_*` and `pfd_dev` were design
-decks of the first loop; they were retired once their figures were recorded here, and their
-content will return as the pump bench.
+decks of the first loop; they were retired once their figures were recorded here. The pump bench
+now measures the pump in lock (Pump bench).
 
 ## Bias
 The bias block sources about 10 uA into each of `ib_cp` and `ib_ring`. Each receiving block sinks
@@ -407,6 +407,55 @@ from 64.8 to 66.1 ps (its MASH part from 63.7 to 65.2 ps).
 Where a preset band no longer reaches its carrier between the hold taps, or the noise band's
 check fails, the bench says so, fits every band and lets the logic calibrate. The codes are then
 taken from a new model bench run and entered again.
+
+## Pump bench
+
+The pump bench (`benches/pump_bench.py`, its decks in `benches/pump/`) judges the reference spur.
+At each corner it takes the jitter bench's preset band and trim for each integer carrier (400,
+600 and 700 MHz, N = 8, 12 and 14) and works in three steps:
+- The drawn ring with its ck loads (the fit ring deck's) runs at two levels of vctrl, 40 mV apart
+  about the lock voltage that the bench found before at that corner and carrier. Each level is a
+  transient from the ring's operating point, and its frequency is read from ck's rising edges
+  after the fifth. The lock voltage lies on the chord through the two levels, and Kvco is the
+  chord's slope, which for a parabola is its slope at the midpoint. A carrier more than 20 mV
+  outside the levels takes a second run about that estimate. An ac point at each level gives the
+  ring's control-input admittance at 50 MHz.
+- pfd, cp (ib from the bias block) and lf run in integer lock. REF and fb are 50 MHz pulse trains
+  with 100 ps edges through 200 Ohm, and vctrl and the C1 node start at the lock voltage. The
+  ring's control input is a capacitor of the imaginary part of its admittance; the real part left
+  out is 1.4 to 2.3 % of the node's admittance at 50 MHz (`ring_load_pct`). A transient on the
+  oscillating ring read the same admittance as the ac point within 0.5 % (band 4 at 0.8 V, tt).
+  Two runs with fb's source 0 and 10 ps late come first, then runs at the offset where the
+  least-squares line of drift against offset crosses zero, until a run drifts by less than 1 ps
+  of offset, four runs at most. Each run lasts eight REF cycles, and the last three are read.
+- A1 is the 50 MHz component of vctrl over those cycles with the straight-line drift of the cycle
+  means taken off, read on the runs' least-squares lines at zero drift, as are the pump's current
+  and fb's delay at the pfd. The spur is 20 log10(Kvco A1 / (2 fref)). `cp_mismatch_pct` is the
+  worst up/down mismatch over 0.35 to 1.2 V at each trim in use, from DC sweeps with the idle
+  current taken off.
+
+The figure takes no credit for the ring's control-path pole (35 to 62 MHz), which would lower the
+sideband by 2 to 5 dB, and leaves the supply's 50 MHz ripple to the power bench (N5). The
+lock runs hold the time step to 10 ps around each pulse (design failures).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| ref_spur_dbc (carrier) | -66.30 (700 MHz) | -70.20 (700 MHz) | -67.78 (700 MHz) |
+| spur at 400 / 600 / 700 MHz (dBc) | -74.80 / -77.81 / -66.30 | -86.95 / -72.90 / -70.20 | -77.83 / -68.84 / -67.78 |
+| A1 (uV) | 61.8 / 37.4 / 83.8 | 22.3 / 61.2 / 77.6 | 44.7 / 72.5 / 72.0 |
+| Kvco (MHz/V) | 294.5 / 344.4 / 577.3 | 201.4 / 370.2 / 398.0 | 287.0 / 498.1 / 567.1 |
+| lock vctrl (V) | 0.706 / 0.793 / 0.589 | 0.789 / 0.672 / 0.610 | 0.801 / 0.677 / 0.681 |
+| static phase offset, fb late at the pfd (ps) | 11.5 / 5.4 / 13.5 | 2.9 / 5.8 / 6.2 | 11.7 / 18.1 / 18.2 |
+| band, trim | 2,3 / 4,5 / 6,4 | 3,6 / 6,6 / 7,8 | 0,3 / 3,3 / 4,3 |
+| cp_mismatch_pct (trims) | 0.265 (3), 0.246 (4), 0.231 (5) | 1.379 (6), 1.016 (8) | 0.095 (3) |
+| ring_load_pct | 1.87 | 2.27 | 1.47 |
+| CPU / wall (s) | 80 / 41 | 75 / 38 | 82 / 43 |
+| CPU / wall (r) | 3.3 / 1.7 | 3.1 / 1.6 | 3.4 / 1.8 |
+
+Drawn ring (its extraction) and the other blocks as schematics, one `signoff sim
+signoff/urbel.toml pump --corner C` run a corner (not a CI run), the three corners side by side
+on 8 cores. The row holds at every corner with 31 dB or more to spare. r is 24.0 s, the speed
+deck run just after. Each corner's run took one kvco run a carrier and two lock runs a carrier.
 
 ## Loop bench
 
