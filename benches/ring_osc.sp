@@ -30,5 +30,6 @@ meas tran t2 when v(ck)=$&vh rise=32
 meas tran vib find v(ib) at=50n
 let f = 20/(t2 - t1)/1e6
 echo "f_top_mhz = $&f"
+rusage all
 .endc
 .end

@@ -809,3 +809,8 @@ carrier falls more than 20 mV outside the levels.
 In signoff's ngspice settings (ngbehavior hsa) each point of the pump's DC sweeps starts a gmin
 stepping, and the mismatch sweeps at three trims took 30 s at tt against 5 s outside. Fix: 11
 points over 0.35 to 1.2 V in place of 20.
+
+## CI: the ring configuration's oscillator runs printed no CPU time
+Once the bench times took the ring configuration's folder as well, its three ring_osc runs had a
+wall time from their files but no CPU time, and the bench times failed CI, as a run whose CPU
+cannot be read must. Fix: the deck ends with `rusage all`, as the vco and loop decks do.
