@@ -106,7 +106,11 @@ meaning, *low* is a matter of record or style.
      - high
      - oen through two ck flops acting while ck and ck2 are low; requests retimed onto REF come
        at least one REF period apart, so a one-deep pending flag serves
-     - the loop bench's ``swallow_miscount``; the output-stage bench is not built yet (pending)
+     - the loop bench's ``swallow_miscount``; the output-stage bench (``out``): oen edges and
+       request toggles swept in phase across a ck2 period, toggles 4.33 ck periods apart and a
+       pair one REF period apart at 405 MHz; swallows equal toggles in each of the 10 samples at
+       tt, slow and fast, least pulse 41.45 % (fast), oen acting 2.1 to 4.7 ck periods after
+       its edge
    * - R13
      - vctrl at the rail drives the mmd past its top frequency and the loop latches
      - high
@@ -130,7 +134,8 @@ meaning, *low* is a matter of record or style.
      - a swallow-pulse bench driven at 50 % duty misses the ring's duty error
      - medium
      - the output-stage bench drives ck at both duty extremes and keeps the worst pulse
-     - not built yet: the output-stage bench (pending ``out-bench-duty``)
+     - the output-stage bench drives ck at 44.7 and 55.3 % (tt), 46 and 54 % (slow), 43.5 and
+       56.5 % (fast); the least pulse lies at the high extreme at every corner
    * - V1
      - the starving reference's flicker puts about 47 ps rms on the loop against 12
      - high
@@ -163,8 +168,9 @@ meaning, *low* is a matter of record or style.
      - the selector's record disagrees with the committed circuit at slow
      - medium
      - rerun the selector's block deck at slow, 749 MHz, 46 % and 54 % duty
-     - ``benches/out_dev.sp`` with the new selector at slow, 749 MHz: 12 swallows for 12
-       toggles at 46 % and 54 % duty, least pulse 47.0 and 44.7 %; the open row was dropped
+     - the selector's design deck (since replaced by the output-stage bench) with the new
+       selector at slow, 749 MHz: 12 swallows for 12 toggles at 46 % and 54 % duty, least pulse
+       47.0 and 44.7 %; the open row was dropped
    * - V6
      - the MASH stays fractional after the fraction goes to zero, a 25 MHz limit cycle
      - high
@@ -277,9 +283,10 @@ meaning, *low* is a matter of record or style.
      - the selector's output selects o2 and x are dynamic
      - medium
      - a weak static latch on o2 and x (8 MOSFETs, sel 108)
-     - ``benches/out_dev.sp`` at 380 and 749 MHz, fast-hot and slow-cold at 46 and 54 % duty,
-       and at the three sign-off corners: swallows equal toggles, least pulse 45.1 %; the
-       mismatch samples come with the output-stage bench (pending ``swallow_pulse``)
+     - the output-stage bench at 749 and 405 MHz at both duty extremes, 10 mismatch samples at
+       tt, slow and fast, and at fast-hot and slow-cold by ``signoff sim --at``: swallows equal
+       toggles in every sample, least pulse 40.44 % at fast-hot; 380 MHz and a stopped ck are
+       not run, and r1, r2 and o1 stay dynamic (pending ``sel-static``)
    * - M6
      - the peak search misses where a DSSC output carries its energy
      - medium

@@ -73,6 +73,7 @@ devices are silent in transient.
 | power, whole loop locked at 700 MHz, spine into 1 pF, into the cell's pin | 7.23 mW | | | 14 mW | drawn ring, power bench at tt, one `signoff sim` run (not CI; band 6, 0.58 V, through 1 nH and 0.5 Ohm) |
 | of which ring / spine / cp / sel / mmd / bias / div2 / pfd | 3.75 / 2.94 / 0.16 / 0.14 / 0.11 / 0.08 / 0.03 / 0.02 mW | | | | same |
 | 50 MHz ripple on vdd at the cell / the supply spur it makes (printed, not judged) | 0.022 mV / -83.0 dBc | | | | same, with the ring's push (326 MHz/V on band 6) from a run beside it |
+| output stage: least high or low time at OUT over 749 and 405 MHz and both duty extremes, 10 mismatch samples / swallows less toggles | 41.71 % / 0 | 42.65 % / 0 | 41.45 % / 0 | 40 % / 0 | schematic of div2, sel and spine with estimated wire loads, out bench, one `signoff sim` run a corner (not CI) |
 | routed logic: violations / worst setup / worst hold, slow and fast Liberty with 5 % derate, recovery and removal included | 0 / +1.49 / +0.09 ns (one run, no process corner) | | | 0 / 0 / 0 ns | routed and extracted logic, pnr bench by `signoff sim` on the tree that added it |
 
 The jitter row is met at every corner on the drawn ring, with 5.9 % margin at slow against the
@@ -202,8 +203,9 @@ that all that failed is on the pending list `signoff/pending`, which CI prints.
 | `logic/` | the mapping and timing scripts of `make logic`; the flow's configuration, SDC and scripts of `make pnr` |
 | `layout/` | the Magic Tcl of the drawn ring (`ring.tcl`) |
 | `tools/` | `bench_times.py`, which prints r, each bench run's wall and CPU time in seconds and in r, and the totals against the budgets in CI; `merge_fingers.py`, which merges the extracted ring's fingers; `plot_layout.py`; `pnr_figures.py`, which reads the routed logic's timing reports |
-| `benches/` | ngspice decks (`loop`, `agree`, `power`, `push`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`, `pump/`), the model, agree, jitter, pump, power, logic and pnr bench commands, the fits, `loop_behav.sp` (bring-up), `out_dev.sp` (the selector's design deck) |
-| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response, mean power, supply tone, push and spur, the pump's ripple and the spur it makes) |
+| `benches/` | ngspice decks (`loop`, `agree`, `power`, `push`, `vco`, `ring_osc`, `mmd`, `speed`, `fit/`, `noise/`, `pump/`), the model, agree, jitter, pump, power, logic and pnr bench commands, the fits, `loop_behav.sp` (bring-up) |
+| `benches/out_bench.py`, `benches/out/` | the output-stage bench: div2, sel and spine into 1 pF at 749 and 405 MHz with ck at both duty extremes, oen and request phase sweeps, least pulse and swallow count |
+| `meas/` | measurement code of the transistor benches (edges, frequency error, phase window, TIE, swallows, step response, mean power, supply tone, push and spur, the pump's ripple and the spur it makes, high and low times and enable delays at OUT) |
 | `tests/` | tests of the measurement code, fits and spectrum checks (pytest), the logic's Icarus benches, faults, cases |
 | `signoff/` | `urbel.toml` (the design) and `ring.toml` (the drawn ring alone), the locked limits, `pending` |
 | `doc/` | review table, block notes, registers, model, design failures, bring-up, plots |

@@ -809,3 +809,21 @@ carrier falls more than 20 mV outside the levels.
 In signoff's ngspice settings (ngbehavior hsa) each point of the pump's DC sweeps starts a gmin
 stepping, and the mismatch sweeps at three trims took 30 s at tt against 5 s outside. Fix: 11
 points over 0.35 to 1.2 V in place of 20.
+
+## Out bench: the first cut cost 2.2 r a run
+The first output-stage bench sent eight request toggles 8.25 ck periods apart, a pair one REF
+period apart and four oen cycles after a 12-period start, in a run of about 165 ck periods a
+case. At 749 MHz alone its two duty cases took 27 s of CPU at tt, so both frequencies would have
+taken about 55 s against r of about 24 s. A step ceiling of a 25th of the period in place of a
+40th cut the time points by 13 % but not the CPU, since each point took more iterations, and it
+read the least pulse 1.2 points low against a ceiling of an 80th. Fix: six toggles 4.33 periods
+apart, three shorter oen cycles placed first so that OUT's restart after the last one stands in
+for the start-up wait, the mmd's first cell as its 12 fF of input, and one calibration run a
+frequency in place of one a case, so a case runs 63 to 71 periods. A run now takes 21, 24 and
+32 s of CPU at slow, tt and fast with r at 24.6 s. At fast every operating point takes about
+1,600 Newton iterations against about 60 at tt, and each time point about 5 against 4.2.
+
+## Out bench: the calibrated pulse width was lost at reset
+The second case's `alterparam` read the calibration's result as an invalid value, since
+ngspice's `reset` drops the vectors made by `let`. Fix: each case's pulse width is kept in a
+control variable (`set`), which outlives the reset.

@@ -302,33 +302,10 @@ other nodes are not held, and out may then rest at either level. The selector ha
 
 ### Results
 
-The output-stage deck (`benches/out_dev.sp`: div2, sel and spine into 1 pF, ck through a kit
-inverter) sends six pairs of toggles 5.07 ck periods apart and six oen falls and rises at stepped
-phases. The corner's header and the leaf cells are written into the run folder as the block fits
-write them, and fck and duty are set on the deck's parameter lines. The least pulse is the least
-high or low time at `out` from cycle 12 on, over the 749 MHz period.
-
-| corner | ck | duty of ck | swallows / toggles | least high / low | least pulse (% of 1.335 ns) |
-|---|---|---|---|---|---|
-| fast-hot (ff, 125 C, 1.71 V, res and cap low) | 380 MHz | 46 % | 12 / 12 | 1193 / 1406 ps | 89.4 |
-| fast-hot | 380 MHz | 54 % | 12 / 12 | 1404 / 1189 ps | 89.0 |
-| fast-hot | 749 MHz | 46 % | 12 / 12 | 619 / 710 ps | 46.4 |
-| fast-hot | 749 MHz | 54 % | 12 / 12 | 728 / 602 ps | 45.1 |
-| slow-cold (ss, -40 C, 1.71 V, res and cap high) | 380 MHz | 46 % | 12 / 12 | 1208 / 1394 ps | 90.4 |
-| slow-cold | 380 MHz | 54 % | 12 / 12 | 1418 / 1185 ps | 88.8 |
-| slow-cold | 749 MHz | 46 % | 12 / 12 | 618 / 700 ps | 46.3 |
-| slow-cold | 749 MHz | 54 % | 12 / 12 | 722 / 605 ps | 45.3 |
-| tt | 380 MHz | 50 % | 12 / 12 | 1308 / 1279 ps | 95.8 |
-| tt | 749 MHz | 50 % | 12 / 12 | 675 / 656 ps | 49.1 |
-| slow | 380 MHz | 50 % | 12 / 12 | 1320 / 1286 ps | 96.3 |
-| slow | 749 MHz | 50 % | 12 / 12 | 679 / 651 ps | 48.7 |
-| fast | 380 MHz | 50 % | 12 / 12 | 1303 / 1296 ps | 97.1 |
-| fast | 749 MHz | 50 % | 12 / 12 | 674 / 654 ps | 49.0 |
-
-All runs are of the schematic with estimated wire loads and without mismatch, each 15 to 33 s.
-The same fourteen runs without the weak latches gave the same counts and least pulses within
-1.2 points. The selector draws 0.155 to 0.194 mW with div2 at 749 MHz (no swallow) and loads ck
-with 5.2 to 6.4 fF.
+The selector is judged with div2 and the spine by the output-stage bench (Output-stage bench
+below). Runs of its earlier design deck, which that bench replaced, read 0.155 to 0.194 mW for
+the selector with div2 at 749 MHz (no swallow) and 5.2 to 6.4 fF on ck, at five corners without
+mismatch.
 
 ## vco bench
 
@@ -558,6 +535,108 @@ after it (6.3 r and 5.7 r). Of the CPU, 88 s went to the 60 ns first-edges run, 
 200 ns locked run and 30 s to the push run. A second run gave the same figures in 333 s and
 296 s while r moved from 45 to 38 s (7.3 to 8.8 r of CPU), so the cost in r is known to about
 20 % on this machine. Its 20 min time-out is 2 min for each of 10 r of wall.
+
+## Output-stage bench
+
+The output-stage bench (`benches/out_bench.py`, its deck `benches/out/out.sp`) judges the
+swallow_pulse row. div2, sel and the spine run into 1 pF on their schematics with the core's
+wire loads, and the mmd stands on ck as its first cell's 12 fF of input, as in the output-stage
+fit. ck comes from a stand-in for the ring's output stage: a pulse source through 1 kOhm into ya
+(10 fF, the drawn ring's ya wiring with its drivers' drains), then two kit inverters sized as
+the ring's buffer and its ck driver. req and oen come through 500 Ohm and 10 fF each.
+
+Every corner and sample makes two ngspice runs, at 749 and 405 MHz, one after the other, since
+signoff runs the samples side by side. Each run holds a short calibration and then one case at
+each duty extreme. The calibration sets the source's pulse width so that ck's high time at
+vdd/2 is the first case's, and the second case takes it shifted by the duties' difference. The bench fails if ck's measured duty lies more
+than 0.3 points off its case's. The extremes are the wider of the plan's 4 % and the drawn
+ring's duty error at the corner, since the vco bench does not measure duty with mismatch yet.
+
+| corner | ring's duty error (vco bench, drawn ring, CI run of 4d04a53, no mismatch) | ck's duty in the bench |
+|---|---|---|
+| tt | 5.3 % | 44.7 and 55.3 % |
+| slow | 3.5 % | 46 and 54 % |
+| fast | 6.5 % | 43.5 and 56.5 % |
+
+A case runs for 63 ck periods at 749 MHz and 71 at 405 MHz:
+
+- oen rises at 3 periods, then falls and rises three times (falls from 9 periods on, 8.67
+  apart, each low for 2.33, so o1 takes it at one slot or two). The six edges step by a third of
+  a period across a ck2 period, and one request toggle lies near each of three of them.
+- Six periods after the last rise, six request toggles 4.33 periods apart step by a third of a
+  period across a whole ck2 period. They are closer than REF issues them (5.8 ns at 749 MHz,
+  10.7 ns at 405 MHz), two or three slots apart, so each swallow still has a slot of its own.
+- At 405 MHz a seventh toggle follows the sixth by one REF period (20 ns), the closest pair that
+  the logic issues.
+
+Every figure comes from edge times read from the waveform (`meas/pulses.py`, and the swallow
+count of `meas/loop.py`).
+
+| figure | meaning |
+|---|---|
+| `min_pulse_pct` | the row's figure: `least_pulse_pct`, or 0 when any case miscounts its swallows |
+| `least_pulse_pct` | least high or low time at OUT over the four cases, as a share of the 749 MHz period |
+| `least_pulse_fck_mhz`, `least_pulse_duty_pct` | the case it lies in; the log names the event before it |
+| `swallows`, `toggles` | swallows at OUT during the request sweeps and toggles at sel's req pin there, over the four cases |
+| `swallow_error` | the sum over the cases of the difference between swallows and toggles, taken positive |
+| `oen_on_min_ck`, `oen_on_max_ck` | from oen's rise at sel's pin to the end of OUT's stop (its first rise after the start), in ck periods |
+| `oen_off_min_ck`, `oen_off_max_ck` | from oen's fall at sel's pin to the start of OUT's stop (its last fall), in ck periods |
+| `pulse_F_D_pct`, `duty_F_D_pct`, `swallows_F_D`, `toggles_F_D` | the same for each case (F the frequency, D `lo` or `hi`) |
+
+The judged window runs from before OUT starts to the end of the run, so the least pulse is
+taken over every pulse next to a swallow or an oen edge and over the plain periods between
+them. It can only read lower than a pulse taken around the swallows alone. A swallow that is
+lost or doubled leaves OUT a whole period off its count, which no pulse width shows, so
+`min_pulse_pct` then reads 0. We chose this over a goal because the locked row is judged at every
+corner and every sample, and a miscount then fails exactly the row, corner and sample where it
+happened, with the counts printed beside it.
+
+The samples' mismatch was checked once, on samples 1 and 2 of the tt run below. Their run
+headers carry `MC_MM_SWITCH=1` with seeds 1 and 2, and the calibrated pulse width at 749 MHz,
+which takes off the stand-in drive's own skew, came out at 524.8 and 529.4 ps against 529.3 ps
+in a run without mismatch (`python3 benches/out_bench.py --corner tt`). The drive's inverters
+thus moved by 4.6 ps between the seeds, and the least pulse moved from 42.52 to 43.43 %.
+
+### Results
+
+Schematic of div2, sel and spine with estimated wire loads, 10 mismatch samples a corner, one
+run a corner: `signoff sim signoff/urbel.toml out --corner C -j 3`, and for fast-hot (ff,
+125 C, 1.71 V, res and cap low) and slow-cold (ss, -40 C, 1.71 V, res and cap high) the same
+with `--at temp=125 --at vdd=1.71` on fast and `--at temp=-40 --at vdd=1.71` on slow. These two
+are not sign-off corners and take the duty extremes of fast and slow.
+
+| corner | least pulse | where (sample) | least pulse over the samples | swallows / toggles, each sample | oen acts after (rise / fall, ck periods) |
+|---|---|---|---|---|---|
+| tt | 41.71 % | 749 MHz, 55.3 %, a low time (10) | 41.71 to 43.64 % | 26 / 26 | 2.93-4.51 / 2.15-4.27 |
+| slow | 42.65 % | 749 MHz, 54 %, a low time (10) | 42.65 to 46.02 % | 26 / 26 | 3.00-4.65 / 2.21-4.14 |
+| fast | 41.45 % | 749 MHz, 56.5 %, a low time (10) | 41.45 to 42.85 % | 26 / 26 | 2.86-4.39 / 2.28-4.15 |
+| fast-hot | 40.44 % | 749 MHz, 56.5 %, a low time (10) | 40.44 to 42.35 % | 26 / 26 | 2.91-4.49 / 2.16-4.24 |
+| slow-cold | 42.17 % | 749 MHz, 54 %, a low time (10) | 42.17 to 45.11 % | 26 / 26 | 2.99-4.66 / 2.21-4.13 |
+
+The row is met at its three corners in every sample. The least pulse lies at 749 MHz and the
+high duty extreme everywhere, in the low time of a plain period, where ck's own low time is
+shortened by 2 to 4 points in the worst sample on its way through the selector and the spine
+(their rising path is the faster). Over all 200 cases, a pulse within two of a swallow or an
+oen stop is at most 0.44 points of its case's period shorter than the least plain pulse of the
+same level, which is about the scatter that the step ceiling leaves (a ceiling of an 80th of
+the period read the plain low times up to 0.4 points longer than one of a 40th). Fast-hot keeps 0.44 points of
+margin.
+
+The cost of one run, each alone on an idle machine with r at 24.6 s (`make speed`), was 24 s
+of CPU and 23 s of wall at tt (0.98 r), 21 s and 21 s at slow (0.85 r) and 32 s and 31 s at
+fast (1.3 r), with `python3 benches/out_bench.py --corner C`, which runs without mismatch. At
+fast the operating points and the time points take more Newton iterations (design failures).
+Three runs side by side in the runs above took 19 to 34 s of CPU each. The row's 30 runs thus
+add about 31 r of CPU to CI. The time-out of 10 minutes is more than 2 minutes for each r of
+the longest wall seen (36 s, 1.5 r).
+
+Three slips of the selector were run on a copy, without mismatch. With oen acting through one
+flop (o2 taken from o1 through an inverter) the bench reads `oen_on_min_ck` 0.94 and
+`oen_off_min_ck` 0.37 at tt against 2.93 and 2.37 without the slip, with every pulse and count
+as before, so only the delays show it, and no row or goal judges them. With the x flop clocked
+by ck in place of the slot clock, a high time next to a swallow fell to 42.65 % at tt (45.97 %
+without the slip) and a low time to 41.91 % at fast (42.34 %). With the mux taking ck in place
+of ckd no figure moved outside the runs' scatter. The row catches neither of the last two.
 
 ## Ring layout
 The whole ring is drawn by one Magic Tcl script, `layout/ring.tcl`, as the cell `ring` with its
