@@ -622,6 +622,12 @@ same level, which is about the scatter that the step ceiling leaves (a ceiling o
 the period read the plain low times up to 0.4 points longer than one of a 40th). Fast-hot keeps 0.44 points of
 margin.
 
+The selector's dynamic nodes (r1, r2, o1 and the flops' inner nodes) show no effect in these
+runs. Every toggle was swallowed once in every sample at all five corners, including fast-hot,
+where leakage is highest, and oen acted 2.1 to 4.7 ck periods after its edge throughout. At
+405 MHz these nodes hold for up to 3.7 ns. The runs do not reach 380 MHz (3.9 ns) or a stopped
+ck, so the pending row `sel-static` stands.
+
 The cost of one run, each alone on an idle machine with r at 24.6 s (`make speed`), was 24 s
 of CPU and 23 s of wall at tt (0.98 r), 21 s and 21 s at slow (0.85 r) and 32 s and 31 s at
 fast (1.3 r), with `python3 benches/out_bench.py --corner C`, which runs without mismatch. At
