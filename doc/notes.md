@@ -619,8 +619,8 @@ shortened by 2 to 4 points in the worst sample on its way through the selector a
 (their rising path is the faster). Over all 200 cases, a pulse within two of a swallow or an
 oen stop is at most 0.44 points of its case's period shorter than the least plain pulse of the
 same level, which is about the scatter that the step ceiling leaves (a ceiling of an 80th of
-the period read the plain low times up to 0.4 points longer than one of a 40th). Fast-hot keeps 0.44 points of
-margin.
+the period read the plain low times up to 0.4 points longer than one of a 40th). Fast-hot
+keeps 0.44 points of margin.
 
 The selector's dynamic nodes (r1, r2, o1 and the flops' inner nodes) show no effect in these
 runs. Every toggle was swallowed once in every sample at all five corners, including fast-hot,
