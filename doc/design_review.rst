@@ -320,7 +320,8 @@ meaning, *low* is a matter of record or style.
      - medium
      - MTIE and peak drop against carrier recorded; the jitter row takes the worst of 400, 600
        and 700 MHz
-     - ``make sweep`` (``doc/sweep.md``, model at tt); the datasheet is not built yet
+     - ``make sweep`` (``doc/sweep.md``, model at tt), carried into the datasheet by
+       ``make datasheet``
    * - M13
      - CI passes only on a fast machine
      - high

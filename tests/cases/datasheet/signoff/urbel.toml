@@ -1,0 +1,1 @@
+include = "signoff/urbel.limits.toml"

@@ -678,7 +678,8 @@ becomes x1_tn), and `tools/merge_fingers.py` then merges each device's fingers i
 with m=. Magic gives every finger a transistor of its own, 549 in all, where the merged netlist
 holds 117, so without the merge each time step would evaluate about four times the ring's
 devices. `signoff/urbel.toml` names the merged netlist as the ring's extraction, so every bench
-and fault simulates it; the fits outside signoff (`make model`, `make crossings`) read it too.
+and fault simulates it; the fits outside signoff (`make model FIT=1`, `make model-params`,
+`make crossings`) read it too.
 
 The noise fits take the ring's devices and their nets from the schematic and run the kicks and
 the DC checks on the drawn ring's nets. The bias chain's `.noise` holds gp and gn at their mean,
