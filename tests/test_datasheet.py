@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet  # noqa: E402
+import plot_tuning  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "datasheet"
 
@@ -221,8 +222,6 @@ def test_missing_tuning_plot_fails(project):
 
 
 # TUNING-CURVE PLOT
-
-import plot_tuning  # noqa: E402
 
 
 def tuning_params(path, bands=8, drop=None):

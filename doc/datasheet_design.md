@@ -125,8 +125,8 @@ full depth between decisions and MTIE stays near one carrier period plus that gr
 
 ## Results
 
-Every row of the specification is judged by `signoff run` at the tt, slow and fast corners. The
-ring is drawn and extracted (capacitance only, each device's fingers merged). The other blocks
+Every row of the specification is judged by `signoff run` at the tt, slow and fast corners, or at
+the corners that the row names. The ring is drawn and extracted (capacitance only, each device's fingers merged). The other blocks
 are transistor schematics with estimated wire loads, and the benches simulate them with the
 extracted ring. Model rows come from the event-driven loop model with its parameters fitted to
 those netlists at the same corner. Jitter is an estimate from the ring's impulse sensitivity and
