@@ -180,8 +180,8 @@ hop, MTIE, peak drop, loop and drift figures at 600 MHz with a 7 % spread in abo
     make model
 
 The fits stay one make variable away. `make model FIT=1` runs the block and noise fits at tt on
-transistors first (minutes) and takes their parameters, and `make model-params` writes those fits
-to `model/params_tt.txt`.
+transistors first (12 min of wall in one run here) and takes their parameters, and
+`make model-params` writes those fits to `model/params_tt.txt`.
 
 Tests, as CI runs them (build from source, the project's own tests, `make logic`, the speed deck,
 `signoff run` on each configuration in `signoff/` with the bench times in r, the list of what is
