@@ -330,6 +330,27 @@ The same fourteen runs without the weak latches gave the same counts and least p
 1.2 points. The selector draws 0.155 to 0.194 mW with div2 at 749 MHz (no swallow) and loads ck
 with 5.2 to 6.4 fF.
 
+### Output-stage fault
+
+The output-stage fault (`fault-circuit`, `tests/faults/sel_oen_unsynchronised.patch`) wires oen
+straight to the two output NAND3s in place of o2, which is the slip that the two oen flip-flops
+exist to prevent. An oen edge then acts at whatever phase it arrives, and one that lands while
+the selected clock is high cuts that pulse short. The swallows still equal the toggles, so the
+fault shows only in the pulse widths around oen's edges.
+
+| corner | least pulse at 749 MHz, 50 % duty, clean | with the fault |
+|---|---|---|
+| tt | 49.1 % | 2.1 % (a 28 ps high pulse) |
+| slow | 48.7 % | 18.6 % |
+| fast | 49.0 % | 4.7 % |
+
+These are `benches/out_dev.sp` runs of the schematic without mismatch. At 380 MHz and tt the
+fault reads 47.4 %, so it is caught at 749 MHz only. Two other slips were run at tt and not
+chosen. oen through one flip-flop in place of two (with an inverter for the other inversion)
+reads 49.0 % at 749 MHz and 95.8 % at 380 MHz, because a noiseless transient has no
+metastability and the one flop still acts in a slot. A slot clock that takes ckd in place of
+ckdn reads 12.4 % but swallows nothing, which the loop bench's swallow count would show as well.
+
 ## vco bench
 
 The ring now takes ib_ring from the bias block (ib_cp goes into a copy of the pump's 10-unit input
@@ -456,6 +477,14 @@ Drawn ring (its extraction) and the other blocks as schematics, one `signoff sim
 signoff/urbel.toml pump --corner C` run a corner (not a CI run), the three corners side by side
 on 8 cores. The row holds at every corner with 31 dB or more to spare. r is 24.0 s, the speed
 deck run just after. Each corner's run took one kvco run a carrier and two lock runs a carrier.
+
+Three pump slips were run at tt as candidates for a circuit fault of this bench (one `signoff sim`
+run each, its decks one at a time). Without vbuf's 0.8 pF reservoir the spur is -66.23 dBc at
+700 MHz, within 0.1 dB of the clean circuit. The dummy branch without its buffer a1, and the
+dummy up gate with its controls swapped, raise the 50 MHz ripple from tens of microvolts to 2 to
+24 mV, but they move the search's estimates of fb's offset to 0.1 to 2.4 ns. The zero-drift
+search then misses its 1 ps after four runs at two or three of the carriers, so the bench stops
+with an error and gives no figure, which a fault run does not count as a catch.
 
 ## Loop bench
 
