@@ -110,7 +110,9 @@ meaning, *low* is a matter of record or style.
        request toggles swept in phase across a ck2 period, toggles 4.33 ck periods apart and a
        pair one REF period apart at 405 MHz; swallows equal toggles in each of the 10 samples at
        tt, slow and fast, least pulse 41.45 % (fast), oen acting 2.1 to 4.7 ck periods after
-       its edge
+       its edge; the output-stage fault (``fault-circuit``) wires oen straight to the output
+       mux, and the least pulse falls to 19.15 / 7.39 / 22.31 % at tt / slow / fast, a high
+       pulse cut by an oen fall
    * - R13
      - vctrl at the rail drives the mmd past its top frequency and the loop latches
      - high

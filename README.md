@@ -156,12 +156,15 @@ setup is fb at slow (+1.49 ns, against +2.29 ns mapped without wires), and its w
 reset release's removal at fast (+0.09 ns). The bench took 823 s of wall and 1,460 CPU-s, 30.5 r
 and 54 r at r = 27.0 s, most of it in detailed routing (block notes, design failures).
 
-Everything else in the specification (swallow pulse with mismatch, the datasheet, and the
-output-stage fault) is not built yet and stands in `signoff/pending` with its reason, as do the
-plan's figures that are not met yet. Three faults run in CI: `fault-logic` drops the MASH's third stage (the logic bench must fail),
+Everything else in the specification (the datasheet) is not built yet and stands in
+`signoff/pending` with its reason, as do the plan's figures that are not met yet. Four faults
+run in CI: `fault-logic` drops the MASH's third stage (the logic bench must fail),
 `fault-circuit-model` draws the pump's reference diode with 40 units instead of 10 (the model
-bench's mtie must fail), and `fault-layout` leaves out the vias of the bank switches' gates in
-the ring's layout (LVS must fail).
+bench's mtie must fail), `fault-circuit` wires oen straight to the selector's output mux in place
+of its synchronised copy (the output-stage bench's swallow_pulse must fail; 19.15 / 7.39 /
+22.31 % at tt / slow / fast over 10 samples in one `signoff sim` run a corner, not CI), and
+`fault-layout` leaves out the vias of the bank switches' gates in the ring's layout (LVS must
+fail).
 
 ## Set-up
 

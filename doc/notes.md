@@ -310,23 +310,29 @@ mismatch.
 ### Output-stage fault
 
 The output-stage fault (`fault-circuit`, `tests/faults/sel_oen_unsynchronised.patch`) wires oen
-straight to the two output NAND3s in place of o2, which is the slip that the two oen flip-flops
-exist to prevent. An oen edge then acts at whatever phase it arrives, and one that lands while
+straight to the two output NAND3s in place of o2, the slip that the two oen flip-flops are
+there to prevent. An oen edge then acts at whatever phase it arrives, and one that lands while
 the selected clock is high cuts that pulse short. The swallows still equal the toggles, so the
-fault shows only in the pulse widths around oen's edges.
+fault shows only in the pulse widths next to oen's edges.
 
-| corner | least pulse at 749 MHz, 50 % duty, clean | with the fault |
-|---|---|---|
-| tt | 49.1 % | 2.1 % (a 28 ps high pulse) |
-| slow | 48.7 % | 18.6 % |
-| fast | 49.0 % | 4.7 % |
+| corner | least pulse, clean (10 samples) | with the fault (10 samples) | where, with the fault |
+|---|---|---|---|
+| tt | 41.71 to 43.64 % | 19.15 to 21.76 % | 749 MHz, a high pulse 0.2 ck periods after an oen fall |
+| slow | 42.65 to 46.02 % | 7.39 to 15.40 % | 749 MHz, a high pulse 0.3 ck periods after an oen fall |
+| fast | 41.45 to 42.85 % | 22.31 to 23.52 % | 749 MHz, a high pulse 0.1 ck periods after an oen fall |
 
-These are `benches/out_dev.sp` runs of the schematic without mismatch. At 380 MHz and tt the
-fault reads 47.4 %, so it is caught at 749 MHz only. Two other slips were run at tt and not
-chosen. oen through one flip-flop in place of two (with an inverter for the other inversion)
-reads 49.0 % at 749 MHz and 95.8 % at 380 MHz, because a noiseless transient has no
+Output-stage bench on the schematics, one `signoff sim signoff/urbel.toml out --corner C
+--samples 10` run a corner on the clean tree and one on a copy with the patch applied. With the
+fault every sample swallows 26 of 26 toggles, and oen's rises act 0.17 to 0.81 ck periods after
+the edge at tt, where the clean circuit takes 2.93 to 4.51. The fault's three runs took 702 CPU-s
+(212, 193 and 297 s at tt, slow and fast), about 29 r at r = 24 s. signoff reruns the row alone
+for the fault, at each of its corners, so CI pays about as much again as for the row itself.
+
+Two other slips were run at tt on the selector's earlier design deck (749 and 380 MHz, 50 %
+duty, no mismatch) and not chosen. oen through one flip-flop in place of two, with an inverter
+for the other inversion, read 49.0 % against 49.1 % clean, because a noiseless transient has no
 metastability and the one flop still acts in a slot. A slot clock that takes ckd in place of
-ckdn reads 12.4 % but swallows nothing, which the loop bench's swallow count would show as well.
+ckdn read 12.4 % but swallowed nothing, which the loop bench's swallow count would show as well.
 
 ## vco bench
 
