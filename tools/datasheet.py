@@ -25,7 +25,7 @@ VIEWS = {
     "power": "on the schematic with the extracted ring",
     "loop": "on the schematic with the extracted ring",
     "agree": "on the schematic with the extracted ring, against the model",
-    "out": "on the schematic with the extracted ring",
+    "out": "on the schematic (ck from a source with the ring output stage's edges)",
     "model": "in the model",
     "jitter": "in the model (estimate)",
     "logic": "in RTL simulation around the model",

@@ -87,7 +87,7 @@ so it fitted every band and let the logic calibrate; its codes at fast are now t
 calibration chose, and they held in the run that the table names. The phase-noise
 plot by source is `doc/plots/phase_noise_tt.png`
 (estimate, tt, on the model's loop with its sampling delay). `make sweep` records MTIE, peak drop
-and jitter against carrier at tt in `doc/sweep.md`; at 380 MHz MTIE reads 4.26 ns, above the
+and jitter against carrier at tt in `doc/sweep.md`; at 380 MHz MTIE reads 4.32 ns, above the
 4.2 ns that the row sets at 600 MHz.
 
 The lock transient `doc/plots/lock_transient_tt.png` is of a `make loop CORNER=tt` run of the

@@ -6,15 +6,15 @@ These figures come from the loop model at the tt corner, with the block fits of 
 
 | carrier (MHz) | MTIE (ns) | floor T_c + 1.4 ns (ns) | peak drop, average (dB) | peak drop, peak detector (dB) | swallows |
 |---|---|---|---|---|---|
-| 380 | 4.26 | 4.03 | 20.8 | 15.0 | 1329 |
-| 450 | 3.88 | 3.62 | 22.4 | 15.4 | 1575 |
-| 600 | 3.40 | 3.07 | 23.5 | 16.6 | 2100 |
-| 700 | 3.00 | 2.83 | 24.1 | 17.3 | 2450 |
+| 380 | 4.32 | 4.03 | 20.7 | 14.9 | 1330 |
+| 450 | 3.95 | 3.62 | 22.4 | 15.5 | 1575 |
+| 600 | 3.38 | 3.07 | 23.5 | 16.5 | 2100 |
+| 700 | 3.00 | 2.83 | 24.1 | 17.2 | 2450 |
 
 Integrated jitter from 10 kHz to 25 MHz in integer mode with spread off, estimated from the noise fits (ring impulse sensitivity and .noise) through the linear loop at the band, trim and C1 voltage of an integer-mode lock:
 
 | carrier (MHz) | band | trim | jitter (ps rms) |
 |---|---|---|---|
-| 400 | 2 | 3 | 7.8 |
-| 600 | 4 | 5 | 7.7 |
-| 700 | 6 | 4 | 7.4 |
+| 400 | 2 | 3 | 6.4 |
+| 600 | 5 | 4 | 6.0 |
+| 700 | 6 | 4 | 6.0 |
