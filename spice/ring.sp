@@ -138,7 +138,8 @@ XD1N3 d1b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * itself up through its switch's drain junction, and the ring crept 700 ppm at tt between 0.2
 * and 0.7 us after a change to code 7 (10 ppm with them). l 80 left 250 ppm, and l 20 doubles
 * the 85 uA that the on units' switches sink at code 0. An off plate swings to about
-* vdd + 0.8 V, across its switch's drain and grounded gate.
+* vdd + 0.8 V once the ring runs, and further while it starts, until the pull-up restores
+* the plate's mean. That voltage stands across its switch's drain and grounded gate.
 * stage 1: units 1 and 7
 XU1A ra1 u1a sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 XU1B rb1 u1b sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56

@@ -298,7 +298,7 @@ table. The plan's own figures and parts that are not met or not built yet:
 - `ring-slow-cold`: at slow-cold (ss, -40 C, 1.71 V) the shifter's current source falls into triode at vctrl 1.15 V, so the control share stops rising near the top of the window; the vco bench at slow-cold was not completed (its operating point needs gmin stepping)
 - `ring-power`: the ring alone takes 5.13 / 2.89 / 6.78 mW at 697 / 708 / 671 MHz at tt / slow / fast (vco bench, drawn ring, CI run of 4d04a53; 4.20 / 2.85 / 5.62 mW on the schematic) against the 3.8 mW it was given at 700 MHz, since the jitter rework runs the V-to-I and the summing diode at twice the current and the reference at 1.5 stage currents; the plate pull-ups add up to 85 uA at code 0; locked at 700 MHz at tt (band 6, vctrl 0.58 V) the power bench reads 3.75 mW for the ring (one signoff sim run, drawn ring), within its share there, and the miss stands at the vco bench's points
 - `jitter-budget`: jitter_int is met on the drawn ring at slow with 5.9 % margin (11.29 ps, jitter bench, extracted ring, model estimate) against the 10 % aimed at, since the stages stand at 8.67 ps against their 7 ps share; three attempts (the V-to-I at twice the current, 11.18 ps on the schematic; with the reference at 1.5 stage currents, 10.67 ps on the schematic and 11.29 ps drawn; longer starvers, which moved the tuning and did not lower the stages): a starver's noise above 1 MHz is half channel thermal noise at the stage's current and Vdsat <= 0.25 V, so only more stage current or another stage lowers it
-- `ring-plate-swing`: an off bank unit's lower plate, held at vdd by its pull-up, swings to about vdd + 0.8 V (2.56 V at tt, 2.67 V at fast, schematic) across its 1.8 V switch's drain and grounded gate; not assessed against the kit's voltage limits
+- `ring-plate-swing`: an off bank unit's lower plate, held at vdd by its pull-up, swings to about vdd + 0.8 V once the ring runs, and further while it starts, until the pull-up restores the plate's mean (2.56 V at tt, 2.67 V at fast once running, schematic); that voltage stands across its 1.8 V switch's drain and grounded gate and is not assessed against the kit's voltage limits
 - `ring-duty`: ck's duty error on the drawn ring is 5.3 / 3.5 / 6.5 % at tt / slow / fast (vco bench, CI run of 4d04a53) against the plan's 4 %, from 2.1 / 1.2 / 2.8 % on the schematic: the output stage's ya and yb wiring (about 7.5 fF each) takes band 7 at 1.15 V and tt from 48.8 % to 46.0 %; the output stage's sizing is not reworked yet, and the output-stage bench must take these extremes
 - `ring-overlap-crossings`: on the drawn ring the least band overlap is 5.3 % at slow_cold and 4.3 % at ss_rc_low (make crossings on the tree of 4d04a53, vco bench) against the 8 % that band_overlap sets at the sign-off corners (14.5 % at slow); the bank's unit ratio is not refitted on the drawn ring yet
 - `supply-swing`: vdd at the cell swings from 1.677 to 1.966 V (289 mV p-p, 80 mV of it at 2.1 GHz) at ck's harmonics through the package's 1 nH with the cell's own 4.9 pF (power bench at tt, drawn ring, one signoff sim run); no row bounds it, its peak lies above the supply's 1.89 V, and the cell has no decoupling of its own beyond the ring's bias MIMs

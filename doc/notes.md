@@ -156,8 +156,10 @@ frequency and with no gate area. The vco bench's `creep_ppm` reads the frequency
 creep) at 0.8 V. On the schematic it read 697 / 1,104 / 463 ppm at tt / slow / fast without
 the pull-ups and 10 / 47 / 2 ppm with them (one `signoff sim` run a corner). The pull-ups lift
 band 7 by about 0.6 %, since a plate at vdd leaves its switch's drain junction at its smallest,
-and the on units' switches sink up to 85 uA through them at code 0. An off plate now swings to
-about vdd + 0.8 V across its switch's drain and grounded gate (pending `ring-plate-swing`).
+and the on units' switches sink up to 85 uA through them at code 0. An off plate swings to about
+vdd + 0.8 V once the ring runs, and further while it starts, until the pull-up restores the
+plate's mean. That voltage stands across its switch's drain and grounded gate (pending
+`ring-plate-swing`).
 Stage 4 drives two inverters with a weak cross-coupled pair (differential to CMOS), then a
 buffer into `ck`.
 
